@@ -1,0 +1,50 @@
+* noise.sp  -  input-referred noise and NEF, 0 dB setting
+.include cells/lna.spice
+.include cells/pga.spice
+.include benches/fixture.spice
+
+* The top level is wired here block by block, as in frontend.spice, so that the LNA has a
+* supply source of its own for the NEF.
+vdd     vdd     0 {vdd}
+vdd_lna vdd_lna 0 {vdd}
+
+vrst   rst_n  0 {vdd}
+vsettle settle 0 0
+vload  load   0 0
+vgain0 gain0  0 0
+vgain1 gain1  0 0
+.nodeset v(xctrl.xq0.net5)=0 v(xctrl.xq0.net2)={vdd} v(xctrl.xq0.net1)={vdd} v(xctrl.q0)=0
++        v(xctrl.xq1.net5)=0 v(xctrl.xq1.net2)={vdd} v(xctrl.xq1.net1)={vdd} v(xctrl.q1)=0
+
+* noiseless electrodes; the input source drives in_p alone
+vsrc_p src_p 0 dc 50m ac 1
+vsrc_n src_n 0 dc 0
+xel_p src_p in_p electrode_quiet
+xel_n src_n in_n electrode_quiet
+
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
+xlna  vdd_lna 0 in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
+xpga  vdd 0 lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b vbn vbp vg_ref vcm vb_prg pga
+cw_lna_p lna_p 0 20f
+cw_lna_n lna_n 0 20f
+cload_p out_p 0 2p
+cload_n out_n 0 2p
+
+.control
+op
+let idd_lna = -i(vdd_lna)
+print idd_lna > noise_op.txt
+let idd_lna_ua = 1e6 * idd_lna
+echo "idd_lna_ua = $&idd_lna_ua"
+
+noise v(out_p, out_n) vsrc_p lin 361 300 7500 1
+print all > noise_terms.txt
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+
+ac lin 361 300 7500
+let gain = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
+wrdata noise_gain.txt gain
+.endc
+.end

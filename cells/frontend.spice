@@ -1,0 +1,21 @@
+* ==============================================================================
+* frontend.spice  -  neural recording front end, top level
+* ==============================================================================
+.subckt frontend vdd vss in_p in_n out_p out_n gain0 gain1 load rst_n settle
+
+* bias and control
+xbias vdd vss vbn vbp vg_ref vcm vb_prl vb_prg bias
+xctrl vdd vss gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
+
+* signal path
+xlna vdd vss in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
+xpga vdd vss lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b vbn vbp vg_ref vcm vb_prg pga
+
+* estimated wire loads
+cw_lna_p lna_p vss 20f
+cw_lna_n lna_n vss 20f
+cw_vg_ref vg_ref vss 10f
+cw_settle settle_i vss 5f
+cw_settle_b settle_i_b vss 5f
+
+.ends frontend

@@ -1,0 +1,123 @@
+==========================================
+Neural Recording Front End: Design Review
+==========================================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reviewers who worked concrete cases through it by hand
+calculation. The table below keeps each finding with its failing case, severity, the fix carried into
+the circuits, and the bench or run that covers it. A finding whose coverage is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Differential gate current had no path but the feedback pseudoresistors, whose zero-bias
+       resistance at slow_cold is tens of TOhm, so one LNA output was driven below ground.
+     - critical
+     - Replica-biased, gate-bootstrapped pseudoresistors whose resistance follows 4UT/I_F, so the
+       source mismatch current leaves a small differential offset.
+     - cmrr bench prints each sample's LNA output offset (30 samples at tt). The mismatch run at
+       slow_cold is not built yet (pending: run_mismatch_corners).
+   * - R2
+     - The PGA gate current had no path, so at slow_cold the PGA pair was cut off.
+     - critical
+     - The PGA pseudoresistor is set to about 4 GOhm by its replica and carries the gate current
+       with little drop.
+     - pga_loops prints the summing-node offset from vcm at every corner; band at fast_hot.
+   * - R3
+     - The upper corner missed 7.5 kHz at slow_cold with an rhigh reference.
+     - critical
+     - Constant-gm reference on rppd; the LNA sets the chain corner near 14 kHz at tt and the PGA
+       runs at 60 kHz or more.
+     - band bench at every corner (high_corner row).
+   * - R4
+     - An input-gate loop of ordinary gain converts common mode into differential signal through the
+       sources' mismatch (CMRR about 42 dB).
+     - major
+     - Input-gate loop with its unity-gain frequency at 2 to 10 Hz, so its loop gain at 1 kHz is
+       under 0.005.
+     - cmrr bench (30 samples); lna_loops prints the loop gain magnitude at 1 kHz (cm_in_t1k).
+   * - R5
+     - The noise budget counted the net gate current instead of the sum of the NMOS and PMOS
+       tunnelling currents and left out the sources' shot noise.
+     - major
+     - Every gate and source current is budgeted as 2q times the sum of magnitudes; C1 = 30 pF,
+       C2 = 300 fF, input devices of 140 um2.
+     - noise bench prints each device group's share at every corner. The model_noise row is not
+       built yet (pending: model).
+   * - R6
+     - A sink-only gate loop sized as an ordinary long device pulls the gates to ground at
+       fast_hot and cannot raise them at power-up.
+     - critical
+     - Bidirectional subthreshold current sources sized against fast_hot leakage; settle switches
+       precharge the gates to vg_ref while rst_n is low.
+     - startup bench at every corner (10 us and 1 ms ramps); lna_loops prints the source gate
+       voltages at every corner.
+   * - R7
+     - Overload recovery through leakage-set pseudoresistors takes seconds.
+     - major
+     - Replica-biased pseudoresistors, and the settle pin clears an overload in microseconds.
+     - Not covered yet: the overload-recovery run is not built (pending: run_overload_recovery).
+   * - R8
+     - The PGA's noise gain of 9 needs a strong input stage.
+     - major
+     - PGA gm1 about 10 uS with input devices of about 100 um2.
+     - noise bench (PGA shares); pga_loops at 0 dB.
+   * - R9
+     - Gates bootstrapped to the amplifier output, or held at a fixed level, make the
+       pseudoresistor exponential and fail THD.
+     - critical
+     - Each gate of each back-to-back pair is bootstrapped to its own outer terminal, so a pair
+       conducts I_F tanh(V/2UT); two pairs per pseudoresistor.
+     - thd bench at every corner. The PR harmonic bench is not built yet (pending: run_pr_harmonics).
+   * - R10
+     - The PGA gate current lowers the PGA PR's resistance at fast_hot and pushes the chain's low
+       corner past 300 Hz.
+     - major
+     - Cf = C0 = 500 fF with the PR near 4 GOhm and an NMOS PGA input pair.
+     - band bench at fast_hot (low_corner row).
+   * - R11
+     - The noise at the PGA summing node (PR thermal and shot noise, gate current) was left out.
+     - major
+     - Cf = 500 fF; the budget carries every term at the summing node.
+     - noise bench splits the PGA share into OTA, PR and gate current. The model is not built yet.
+   * - R12
+     - The largest LNA offset is at fast_hot, which had no mismatch run.
+     - minor
+     - The mismatch run also covers fast_hot.
+     - Not covered yet (pending: run_mismatch_corners).
+   * - R13
+     - The electrode model left the inputs without a DC path, so every operating point was singular.
+     - major
+     - The double layer is shunted by 100 MOhm of charge-transfer resistance.
+     - Every bench uses the electrode model of the testbench fixture; the noise bench makes both
+       electrode resistors noiseless.
+   * - R14
+     - Settle and reset open both feedback loops, so a real input offset drives the outputs to a
+       rail and leaves C2 and Cf charged, and recovery after release takes tens of milliseconds.
+     - major
+     - Settle also shorts out_p to out_n at the LNA and at the PGA, so C2 and Cf are cleared while
+       the gates and summing nodes are tied. The LNA and PGA are still released together.
+     - function and supply benches run through a reset at tt with matched devices only. Release
+       order and recovery with mismatch are not covered yet (pending: settle_release_order,
+       run_overload_recovery).
+   * - R15
+     - No sign-off configuration checks DRC and LVS of the drawn LNA core.
+     - major
+     - A configuration of kind analog for lna_ota comes with the layout.
+     - Not covered yet: the core is not drawn (pending: lna_ota_layout, lna_ota_analog_config).
+   * - R16
+     - The first-stage local tail loop of the LNA is a third common-mode loop whose margin was not
+       measured.
+     - major
+     - lna_loops breaks the local loop too, with the other loops closed, and cm_out_pm_deg is the
+       worse of the local and output loops.
+     - lna_loops at every corner (pm_lna_cm_out row).

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise_report.py  -  input-referred noise, NEF and group shares
+# ==============================================================================
+"""Refer the chain's output noise to the input pins and split it by device group.
+
+    noise_report.py --spectrum S --gain G --terms T --op O [--temp C] [--group NAME=REGEX ...]
+
+S: wrdata of onoise_spectrum (frequency, V/sqrt(Hz)).
+G: wrdata of the complex gain from the input pins to the output on the same frequencies.
+T: 'print all' of the noise2 plot (onoise_total_<device>[_<source>] = V rms).
+O: 'print' of idd_lna (A), the current that the NEF is taken on.
+Group shares are each group's integrated output noise over the gain at the point nearest 1 kHz.
+A REGEX ending in '@gate' keeps only a device's gate-current sources, '@channel' only the others.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from wrdata import DataError, read_columns, resolve
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+GATE_SOURCES = ("igig", "igs", "igd")
+
+
+def read_assignments(path):
+    path = resolve(path)
+    if not os.path.isfile(path):
+        raise DataError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            try:
+                if not equals:
+                    raise ValueError
+                number_value = float(value)
+            except ValueError:
+                raise DataError(f"{path}:{number}: not 'name = number': {line.strip()[:60]}")
+            if not math.isfinite(number_value):
+                raise DataError(f"{path}:{number}: value not finite")
+            # the models list some sources twice, once empty; keep the larger
+            key = name.strip()
+            values[key] = max(values.get(key, 0.0), number_value)
+    if not values:
+        raise DataError(f"{path}: empty")
+    return values
+
+
+def input_noise(freq, output_density, gain):
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 3 or np.any(np.diff(freq) <= 0):
+        raise DataError("frequency must rise over at least three points")
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if np.any(magnitude <= 0):
+        raise DataError("gain is zero somewhere")
+    density = (np.asarray(output_density, dtype=float) / magnitude) ** 2
+    return math.sqrt(float(np.sum((density[1:] + density[:-1]) * np.diff(freq)) / 2))
+
+
+def noise_efficiency(noise_rms, current, temperature_c, bandwidth):
+    if current <= 0 or bandwidth <= 0:
+        raise DataError("current and bandwidth must be positive")
+    kelvin = temperature_c + 273.15
+    thermal_voltage = BOLTZMANN * kelvin / CHARGE
+    return noise_rms * math.sqrt(2 * current / (math.pi * thermal_voltage * 4 * BOLTZMANN * kelvin * bandwidth))
+
+
+def device_terms(terms):
+    """Split onoise_total_<device>_<source> into {device: {source: rms}}; '' is the device's total."""
+    prefix = "onoise_total_"
+    names = {name[len(prefix):] for name in terms if name.startswith(prefix)}
+    devices = {}
+    for name in names:
+        device, source = name, ""
+        cuts = [index for index, char in enumerate(name) if char == "_"]
+        for cut in reversed(cuts):
+            if name[:cut] in names:
+                device, source = name[:cut], name[cut + 1:]
+                break
+        devices.setdefault(device, {})[source] = terms[prefix + name]
+    return devices
+
+
+def group_shares(terms, groups):
+    """Each device's gate-current and channel parts go to the first group that claims them."""
+    shares = {name: 0.0 for name, _ in groups}
+    shares["other"] = 0.0
+    for device, sources in device_terms(terms).items():
+        whole = sources.get("", 0.0) ** 2
+        gate = sum(value**2 for source, value in sources.items() if source.split("_")[0] in GATE_SOURCES)
+        parts = {"gate": min(gate, whole), "channel": max(whole - gate, 0.0)}
+        for part, value in parts.items():
+            owner = "other"
+            for name, pattern in groups:
+                regex, _, wanted = pattern.partition("@")
+                if wanted in ("", part) and re.search(regex, device):
+                    owner = name
+                    break
+            shares[owner] += value
+    return {name: math.sqrt(value) for name, value in shares.items()}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="noise_report.py")
+    parser.add_argument("--spectrum", required=True)
+    parser.add_argument("--gain", required=True)
+    parser.add_argument("--terms", required=True)
+    parser.add_argument("--op", required=True)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--group", action="append", default=[])
+    arguments = parser.parse_args(argv)
+    try:
+        temperature = arguments.temp
+        if temperature is None:
+            if "SIGNOFF_TEMP" not in os.environ:
+                raise DataError("no temperature: give --temp or SIGNOFF_TEMP")
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        spectrum = read_columns(arguments.spectrum, 2, min_rows=3)
+        gain_rows = read_columns(arguments.gain, 3, min_rows=3)
+        if len(spectrum) != len(gain_rows) or any(
+                abs(a[0] - b[0]) > 1e-6 * a[0] for a, b in zip(spectrum, gain_rows)):
+            raise DataError("spectrum and gain are not on the same frequencies")
+        freq = [row[0] for row in spectrum]
+        gain = [complex(row[1], row[2]) for row in gain_rows]
+        noise = input_noise(freq, [row[1] for row in spectrum], gain)
+        current = read_assignments(arguments.op).get("idd_lna")
+        if current is None:
+            raise DataError("idd_lna missing from the operating point file")
+        nef = noise_efficiency(noise, current, temperature, freq[-1] - freq[0])
+        groups = []
+        for group in arguments.group:
+            name, equals, pattern = group.partition("=")
+            if not equals or not name or not pattern:
+                raise DataError(f"bad group {group!r}")
+            groups.append((name, pattern))
+        terms = read_assignments(arguments.terms)
+        midband = abs(gain[int(np.argmin(np.abs(np.log(np.asarray(freq) / 1e3))))])
+        shares = group_shares(terms, groups)
+    except DataError as error:
+        print(f"noise_report.py: {error}", file=sys.stderr)
+        return 1
+    print(f"vn_in_uvrms = {noise * 1e6:.4g}")
+    print(f"nef = {nef:.4g}")
+    for name, value in shares.items():
+        print(f"share_{name}_uvrms = {value / midband * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

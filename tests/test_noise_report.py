@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_noise_report.py  -  noise referral, NEF and group shares
+# ==============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from noise_report import group_shares, input_noise, noise_efficiency  # noqa: E402
+
+
+def test_flat_spectrum_through_known_gain():
+    freq = np.linspace(300, 7500, 73)
+    noise = input_noise(freq, np.full(freq.size, 1e-5), np.full(freq.size, 100 + 0j))
+    assert noise == pytest.approx(1e-7 * math.sqrt(7200), rel=1e-9)
+
+
+def test_falling_gain_weights_the_edges():
+    freq = np.linspace(300, 7500, 721)
+    gain = 100 / (1 + 1j * freq / 5000)
+    expected = math.sqrt(np.trapezoid((1e-5 / np.abs(gain)) ** 2, freq))
+    assert input_noise(freq, np.full(freq.size, 1e-5), gain) == pytest.approx(expected, rel=1e-9)
+
+
+def test_nef_of_the_plan_budget():
+    # 3.3 uVrms on 8.1 uA over 300 Hz to 7.5 kHz at 27 C gives about 4.3
+    assert noise_efficiency(3.3e-6, 8.1e-6, 27.0, 7200.0) == pytest.approx(4.27, abs=0.02)
+
+
+def test_groups_split_gate_and_channel_and_keep_order():
+    terms = {
+        "onoise_total": 5.0,
+        "onoise_total_n.xa.xin.nsg13_lv_nmos": 5.0,
+        "onoise_total_n.xa.xin.nsg13_lv_nmos_igig": 3.0,
+        "onoise_total_n.xa.xin.nsg13_lv_nmos_flicker": 4.0,
+        "onoise_total_r.xb.r1": 2.0,
+        "onoise_total_r.xb.r1_thermal": 2.0,
+    }
+    for groups in ([("gate", r"\.xin\.@gate"), ("channel", r"\.xin\.@channel")],
+                   [("channel", r"\.xin\.@channel"), ("gate", r"\.xin\.@gate")]):
+        shares = group_shares(terms, groups)
+        assert shares["gate"] == pytest.approx(3.0)
+        assert shares["channel"] == pytest.approx(4.0)
+        assert shares["other"] == pytest.approx(2.0)
+    first_claims = group_shares(terms, [("a", r"xin"), ("b", r"xin")])
+    assert first_claims["a"] == pytest.approx(5.0) and first_claims["b"] == 0.0
+
+
+def write_case(folder, spectrum_rows=None, op_text="idd_lna = 8.1e-06\n"):
+    freq = np.linspace(300, 7500, 11)
+    rows = spectrum_rows if spectrum_rows is not None else [f" {f:.6e} 1e-5\n" for f in freq]
+    (folder / "s.txt").write_text("".join(rows))
+    (folder / "g.txt").write_text("".join(f" {f:.6e} 100 0\n" for f in freq))
+    (folder / "t.txt").write_text("onoise_total = 1e-3\nonoise_total_r.x1.r1 = 1e-3\n")
+    (folder / "o.txt").write_text(op_text)
+    return ["--spectrum", str(folder / "s.txt"), "--gain", str(folder / "g.txt"),
+            "--terms", str(folder / "t.txt"), "--op", str(folder / "o.txt"), "--temp", "27"]
+
+
+def run(arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "noise_report.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    result = run(write_case(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in result.stdout.splitlines()}
+    assert figures["vn_in_uvrms"] == pytest.approx(0.1 * math.sqrt(7200), rel=1e-3)
+    assert figures["share_other_uvrms"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing_current", "missing_file", "short"])
+def test_bad_inputs_fail(tmp_path, damage):
+    if damage == "garbled":
+        arguments = write_case(tmp_path, spectrum_rows=[" 300 1e-5\n", " 400 oops\n", " 500 1e-5\n"])
+    elif damage == "missing_current":
+        arguments = write_case(tmp_path, op_text="idd_other = 1e-6\n")
+    elif damage == "short":
+        arguments = write_case(tmp_path, spectrum_rows=[" 300 1e-5\n"])
+    else:
+        arguments = write_case(tmp_path)
+        (tmp_path / "t.txt").unlink()
+    result = run(arguments)
+    assert result.returncode != 0
+    assert "vn_in_uvrms" not in result.stdout

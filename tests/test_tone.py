@@ -1,0 +1,89 @@
+# ==============================================================================
+# test_tone.py  -  tone, gain and THD fits against known signals
+# ==============================================================================
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from tone import fit_harmonics  # noqa: E402
+from wrdata import DataError  # noqa: E402
+
+
+def uneven_time(stop, points=4000, seed=5):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def write(path, time, vin, vout):
+    with open(path, "w") as handle:
+        for t, a, b in zip(time, vin, vout):
+            handle.write(f" {t:.12e} {a:.12e} {t:.12e} {b:.12e}\n")
+    return path
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "tone.py"), *arguments],
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in stdout.splitlines()}
+
+
+def test_amplitude_on_uneven_steps():
+    time = uneven_time(3e-3)
+    value = 0.37 * np.sin(2 * math.pi * 1e3 * time + 0.4) + 0.6 + 20 * time
+    assert fit_harmonics(time, value, 1e3)[0] == pytest.approx(0.37, rel=1e-3)
+
+
+def test_gain_and_worst_error_in_both_orders(tmp_path):
+    time = uneven_time(8e-3, points=16000)
+    vin = 2.5e-4 * np.sin(2 * math.pi * 1e3 * time)
+    ratio = np.where(time < 4e-3, 100.0, 10 ** (46.7 / 20))
+    vout = ratio * vin
+    path = write(tmp_path / "gain.txt", time, vin, vout)
+    for windows in (["1e-3:3e-3:40", "5e-3:7e-3:46"], ["5e-3:7e-3:46", "1e-3:3e-3:40"]):
+        arguments = ["gain", str(path), "--freq", "1000"]
+        for window in windows:
+            arguments += ["--window", window]
+        result = run(*arguments)
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert values["gain_error_db"] == pytest.approx(0.7, abs=0.01)
+    assert values["gain_1_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_thd_of_known_harmonics(tmp_path):
+    time = uneven_time(5e-3, points=20000)
+    fundamental = 0.25 * np.sin(2 * math.pi * 1e3 * time)
+    vout = fundamental + 0.0025 * np.sin(2 * math.pi * 3e3 * time) + 0.001 * np.cos(2 * math.pi * 2e3 * time)
+    path = write(tmp_path / "thd.txt", time, fundamental, vout)
+    result = run("thd", str(path), "--freq", "1000", "--from", "1e-3", "--to", "5e-3")
+    assert result.returncode == 0, result.stderr
+    expected = 100 * math.hypot(0.0025, 0.001) / 0.25
+    assert figures(result.stdout)["thd_pct"] == pytest.approx(expected, rel=0.01)
+
+
+def test_short_window_fails():
+    time = np.linspace(0, 0.5e-3, 200)
+    with pytest.raises(DataError):
+        fit_harmonics(time, np.sin(2 * math.pi * 1e3 * time), 1e3)
+
+
+def test_missing_garbled_and_outside_inputs_fail(tmp_path):
+    assert run("thd", str(tmp_path / "none.txt"), "--freq", "1000", "--from", "0", "--to", "1e-3").returncode != 0
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" 0 1 0 2\n 1e-3 nan 1e-3 2\n" * 10)
+    assert run("thd", str(bad), "--freq", "1000", "--from", "0", "--to", "1e-3").returncode != 0
+    time = uneven_time(2e-3)
+    path = write(tmp_path / "ok.txt", time, np.sin(6283 * time), np.sin(6283 * time))
+    result = run("gain", str(path), "--freq", "1000", "--window", "1e-3:4e-3:40")
+    assert result.returncode != 0
+    assert "gain_error_db" not in result.stdout
