@@ -11,8 +11,7 @@ vsettle settle 0 0
 vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.nodeset v(xfe.xctrl.xq0.net5)=0 v(xfe.xctrl.xq0.net2)={vdd} v(xfe.xctrl.xq0.net1)={vdd} v(xfe.xctrl.q0)=0
-+        v(xfe.xctrl.xq1.net5)=0 v(xfe.xctrl.xq1.net2)={vdd} v(xfe.xctrl.xq1.net1)={vdd} v(xfe.xctrl.q1)=0
+.include benches/code0.inc
 
 * common-mode source below two differential halves
 vcm    tissue 0     dc 0   ac 0

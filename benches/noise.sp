@@ -13,8 +13,7 @@ vsettle settle 0 0
 vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.nodeset v(xctrl.xq0.net5)=0 v(xctrl.xq0.net2)={vdd} v(xctrl.xq0.net1)={vdd} v(xctrl.q0)=0
-+        v(xctrl.xq1.net5)=0 v(xctrl.xq1.net2)={vdd} v(xctrl.xq1.net1)={vdd} v(xctrl.q1)=0
+.include benches/code0_blocks.inc
 
 * noiseless electrodes; the input source drives in_p alone
 vsrc_p src_p 0 dc 50m ac 1

@@ -6,14 +6,13 @@
 
 vdd  vdd 0 {vdd}
 
-* digital pins held; the register state is set by nodeset on its latch nodes and the run starts from the operating point
+* digital pins held; the register code is set by nodeset, since an operating point has no edges
 vrst   rst_n  0 {vdd}
 vsettle settle 0 0
 vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.nodeset v(xfe.xctrl.xq0.net5)=0 v(xfe.xctrl.xq0.net2)={vdd} v(xfe.xctrl.xq0.net1)={vdd} v(xfe.xctrl.q0)=0
-+        v(xfe.xctrl.xq1.net5)=0 v(xfe.xctrl.xq1.net2)={vdd} v(xfe.xctrl.xq1.net1)={vdd} v(xfe.xctrl.q1)=0
+.include benches/code0.inc
 
 * 2.5 mV peak differential, 1.25 mV on each electrode
 vsrc_p src_p 0 dc 50m sin(50m 1.25m 1k)

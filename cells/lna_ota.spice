@@ -1,0 +1,58 @@
+* ==============================================================================
+* lna_ota.spice  -  LNA two-stage TCR amplifier
+* ==============================================================================
+* The first-stage outputs and the PMOS tail gates are separate ports, so that
+* the loop bench can open the local tail loop. The lna level ties them.
+.subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_gate_p tail_gate_n
+
+* PMOS tail, local common-mode loop
+* Each half takes its gate from one first-stage output. The halves sum the
+* common mode and cancel the difference, so the first-stage outputs settle
+* where the PMOS tail matches the NMOS tail.
+xpt1 ps   tail_gate_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1   ; Vsg about 0.75 V at 3.5 uA, outputs near 0.45 V
+xpt2 ps   tail_gate_n vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+
+* input quad
+xp1  s1n  inp  ps   ps  sg13_lv_pmos w=70u l=2u ng=7     ; 140 um2 against flicker; l=2u lifts Vgs so the stack keeps its Vds at fast_hot
+xp2  s1p  inn  ps   ps  sg13_lv_pmos w=70u l=2u ng=7     ; own n-well on ps removes the body effect
+xn1  s1n  inp  ns   vss sg13_lv_nmos w=70u l=2u ng=7     ; same area and density as the PMOS, gm about 100 uS
+xn2  s1p  inn  ns   vss sg13_lv_nmos w=70u l=2u ng=7
+
+* NMOS tail
+xnt  ns   vbn  vss  vss sg13_lv_nmos w=70u l=2u ng=35    ; 70 units of 100 nA, 3.5 uA a branch
+
+* stack start-up
+* The stack has a second operating point with the gates near 0.1 V. The NMOS
+* pair starves, ps rises, and the PMOS inputs leave saturation with a Vsg of
+* about 0.65 V, where their gate current (about 1 nA) holds the gates down
+* against the gate servo. A collapsed NMOS tail (ns near 0) turns on a pull-up
+* on each gate until the stack conducts again.
+xsd  alarm ns   vss  vss sg13_lv_nmos w=4u l=1u ng=1     ; sinks well over the load with ns above 0.15 V
+xsl  alarm vbp  vdd  vdd sg13_lv_pmos w=0.3u l=10u ng=1  ; about 6 nA
+xsin rescue alarm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xsip rescue alarm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+xsup inp  rescue vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1  ; about 1 uA when on, femtoamperes at Vsg = 0
+xsun inn  rescue vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
+
+* second stage
+* A source-coupled PMOS pair rather than two grounded drivers: its common
+* source is a virtual ground for the signal, so the drivers run in weak
+* inversion at the first-stage output level, and the long NMOS loads keep the
+* gain that the thin-oxide NMOS input devices lose in the first stage.
+xpt3 t2   vbp  vdd  vdd sg13_lv_pmos w=10u l=2u ng=10    ; 10 units, 0.5 uA a side
+xpd1 outp s1n  t2   t2  sg13_lv_pmos w=20u l=2u ng=2     ; weak inversion, gm2 about 15 uS
+xpd2 outn s1p  t2   t2  sg13_lv_pmos w=20u l=2u ng=2
+xnl1 outp cmo  vss  vss sg13_lv_nmos w=5u l=8u ng=5      ; 5 units of the output loop's 1u/8u diode, long against DIBL
+xnl2 outn cmo  vss  vss sg13_lv_nmos w=5u l=8u ng=5
+
+* Miller compensation
+* The series resistor is about 1/gm of the second stage and moves the
+* right-half-plane zero out of the loop band.
+xrz1 s1n  zp   vss rhigh w=0.5u l=25u                   ; about 70 kOhm
+xrz2 s1p  zn   vss rhigh w=0.5u l=25u
+xcc1 zp   outp cap_cmim w=68u l=68u                      ; about 7 pF, with xcc3 sets the 14 kHz closed-loop corner
+xcc3 zp   outp cap_cmim w=68u l=68u
+xcc2 zn   outn cap_cmim w=68u l=68u
+xcc4 zn   outn cap_cmim w=68u l=68u
+
+.ends lna_ota
