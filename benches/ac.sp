@@ -13,6 +13,7 @@ vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
 .include benches/code0.inc
+.include benches/guess_top.inc
 
 * electrodes, 50 mV apart, driven differentially
 vsrc_p src_p 0 dc 50m ac 0.5

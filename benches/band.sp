@@ -13,6 +13,7 @@ vload  load   0 0
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
 .include benches/code3.inc
+.include benches/guess_top.inc
 
 vsrc_p src_p 0 dc 50m ac 0.5
 vsrc_n src_n 0 dc 0   ac 0.5 180

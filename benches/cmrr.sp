@@ -12,6 +12,7 @@ vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
 .include benches/code0.inc
+.include benches/guess_top.inc
 
 * common-mode source below two differential halves
 vcm    tissue 0     dc 0   ac 0

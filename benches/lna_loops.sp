@@ -12,6 +12,7 @@ vload  load   0 0
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
 .include benches/code3_blocks.inc
+.include benches/guess_lna_loops.inc
 
 vsrc_p src_p 0 dc 50m
 vsrc_n src_n 0 dc 0

@@ -14,6 +14,7 @@ vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
 .include benches/code0_blocks.inc
+.include benches/guess_blocks.inc
 
 * noiseless electrodes; the input source drives in_p alone
 vsrc_p src_p 0 dc 50m ac 1

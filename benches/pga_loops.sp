@@ -17,6 +17,7 @@ vload   load   0 0
 vgain0  gain0  0 0
 vgain1  gain1  0 0
 .include benches/code0_blocks.inc
+.include benches/guess_pga_loops.inc
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 
 * electrodes, 50 mV apart
@@ -39,9 +40,9 @@ xnet  vdd 0 lna_p lna_n sum_p sum_n out_p out_n en1 en1_b en2 en2_b en3 en3_b
 
 * Each loop has a series voltage source (return side to forward side) and a
 * current source into the forward side, and its gain is taken by double
-* injection, T = (Tv Ti - 1) / (Tv + Ti + 2). The amplifier gates are about a
-* fifth of the network's capacitance, enough to move voltage injection alone
-* by a few degrees.
+* injection, T = (Tv Ti - 1) / (Tv + Ti + 2). The amplifier gates load the
+* network by about a quarter of its capacitance, which moves the margin from
+* voltage injection alone by about 3 degrees.
 
 * differential: network summing nodes to the amplifier inputs
 vdm_p ota_p   sum_p 0
@@ -59,6 +60,7 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
+save sum_p sum_n vcm out_p out_n ota_p ota_n sense_p sense_n vdm_p#branch vdm_n#branch vcm_p#branch vcm_n#branch
 op
 let sum_offset_mv = 1000 * ((v(sum_p) + v(sum_n)) / 2 - v(vcm))
 let out_cm_v      = (v(out_p) + v(out_n)) / 2

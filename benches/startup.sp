@@ -1,47 +1,48 @@
-* startup.sp  -  LNA tail current after a supply ramp, 10 us and 1 ms
+* startup.sp  -  LNA tail current after 10 us and 1 ms supply ramps
 .include cells/lna.spice
 .include cells/pga.spice
 .include cells/frontend.spice
 .include benches/fixture.spice
 
-.param ramp = 10u
+* Two copies of the front end, one for each ramp, share the run. Each supply
+* ramps from zero with rst_n low, and rst_n is released 200 us after its ramp.
 
-* supply ramps from zero with rst_n low, reset released 50 us after the ramp
-vdd  vdd   0 pwl(0 0 {ramp} {vdd})
-vrst rst_n 0 pwl(0 0 {ramp + 50u} 0 {ramp + 50.002u} {vdd})
-vsettle settle 0 0
-vload  load   0 0
-vgain0 gain0  0 0
-vgain1 gain1  0 0
+* ------------------------------------------------------------------------------
+* 10 us ramp
+* ------------------------------------------------------------------------------
+vdd_f  vdd_f  0 pwl(0 0 10u {vdd})
+vrst_f rst_f  0 pwl(0 0 210u 0 210.002u {vdd})
+vsrc_pf src_pf 0 dc 50m
+xel_pf src_pf in_pf electrode
+xel_nf 0      in_nf electrode
+xfe_f  vdd_f 0 in_pf in_nf out_pf out_nf 0 0 0 rst_f 0 frontend
+cload_pf out_pf 0 2p
+cload_nf out_nf 0 2p
 
-vsrc_p src_p 0 dc 50m
-vsrc_n src_n 0 dc 0
-xel_p src_p in_p electrode
-xel_n src_n in_n electrode
-
-xfe vdd 0 in_p in_n out_p out_n gain0 gain1 load rst_n settle frontend
-cload_p out_p 0 2p
-cload_n out_n 0 2p
+* ------------------------------------------------------------------------------
+* 1 ms ramp
+* ------------------------------------------------------------------------------
+vdd_s  vdd_s  0 pwl(0 0 1m {vdd})
+vrst_s rst_s  0 pwl(0 0 1.2m 0 1.200002m {vdd})
+vsrc_ps src_ps 0 dc 50m
+xel_ps src_ps in_ps electrode
+xel_ns 0      in_ns electrode
+xfe_s  vdd_s 0 in_ps in_ns out_ps out_ns 0 0 0 rst_s 0 frontend
+cload_ps out_ps 0 2p
+cload_ns out_ns 0 2p
 
 .control
-save TAILPROBE
-tran 0.5u 0.5m 0 2u uic
-meas tran tail_fast avg TAILPROBE from=0.4m to=0.5m
+save @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[ids] @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[ids]
+tran 2u 1.6m 0 5u uic
+meas tran tail_fast avg @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[ids] from=1.5m to=1.6m
+meas tran tail_slow avg @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[ids] from=1.5m to=1.6m
 let tail_fast_ua = 1e6 * abs(tail_fast)
-echo "tail_fast_ua = $&tail_fast_ua"
-
-alterparam ramp = 1m
-reset
-tran 5u 1.5m 0 10u uic
-meas tran tail_slow avg TAILPROBE from=1.4m to=1.5m
 let tail_slow_ua = 1e6 * abs(tail_slow)
+echo "tail_fast_ua = $&tail_fast_ua"
 echo "tail_slow_ua = $&tail_slow_ua"
 
 * worst of the two ramps
-let tail_ua = tail_slow_ua
-if tran1.tail_fast_ua < tail_slow_ua
-  let tail_ua = tran1.tail_fast_ua
-end
+let tail_ua = min(tail_fast_ua, tail_slow_ua)
 echo "tail_ua = $&tail_ua"
 .endc
 .end

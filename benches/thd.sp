@@ -13,6 +13,7 @@ vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
 .include benches/code0.inc
+.include benches/guess_top.inc
 
 * 2.5 mV peak differential, 1.25 mV on each electrode
 vsrc_p src_p 0 dc 50m sin(50m 1.25m 1k)

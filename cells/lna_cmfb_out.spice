@@ -15,7 +15,7 @@ xpb2 cmo   vg_ref tb  vdd sg13_lv_pmos w=2u l=1u ng=1
 * The reference side's diode drives the second-stage loads of lna_ota
 * directly: a rising output common mode steers current into it, and the
 * loads sink more.
-xns  sense sense  vss vss sg13_lv_nmos w=1u l=8u ng=1   ; balances the drains of the sense devices
-xnr  cmo   cmo    vss vss sg13_lv_nmos w=1u l=8u ng=1   ; one unit of the loads in lna_ota
+xns  sense sense  vss vss sg13_lv_nmos w=1u l=16u ng=1  ; balances the drains of the sense devices
+xnr  cmo   cmo    vss vss sg13_lv_nmos w=1u l=16u ng=1  ; one unit of the loads in lna_ota
 
 .ends lna_cmfb_out

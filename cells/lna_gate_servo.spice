@@ -13,11 +13,11 @@ xpr1 dref  vg_ref  ts  vdd sg13_lv_pmos w=2u l=2u ng=1
 xpr2 dref  vg_ref  ts  vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * sink bias, rises with the gate common mode
-xnr  dref  dref    vss vss sg13_lv_nmos w=40u l=1u ng=4   ; W/L 40 against the sinks' 1/200; the long sinks add a factor of about 4
+xnr  dref  dref    vss vss sg13_lv_nmos w=80u l=1u ng=8   ; W/L 80 against the sinks' 1/200, about 30 pA each at balance, the net gate current at tt
 
 * source bias, falls with the gate common mode
 xns  dsen  dsen    vss vss sg13_lv_nmos w=40u l=1u ng=4
-xnm  dsrc  dsen    vss vss sg13_lv_nmos w=40u l=1u ng=4
+xnm  dsrc  dsen    vss vss sg13_lv_nmos w=4u l=1u ng=1    ; a tenth, so the sources idle near 3 pA and the sinks carry the net gate current
 xpd  dsrc  dsrc    vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; W/L 40 against the sources' 1/200
 
 * gate current sources

@@ -23,16 +23,19 @@ xnt  ns   vbn  vss  vss sg13_lv_nmos w=70u l=2u ng=35    ; 70 units of 100 nA, 3
 
 * stack start-up
 * The stack has a second operating point with the gates near 0.1 V. The NMOS
-* pair starves, ps rises, and the PMOS inputs leave saturation with a Vsg of
-* about 0.65 V, where their gate current (about 1 nA) holds the gates down
-* against the gate servo. A collapsed NMOS tail (ns near 0) turns on a pull-up
-* on each gate until the stack conducts again.
-xsd  alarm ns   vss  vss sg13_lv_nmos w=4u l=1u ng=1     ; sinks well over the load with ns above 0.15 V
-xsl  alarm vbp  vdd  vdd sg13_lv_pmos w=0.3u l=10u ng=1  ; about 6 nA
-xsin rescue alarm vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xsip rescue alarm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-xsup inp  rescue vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1  ; about 1 uA when on, femtoamperes at Vsg = 0
-xsun inn  rescue vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
+* pair starves, the outputs rise to ps, and the PMOS inputs leave saturation
+* with a Vsg of about 0.65 V, where their gate current (about 1 nA) holds the
+* gates down against the gate servo. Only in that state does ps meet the
+* first-stage outputs, so xsda and xsdb let alarm fall, and xsup and xsun
+* pull the gates up until the PMOS pair has its drain voltage back. With high
+* gates ps stays well above the outputs and the pull-ups stay off.
+xsda alarm  s1p    ps  ps  sg13_lv_pmos w=0.5u l=1u ng=1    ; tens of nA with the PMOS pair in saturation
+xsdb alarm  s1n    ps  ps  sg13_lv_pmos w=0.5u l=1u ng=1
+xsdl alarm  vbn    vss vss sg13_lv_nmos w=0.3u l=10u ng=1   ; about 6 nA
+xsin rescue alarm  vss vss sg13_lv_nmos w=1u l=1u ng=1
+xsip rescue vbp    vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1   ; about 6 nA
+xsup vdd    rescue inp vss sg13_lv_nmos w=0.15u l=4u ng=1   ; followers, off with their gate at 0 V below the LNA gates
+xsun vdd    rescue inn vss sg13_lv_nmos w=0.15u l=4u ng=1
 
 * second stage
 * A source-coupled PMOS pair rather than two grounded drivers: its common
@@ -42,8 +45,8 @@ xsun inn  rescue vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1
 xpt3 t2   vbp  vdd  vdd sg13_lv_pmos w=10u l=2u ng=10    ; 10 units, 0.5 uA a side
 xpd1 outp s1n  t2   t2  sg13_lv_pmos w=20u l=2u ng=2     ; weak inversion, gm2 about 15 uS
 xpd2 outn s1p  t2   t2  sg13_lv_pmos w=20u l=2u ng=2
-xnl1 outp cmo  vss  vss sg13_lv_nmos w=5u l=8u ng=5      ; 5 units of the output loop's 1u/8u diode, long against DIBL
-xnl2 outn cmo  vss  vss sg13_lv_nmos w=5u l=8u ng=5
+xnl1 outp cmo  vss  vss sg13_lv_nmos w=5u l=16u ng=5     ; 5 units of the output loop's 1u/16u diode, long against DIBL
+xnl2 outn cmo  vss  vss sg13_lv_nmos w=5u l=16u ng=5
 
 * Miller compensation
 * The series resistor is about 1/gm of the second stage and moves the

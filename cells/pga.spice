@@ -16,9 +16,9 @@ xnet  vdd vss in_p in_n sum_p sum_n out_p out_n en1 en1_b en2 en2_b en3 en3_b se
 * ------------------------------------------------------------------------------
 * Capacitor network, switches and wire loads
 * ------------------------------------------------------------------------------
-* Kept apart from the amplifier so that the loop bench can open the loops at
-* the amplifier outputs. Each side feeds back crosswise (sum_p to out_n), so
-* out_p follows in_p.
+* Kept apart from the amplifier so that the loop bench can open the loops
+* between the network and the amplifiers. Each side feeds back crosswise
+* (sum_p to out_n), so out_p follows in_p.
 .subckt pga_network vdd vss in_p in_n sum_p sum_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle settle_b vg_ref vcm vb_prg
 
 * always-on unit
