@@ -29,8 +29,8 @@ xnt  ns   vbn  vss  vss sg13_lv_nmos w=70u l=2u ng=35    ; 70 units of 100 nA, 3
 * first-stage outputs, so xsda and xsdb let alarm fall, and xsup and xsun
 * pull the gates up until the PMOS pair has its drain voltage back. With high
 * gates ps stays well above the outputs and the pull-ups stay off.
-xsda alarm  s1p    ps  ps  sg13_lv_pmos w=0.5u l=1u ng=1    ; tens of nA with the PMOS pair in saturation
-xsdb alarm  s1n    ps  ps  sg13_lv_pmos w=0.5u l=1u ng=1
+xsda alarm  s1p    ps  ps  sg13_lv_pmos w=4u l=1u ng=1      ; tens of nA with 0.15 V across the PMOS pair, 0.2 nA with none
+xsdb alarm  s1n    ps  ps  sg13_lv_pmos w=4u l=1u ng=1
 xsdl alarm  vbn    vss vss sg13_lv_nmos w=0.3u l=10u ng=1   ; about 6 nA
 xsin rescue alarm  vss vss sg13_lv_nmos w=1u l=1u ng=1
 xsip rescue vbp    vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1   ; about 6 nA

@@ -7,9 +7,11 @@
 Direct Newton fails on the whole front end from a cold start, and gmin stepping, which
 ngspice tries next, drops every nodeset, so the gain register comes up in either state.
 A start near the solution lets Newton converge directly and keeps the register code of
-benches/code*.inc. The guess is the operating point with rst_n low, where the register
-and the LNA gates are defined without any nodeset, at each corner of the locked limits;
-the value is chosen by the corner's supply in the deck.
+benches/code*.inc. The guess starts from the operating point with rst_n low, where the
+register and the LNA gates are defined without any nodeset, and follows a DC sweep of
+rst_n up to vdd, each point starting from the last, so it ends at the released
+operating point with the register cleared. It is made at each corner of the locked
+limits, and the deck picks the value by the corner's supply.
 
     op_guess.py [--out benches]
 
@@ -92,12 +94,13 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 .control
 set num_threads=1
-op
-print all
+set filetype=ascii
+dc vrst 0 VDD STEP
+write dump.raw
 .endc
 .end
 """]
-    return "\n".join(lines)
+    return "\n".join(lines).replace("VDD STEP", f"{corner['vdd']} {corner['vdd'] / 12:.6g}")
 
 
 def solve(corner, folder):
@@ -112,14 +115,39 @@ def solve(corner, folder):
             handle.write(f"osdi {osdi}/{model}\n")
     run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
     text = run.stdout + run.stderr
-    if run.returncode or re.search(r"stepping failed|Transient op|could not|rror", text):
+    raw = os.path.join(folder, "dump.raw")
+    if run.returncode or re.search(r"stepping failed|Transient op|could not|rror", text) or not os.path.exists(raw):
         return None
-    values = {}
-    for match in re.finditer(r"^([a-z0-9_.#]+) = (\S+)$", text, re.M):
-        name, value = match.groups()
-        if not SKIP.search(name):
-            values[name] = float(value)
+    values = {name: value for name, value in last_point(raw).items() if not SKIP.search(name)}
+    os.remove(raw)
     return values or None
+
+
+def last_point(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    names, start = [], None
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            start = index + 1
+        elif line.startswith("Values:"):
+            body = lines[index + 1:]
+            break
+        elif start is not None:
+            fields = line.split()
+            names.append(fields[1].lower())
+    else:
+        return {}
+    tokens = " ".join(body).split()
+    width = len(names) + 1
+    point = tokens[-width:]
+    values = {}
+    for name, value in zip(names, point[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match:
+            values[match.group(1)] = float(value)
+    return values
 
 
 def rename(node, naming, bench):
