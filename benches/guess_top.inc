@@ -2,119 +2,127 @@
 * guess_top.inc  -  operating-point guess, slow_cold : tt : fast_hot by vdd
 * ==============================================================================
 * Written by scripts/op_guess.py; edit that script, not this file.
-.nodeset v(xfe.lna_n)={vdd < 1.14 ? 0.4426 : vdd < 1.26 ? 0.4426 : 0.4947}
-.nodeset v(xfe.lna_p)={vdd < 1.14 ? 0.4424 : vdd < 1.26 ? 0.4424 : 0.4944}
-.nodeset v(xfe.vb_prg)={vdd < 1.14 ? 0.3645 : vdd < 1.26 ? 0.3645 : 0.5413}
-.nodeset v(xfe.vb_prl)={vdd < 1.14 ? 0.2980 : vdd < 1.26 ? 0.2980 : 0.4832}
-.nodeset v(xfe.vbn)={vdd < 1.14 ? 0.2152 : vdd < 1.26 ? 0.2152 : 0.1531}
-.nodeset v(xfe.vbp)={vdd < 1.14 ? 0.8226 : vdd < 1.26 ? 0.8226 : 1.0018}
-.nodeset v(xfe.vcm)={vdd < 1.14 ? 0.6000 : vdd < 1.26 ? 0.6000 : 0.6600}
-.nodeset v(xfe.vg_ref)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4984}
-.nodeset v(xfe.xbias.avg)={vdd < 1.14 ? 0.4517 : vdd < 1.26 ? 0.4517 : 0.5088}
-.nodeset v(xfe.xbias.avgc)={vdd < 1.14 ? 0.2441 : vdd < 1.26 ? 0.2441 : 0.1959}
-.nodeset v(xfe.xbias.cdiode)={vdd < 1.14 ? 0.2118 : vdd < 1.26 ? 0.2118 : 0.1414}
-.nodeset v(xfe.xbias.ctail)={vdd < 1.14 ? 0.7517 : vdd < 1.26 ? 0.7517 : 0.7339}
-.nodeset v(xfe.xbias.dega1)={vdd < 1.14 ? 0.7408 : vdd < 1.26 ? 0.7408 : 0.6004}
-.nodeset v(xfe.xbias.dega2)={vdd < 1.14 ? 0.7452 : vdd < 1.26 ? 0.7452 : 0.6506}
-.nodeset v(xfe.xbias.degb1)={vdd < 1.14 ? 0.7689 : vdd < 1.26 ? 0.7689 : 0.8596}
-.nodeset v(xfe.xbias.degb2)={vdd < 1.14 ? 0.7615 : vdd < 1.26 ? 0.7615 : 0.8062}
-.nodeset v(xfe.xbias.fdiode)={vdd < 1.14 ? 0.2135 : vdd < 1.26 ? 0.2135 : 0.1503}
-.nodeset v(xfe.xbias.ftail)={vdd < 1.14 ? 0.7535 : vdd < 1.26 ? 0.7535 : 0.7369}
-.nodeset v(xfe.xbias.gdiode)={vdd < 1.14 ? 0.1307 : vdd < 1.26 ? 0.1307 : 0.0811}
-.nodeset v(xfe.xbias.gsrc)={vdd < 1.14 ? 0.5979 : vdd < 1.26 ? 0.5979 : 0.6534}
-.nodeset v(xfe.xbias.gtail)={vdd < 1.14 ? 0.7891 : vdd < 1.26 ? 0.7891 : 0.7690}
-.nodeset v(xfe.xbias.ldiode)={vdd < 1.14 ? 0.1310 : vdd < 1.26 ? 0.1310 : 0.0813}
-.nodeset v(xfe.xbias.lsrc)={vdd < 1.14 ? 0.4442 : vdd < 1.26 ? 0.4442 : 0.4925}
-.nodeset v(xfe.xbias.ltail)={vdd < 1.14 ? 0.6353 : vdd < 1.26 ? 0.6353 : 0.6085}
-.nodeset v(xfe.xbias.midb)={vdd < 1.14 ? 0.8233 : vdd < 1.26 ? 0.8233 : 1.0022}
-.nodeset v(xfe.xbias.ncore)={vdd < 1.14 ? 0.2154 : vdd < 1.26 ? 0.2154 : 0.1532}
-.nodeset v(xfe.xbias.pcore)={vdd < 1.14 ? 0.8255 : vdd < 1.26 ? 0.8255 : 1.0062}
-.nodeset v(xfe.xbias.r1)={vdd < 1.14 ? 0.0655 : vdd < 1.26 ? 0.0655 : 0.0809}
-.nodeset v(xfe.xbias.r2)={vdd < 1.14 ? 0.0562 : vdd < 1.26 ? 0.0562 : 0.0693}
-.nodeset v(xfe.xbias.r3)={vdd < 1.14 ? 0.0468 : vdd < 1.26 ? 0.0468 : 0.0578}
-.nodeset v(xfe.xbias.r4)={vdd < 1.14 ? 0.0374 : vdd < 1.26 ? 0.0374 : 0.0462}
-.nodeset v(xfe.xbias.r5)={vdd < 1.14 ? 0.0281 : vdd < 1.26 ? 0.0281 : 0.0347}
-.nodeset v(xfe.xbias.r6)={vdd < 1.14 ? 0.0187 : vdd < 1.26 ? 0.0187 : 0.0231}
-.nodeset v(xfe.xbias.r7)={vdd < 1.14 ? 0.0094 : vdd < 1.26 ? 0.0094 : 0.0116}
-.nodeset v(xfe.xbias.rtop)={vdd < 1.14 ? 0.0749 : vdd < 1.26 ? 0.0749 : 0.0924}
-.nodeset v(xfe.xbias.srcaa)={vdd < 1.14 ? 0.7364 : vdd < 1.26 ? 0.7364 : 0.5502}
-.nodeset v(xfe.xbias.srcax)={vdd < 1.14 ? 0.7495 : vdd < 1.26 ? 0.7495 : 0.7008}
-.nodeset v(xfe.xbias.srcbb)={vdd < 1.14 ? 0.7764 : vdd < 1.26 ? 0.7764 : 0.9131}
-.nodeset v(xfe.xbias.srcbx)={vdd < 1.14 ? 0.7540 : vdd < 1.26 ? 0.7540 : 0.7528}
-.nodeset v(xfe.xbias.stacka)={vdd < 1.14 ? 0.4298 : vdd < 1.26 ? 0.4298 : 0.2980}
-.nodeset v(xfe.xbias.stackb)={vdd < 1.14 ? 0.4745 : vdd < 1.26 ? 0.4745 : 0.7164}
-.nodeset v(xfe.xbias.stackbc)={vdd < 1.14 ? 0.2460 : vdd < 1.26 ? 0.2460 : 0.2038}
-.nodeset v(xfe.xbias.start)={vdd < 1.14 ? 0.0001 : vdd < 1.26 ? 0.0001 : 0.0009}
-.nodeset v(xfe.xbias.sumin)={vdd < 1.14 ? 0.1969 : vdd < 1.26 ? 0.1969 : 0.1429}
-.nodeset v(xfe.xbias.trickle)={vdd < 1.14 ? 0.9276 : vdd < 1.26 ? 0.9276 : 1.1624}
-.nodeset v(xfe.xbias.up1)={vdd < 1.14 ? 0.8523 : vdd < 1.26 ? 0.8523 : 0.9402}
-.nodeset v(xfe.xbias.up2)={vdd < 1.14 ? 0.4523 : vdd < 1.26 ? 0.4523 : 0.5002}
-.nodeset v(xfe.xbias.vbpc)={vdd < 1.14 ? 0.2565 : vdd < 1.26 ? 0.2565 : 0.2102}
-.nodeset v(xfe.xbias.vgcopy)={vdd < 1.14 ? 0.4458 : vdd < 1.26 ? 0.4458 : 0.4992}
-.nodeset v(xfe.xlna.cmo)={vdd < 1.14 ? 0.2728 : vdd < 1.26 ? 0.2728 : 0.2443}
-.nodeset v(xfe.xlna.gate_n)={vdd < 1.14 ? 0.4284 : vdd < 1.26 ? 0.4284 : 0.3465}
-.nodeset v(xfe.xlna.gate_p)={vdd < 1.14 ? 0.4284 : vdd < 1.26 ? 0.4284 : 0.3465}
-.nodeset v(xfe.xlna.s1n)={vdd < 1.14 ? 0.4275 : vdd < 1.26 ? 0.4275 : 0.5223}
-.nodeset v(xfe.xlna.s1p)={vdd < 1.14 ? 0.4275 : vdd < 1.26 ? 0.4275 : 0.5223}
-.nodeset v(xfe.xlna.xcmfb.sense)={vdd < 1.14 ? 0.2778 : vdd < 1.26 ? 0.2778 : 0.2523}
-.nodeset v(xfe.xlna.xcmfb.ta)={vdd < 1.14 ? 0.8129 : vdd < 1.26 ? 0.8129 : 0.8142}
-.nodeset v(xfe.xlna.xcmfb.tb)={vdd < 1.14 ? 0.8131 : vdd < 1.26 ? 0.8131 : 0.8143}
-.nodeset v(xfe.xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.3009 : vdd < 1.26 ? 0.3009 : 0.4822}
-.nodeset v(xfe.xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.3010 : vdd < 1.26 ? 0.3010 : 0.4827}
-.nodeset v(xfe.xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.3024 : 0.4823}
-.nodeset v(xfe.xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.4319 : vdd < 1.26 ? 0.4319 : 0.4348}
-.nodeset v(xfe.xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.4391 : vdd < 1.26 ? 0.4391 : 0.4829}
-.nodeset v(xfe.xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.4356 : vdd < 1.26 ? 0.4356 : 0.4677}
-.nodeset v(xfe.xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.3009 : vdd < 1.26 ? 0.3009 : 0.4822}
-.nodeset v(xfe.xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.3009 : vdd < 1.26 ? 0.3009 : 0.4828}
-.nodeset v(xfe.xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.3024 : 0.4823}
-.nodeset v(xfe.xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.4320 : vdd < 1.26 ? 0.4320 : 0.4350}
-.nodeset v(xfe.xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.4393 : vdd < 1.26 ? 0.4393 : 0.4832}
-.nodeset v(xfe.xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.4357 : vdd < 1.26 ? 0.4357 : 0.4680}
-.nodeset v(xfe.xlna.xota.alarm)={vdd < 1.14 ? 0.7850 : vdd < 1.26 ? 0.7850 : 0.0441}
-.nodeset v(xfe.xlna.xota.ns)={vdd < 1.14 ? 0.2371 : vdd < 1.26 ? 0.2371 : 0.2234}
-.nodeset v(xfe.xlna.xota.ps)={vdd < 1.14 ? 0.7859 : vdd < 1.26 ? 0.7859 : 0.6419}
-.nodeset v(xfe.xlna.xota.rescue)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.2706}
-.nodeset v(xfe.xlna.xota.t2)={vdd < 1.14 ? 0.7542 : vdd < 1.26 ? 0.7542 : 0.7827}
-.nodeset v(xfe.xlna.xota.zn)={vdd < 1.14 ? 0.4275 : vdd < 1.26 ? 0.4275 : 0.5223}
-.nodeset v(xfe.xlna.xota.zp)={vdd < 1.14 ? 0.4275 : vdd < 1.26 ? 0.4275 : 0.5223}
-.nodeset v(xfe.xlna.xservo.dref)={vdd < 1.14 ? 0.0273 : vdd < 1.26 ? 0.0273 : 0.0002}
-.nodeset v(xfe.xlna.xservo.dsen)={vdd < 1.14 ? 0.0546 : vdd < 1.26 ? 0.0546 : 0.0157}
-.nodeset v(xfe.xlna.xservo.dsrc)={vdd < 1.14 ? 1.0455 : vdd < 1.26 ? 1.0455 : 1.2097}
-.nodeset v(xfe.xlna.xservo.ts)={vdd < 1.14 ? 0.8011 : vdd < 1.26 ? 0.8011 : 0.7035}
-.nodeset v(xfe.xpga.cmc)={vdd < 1.14 ? 0.2218 : vdd < 1.26 ? 0.2218 : 0.1642}
-.nodeset v(xfe.xpga.sum_n)={vdd < 1.14 ? 0.6103 : vdd < 1.26 ? 0.6103 : 0.6934}
-.nodeset v(xfe.xpga.sum_p)={vdd < 1.14 ? 0.6103 : vdd < 1.26 ? 0.6103 : 0.6934}
-.nodeset v(xfe.xpga.xcmfb.ref)={vdd < 1.14 ? 0.8239 : vdd < 1.26 ? 0.8239 : 0.9957}
-.nodeset v(xfe.xpga.xcmfb.sense)={vdd < 1.14 ? 0.8171 : vdd < 1.26 ? 0.8171 : 0.9916}
-.nodeset v(xfe.xpga.xcmfb.tail1)={vdd < 1.14 ? 0.3199 : vdd < 1.26 ? 0.3199 : 0.4115}
-.nodeset v(xfe.xpga.xcmfb.tail2)={vdd < 1.14 ? 0.3199 : vdd < 1.26 ? 0.3199 : 0.4115}
-.nodeset v(xfe.xpga.xnet.p1n)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p1p)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p2an)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p2ap)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p2bn)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p2bp)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3an)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3ap)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3bn)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3bp)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3cn)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3cp)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3dn)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3dp)={vdd < 1.14 ? 0.4452 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.3728 : vdd < 1.26 ? 0.3728 : 0.5457}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.3728 : vdd < 1.26 ? 0.3728 : 0.5454}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.3769 : vdd < 1.26 ? 0.3769 : 0.5477}
-.nodeset v(xfe.xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.6096 : vdd < 1.26 ? 0.6096 : 0.6879}
-.nodeset v(xfe.xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.6079 : vdd < 1.26 ? 0.6079 : 0.6735}
-.nodeset v(xfe.xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.6087 : vdd < 1.26 ? 0.6087 : 0.6815}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.3728 : vdd < 1.26 ? 0.3728 : 0.5457}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.3727 : vdd < 1.26 ? 0.3727 : 0.5454}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.3768 : vdd < 1.26 ? 0.3768 : 0.5477}
-.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.6096 : vdd < 1.26 ? 0.6096 : 0.6879}
-.nodeset v(xfe.xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.6079 : vdd < 1.26 ? 0.6079 : 0.6735}
-.nodeset v(xfe.xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.6087 : vdd < 1.26 ? 0.6087 : 0.6815}
-.nodeset v(xfe.xpga.xota.d1n)={vdd < 1.14 ? 0.8778 : vdd < 1.26 ? 0.8778 : 1.0609}
-.nodeset v(xfe.xpga.xota.d1p)={vdd < 1.14 ? 0.8778 : vdd < 1.26 ? 0.8778 : 1.0609}
-.nodeset v(xfe.xpga.xota.tail)={vdd < 1.14 ? 0.4931 : vdd < 1.26 ? 0.4931 : 0.6406}
+.nodeset v(xfe.lna_n)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4423 : 0.4946}
+.nodeset v(xfe.lna_p)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4427 : 0.4945}
+.nodeset v(xfe.vb_prg)={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.1948 : 0.0615}
+.nodeset v(xfe.vb_prl)={vdd < 1.14 ? 0.2342 : vdd < 1.26 ? 0.1180 : 0.0133}
+.nodeset v(xfe.vbn)={vdd < 1.14 ? 0.2722 : vdd < 1.26 ? 0.2152 : 0.1531}
+.nodeset v(xfe.vbp)={vdd < 1.14 ? 0.6511 : vdd < 1.26 ? 0.8226 : 1.0018}
+.nodeset v(xfe.vcm)={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6600}
+.nodeset v(xfe.vg_ref)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4984}
+.nodeset v(xfe.xbias.agd)={vdd < 1.14 ? 0.2508 : vdd < 1.26 ? 0.1923 : 0.1301}
+.nodeset v(xfe.xbias.agt)={vdd < 1.14 ? 0.5803 : vdd < 1.26 ? 0.6677 : 0.7667}
+.nodeset v(xfe.xbias.ald)={vdd < 1.14 ? 0.2519 : vdd < 1.26 ? 0.1937 : 0.1448}
+.nodeset v(xfe.xbias.alt)={vdd < 1.14 ? 0.5133 : vdd < 1.26 ? 0.5999 : 0.6812}
+.nodeset v(xfe.xbias.avg)={vdd < 1.14 ? 0.3976 : vdd < 1.26 ? 0.4517 : 0.5088}
+.nodeset v(xfe.xbias.avgc)={vdd < 1.14 ? 0.2893 : vdd < 1.26 ? 0.2441 : 0.1959}
+.nodeset v(xfe.xbias.cdiode)={vdd < 1.14 ? 0.2765 : vdd < 1.26 ? 0.2118 : 0.1414}
+.nodeset v(xfe.xbias.ctail)={vdd < 1.14 ? 0.7588 : vdd < 1.26 ? 0.7517 : 0.7339}
+.nodeset v(xfe.xbias.dega1)={vdd < 1.14 ? 0.8526 : vdd < 1.26 ? 0.7408 : 0.6004}
+.nodeset v(xfe.xbias.dega2)={vdd < 1.14 ? 0.8116 : vdd < 1.26 ? 0.7452 : 0.6506}
+.nodeset v(xfe.xbias.degb1)={vdd < 1.14 ? 0.6659 : vdd < 1.26 ? 0.7689 : 0.8596}
+.nodeset v(xfe.xbias.degb2)={vdd < 1.14 ? 0.7041 : vdd < 1.26 ? 0.7615 : 0.8062}
+.nodeset v(xfe.xbias.fdiode)={vdd < 1.14 ? 0.2713 : vdd < 1.26 ? 0.2135 : 0.1503}
+.nodeset v(xfe.xbias.fgs)={vdd < 1.14 ? 0.2178 : vdd < 1.26 ? 0.3646 : 0.5334}
+.nodeset v(xfe.xbias.fls)={vdd < 1.14 ? 0.1496 : vdd < 1.26 ? 0.2953 : 0.4330}
+.nodeset v(xfe.xbias.ftail)={vdd < 1.14 ? 0.7600 : vdd < 1.26 ? 0.7535 : 0.7369}
+.nodeset v(xfe.xbias.gdiode)={vdd < 1.14 ? 0.1760 : vdd < 1.26 ? 0.1307 : 0.0811}
+.nodeset v(xfe.xbias.gsrc)={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5979 : 0.6534}
+.nodeset v(xfe.xbias.gtail)={vdd < 1.14 ? 0.7897 : vdd < 1.26 ? 0.7891 : 0.7690}
+.nodeset v(xfe.xbias.ldiode)={vdd < 1.14 ? 0.1764 : vdd < 1.26 ? 0.1310 : 0.0813}
+.nodeset v(xfe.xbias.lsrc)={vdd < 1.14 ? 0.3950 : vdd < 1.26 ? 0.4442 : 0.4925}
+.nodeset v(xfe.xbias.ltail)={vdd < 1.14 ? 0.6448 : vdd < 1.26 ? 0.6353 : 0.6085}
+.nodeset v(xfe.xbias.midb)={vdd < 1.14 ? 0.6536 : vdd < 1.26 ? 0.8233 : 1.0022}
+.nodeset v(xfe.xbias.ncore)={vdd < 1.14 ? 0.2725 : vdd < 1.26 ? 0.2154 : 0.1532}
+.nodeset v(xfe.xbias.pcore)={vdd < 1.14 ? 0.6528 : vdd < 1.26 ? 0.8255 : 1.0062}
+.nodeset v(xfe.xbias.prg)={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3645 : 0.5413}
+.nodeset v(xfe.xbias.prl)={vdd < 1.14 ? 0.1501 : vdd < 1.26 ? 0.2980 : 0.4832}
+.nodeset v(xfe.xbias.r1)={vdd < 1.14 ? 0.0556 : vdd < 1.26 ? 0.0655 : 0.0809}
+.nodeset v(xfe.xbias.r2)={vdd < 1.14 ? 0.0477 : vdd < 1.26 ? 0.0562 : 0.0693}
+.nodeset v(xfe.xbias.r3)={vdd < 1.14 ? 0.0397 : vdd < 1.26 ? 0.0468 : 0.0578}
+.nodeset v(xfe.xbias.r4)={vdd < 1.14 ? 0.0318 : vdd < 1.26 ? 0.0374 : 0.0462}
+.nodeset v(xfe.xbias.r5)={vdd < 1.14 ? 0.0238 : vdd < 1.26 ? 0.0281 : 0.0347}
+.nodeset v(xfe.xbias.r6)={vdd < 1.14 ? 0.0159 : vdd < 1.26 ? 0.0187 : 0.0231}
+.nodeset v(xfe.xbias.r7)={vdd < 1.14 ? 0.0079 : vdd < 1.26 ? 0.0094 : 0.0116}
+.nodeset v(xfe.xbias.rtop)={vdd < 1.14 ? 0.0635 : vdd < 1.26 ? 0.0749 : 0.0924}
+.nodeset v(xfe.xbias.srcaa)={vdd < 1.14 ? 0.8935 : vdd < 1.26 ? 0.7364 : 0.5502}
+.nodeset v(xfe.xbias.srcax)={vdd < 1.14 ? 0.7706 : vdd < 1.26 ? 0.7495 : 0.7008}
+.nodeset v(xfe.xbias.srcbb)={vdd < 1.14 ? 0.6277 : vdd < 1.26 ? 0.7764 : 0.9131}
+.nodeset v(xfe.xbias.srcbx)={vdd < 1.14 ? 0.7423 : vdd < 1.26 ? 0.7540 : 0.7528}
+.nodeset v(xfe.xbias.stacka)={vdd < 1.14 ? 0.5488 : vdd < 1.26 ? 0.4298 : 0.2980}
+.nodeset v(xfe.xbias.stackb)={vdd < 1.14 ? 0.2523 : vdd < 1.26 ? 0.4745 : 0.7164}
+.nodeset v(xfe.xbias.stackbc)={vdd < 1.14 ? 0.2461 : vdd < 1.26 ? 0.2460 : 0.2038}
+.nodeset v(xfe.xbias.start)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0001 : 0.0009}
+.nodeset v(xfe.xbias.sumin)={vdd < 1.14 ? 0.2456 : vdd < 1.26 ? 0.1969 : 0.1429}
+.nodeset v(xfe.xbias.trickle)={vdd < 1.14 ? 0.7212 : vdd < 1.26 ? 0.9276 : 1.1624}
+.nodeset v(xfe.xbias.up1)={vdd < 1.14 ? 0.7678 : vdd < 1.26 ? 0.8523 : 0.9402}
+.nodeset v(xfe.xbias.up2)={vdd < 1.14 ? 0.4079 : vdd < 1.26 ? 0.4523 : 0.5002}
+.nodeset v(xfe.xbias.vbpc)={vdd < 1.14 ? 0.2990 : vdd < 1.26 ? 0.2565 : 0.2102}
+.nodeset v(xfe.xbias.vgcopy)={vdd < 1.14 ? 0.3947 : vdd < 1.26 ? 0.4458 : 0.4992}
+.nodeset v(xfe.xlna.cmo)={vdd < 1.14 ? 0.3054 : vdd < 1.26 ? 0.2728 : 0.2443}
+.nodeset v(xfe.xlna.gate_n)={vdd < 1.14 ? 0.3566 : vdd < 1.26 ? 0.4287 : 0.3466}
+.nodeset v(xfe.xlna.gate_p)={vdd < 1.14 ? 0.3566 : vdd < 1.26 ? 0.4287 : 0.3466}
+.nodeset v(xfe.xlna.s1n)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
+.nodeset v(xfe.xlna.s1p)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
+.nodeset v(xfe.xlna.xcmfb.sense)={vdd < 1.14 ? 0.3073 : vdd < 1.26 ? 0.2778 : 0.2523}
+.nodeset v(xfe.xlna.xcmfb.ta)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8131 : 0.8143}
+.nodeset v(xfe.xlna.xcmfb.tb)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8129 : 0.8143}
+.nodeset v(xfe.xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
+.nodeset v(xfe.xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2925 : 0.4288}
+.nodeset v(xfe.xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2865 : 0.3812}
+.nodeset v(xfe.xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
+.nodeset v(xfe.xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4389 : 0.4585}
+.nodeset v(xfe.xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4357 : 0.4403}
+.nodeset v(xfe.xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
+.nodeset v(xfe.xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2922 : 0.4289}
+.nodeset v(xfe.xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2863 : 0.3813}
+.nodeset v(xfe.xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
+.nodeset v(xfe.xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4386 : 0.4586}
+.nodeset v(xfe.xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4356 : 0.4403}
+.nodeset v(xfe.xlna.xota.alarm)={vdd < 1.14 ? 0.7644 : vdd < 1.26 ? 0.7853 : 0.0442}
+.nodeset v(xfe.xlna.xota.ns)={vdd < 1.14 ? 0.1262 : vdd < 1.26 ? 0.2373 : 0.2235}
+.nodeset v(xfe.xlna.xota.ps)={vdd < 1.14 ? 0.7649 : vdd < 1.26 ? 0.7862 : 0.6420}
+.nodeset v(xfe.xlna.xota.rescue)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.2660}
+.nodeset v(xfe.xlna.xota.t2)={vdd < 1.14 ? 0.7065 : vdd < 1.26 ? 0.7541 : 0.7826}
+.nodeset v(xfe.xlna.xota.zn)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
+.nodeset v(xfe.xlna.xota.zp)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
+.nodeset v(xfe.xlna.xservo.dref)={vdd < 1.14 ? 0.0736 : vdd < 1.26 ? 0.0274 : 0.0002}
+.nodeset v(xfe.xlna.xservo.dsen)={vdd < 1.14 ? 0.1270 : vdd < 1.26 ? 0.0545 : 0.0157}
+.nodeset v(xfe.xlna.xservo.dsrc)={vdd < 1.14 ? 0.8557 : vdd < 1.26 ? 1.0456 : 1.2097}
+.nodeset v(xfe.xlna.xservo.ts)={vdd < 1.14 ? 0.7786 : vdd < 1.26 ? 0.8013 : 0.7036}
+.nodeset v(xfe.xpga.cmc)={vdd < 1.14 ? 0.2758 : vdd < 1.26 ? 0.2218 : 0.1642}
+.nodeset v(xfe.xpga.sum_n)={vdd < 1.14 ? 0.5509 : vdd < 1.26 ? 0.6085 : 0.6965}
+.nodeset v(xfe.xpga.sum_p)={vdd < 1.14 ? 0.5509 : vdd < 1.26 ? 0.6085 : 0.6965}
+.nodeset v(xfe.xpga.xcmfb.ref)={vdd < 1.14 ? 0.6605 : vdd < 1.26 ? 0.8238 : 0.9957}
+.nodeset v(xfe.xpga.xcmfb.sense)={vdd < 1.14 ? 0.6486 : vdd < 1.26 ? 0.8172 : 0.9915}
+.nodeset v(xfe.xpga.xcmfb.tail1)={vdd < 1.14 ? 0.2293 : vdd < 1.26 ? 0.3199 : 0.4116}
+.nodeset v(xfe.xpga.xcmfb.tail2)={vdd < 1.14 ? 0.2293 : vdd < 1.26 ? 0.3199 : 0.4116}
+.nodeset v(xfe.xpga.xnet.p1n)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p1p)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p2an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p2ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p2bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p2bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p3an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p3ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p3bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p3bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p3cn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p3cp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
+.nodeset v(xfe.xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2273 : vdd < 1.26 ? 0.3721 : 0.5656}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2287 : vdd < 1.26 ? 0.3708 : 0.5374}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.2278 : vdd < 1.26 ? 0.3712 : 0.5517}
+.nodeset v(xfe.xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5511 : vdd < 1.26 ? 0.6080 : 0.6878}
+.nodeset v(xfe.xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.5519 : vdd < 1.26 ? 0.6072 : 0.6718}
+.nodeset v(xfe.xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.5514 : vdd < 1.26 ? 0.6075 : 0.6808}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2273 : vdd < 1.26 ? 0.3721 : 0.5656}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.2287 : vdd < 1.26 ? 0.3709 : 0.5375}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.2278 : vdd < 1.26 ? 0.3712 : 0.5518}
+.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5511 : vdd < 1.26 ? 0.6080 : 0.6878}
+.nodeset v(xfe.xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5519 : vdd < 1.26 ? 0.6073 : 0.6718}
+.nodeset v(xfe.xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5514 : vdd < 1.26 ? 0.6075 : 0.6808}
+.nodeset v(xfe.xpga.xota.d1n)={vdd < 1.14 ? 0.7051 : vdd < 1.26 ? 0.8778 : 1.0608}
+.nodeset v(xfe.xpga.xota.d1p)={vdd < 1.14 ? 0.7051 : vdd < 1.26 ? 0.8778 : 1.0608}
+.nodeset v(xfe.xpga.xota.tail)={vdd < 1.14 ? 0.3775 : vdd < 1.26 ? 0.4915 : 0.6433}

@@ -28,8 +28,8 @@ xc1nc  gate_n in_n cap_cmim w=70.5u l=70.5u
 xc1nd  gate_n in_n cap_cmim w=70.5u l=70.5u
 
 * feedback, crosswise so that out_p follows in_p
-xc2p   gate_p out_n cap_cmim w=13.5u l=13.5u             ; 275 fF, C1/C2 = 108 makes up the 0.7 dB that the finite loop gain takes
-xc2n   gate_n out_p cap_cmim w=13.5u l=13.5u
+xc2p   gate_p out_n cap_cmim w=13.72u l=13.72u           ; 285 fF, C1/C2 = 105 makes up the 0.45 dB that the finite loop gain takes
+xc2n   gate_n out_p cap_cmim w=13.72u l=13.72u
 xrp    gate_p out_n vb_prl vdd vss pseudores
 xrn    gate_n out_p vb_prl vdd vss pseudores
 

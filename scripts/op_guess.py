@@ -15,8 +15,10 @@ limits, and the deck picks the value by the corner's supply.
 
     op_guess.py [--out benches]
 
-A corner whose operating point does not converge is left out, and its nodesets take the
-typical values; the script says so and exits 0 only if the typical corner converged.
+A corner whose sweep fails is settled instead by a 0.6 s transient from reset, with the
+register cleared and every loop settled. A corner where both fail is left out, and its
+nodesets take the typical values; the script says so and exits 0 only if the typical
+corner converged.
 """
 
 import argparse
@@ -103,10 +105,25 @@ write dump.raw
     return "\n".join(lines).replace("VDD STEP", f"{corner['vdd']} {corner['vdd'] / 12:.6g}")
 
 
+def settle_deck(corner):
+    """The same circuit released from reset in a transient, for a corner whose sweep fails."""
+    vdd = corner["vdd"]
+    text = deck(corner).replace("vrst   rst_n  0 0", f"vrst   rst_n  0 pwl(0 0 20u 0 20.002u {vdd})")
+    sweep = f"dc vrst 0 {vdd} {vdd / 12:.6g}"
+    return text.replace(sweep, "tran 10u 0.6 0 1m")
+
+
 def solve(corner, folder):
+    values = run_deck(deck(corner), corner, folder)
+    if values is None:
+        values = run_deck(settle_deck(corner), corner, folder)
+    return values
+
+
+def run_deck(text, corner, folder):
     path = os.path.join(folder, f"{corner['name']}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(corner))
+        handle.write(text)
     init = os.path.join(folder, ".spiceinit")
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(init, "w") as handle:
