@@ -2,8 +2,8 @@
 * guess_lna_loops.inc  -  operating-point guess, slow_cold : tt : fast_hot by vdd
 * ==============================================================================
 * Written by scripts/op_guess.py; edit that script, not this file.
-.nodeset v(lna_n)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4423 : 0.4946}
-.nodeset v(lna_p)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4427 : 0.4945}
+.nodeset v(lna_n)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4423 : 0.4947}
+.nodeset v(lna_p)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4426 : 0.4944}
 .nodeset v(vb_prg)={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.1948 : 0.0615}
 .nodeset v(vb_prl)={vdd < 1.14 ? 0.2342 : vdd < 1.26 ? 0.1180 : 0.0133}
 .nodeset v(vbn)={vdd < 1.14 ? 0.2722 : vdd < 1.26 ? 0.2152 : 0.1531}
@@ -32,7 +32,7 @@
 .nodeset v(xbias.ldiode)={vdd < 1.14 ? 0.1764 : vdd < 1.26 ? 0.1310 : 0.0813}
 .nodeset v(xbias.lsrc)={vdd < 1.14 ? 0.3950 : vdd < 1.26 ? 0.4442 : 0.4925}
 .nodeset v(xbias.ltail)={vdd < 1.14 ? 0.6448 : vdd < 1.26 ? 0.6353 : 0.6085}
-.nodeset v(xbias.midb)={vdd < 1.14 ? 0.6536 : vdd < 1.26 ? 0.8233 : 1.0022}
+.nodeset v(xbias.midb)={vdd < 1.14 ? 0.6536 : vdd < 1.26 ? 0.8234 : 1.0022}
 .nodeset v(xbias.ncore)={vdd < 1.14 ? 0.2725 : vdd < 1.26 ? 0.2154 : 0.1532}
 .nodeset v(xbias.pcore)={vdd < 1.14 ? 0.6528 : vdd < 1.26 ? 0.8255 : 1.0062}
 .nodeset v(xbias.prg)={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3645 : 0.5413}
@@ -65,20 +65,20 @@
 .nodeset v(s1n)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
 .nodeset v(s1p)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
 .nodeset v(xcmfb.sense)={vdd < 1.14 ? 0.3073 : vdd < 1.26 ? 0.2778 : 0.2523}
-.nodeset v(xcmfb.ta)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8131 : 0.8143}
+.nodeset v(xcmfb.ta)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8131 : 0.8142}
 .nodeset v(xcmfb.tb)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8129 : 0.8143}
 .nodeset v(xnet.xrn.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
-.nodeset v(xnet.xrn.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2925 : 0.4288}
-.nodeset v(xnet.xrn.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2865 : 0.3812}
+.nodeset v(xnet.xrn.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2925 : 0.4287}
+.nodeset v(xnet.xrn.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2864 : 0.3811}
 .nodeset v(xnet.xrn.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
-.nodeset v(xnet.xrn.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4389 : 0.4585}
-.nodeset v(xnet.xrn.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4357 : 0.4403}
+.nodeset v(xnet.xrn.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4389 : 0.4584}
+.nodeset v(xnet.xrn.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4357 : 0.4402}
 .nodeset v(xnet.xrp.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
-.nodeset v(xnet.xrp.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2922 : 0.4289}
-.nodeset v(xnet.xrp.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2863 : 0.3813}
+.nodeset v(xnet.xrp.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2922 : 0.4290}
+.nodeset v(xnet.xrp.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2863 : 0.3814}
 .nodeset v(xnet.xrp.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
-.nodeset v(xnet.xrp.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4386 : 0.4586}
-.nodeset v(xnet.xrp.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4356 : 0.4403}
+.nodeset v(xnet.xrp.inner_b)={vdd < 1.14 ? 0.3825 : vdd < 1.26 ? 0.4387 : 0.4587}
+.nodeset v(xnet.xrp.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4356 : 0.4405}
 .nodeset v(xota.alarm)={vdd < 1.14 ? 0.7644 : vdd < 1.26 ? 0.7853 : 0.0442}
 .nodeset v(xota.ns)={vdd < 1.14 ? 0.1262 : vdd < 1.26 ? 0.2373 : 0.2235}
 .nodeset v(xota.ps)={vdd < 1.14 ? 0.7649 : vdd < 1.26 ? 0.7862 : 0.6420}
@@ -90,39 +90,40 @@
 .nodeset v(xservo.dsen)={vdd < 1.14 ? 0.1270 : vdd < 1.26 ? 0.0545 : 0.0157}
 .nodeset v(xservo.dsrc)={vdd < 1.14 ? 0.8557 : vdd < 1.26 ? 1.0456 : 1.2097}
 .nodeset v(xservo.ts)={vdd < 1.14 ? 0.7786 : vdd < 1.26 ? 0.8013 : 0.7036}
-.nodeset v(xpga.cmc)={vdd < 1.14 ? 0.2758 : vdd < 1.26 ? 0.2218 : 0.1642}
-.nodeset v(xpga.sum_n)={vdd < 1.14 ? 0.5509 : vdd < 1.26 ? 0.6085 : 0.6965}
-.nodeset v(xpga.sum_p)={vdd < 1.14 ? 0.5509 : vdd < 1.26 ? 0.6085 : 0.6965}
-.nodeset v(xpga.xcmfb.ref)={vdd < 1.14 ? 0.6605 : vdd < 1.26 ? 0.8238 : 0.9957}
-.nodeset v(xpga.xcmfb.sense)={vdd < 1.14 ? 0.6486 : vdd < 1.26 ? 0.8172 : 0.9915}
-.nodeset v(xpga.xcmfb.tail1)={vdd < 1.14 ? 0.2293 : vdd < 1.26 ? 0.3199 : 0.4116}
-.nodeset v(xpga.xcmfb.tail2)={vdd < 1.14 ? 0.2293 : vdd < 1.26 ? 0.3199 : 0.4116}
-.nodeset v(xpga.xnet.p1n)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p1p)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p2an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p2ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p2bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p2bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p3an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p3ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p3bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p3bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p3cn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p3cp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4946}
-.nodeset v(xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4945}
-.nodeset v(xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2273 : vdd < 1.26 ? 0.3721 : 0.5656}
-.nodeset v(xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2287 : vdd < 1.26 ? 0.3708 : 0.5374}
-.nodeset v(xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.2278 : vdd < 1.26 ? 0.3712 : 0.5517}
-.nodeset v(xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5511 : vdd < 1.26 ? 0.6080 : 0.6878}
-.nodeset v(xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.5519 : vdd < 1.26 ? 0.6072 : 0.6718}
-.nodeset v(xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.5514 : vdd < 1.26 ? 0.6075 : 0.6808}
-.nodeset v(xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2273 : vdd < 1.26 ? 0.3721 : 0.5656}
-.nodeset v(xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.2287 : vdd < 1.26 ? 0.3709 : 0.5375}
-.nodeset v(xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.2278 : vdd < 1.26 ? 0.3712 : 0.5518}
-.nodeset v(xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5511 : vdd < 1.26 ? 0.6080 : 0.6878}
-.nodeset v(xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5519 : vdd < 1.26 ? 0.6073 : 0.6718}
-.nodeset v(xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5514 : vdd < 1.26 ? 0.6075 : 0.6808}
-.nodeset v(xpga.xota.d1n)={vdd < 1.14 ? 0.7051 : vdd < 1.26 ? 0.8778 : 1.0608}
-.nodeset v(xpga.xota.d1p)={vdd < 1.14 ? 0.7051 : vdd < 1.26 ? 0.8778 : 1.0608}
-.nodeset v(xpga.xota.tail)={vdd < 1.14 ? 0.3775 : vdd < 1.26 ? 0.4915 : 0.6433}
+.nodeset v(xpga.cmc)={vdd < 1.14 ? 0.2709 : vdd < 1.26 ? 0.2149 : 0.1550}
+.nodeset v(xpga.sum_n)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
+.nodeset v(xpga.sum_p)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
+.nodeset v(xpga.xcmfb.ref)={vdd < 1.14 ? 0.6541 : vdd < 1.26 ? 0.8156 : 0.9851}
+.nodeset v(xpga.xcmfb.sense)={vdd < 1.14 ? 0.6549 : vdd < 1.26 ? 0.8262 : 1.0038}
+.nodeset v(xpga.xcmfb.tail1)={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.3122 : 0.4013}
+.nodeset v(xpga.xcmfb.tail2)={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.3122 : 0.4013}
+.nodeset v(xpga.xnet.p1n)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p1p)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p2an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p2ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p2bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p2bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p3an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p3ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p3bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p3bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p3cn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p3cp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
+.nodeset v(xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
+.nodeset v(xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5527}
+.nodeset v(xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
+.nodeset v(xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
+.nodeset v(xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
+.nodeset v(xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6489}
+.nodeset v(xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
+.nodeset v(xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5527}
+.nodeset v(xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
+.nodeset v(xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
+.nodeset v(xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
+.nodeset v(xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
+.nodeset v(xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
+.nodeset v(xpga.xota.d1n)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
+.nodeset v(xpga.xota.d1p)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
+.nodeset v(xpga.xota.tail)={vdd < 1.14 ? 0.3734 : vdd < 1.26 ? 0.4858 : 0.6413}
+.nodeset v(xpga.xota.tailc)={vdd < 1.14 ? 0.0451 : vdd < 1.26 ? 0.0520 : 0.0627}

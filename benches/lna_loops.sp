@@ -82,14 +82,14 @@ echo "stage1_cm_v = $&stage1_v"
 alter @vdm_p[acmag] = 1
 alter @vdm_n[acmag] = 1
 alter @vdm_n[acphase] = 180
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let tv = -(v(gate_p) - v(gate_n)) / (v(amp_p) - v(amp_n))
 alter @vdm_p[acmag] = 0
 alter @vdm_n[acmag] = 0
 alter @idm_p[acmag] = 1
 alter @idm_n[acmag] = 1
 alter @idm_n[acphase] = 180
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let back = -(i(vdm_p) - i(vdm_n))
 let ti = -back / (back + 2)
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -100,13 +100,13 @@ alter @idm_n[acmag] = 0
 * output common-mode loop
 alter @vcmo_p[acmag] = 1
 alter @vcmo_n[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let tv = -(v(lna_p) + v(lna_n)) / (v(sense_out_p) + v(sense_out_n))
 alter @vcmo_p[acmag] = 0
 alter @vcmo_n[acmag] = 0
 alter @icmo_p[acmag] = 1
 alter @icmo_n[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let back = -(i(vcmo_p) + i(vcmo_n))
 let ti = -back / (back + 2)
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
@@ -117,13 +117,13 @@ alter @icmo_n[acmag] = 0
 * local tail loop
 alter @vloc_p[acmag] = 1
 alter @vloc_n[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let tv = -(v(s1p) + v(s1n)) / (v(tail_p) + v(tail_n))
 alter @vloc_p[acmag] = 0
 alter @vloc_n[acmag] = 0
 alter @iloc_p[acmag] = 1
 alter @iloc_n[acmag] = 1
-ac dec 20 0.1 100meg
+ac dec 20 0.01 100meg
 let back = -(i(vloc_p) + i(vloc_n))
 let ti = -back / (back + 2)
 let loop = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)

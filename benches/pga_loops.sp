@@ -75,14 +75,14 @@ echo "out_diff_mv = $&out_diff_mv"
 alter @vdm_p[acmag] = 1
 alter @vdm_n[acmag] = 1
 alter @vdm_n[acphase] = 180
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let tv = -(v(sum_p) - v(sum_n)) / (v(ota_p) - v(ota_n))
 alter @vdm_p[acmag] = 0
 alter @vdm_n[acmag] = 0
 alter @idm_p[acmag] = 1
 alter @idm_n[acmag] = 1
 alter @idm_n[acphase] = 180
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let back = -(i(vdm_p) - i(vdm_n))
 let ti = -back / (back + 2)
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -93,13 +93,13 @@ alter @idm_n[acmag] = 0
 * common-mode loop
 alter @vcm_p[acmag] = 1
 alter @vcm_n[acmag] = 1
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let tv = -(v(out_p) + v(out_n)) / (v(sense_p) + v(sense_n))
 alter @vcm_p[acmag] = 0
 alter @vcm_n[acmag] = 0
 alter @icm_p[acmag] = 1
 alter @icm_n[acmag] = 1
-ac dec 20 1 1g
+ac dec 20 0.01 1g
 let back = -(i(vcm_p) + i(vcm_n))
 let ti = -back / (back + 2)
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)

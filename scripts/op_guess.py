@@ -70,7 +70,7 @@ def header(corner):
         f".lib {models}/cornerCAP.lib cap_{passive}",
         f".lib {models}/cornerHBT.lib hbt_{passive}",
         f".lib {models}/cornerDIO.lib dio_{process}",
-        ".option reltol=1e-3 itl1=1000",
+        ".option reltol=1e-4 itl1=1000",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
