@@ -2,18 +2,18 @@
 * guess_top.inc  -  operating-point guess, slow_cold : tt : fast_hot by vdd
 * ==============================================================================
 * Written by scripts/op_guess.py; edit that script, not this file.
-.nodeset v(xfe.lna_n)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4423 : 0.4947}
-.nodeset v(xfe.lna_p)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4426 : 0.4944}
+.nodeset v(xfe.lna_n)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4424 : 0.4948}
+.nodeset v(xfe.lna_p)={vdd < 1.14 ? 0.3931 : vdd < 1.26 ? 0.4425 : 0.4948}
 .nodeset v(xfe.vb_prg)={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.1948 : 0.0615}
-.nodeset v(xfe.vb_prl)={vdd < 1.14 ? 0.2342 : vdd < 1.26 ? 0.1180 : 0.0133}
+.nodeset v(xfe.vb_prl)={vdd < 1.14 ? 0.2899 : vdd < 1.26 ? 0.1790 : 0.0458}
 .nodeset v(xfe.vbn)={vdd < 1.14 ? 0.2722 : vdd < 1.26 ? 0.2152 : 0.1531}
 .nodeset v(xfe.vbp)={vdd < 1.14 ? 0.6511 : vdd < 1.26 ? 0.8226 : 1.0018}
 .nodeset v(xfe.vcm)={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6600}
-.nodeset v(xfe.vg_ref)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4984}
+.nodeset v(xfe.vg_ref)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
 .nodeset v(xfe.xbias.agd)={vdd < 1.14 ? 0.2508 : vdd < 1.26 ? 0.1923 : 0.1301}
 .nodeset v(xfe.xbias.agt)={vdd < 1.14 ? 0.5803 : vdd < 1.26 ? 0.6677 : 0.7667}
-.nodeset v(xfe.xbias.ald)={vdd < 1.14 ? 0.2519 : vdd < 1.26 ? 0.1937 : 0.1448}
-.nodeset v(xfe.xbias.alt)={vdd < 1.14 ? 0.5133 : vdd < 1.26 ? 0.5999 : 0.6812}
+.nodeset v(xfe.xbias.ald)={vdd < 1.14 ? 0.2511 : vdd < 1.26 ? 0.1927 : 0.1328}
+.nodeset v(xfe.xbias.alt)={vdd < 1.14 ? 0.4656 : vdd < 1.26 ? 0.5468 : 0.6414}
 .nodeset v(xfe.xbias.avg)={vdd < 1.14 ? 0.3976 : vdd < 1.26 ? 0.4517 : 0.5088}
 .nodeset v(xfe.xbias.avgc)={vdd < 1.14 ? 0.2893 : vdd < 1.26 ? 0.2441 : 0.1959}
 .nodeset v(xfe.xbias.cdiode)={vdd < 1.14 ? 0.2765 : vdd < 1.26 ? 0.2118 : 0.1414}
@@ -22,21 +22,21 @@
 .nodeset v(xfe.xbias.dega2)={vdd < 1.14 ? 0.8116 : vdd < 1.26 ? 0.7452 : 0.6506}
 .nodeset v(xfe.xbias.degb1)={vdd < 1.14 ? 0.6659 : vdd < 1.26 ? 0.7689 : 0.8596}
 .nodeset v(xfe.xbias.degb2)={vdd < 1.14 ? 0.7041 : vdd < 1.26 ? 0.7615 : 0.8062}
-.nodeset v(xfe.xbias.fdiode)={vdd < 1.14 ? 0.2713 : vdd < 1.26 ? 0.2135 : 0.1503}
+.nodeset v(xfe.xbias.fdiode)={vdd < 1.14 ? 0.2713 : vdd < 1.26 ? 0.2135 : 0.1505}
 .nodeset v(xfe.xbias.fgs)={vdd < 1.14 ? 0.2178 : vdd < 1.26 ? 0.3646 : 0.5334}
-.nodeset v(xfe.xbias.fls)={vdd < 1.14 ? 0.1496 : vdd < 1.26 ? 0.2953 : 0.4330}
-.nodeset v(xfe.xbias.ftail)={vdd < 1.14 ? 0.7600 : vdd < 1.26 ? 0.7535 : 0.7369}
+.nodeset v(xfe.xbias.fls)={vdd < 1.14 ? 0.1025 : vdd < 1.26 ? 0.2431 : 0.4052}
+.nodeset v(xfe.xbias.ftail)={vdd < 1.14 ? 0.7600 : vdd < 1.26 ? 0.7535 : 0.7371}
 .nodeset v(xfe.xbias.gdiode)={vdd < 1.14 ? 0.1760 : vdd < 1.26 ? 0.1307 : 0.0811}
 .nodeset v(xfe.xbias.gsrc)={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5979 : 0.6534}
 .nodeset v(xfe.xbias.gtail)={vdd < 1.14 ? 0.7897 : vdd < 1.26 ? 0.7891 : 0.7690}
-.nodeset v(xfe.xbias.ldiode)={vdd < 1.14 ? 0.1764 : vdd < 1.26 ? 0.1310 : 0.0813}
-.nodeset v(xfe.xbias.lsrc)={vdd < 1.14 ? 0.3950 : vdd < 1.26 ? 0.4442 : 0.4925}
-.nodeset v(xfe.xbias.ltail)={vdd < 1.14 ? 0.6448 : vdd < 1.26 ? 0.6353 : 0.6085}
+.nodeset v(xfe.xbias.ldiode)={vdd < 1.14 ? 0.1767 : vdd < 1.26 ? 0.1313 : 0.0816}
+.nodeset v(xfe.xbias.lsrc)={vdd < 1.14 ? 0.3956 : vdd < 1.26 ? 0.4447 : 0.4934}
+.nodeset v(xfe.xbias.ltail)={vdd < 1.14 ? 0.6451 : vdd < 1.26 ? 0.6355 : 0.6088}
 .nodeset v(xfe.xbias.midb)={vdd < 1.14 ? 0.6536 : vdd < 1.26 ? 0.8234 : 1.0022}
 .nodeset v(xfe.xbias.ncore)={vdd < 1.14 ? 0.2725 : vdd < 1.26 ? 0.2154 : 0.1532}
 .nodeset v(xfe.xbias.pcore)={vdd < 1.14 ? 0.6528 : vdd < 1.26 ? 0.8255 : 1.0062}
 .nodeset v(xfe.xbias.prg)={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3645 : 0.5413}
-.nodeset v(xfe.xbias.prl)={vdd < 1.14 ? 0.1501 : vdd < 1.26 ? 0.2980 : 0.4832}
+.nodeset v(xfe.xbias.prl)={vdd < 1.14 ? 0.1012 : vdd < 1.26 ? 0.2436 : 0.4189}
 .nodeset v(xfe.xbias.r1)={vdd < 1.14 ? 0.0556 : vdd < 1.26 ? 0.0655 : 0.0809}
 .nodeset v(xfe.xbias.r2)={vdd < 1.14 ? 0.0477 : vdd < 1.26 ? 0.0562 : 0.0693}
 .nodeset v(xfe.xbias.r3)={vdd < 1.14 ? 0.0397 : vdd < 1.26 ? 0.0468 : 0.0578}
@@ -60,36 +60,36 @@
 .nodeset v(xfe.xbias.vbpc)={vdd < 1.14 ? 0.2990 : vdd < 1.26 ? 0.2565 : 0.2102}
 .nodeset v(xfe.xbias.vgcopy)={vdd < 1.14 ? 0.3947 : vdd < 1.26 ? 0.4458 : 0.4992}
 .nodeset v(xfe.xlna.cmo)={vdd < 1.14 ? 0.3054 : vdd < 1.26 ? 0.2728 : 0.2443}
-.nodeset v(xfe.xlna.gate_n)={vdd < 1.14 ? 0.3566 : vdd < 1.26 ? 0.4287 : 0.3466}
-.nodeset v(xfe.xlna.gate_p)={vdd < 1.14 ? 0.3566 : vdd < 1.26 ? 0.4287 : 0.3466}
-.nodeset v(xfe.xlna.s1n)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
-.nodeset v(xfe.xlna.s1p)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
-.nodeset v(xfe.xlna.xcmfb.sense)={vdd < 1.14 ? 0.3073 : vdd < 1.26 ? 0.2778 : 0.2523}
-.nodeset v(xfe.xlna.xcmfb.ta)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8131 : 0.8142}
-.nodeset v(xfe.xlna.xcmfb.tb)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8129 : 0.8143}
-.nodeset v(xfe.xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
-.nodeset v(xfe.xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2925 : 0.4287}
-.nodeset v(xfe.xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2864 : 0.3811}
-.nodeset v(xfe.xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
-.nodeset v(xfe.xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.3826 : vdd < 1.26 ? 0.4389 : 0.4584}
-.nodeset v(xfe.xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4357 : 0.4402}
-.nodeset v(xfe.xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.1164 : vdd < 1.26 ? 0.2803 : 0.2993}
-.nodeset v(xfe.xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.1482 : vdd < 1.26 ? 0.2922 : 0.4290}
-.nodeset v(xfe.xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.1322 : vdd < 1.26 ? 0.2863 : 0.3814}
-.nodeset v(xfe.xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.3643 : vdd < 1.26 ? 0.4319 : 0.3708}
-.nodeset v(xfe.xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.3825 : vdd < 1.26 ? 0.4387 : 0.4587}
-.nodeset v(xfe.xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.3748 : vdd < 1.26 ? 0.4356 : 0.4405}
-.nodeset v(xfe.xlna.xota.alarm)={vdd < 1.14 ? 0.7644 : vdd < 1.26 ? 0.7853 : 0.0442}
-.nodeset v(xfe.xlna.xota.ns)={vdd < 1.14 ? 0.1262 : vdd < 1.26 ? 0.2373 : 0.2235}
-.nodeset v(xfe.xlna.xota.ps)={vdd < 1.14 ? 0.7649 : vdd < 1.26 ? 0.7862 : 0.6420}
-.nodeset v(xfe.xlna.xota.rescue)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.2660}
-.nodeset v(xfe.xlna.xota.t2)={vdd < 1.14 ? 0.7065 : vdd < 1.26 ? 0.7541 : 0.7826}
-.nodeset v(xfe.xlna.xota.zn)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
-.nodeset v(xfe.xlna.xota.zp)={vdd < 1.14 ? 0.3240 : vdd < 1.26 ? 0.4275 : 0.5222}
-.nodeset v(xfe.xlna.xservo.dref)={vdd < 1.14 ? 0.0736 : vdd < 1.26 ? 0.0274 : 0.0002}
-.nodeset v(xfe.xlna.xservo.dsen)={vdd < 1.14 ? 0.1270 : vdd < 1.26 ? 0.0545 : 0.0157}
-.nodeset v(xfe.xlna.xservo.dsrc)={vdd < 1.14 ? 0.8557 : vdd < 1.26 ? 1.0456 : 1.2097}
-.nodeset v(xfe.xlna.xservo.ts)={vdd < 1.14 ? 0.7786 : vdd < 1.26 ? 0.8013 : 0.7036}
+.nodeset v(xfe.xlna.gate_n)={vdd < 1.14 ? 0.3431 : vdd < 1.26 ? 0.4265 : 0.3927}
+.nodeset v(xfe.xlna.gate_p)={vdd < 1.14 ? 0.3431 : vdd < 1.26 ? 0.4265 : 0.3927}
+.nodeset v(xfe.xlna.s1n)={vdd < 1.14 ? 0.3270 : vdd < 1.26 ? 0.4279 : 0.5130}
+.nodeset v(xfe.xlna.s1p)={vdd < 1.14 ? 0.3270 : vdd < 1.26 ? 0.4279 : 0.5130}
+.nodeset v(xfe.xlna.xcmfb.sense)={vdd < 1.14 ? 0.3074 : vdd < 1.26 ? 0.2778 : 0.2523}
+.nodeset v(xfe.xlna.xcmfb.ta)={vdd < 1.14 ? 0.8036 : vdd < 1.26 ? 0.8130 : 0.8145}
+.nodeset v(xfe.xlna.xcmfb.tb)={vdd < 1.14 ? 0.8037 : vdd < 1.26 ? 0.8130 : 0.8145}
+.nodeset v(xfe.xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.0615 : vdd < 1.26 ? 0.2262 : 0.3119}
+.nodeset v(xfe.xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.1011 : vdd < 1.26 ? 0.2402 : 0.4013}
+.nodeset v(xfe.xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.0820 : vdd < 1.26 ? 0.2330 : 0.3625}
+.nodeset v(xfe.xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.3543 : vdd < 1.26 ? 0.4301 : 0.4118}
+.nodeset v(xfe.xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4381 : 0.4666}
+.nodeset v(xfe.xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.3698 : vdd < 1.26 ? 0.4342 : 0.4505}
+.nodeset v(xfe.xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.0615 : vdd < 1.26 ? 0.2262 : 0.3119}
+.nodeset v(xfe.xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.1012 : vdd < 1.26 ? 0.2402 : 0.4014}
+.nodeset v(xfe.xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.0820 : vdd < 1.26 ? 0.2329 : 0.3625}
+.nodeset v(xfe.xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.3543 : vdd < 1.26 ? 0.4301 : 0.4118}
+.nodeset v(xfe.xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.3796 : vdd < 1.26 ? 0.4380 : 0.4666}
+.nodeset v(xfe.xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.3698 : vdd < 1.26 ? 0.4342 : 0.4506}
+.nodeset v(xfe.xlna.xota.alarm)={vdd < 1.14 ? 0.7503 : vdd < 1.26 ? 0.7830 : 0.6727}
+.nodeset v(xfe.xlna.xota.ns)={vdd < 1.14 ? 0.1149 : vdd < 1.26 ? 0.2354 : 0.2622}
+.nodeset v(xfe.xlna.xota.ps)={vdd < 1.14 ? 0.7509 : vdd < 1.26 ? 0.7839 : 0.6884}
+.nodeset v(xfe.xlna.xota.rescue)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
+.nodeset v(xfe.xlna.xota.t2)={vdd < 1.14 ? 0.7095 : vdd < 1.26 ? 0.7546 : 0.7735}
+.nodeset v(xfe.xlna.xota.zn)={vdd < 1.14 ? 0.3270 : vdd < 1.26 ? 0.4279 : 0.5130}
+.nodeset v(xfe.xlna.xota.zp)={vdd < 1.14 ? 0.3270 : vdd < 1.26 ? 0.4279 : 0.5130}
+.nodeset v(xfe.xlna.xservo.dref)={vdd < 1.14 ? 0.0637 : vdd < 1.26 ? 0.0266 : 0.0005}
+.nodeset v(xfe.xlna.xservo.dsen)={vdd < 1.14 ? 0.1293 : vdd < 1.26 ? 0.0552 : 0.0151}
+.nodeset v(xfe.xlna.xservo.dsrc)={vdd < 1.14 ? 0.8534 : vdd < 1.26 ? 1.0450 : 1.2102}
+.nodeset v(xfe.xlna.xservo.ts)={vdd < 1.14 ? 0.7693 : vdd < 1.26 ? 0.8001 : 0.7420}
 .nodeset v(xfe.xpga.cmc)={vdd < 1.14 ? 0.2709 : vdd < 1.26 ? 0.2149 : 0.1550}
 .nodeset v(xfe.xpga.sum_n)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
 .nodeset v(xfe.xpga.sum_p)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
@@ -97,32 +97,32 @@
 .nodeset v(xfe.xpga.xcmfb.sense)={vdd < 1.14 ? 0.6549 : vdd < 1.26 ? 0.8262 : 1.0038}
 .nodeset v(xfe.xpga.xcmfb.tail1)={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.3122 : 0.4013}
 .nodeset v(xfe.xpga.xcmfb.tail2)={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.3122 : 0.4013}
-.nodeset v(xfe.xpga.xnet.p1n)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p1p)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p2an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p2ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p2bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p2bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3cn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3cp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4947}
-.nodeset v(xfe.xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4944}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5527}
+.nodeset v(xfe.xpga.xnet.p1n)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p1p)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p2an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p2ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p2bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p2bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3an)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3ap)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3bn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3bp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3cn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3cp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
 .nodeset v(xfe.xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
 .nodeset v(xfe.xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
 .nodeset v(xfe.xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
 .nodeset v(xfe.xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6489}
 .nodeset v(xfe.xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5527}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
 .nodeset v(xfe.xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
 .nodeset v(xfe.xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
-.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
+.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6701}
 .nodeset v(xfe.xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
-.nodeset v(xfe.xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
+.nodeset v(xfe.xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6612}
 .nodeset v(xfe.xpga.xota.d1n)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
 .nodeset v(xfe.xpga.xota.d1p)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
 .nodeset v(xfe.xpga.xota.tail)={vdd < 1.14 ? 0.3734 : vdd < 1.26 ? 0.4858 : 0.6413}

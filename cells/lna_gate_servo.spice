@@ -25,7 +25,7 @@ xpd  dsrc  dsrc    vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; W/L 40 against the s
 * unity-gain frequency at a few Hz, so the in-band common mode is left alone.
 xsp  drive_p dsrc  vdd vdd sg13_lv_pmos w=0.3u l=60u ng=1
 xsn  drive_n dsrc  vdd vdd sg13_lv_pmos w=0.3u l=60u ng=1
-xkp  drive_p dref  vss vss sg13_lv_nmos w=0.3u l=60u ng=1
-xkn  drive_n dref  vss vss sg13_lv_nmos w=0.3u l=60u ng=1
+xkp  drive_p dref  vss vss sg13_lv_nmos w=0.6u l=120u ng=1   ; 72 um2, so the sinks match to about 1.5 %
+xkn  drive_n dref  vss vss sg13_lv_nmos w=0.6u l=120u ng=1
 
 .ends lna_gate_servo
