@@ -20,9 +20,11 @@ xns  dsen  dsen    vss vss sg13_lv_nmos w=40u l=1u ng=4
 xnm  dsrc  dsen    vss vss sg13_lv_nmos w=4u l=1u ng=1    ; a tenth, so the sources idle near 3 pA and the sinks carry the net gate current
 xpd  dsrc  dsrc    vdd vdd sg13_lv_pmos w=40u l=1u ng=4   ; W/L 40 against the sources' 1/200
 
-* gate current sources
-* About 25 pA each at balance. The loop gain near one into 33 pF puts the
-* unity-gain frequency at a few Hz, so the in-band common mode is left alone.
+* gate current sources and sinks
+* The PMOS input gate current flows into each gate, so the sinks carry the
+* net gate current and the sources idle. The loop's unity-gain frequency
+* follows that current into 33 pF and sits near 2 Hz at tt, so the in-band
+* common mode is left alone.
 xsp  drive_p dsrc  vdd vdd sg13_lv_pmos w=0.3u l=60u ng=1
 xsn  drive_n dsrc  vdd vdd sg13_lv_pmos w=0.3u l=60u ng=1
 xkp  drive_p dref  vss vss sg13_lv_nmos w=0.6u l=120u ng=1   ; 72 um2, so the sinks match to about 1.5 %

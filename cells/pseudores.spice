@@ -4,7 +4,7 @@
 .subckt pseudores a b vbf vdd vss
 
 * pair a to mid
-xpa   inner_a gate_a   a   a   sg13_lv_pmos w=0.15u l=20u ng=1   ; narrow and long, so 1.7 to 26 pA needs a Vsg the replica can set at every corner
+xpa   inner_a gate_a   a   a   sg13_lv_pmos w=0.15u l=20u ng=1   ; narrow and long, so 10 to 29 pA needs a Vsg the replica can set at every corner
 xpma  inner_a gate_mid mid mid sg13_lv_pmos w=0.15u l=20u ng=1   ; same device, the replica in bias is 0.15u/20u fingers
 
 * pair mid to b

@@ -22,10 +22,11 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Differential gate current had no path but the feedback pseudoresistors, whose zero-bias
        resistance at slow_cold is tens of TOhm, so one LNA output was driven below ground.
      - critical
-     - Replica-biased, gate-bootstrapped pseudoresistors whose resistance follows 4UT/I_F, so the
-       source mismatch current leaves a small differential offset.
-     - cmrr bench prints each sample's LNA output offset (30 samples at tt). The mismatch run at
-       slow_cold is not built yet (pending: run_mismatch_corners).
+     - Replica-biased pseudoresistors whose resistance follows 4UT/I_F. The LNA PR is 10 GOhm
+       (I_F 10 pA), because the input devices' own gate-current mismatch also flows through it.
+     - cmrr bench prints each sample's LNA output offset (30 samples at tt); 16 samples have no valid
+       operating point yet (pending: cmrr). The mismatch run at slow_cold and fast_hot is not built
+       yet (pending: run_mismatch_corners).
    * - R2
      - The PGA gate current had no path, so at slow_cold the PGA pair was cut off.
      - critical
@@ -44,21 +45,22 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - major
      - Input-gate loop with its unity-gain frequency at 2 to 10 Hz, so its loop gain at 1 kHz is
        under 0.005.
-     - cmrr bench (30 samples); lna_loops prints the loop gain magnitude at 1 kHz (cm_in_t1k).
+     - cmrr bench (30 samples); lna_loops prints the loop gain magnitude at 1 kHz (cm_in_t_1k).
    * - R5
      - The noise budget counted the net gate current instead of the sum of the NMOS and PMOS
        tunnelling currents and left out the sources' shot noise.
      - major
      - Every gate and source current is budgeted as 2q times the sum of magnitudes; C1 = 30 pF,
-       C2 = 300 fF, input devices of 140 um2.
+       C2 = 285 fF (trimmed for the finite loop gain), input devices of 140 um2 (70 um by 2 um).
      - noise bench prints each device group's share at every corner. The model_noise row is not
        built yet (pending: model).
    * - R6
      - A sink-only gate loop sized as an ordinary long device pulls the gates to ground at
        fast_hot and cannot raise them at power-up.
      - critical
-     - Bidirectional subthreshold current sources sized against fast_hot leakage; settle switches
-       precharge the gates to vg_ref while rst_n is low.
+     - Bidirectional subthreshold current sources; settle switches precharge the gates to vg_ref
+       while rst_n is low; a stack start-up pulls the gates up if the PMOS inputs leave
+       saturation. The NMOS sinks still leak about 200 pA at fast_hot (pending: pm_lna_cm_in).
      - startup bench at every corner (10 us and 1 ms ramps); lna_loops prints the source gate
        voltages at every corner.
    * - R7
@@ -75,8 +77,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Gates bootstrapped to the amplifier output, or held at a fixed level, make the
        pseudoresistor exponential and fail THD.
      - critical
-     - Each gate of each back-to-back pair is bootstrapped to its own outer terminal, so a pair
-       conducts I_F tanh(V/2UT); two pairs per pseudoresistor.
+     - Each gate of each back-to-back pair follows its own outer terminal, through a replica-biased
+       NMOS follower instead of a bootstrap capacitor, so a pair conducts I_F tanh(V/2UT); two pairs
+       per pseudoresistor.
      - thd bench at every corner. The PR harmonic bench is not built yet (pending: run_pr_harmonics).
    * - R10
      - The PGA gate current lowers the PGA PR's resistance at fast_hot and pushes the chain's low

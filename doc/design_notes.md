@@ -6,17 +6,15 @@ Each entry is a design failure met while building the front end, with its cause 
 
 An AC or noise analysis starts from an operating point, and the gain register's flops have two
 stable states there. A nodeset on the flop outputs alone was lost when ngspice fell back to gmin
-stepping, and the register came up in the other state. The benches now set the nodeset on both
-latch nodes of the slave (net5, net2) and on the output inverter (net1, Q), so the direct Newton
-solution converges to the intended code. Transient benches load the code through gain_ctrl with
-real edges instead.
+stepping, and the register came up in the other state. Note 8 gives the fix. Transient benches load
+the code through gain_ctrl with real edges instead.
 
 ## 2 VG_REF level
 
-The plan put the centre of the TCR stack at 0.45 to 0.57 V. The kit's sg13_lv NMOS has a low
-threshold: a 140 um by 1 um input device carries 3.5 uA at a Vgs of about 0.145 V at tt. The stack
-centre, made by the replica branch, sits near 0.3 V instead. The replica tracks it over corners,
-so only the levels changed, not the scheme.
+The plan put the centre of the TCR stack at 0.45 to 0.57 V. The kit's sg13_lv devices have lower
+thresholds than that estimate: a 70 um by 2 um NMOS carries 3.5 uA at a Vgs of about 0.17 V at tt.
+VG_REF, the midpoint of the NMOS and PMOS stack replicas, is 0.39 V at slow_cold, 0.45 V at tt and
+0.50 V at fast_hot. The replicas track the stack over corners, so only the levels changed.
 
 ## 3 Input device geometry
 
@@ -41,8 +39,8 @@ The open-loop gain is about 72 dB.
 
 With C1/C2 = 100 the chain measured 39.2 dB at tt and 38.8 dB at fast_hot. The loop gain at 1 kHz is
 about 20 dB with its phase well short of 90 degrees, because the open-loop gain is limited by the
-first stage (note 4), and the PGA adds 0.2 dB. C2 is now 275 fF (C1/C2 = 108), which centres the chain
-at 40.05 dB at tt and 39.8 dB at fast_hot.
+first stage (note 4), and the PGA adds 0.2 dB. C2 is now 285 fF (C1/C2 = 105), which puts the chain
+at 40.1 dB at tt and 40.0 to 40.2 dB at the other corners.
 
 ## 6 Second operating point of the LNA
 
@@ -62,35 +60,77 @@ gates further up.
 The servo's sources and sinks idled at about 30 and 57 pA at tt and 200 and 270 pA at fast_hot, while
 the net gate current that they must carry is a sink of 26 pA at tt and 78 pA at fast_hot (the PMOS
 input gate current flows into the gate node). Their shot noise was 2.5 uVrms at the input at tt and
-6.4 uVrms at fast_hot. The sources now idle at a tenth of their former current and the sinks are
-sized so that the servo balances near the tt gate current. The servo share is 1.4 uVrms at tt. The
-gate common mode sits 17 mV below VG_REF at tt and the loop's unity-gain frequency is 1.8 Hz, because
-both follow the net gate current, not the sizes.
+6.4 uVrms at fast_hot. The sources now idle at a tenth of their former current, and the sinks are
+sized so that the servo balances near the tt gate current. The servo share is 1.4 uVrms at tt.
+
+The NMOS sinks cannot be turned off at fast_hot: a 0.3 um by 60 um device carries about 200 pA with
+its gate at 0 V (threshold near 80 mV), and stacking or lengthening it barely changes that. The
+servo then saturates, and the gate common mode sits 150 mV below VG_REF. Two PMOS-only variants were
+simulated and dropped. With the sinks as PMOS followers from each gate to ground, the sinks hold each
+gate at DC through about 1 nS, far above the 100 pS of the feedback PR, so the LNA lost its DC
+feedback and the mismatch run put the outputs up to 660 mV apart. That is finding R1 again, so the
+sinks must stay current sources. The fast_hot rows of the LNA loops and noise are pending on this.
 
 ## 8 Operating points and the gain register
 
 Direct Newton iteration fails on the whole front end from a cold start, and ngspice then falls back to
 gmin stepping, which drops every nodeset. The flops of the gain register then came up in either state,
-and an AC bench at the 0 dB setting measured the 18 dB gain. Two causes were found. The bootstrap
-capacitors of the pseudoresistors had their 55 mOhm series resistor (inside the kit's cap_cmim model) on
-the gate node, whose only other conductance is gate tunnelling near 1e-15 S, and the sum of the two
-conductances lost the small one. The capacitors are now turned round, with the series resistor on the
-low-impedance terminal. Newton still needs a start near the solution, so every operating-point bench
+and an AC bench at the 0 dB setting measured the 18 dB gain. Part of the cause was the first
+pseudoresistor: its bootstrap capacitors had their 55 mOhm series resistor (inside the kit's cap_cmim
+model) on a gate node whose only other conductance was gate tunnelling near 1e-15 S, and the sum of the
+two conductances lost the small one (note 9 replaced that gate bias). Newton still needs a start near
+the solution on the whole front end, so every operating-point bench
 includes a nodeset for every latch node of the register (benches/code*.inc) and for every analog node
-(benches/guess_*.inc). The analog guess is the operating point with rst_n low, where nothing is
-bistable, written per corner by scripts/op_guess.py and picked in the deck by the corner's supply.
+(benches/guess_*.inc). The analog guess starts from the operating point with rst_n low, where nothing
+is bistable, and follows a DC sweep of rst_n to vdd (at slow_cold, a 0.6 s transient from reset). It is
+written per corner by scripts/op_guess.py and picked in the deck by the corner's supply.
 
-## 9 Operating point at slow_cold
+## 9 Pseudoresistor gate bias
 
-At slow_cold the operating point still fails to converge with the tunnelling elements that set the DC
-level of the pseudoresistor gates, whose conductance falls to about 1e-17 S when cold. ngspice falls
-back to a transient start and lands on a false solution with vb_prg near 20 mV. With 100 GOhm resistors
-in place of the tunnelling elements the same deck converges directly. The op-based rows at slow_cold are
-pending until the gate bias path is a replica-biased element of about 1e-11 S.
+The first pseudoresistor set the DC level of its gates through gate-tunnelling elements to a bias
+line. At slow_cold their conductance falls to about 1e-17 S, so the gates would take hours to settle
+after power-up, and ngspice could not find an operating point (with 100 GOhm resistors in their place
+the same deck converged directly). Each gate is now driven by an NMOS follower from its own outer
+terminal, with a sink whose bias the bias cell sets so that a replica follower from VG_REF (or VCM)
+lands on the PR replica's gate level. The followers draw nothing from the terminals, every gate node
+has a nA path, and the operating point converges at every corner.
 
 ## 10 VG_REF during slow supply ramps
 
 During a 1 ms supply ramp VG_REF rose to within 60 mV of vdd until about 40 us after the ramp, and the
 settle switches charged the LNA gates to that level. Released 50 us after the ramp, the gates were left
-near 1.1 V. The startup bench now releases rst_n 200 us after the ramp, and the datasheet requires rst_n
+near 1.1 V. The startup bench now releases rst_n 200 us after the ramp, and the port table of the README requires rst_n
 to stay low for 200 us after the supply is up.
+
+## 11 Common mode of the PGA at slow_cold
+
+The PGA summing nodes sit at the output common mode through the PRs, so the amplifier's own gain from
+input common mode to output common mode closes a second, positive common-mode path. With a single
+tail device that gain exceeded one at slow_cold, the common-mode loop measured with pga_cmfb opened
+was positive at DC (-179 degrees at 0.01 Hz), and its margin read -83 degrees. The PGA tail is now a
+self-cascode (6 units under a 20 um cascode on the same gate), which removes the positive path, and
+the output devices were widened by a sixth to keep the outputs within 11 mV of VCM at tt.
+
+## 12 Register edges at slow_cold
+
+With reltol at 1e-3 the function bench at slow_cold measured the 18 dB gain for code 2: the first
+flop did not take gain0 low at the third load edge, because the time step was too coarse for the
+flop's internal transition. All benches now run at reltol = 1e-4, which the operating-point
+guesses allow.
+
+## 13 LNA pseudoresistor value
+
+With the LNA PR at 60 GOhm (I_F 1.7 pA) the mismatch run gave LNA output offsets up to 660 mV in
+some samples. The current that the PRs must carry is not only the mismatch of the servo's sources but
+also that of the two sides' input gate currents (about 28 pA each at tt). A PR saturates at I_F, so a
+larger mismatch leaves the gates without DC feedback. The LNA PR is now 10 GOhm (I_F 10 pA, 60 replica
+devices at 600 pA), the servo sinks are 72 um2 each, and the samples with a valid operating point
+stay within 20 mV. The LNA low corner moves from about 9 Hz to about 55 Hz, still far below the PGA's.
+
+## 14 Operating points of the mismatch run
+
+In the mismatch run 16 of 30 samples have no valid operating point: ngspice either fails or lands on a
+second solution with the LNA outputs railed. The nominal guesses do not hold these samples. Sample 1,
+run as a transient from reset instead, settled to a 7 mV LNA offset, so the railed solution is not
+what the circuit reaches from reset. The cmrr row is pending on a way to reach the released
+operating point of each sample.

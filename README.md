@@ -1,0 +1,110 @@
+# Neural Recording Front End
+
+One channel of an implantable multichannel neural recording chip in IHP SG13G2, built from
+sg13_lv devices on a 1.2 V supply (1.08 to 1.32 V, 0 to 70 C). An electrode signal is AC-coupled
+into a capacitive-feedback low-noise amplifier (LNA) of 40 dB with a tail-current-reuse input
+stage, followed by a programmable-gain amplifier (PGA) of 0, 6, 12 or 18 dB that drives the 2 pF
+sampling capacitor of a later SAR converter. A constant-gm reference with a start-up circuit
+biases both amplifiers, and a two-flop register applies the gain and settle pins.
+
+```
+          C1 30p                 C2 285f || PR 10G              Cin 1..8 x 500f    Cf 500f || PR 4G
+ in_p --||--+--------+-----------------+--------+      +--||--+----------+-----------+-----+--> out_p
+            |  gate  |     lna_ota     |        |      |      |  pga_ota |  pga_cmfb |        (VDD/2,
+ in_n --||--+ servo  +  TCR + PMOS pair, +----------+----||--+----------+-----------+-----+--> out_n  2 pF)
+            |(cm_in) |  Miller, cm_out  |             units switched on the driven plate
+            +--------+-----------------+                          ^ en1..en3
+   bias: constant-gm (rppd), start-up, VG_REF, VCM, PR replicas    gain_ctrl: gain[1:0], load, rst_n, settle
+```
+
+## 1 Quick start
+
+On a machine with ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command:
+
+```
+make          # every bench once at tt, then the table of results
+make test     # unit tests of the measurement scripts, then signoff run on each configuration
+```
+
+`signoff` is the project's sign-off tool and is needed to run either command. It judges every
+row of signoff/frontend.toml at every corner; its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is listed in
+signoff/pending, which `make test` prints. `.ci/run` installs what the tests use and runs
+`make test`.
+
+## 2 Results
+
+The table below gives the rows of the specification as measured by `signoff run
+signoff/frontend.toml` (whole run, schematic netlists, estimated wire loads, no layout). Each
+figure is the worst over the corners unless a corner is named. A row marked pending is listed in
+signoff/pending with its reason.
+
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| noise, input-referred, 300 Hz to 7.5 kHz | at most 5 uVrms | 3.75 | 3.27 | no value | pending |
+| NEF, on the LNA current (stretch, tt) | at most 3 | 5.16 | | | missed, stretch |
+| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.13 | 40.17 | 40.04 | met |
+| low corner, 18 dB setting | at most 300 Hz | 113 | 89 | 163 | met |
+| high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | 10.8 k | 17.9 k | met |
+| THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.21 | 0.18 | met |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | no value | | | pending |
+| supply current (tt) | at most 22 uA | 12.1 | | | met |
+| phase margin, LNA differential loop | at least 55 deg | 92 | 93 | no value | pending |
+| phase margin, LNA output and local loops | at least 55 deg | 108 | 93 | no value | pending |
+| phase margin, LNA input-gate loop | at least 55 deg | 114 | 101 | no crossing | pending |
+| phase margin, PGA differential loop | at least 55 deg | 75 | 76 | 73 | met |
+| phase margin, PGA common-mode loop | at least 55 deg | 98 | 98 | 97 | met |
+| LNA tail current after 10 us and 1 ms ramps | at least 3.5 uA | 7.9 | no value | 11.5 | pending |
+| gain error of the whole chain, all codes (tt) | at most 1 dB | 0.20 | | | met |
+| gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.22 | 0.09 | met |
+| model noise, register bench and flow | | | | | not built, pending |
+
+## 3 Ports
+
+The top cell is `frontend` (cells/frontend.spice). Its ports are listed below.
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| in_p, in_n | analog input | electrode inputs, AC-coupled on chip by C1 |
+| out_p, out_n | analog output | PGA outputs, common mode VDD/2, load 2 pF |
+| gain0, gain1 | digital input | PGA gain code: 0, 6, 12, 18 dB |
+| load | digital input | rising edge captures gain1:0 |
+| rst_n | digital input | asynchronous reset, active low: 0 dB and settle |
+| settle | digital input | high: ties the LNA gates to VG_REF, the PGA summing nodes to VCM, and shorts each output pair |
+
+rst_n must be held low for at least 200 us after the supply has reached its final level, because
+VG_REF settles about 40 us after a slow supply ramp and the settle switches precharge the LNA
+gates to it.
+
+## 4 Blocks
+
+Each block is one hand-written SPICE subcircuit in cells/, with the reason for each size beside
+the device. The levels lna.spice, pga.spice and frontend.spice hold the capacitor arrays, the
+pseudoresistors, the settle switches and the estimated wire loads.
+
+| cell | content |
+|---|---|
+| bias | constant-gm core on rppd with start-up, unit mirror lines vbn and vbp (100 nA), VG_REF as the centre of two stack replicas, VCM, PR replica biases |
+| lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail halves as the local common-mode loop, stack start-up, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
+| lna_cmfb_out | output common-mode loop, difference-difference PMOS pairs |
+| lna_gate_servo | input-gate common-mode loop and the current sources and sinks on the gates |
+| pseudores | two back-to-back PMOS pairs, each gate driven by a replica-biased NMOS follower from its own outer terminal |
+| pga_ota, pga_cmfb | two-stage Miller PGA amplifier with an NMOS input pair, and its output common-mode loop |
+| pga_switch, settle_switch | transmission gates |
+| gain_ctrl | two sg13g2_dfrbpq_1 flops, the settle gate and the thermometer decoder, from the kit's standard cells |
+
+## 5 Verification
+
+The benches in benches/ are plain ngspice decks, one per row group. Each drives the inputs through
+the electrode model (10 kOhm in series with 300 pF shunted by 100 MOhm, 50 mV between the
+electrodes), loads the PGA with 2 pF, and runs the gain register as transistors. Operating-point
+benches start Newton from benches/code*.inc (register) and benches/guess_*.inc (analog nodes),
+which scripts/op_guess.py writes from a reset sweep at each corner; rerun it after changing a
+cell. The measurement scripts in scripts/ (phase margin, tone fits, noise report) have their own
+tests in tests/.
+
+The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
+The LNA core is not drawn yet, so every figure is from the schematic. The Python model, the
+register's RTL bench and flow, the runs kept outside CI and the datasheet are not written yet;
+signoff/pending lists them.
