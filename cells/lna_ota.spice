@@ -24,8 +24,8 @@ xnt  ns   vbn  vss  vss sg13_lv_nmos w=70u l=2u ng=35    ; 70 units of 100 nA, 3
 * stack start-up
 * The stack has a second operating point with the gates near 0.1 V. The NMOS
 * pair starves, the outputs rise to ps, and the PMOS inputs leave saturation
-* with a Vsg of about 0.65 V, where their gate current (about 1 nA) holds the
-* gates down against the gate servo. Only in that state does ps meet the
+* with a Vsg of about 0.65 V and a gate current near 1 nA, beyond what the
+* gate servo can deliver. Only in that state does ps meet the
 * first-stage outputs, so xsda and xsdb let alarm fall, and xsup and xsun
 * pull the gates up until the PMOS pair has its drain voltage back. With high
 * gates ps stays well above the outputs and the pull-ups stay off.

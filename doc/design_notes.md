@@ -44,16 +44,16 @@ at 40.1 dB at tt and 40.0 to 40.2 dB at the other corners.
 
 ## 6 Second operating point of the LNA
 
-The LNA has a second stable state with the gates near 0.1 V. The NMOS pair starves, the first-stage
-outputs rise to the PMOS source node, and the PMOS inputs leave saturation with a Vsg near 0.65 V. Their
-gate current, about 1 nA at that Vsg, then holds the gates against the gate servo, which can deliver
-only tens of pA. The operating-point solver found this state whenever it fell back to gmin stepping.
-Two changes remove it. The local loop now acts on the PMOS tail (two halves with their gates on the
+The operating-point solver found a state of the LNA with the gates near 0.1 V. There the NMOS pair
+starves, the first-stage outputs rise to the PMOS source node, and the PMOS inputs leave saturation
+with a Vsg near 0.65 V and a gate current near 1 nA, far more than the gate servo can deliver. Two
+changes guard against it. The local loop now acts on the PMOS tail (two halves with their gates on the
 first-stage outputs), so a starved NMOS pair also throttles the PMOS pair. A stack start-up senses the
 PMOS inputs leaving saturation (ps meeting the first-stage outputs) and pulls both gates up through
 two NMOS followers that are off by 0.4 V in normal operation. A first version sensed a collapsed NMOS
 tail instead, which also happens with the gates high after a slow supply ramp, and it then pulled the
-gates further up.
+gates further up. A transient from the low-gate state returned to the normal one; whether that state is
+reachable without the start-up was not simulated.
 
 ## 7 Gate servo currents
 
