@@ -19,7 +19,7 @@ results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@head -n 2 build/signoff/frontend.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/frontend.sim.$$bench/spec/table.md; done
 
-$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice $(CONFIG)
+$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG)
 	@mkdir -p $(RESULTS)
 	signoff sim $(CONFIG) $* --corner $(CORNER) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@

@@ -18,8 +18,8 @@ xpb   inner_b gate_b   b   b   sg13_lv_pmos w=0.15u l=20u ng=1   ; same device
 * gate followers
 * Each gate follows its own outer terminal through an NMOS follower whose
 * shift the bias cell sets to the PR devices' Vsg at I_F. The followers
-* draw nothing from the terminals, and every gate node has a nA path, so the
-* gates settle at power-up and the operating point converges at every corner.
+* draw nothing from the terminals, and every gate node has a nA path to its
+* level instead of femtoamperes of gate tunnelling.
 xfa   vdd    a        gate_a   vss sg13_lv_nmos w=0.3u l=8u ng=1   ; same as the replica follower in bias
 xfm   vdd    mid      gate_mid vss sg13_lv_nmos w=0.3u l=8u ng=1
 xfb   vdd    b        gate_b   vss sg13_lv_nmos w=0.3u l=8u ng=1

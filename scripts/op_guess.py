@@ -16,7 +16,7 @@ limits, and the deck picks the value by the corner's supply.
     op_guess.py [--out benches]
 
 A corner whose sweep fails is settled instead by a 0.6 s transient from reset, with the
-register cleared and every loop settled. A corner where both fail is left out, and its
+register cleared and the slow gate loop given several time constants. A corner where both fail is left out, and its
 nodesets take the typical values; the script says so and exits 0 only if the typical
 corner converged.
 """
@@ -124,6 +124,10 @@ def run_deck(text, corner, folder):
     path = os.path.join(folder, f"{corner['name']}.sp")
     with open(path, "w") as handle:
         handle.write(text)
+    raw = os.path.join(folder, "dump.raw")
+    if os.path.exists(raw):
+        # a failed run must not leave the previous run's values to be read
+        os.remove(raw)
     init = os.path.join(folder, ".spiceinit")
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     with open(init, "w") as handle:
@@ -132,7 +136,6 @@ def run_deck(text, corner, folder):
             handle.write(f"osdi {osdi}/{model}\n")
     run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=600)
     text = run.stdout + run.stderr
-    raw = os.path.join(folder, "dump.raw")
     if run.returncode or re.search(r"stepping failed|Transient op|could not|rror", text) or not os.path.exists(raw):
         return None
     values = {name: value for name, value in last_point(raw).items() if not SKIP.search(name)}

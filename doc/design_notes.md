@@ -52,7 +52,8 @@ first-stage outputs), so a starved NMOS pair also throttles the PMOS pair. A sta
 PMOS inputs leaving saturation (ps meeting the first-stage outputs) and pulls both gates up through
 two NMOS followers that are off by 0.4 V in normal operation. A first version sensed a collapsed NMOS
 tail instead, which also happens with the gates high after a slow supply ramp, and it then pulled the
-gates further up. A transient from the low-gate state returned to the normal one; whether that state is
+gates further up. With 0.5 um wide sense devices the start-up also switched partly on at fast_hot, where
+the PMOS inputs keep only 0.18 V across them; the sense devices are now 4 um wide. A transient from the low-gate state returned to the normal one; whether that state is
 reachable without the start-up was not simulated.
 
 ## 7 Gate servo currents
