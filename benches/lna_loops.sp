@@ -40,18 +40,17 @@ vcmo_p sense_out_p lna_p  0
 vcmo_n sense_out_n lna_n  0
 icmo_p 0 sense_out_p 0
 icmo_n 0 sense_out_n 0
-* local tail loop: first-stage outputs to the tail gates
-vloc_p tail_p      s1p    0
-vloc_n tail_n      s1n    0
-iloc_p 0 tail_p    0
-iloc_n 0 tail_n    0
+* local first-stage loop: the loop amplifier's tail diode to the controlled tail gate
+vloc   tail_ctl    ctl_a  0
+iloc   0 tail_ctl  0
 * input-gate loop: gates to the servo's sense inputs
 vcmi_p sense_p     gate_p 0
 vcmi_n sense_n     gate_n 0
 icmi_p 0 sense_p   0
 icmi_n 0 sense_n   0
 
-xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_p tail_n lna_ota
+xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_ctl lna_ota
+xcm1   vdd 0 s1p s1n vg_ref ctl_a vbp lna_cmfb_stage1
 xcmfb  vdd 0 sense_out_p sense_out_n vg_ref cmo vbp lna_cmfb_out
 xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp lna_gate_servo
 xnet   vdd 0 in_p in_n gate_p gate_n lna_p lna_n settle_i settle_i_b vg_ref vb_prl lna_network
@@ -114,22 +113,18 @@ wrdata loop_cmout.txt loop
 alter @icmo_p[acmag] = 0
 alter @icmo_n[acmag] = 0
 
-* local tail loop
-alter @vloc_p[acmag] = 1
-alter @vloc_n[acmag] = 1
+* local first-stage loop; one source injects, so the forward share is 1 + back
+alter @vloc[acmag] = 1
 ac dec 20 0.01 100meg
-let tv = -(v(s1p) + v(s1n)) / (v(tail_p) + v(tail_n))
-alter @vloc_p[acmag] = 0
-alter @vloc_n[acmag] = 0
-alter @iloc_p[acmag] = 1
-alter @iloc_n[acmag] = 1
+let tv = -v(ctl_a) / v(tail_ctl)
+alter @vloc[acmag] = 0
+alter @iloc[acmag] = 1
 ac dec 20 0.01 100meg
-let back = -(i(vloc_p) + i(vloc_n))
-let ti = -back / (back + 2)
+let back = -i(vloc)
+let ti = -back / (back + 1)
 let loop = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
 wrdata loop_local.txt loop
-alter @iloc_p[acmag] = 0
-alter @iloc_n[acmag] = 0
+alter @iloc[acmag] = 0
 
 * input-gate loop, and its gain at 1 kHz
 alter @vcmi_p[acmag] = 1

@@ -1,16 +1,19 @@
 * ==============================================================================
 * lna_ota.spice  -  LNA two-stage TCR amplifier
 * ==============================================================================
-* The first-stage outputs and the PMOS tail gates are separate ports, so that
-* the loop bench can open the local tail loop. The lna level ties them.
-.subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_gate_p tail_gate_n
+* The first-stage common mode is held at VG_REF by lna_cmfb_stage1, which
+* drives the controlled part of the PMOS tail through tail_ctl; the port lets
+* the loop bench open that local loop. With the first-stage outputs at the
+* gate level, the NMOS inputs keep a Vds equal to their Vgs and the PMOS inputs
+* a Vsd equal to their Vsg, at every supply and corner.
+.subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_ctl
 
-* PMOS tail, local common-mode loop
-* Each half takes its gate from one first-stage output. The halves sum the
-* common mode and cancel the difference, so the first-stage outputs settle
-* where the PMOS tail matches the NMOS tail.
-xpt1 ps   tail_gate_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1   ; Vsg about 0.75 V at 3.5 uA, outputs near 0.45 V
-xpt2 ps   tail_gate_n vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+* PMOS tail
+* Six sevenths come from vbp and match the NMOS tail's 70 units to within the
+* mirror errors; the controlled tenth spans 0 to 2 uA, which covers twice the
+* worst PMOS-to-NMOS unit error of the bias lines.
+xptf ps   vbp      vdd vdd sg13_lv_pmos w=60u l=2u ng=60   ; 60 units of 100 nA, the fixed 6 uA
+xptc ps   tail_ctl vdd vdd sg13_lv_pmos w=10u l=2u ng=10   ; 10 units of the loop's 100 nA diode, 1 uA at balance
 
 * input quad
 xp1  s1n  inp  ps   ps  sg13_lv_pmos w=70u l=2u ng=7     ; 140 um2 against flicker; l=2u lifts Vgs so the stack keeps its Vds at fast_hot

@@ -30,14 +30,14 @@ import tempfile
 import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-LEAF = ["bias", "pseudores", "settle_switch", "lna_ota", "lna_cmfb_out", "lna_gate_servo",
+LEAF = ["bias", "pseudores", "settle_switch", "lna_ota", "lna_cmfb_stage1", "lna_cmfb_out", "lna_gate_servo",
         "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl"]
 
 # node prefix of each bench's netlist, longest first
 NAMING = {
     "top": [("xfe.", "xfe.")],
     "blocks": [("xfe.xbias.", "xbias."), ("xfe.xlna.", "xlna."), ("xfe.xpga.", "xpga."), ("xfe.", "")],
-    "lna_loops": [("xfe.xbias.", "xbias."), ("xfe.xlna.xota.", "xota."), ("xfe.xlna.xcmfb.", "xcmfb."),
+    "lna_loops": [("xfe.xbias.", "xbias."), ("xfe.xlna.xota.", "xota."), ("xfe.xlna.xcm1.", "xcm1."), ("xfe.xlna.xcmfb.", "xcmfb."),
                   ("xfe.xlna.xservo.", "xservo."), ("xfe.xlna.xnet.", "xnet."), ("xfe.xlna.", ""),
                   ("xfe.xpga.", "xpga."), ("xfe.", "")],
     "pga_loops": [("xfe.xbias.", "xbias."), ("xfe.xlna.", "xlna."), ("xfe.xpga.xota.", "xota."),
