@@ -124,3 +124,13 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - lna_loops breaks the local loop too, with the other loops closed, and cm_out_pm_deg is the
        worse of the local and output loops.
      - lna_loops at every corner (pm_lna_cm_out row).
+   * - R17
+     - The first-stage outputs of the LNA sat at vdd minus the Vsg of the PMOS tail, so at ff,
+       1.08 V, 70 C the NMOS inputs kept 58 mV of Vds and the function bench read 37.75 dB at the
+       0 dB setting.
+     - major
+     - lna_cmfb_stage1 holds the first-stage common mode at VG_REF through a controlled tenth of
+       the PMOS tail, so the NMOS inputs keep a Vds equal to their Vgs and the PMOS inputs a Vsd
+       equal to their Vsg at any supply.
+     - function bench at fast_hot with vdd = 1.08 V (gain error 0.073 dB, schematic); lna_loops
+       opens the new local loop at tail_ctl (pm_lna_cm_out row) at every corner.

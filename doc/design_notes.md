@@ -135,3 +135,13 @@ second solution with the LNA outputs railed. The nominal guesses do not hold the
 run as a transient from reset instead, settled to a 7 mV LNA offset, so the railed solution is not
 what the circuit reaches from reset. The cmrr row is pending on a way to reach the released
 operating point of each sample.
+
+## 15 First-stage headroom at low supply
+
+The PMOS tail halves of the LNA took their gates from the first-stage outputs, which therefore sat a
+tail Vsg (about 0.8 V) below vdd and moved one to one with the supply, while VG_REF and the NMOS tail
+node move about half as much. At ff, 1.08 V, 70 C the NMOS inputs were left with 58 mV of Vds and the
+0 dB gain fell to 37.75 dB. The tail is now 60 fixed units from vbp and 10 controlled units, and a
+separate loop amplifier compares the first-stage common mode with VG_REF. The same function run now
+reads 39.99 dB at the 0 dB setting (schematic, `signoff sim signoff/frontend.toml function --corner
+fast_hot --at vdd=1.08`). The local loop's unity gain is near 1 MHz with 107 degrees of margin at tt.
