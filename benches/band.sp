@@ -6,13 +6,12 @@
 
 vdd  vdd 0 {vdd}
 
-* digital pins held; the register code is set by nodeset, since an operating point has no edges
-vrst   rst_n  0 {vdd}
+* reset, then a load edge at the code; the operating point is taken from there
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload  load   0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
-.include benches/code3.inc
 .include benches/guess_top.inc
 
 vsrc_p src_p 0 dc 50m ac 0.5
@@ -25,7 +24,11 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
-op
+set expect_code = 3
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_top.inc
+.control
 ac dec 40 1 10meg
 let gain_db = db(mag((v(out_p) - v(out_n)) / (v(in_p) - v(in_n))))
 meas ac peak_db max gain_db

@@ -6,12 +6,11 @@
 
 vdd  vdd 0 {vdd}
 
-vrst   rst_n  0 {vdd}
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload  load   0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.include benches/code0.inc
 .include benches/guess_top.inc
 
 * common-mode source below two differential halves
@@ -26,7 +25,11 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
-op
+set expect_code = 0
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_top.inc
+.control
 let lna_offset_mv = 1000 * (v(xfe.lna_p) - v(xfe.lna_n))
 let out_offset_mv = 1000 * (v(out_p) - v(out_n))
 let gate_cm_v = (v(xfe.xlna.gate_p) + v(xfe.xlna.gate_n)) / 2

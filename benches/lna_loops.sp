@@ -5,13 +5,12 @@
 
 vdd  vdd 0 {vdd}
 
-* digital pins held; the register code is set by nodeset, since an operating point has no edges
-vrst   rst_n  0 {vdd}
+* reset, then a load edge at the code; the operating point is taken from there
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload  load   0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
-.include benches/code3_blocks.inc
 .include benches/guess_lna_loops.inc
 
 vsrc_p src_p 0 dc 50m
@@ -61,7 +60,11 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
-op
+set expect_code = 3
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_lna_loops.inc
+.control
 let gate_cm_v  = (v(gate_p) + v(gate_n)) / 2
 let vg_ref_v   = v(vg_ref)
 let source_p_v = v(xservo.dsrc)

@@ -8,15 +8,14 @@
 vdd     vdd     0 {vdd}
 vdd_lna vdd_lna 0 {vdd}
 
-vrst   rst_n  0 {vdd}
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload  load   0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.include benches/code0_blocks.inc
 .include benches/guess_blocks.inc
 
-* noiseless electrodes; the input source drives in_p alone
+* noiseless electrodes; the input source drives in_p alone, and the noise is referred to it
 vsrc_p src_p 0 dc 50m ac 1
 vsrc_n src_n 0 dc 0
 xel_p src_p in_p electrode_quiet
@@ -32,7 +31,11 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
-op
+set expect_code = 0
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_blocks.inc
+.control
 let idd_lna = -i(vdd_lna)
 print idd_lna > noise_op.txt
 let idd_lna_ua = 1e6 * idd_lna
@@ -43,8 +46,19 @@ print all > noise_terms.txt
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 
+* referred to the electrode source, through the electrode model
+ac lin 361 300 7500
+let gain = (v(out_p) - v(out_n)) / (v(src_p) - v(src_n))
+wrdata noise_gain.txt gain
+
+* pins driven from a low impedance: the double layer shorted, the source behind 10 kOhm
+alter @c.xel_p.cdl[capacitance] = 1
+alter @c.xel_n.cdl[capacitance] = 1
+noise v(out_p, out_n) vsrc_p lin 361 300 7500
+setplot noise3
+wrdata noise_spectrum_pins.txt onoise_spectrum
 ac lin 361 300 7500
 let gain = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
-wrdata noise_gain.txt gain
+wrdata noise_gain_pins.txt gain
 .endc
 .end

@@ -10,13 +10,12 @@ vdd  vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
 
-* digital pins held; the register code is set by nodeset, since an operating point has no edges
-vrst    rst_n  0 {vdd}
+* reset, then a load edge at the code; the operating point is taken from there
+vrst    rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload   load   0 0
+vload   load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0  gain0  0 0
 vgain1  gain1  0 0
-.include benches/code0_blocks.inc
 .include benches/guess_pga_loops.inc
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 
@@ -60,8 +59,12 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
+set expect_code = 0
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_pga_loops.inc
+.control
 save sum_p sum_n vcm out_p out_n ota_p ota_n sense_p sense_n vdm_p#branch vdm_n#branch vcm_p#branch vcm_n#branch
-op
 let sum_offset_mv = 1000 * ((v(sum_p) + v(sum_n)) / 2 - v(vcm))
 let out_cm_v      = (v(out_p) + v(out_n)) / 2
 let out_diff_mv   = 1000 * (v(out_p) - v(out_n))

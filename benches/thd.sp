@@ -6,13 +6,12 @@
 
 vdd  vdd 0 {vdd}
 
-* digital pins held; the register code is set by nodeset, since an operating point has no edges
-vrst   rst_n  0 {vdd}
+* released from reset, so the run starts from the state that the circuit reaches
+vrst   rst_n  0 pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
 vload  load   0 0
 vgain0 gain0  0 0
 vgain1 gain1  0 0
-.include benches/code0.inc
 .include benches/guess_top.inc
 
 * 2.5 mV peak differential, 1.25 mV on each electrode

@@ -134,3 +134,22 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        equal to their Vsg at any supply.
      - function bench at fast_hot with vdd = 1.08 V (gain error 0.073 dB, schematic); lna_loops
        opens the new local loop at tail_ctl (pm_lna_cm_out row) at every corner.
+   * - R19
+     - Operating points landed on wrong solutions at crossings (a band peak of -4.4 dB at ss,
+       1.32 V, 0 C; the 18 dB code lost at ff, 1.08 V, 70 C), because the starting values were picked
+       by the supply alone.
+     - major
+     - Every operating-point bench releases rst_n, loads its code with a load edge, runs 0.6 ms of
+       transient and solves the operating point from its last point. It then checks the code,
+       settle, the LNA gate and output levels and the input devices' and tails' drain voltage, and
+       exits with no figure from a wrong state.
+     - band at slow_cold with vdd = 1.32 V (58.27 dB peak, code 3, schematic); ac with a wrong
+       expected code stops with op_state; the mismatch samples whose gate common mode the servo
+       cannot hold stop there too (cmrr).
+   * - R25
+     - The noise row was referred to the pins behind the 300 pF double layer, which reads about
+       9 % low against the electrode source.
+     - minor
+     - The noise row divides by the gain from the electrode source; the bench prints the figure
+       with the pins driven from a low impedance beside it (vn_pins_uvrms).
+     - noise bench at tt: 4.13 uVrms from the source, 3.94 uVrms with the pins driven (schematic).

@@ -2,12 +2,14 @@
 # ==============================================================================
 # noise_report.py  -  input-referred noise, NEF and group shares
 # ==============================================================================
-"""Refer the chain's output noise to the input pins and split it by device group.
+"""Refer the chain's output noise to its input and split it by device group.
 
     noise_report.py --spectrum S --gain G --terms T --op O [--temp C] [--group NAME=REGEX ...]
+                    [--pins-spectrum S2 --pins-gain G2]
 
-S: wrdata of onoise_spectrum (frequency, V/sqrt(Hz)).
-G: wrdata of the complex gain from the input pins to the output on the same frequencies.
+S: wrdata of onoise_spectrum (frequency, V/sqrt(Hz)), with the electrodes in place.
+G: wrdata of the complex gain from the electrode source to the output on the same frequencies.
+S2, G2: the same with the input pins driven from a low impedance, printed as vn_pins_uvrms.
 T: 'print all' of the noise2 plot (onoise_total_<device>[_<source>] = V rms).
 O: 'print' of idd_lna (A), the current that the NEF is taken on.
 Group shares are each group's integrated output noise over the gain at the point nearest 1 kHz.
@@ -109,6 +111,17 @@ def group_shares(terms, groups):
     return {name: math.sqrt(value) for name, value in shares.items()}
 
 
+def read_pair(spectrum_path, gain_path):
+    """Frequencies, output noise density and complex gain from two wrdata files."""
+    spectrum = read_columns(spectrum_path, 2, min_rows=3)
+    gain_rows = read_columns(gain_path, 3, min_rows=3)
+    if len(spectrum) != len(gain_rows) or any(
+            abs(a[0] - b[0]) > 1e-6 * a[0] for a, b in zip(spectrum, gain_rows)):
+        raise DataError("spectrum and gain are not on the same frequencies")
+    return ([row[0] for row in spectrum], [row[1] for row in spectrum],
+            [complex(row[1], row[2]) for row in gain_rows])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="noise_report.py")
     parser.add_argument("--spectrum", required=True)
@@ -117,6 +130,8 @@ def main(argv):
     parser.add_argument("--op", required=True)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--group", action="append", default=[])
+    parser.add_argument("--pins-spectrum")
+    parser.add_argument("--pins-gain")
     arguments = parser.parse_args(argv)
     try:
         temperature = arguments.temp
@@ -124,14 +139,13 @@ def main(argv):
             if "SIGNOFF_TEMP" not in os.environ:
                 raise DataError("no temperature: give --temp or SIGNOFF_TEMP")
             temperature = float(os.environ["SIGNOFF_TEMP"])
-        spectrum = read_columns(arguments.spectrum, 2, min_rows=3)
-        gain_rows = read_columns(arguments.gain, 3, min_rows=3)
-        if len(spectrum) != len(gain_rows) or any(
-                abs(a[0] - b[0]) > 1e-6 * a[0] for a, b in zip(spectrum, gain_rows)):
-            raise DataError("spectrum and gain are not on the same frequencies")
-        freq = [row[0] for row in spectrum]
-        gain = [complex(row[1], row[2]) for row in gain_rows]
-        noise = input_noise(freq, [row[1] for row in spectrum], gain)
+        freq, spectrum, gain = read_pair(arguments.spectrum, arguments.gain)
+        noise = input_noise(freq, spectrum, gain)
+        pins = None
+        if (arguments.pins_spectrum is None) != (arguments.pins_gain is None):
+            raise DataError("--pins-spectrum and --pins-gain go together")
+        if arguments.pins_spectrum is not None:
+            pins = input_noise(*read_pair(arguments.pins_spectrum, arguments.pins_gain))
         current = read_assignments(arguments.op).get("idd_lna")
         if current is None:
             raise DataError("idd_lna missing from the operating point file")
@@ -150,6 +164,8 @@ def main(argv):
         return 1
     print(f"vn_in_uvrms = {noise * 1e6:.4g}")
     print(f"nef = {nef:.4g}")
+    if pins is not None:
+        print(f"vn_pins_uvrms = {pins * 1e6:.4g}")
     for name, value in shares.items():
         print(f"share_{name}_uvrms = {value / midband * 1e6:.4g}")
     return 0

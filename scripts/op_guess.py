@@ -2,24 +2,29 @@
 # ==============================================================================
 # op_guess.py  -  writes the operating-point nodesets of the benches
 # ==============================================================================
-"""Write benches/guess_<name>.inc, a .nodeset for every analog node of the front end.
+"""Write benches/guess_<name>.inc and benches/reach_<name>.inc for the operating-point benches.
 
-Direct Newton fails on the whole front end from a cold start, and gmin stepping, which
-ngspice tries next, drops every nodeset, so the gain register comes up in either state.
-A start near the solution lets Newton converge directly and keeps the register code of
-benches/code*.inc. The guess starts from the operating point with rst_n low, where the
-register and the LNA gates are defined without any nodeset, and follows a DC sweep of
-rst_n up to vdd, each point starting from the last, so it ends at the released
-operating point with the register cleared. It is made at each corner of the locked
-limits, and the deck picks the value by the corner's supply.
+Every operating point that a bench judges is the one that the circuit reaches from reset. A bench
+holds rst_n low at time zero, releases it, pulses load with the gain pins at its code, and runs a
+short transient. reach_<name>.inc, included after that transient, copies the last point of every
+node into a parameter, re-reads the circuit with those parameters as nodesets, solves the
+operating point from there, and checks its state: the register code that the bench sets in the
+variable expect_code, settle released, the LNA gates and outputs within 50 mV of VG_REF, and at
+least 100 mV of drain-source voltage on the LNA input devices and both tails. A wrong state stops
+the run with a non-zero exit, so no figure is printed from it.
+
+guess_<name>.inc holds the nodeset parameters with their starting values, which only serve the
+operating point with rst_n low at time zero. They are made at each corner of the locked limits
+from the operating point with rst_n low, followed by a DC sweep of rst_n up to vdd, and the deck
+picks them by the corner's supply.
 
     op_guess.py [--out benches]
 
-A corner whose sweep fails is settled instead by a 0.6 s transient from reset, with the
-register cleared and the slow gate loop given several time constants. A corner where both fail is left out, and its
-nodesets take the typical values; the script says so and exits 0 only if the typical
-corner converged.
+A corner whose sweep fails is settled instead by a 0.6 s transient from reset. A corner where
+both fail takes the typical values; the script says so and exits 0 only if the typical corner
+converged.
 """
+
 
 import argparse
 import os
@@ -48,7 +53,13 @@ NAMING = {
 RENAMED = {"lna_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"},
            "pga_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"}}
 # digital and pin nets: the register is set by code*.inc, pins by the bench
-SKIP = re.compile(r"xctrl|\.en[0-9]|settle|#branch|\.[0-9]+$|\.dt$|^(vdd|in_|out_|src_|rst_n|load|gain)")
+SKIP = re.compile(r"#branch|\.[0-9]+$|\.dt$|^(vdd|in_|out_|src_|rst_n|load|gain|settle$)")
+
+# nets of the frontend level that the state check reads
+STATE_NETS = {"en1": "xfe.en1", "en2": "xfe.en2", "en3": "xfe.en3", "settle": "xfe.settle_i",
+              "gate_p": "xfe.xlna.gate_p", "gate_n": "xfe.xlna.gate_n", "vg_ref": "xfe.vg_ref",
+              "out_p": "xfe.lna_p", "out_n": "xfe.lna_n", "s1p": "xfe.xlna.s1p", "s1n": "xfe.xlna.s1n",
+              "ns": "xfe.xlna.xota.ns", "ps": "xfe.xlna.xota.ps"}
 
 CORNER_TEST = "{vdd < 1.14 ? %s : vdd < 1.26 ? %s : %s}"
 
@@ -194,20 +205,56 @@ def main(argv):
         return 1
     typical = table["tt"]
     pick = {name: table.get(name) or typical for name in ("slow_cold", "tt", "fast_hot")}
+    rule = "=" * 78
     for bench, naming in NAMING.items():
-        lines = []
+        nodes = []
         for node in sorted(typical):
             target = rename(node, naming, bench)
-            if target is None:
-                continue
-            values = [pick[name].get(node, typical[node]) for name in ("slow_cold", "tt", "fast_hot")]
-            lines.append(f".nodeset v({target})=" + CORNER_TEST % tuple(f"{value:.4f}" for value in values))
+            if target is not None:
+                values = [pick[name].get(node, typical[node]) for name in ("slow_cold", "tt", "fast_hot")]
+                nodes.append((target, values))
+        guess = [f".param op_{index:04d}=" + CORNER_TEST % tuple(f"{value:.4f}" for value in values)
+                 for index, (_, values) in enumerate(nodes)]
+        guess += [f".nodeset v({target})={{op_{index:04d}}}" for index, (target, _) in enumerate(nodes)]
         name = f"guess_{bench}.inc"
-        rule = "=" * 78
         with open(os.path.join(arguments.out, name), "w") as handle:
-            handle.write(f"* {rule}\n* {name}  -  operating-point guess, slow_cold : tt : fast_hot by vdd\n* {rule}\n"
+            handle.write(f"* {rule}\n* {name}  -  operating-point start, slow_cold : tt : fast_hot by vdd\n* {rule}\n"
                          "* Written by scripts/op_guess.py; edit that script, not this file.\n")
-            handle.write("\n".join(lines) + "\n")
+            handle.write("\n".join(guess) + "\n")
+        name = f"reach_{bench}.inc"
+        with open(os.path.join(arguments.out, name), "w") as handle:
+            handle.write(f"* {rule}\n* {name}  -  operating point reached from reset, and its state\n* {rule}\n"
+                         "* Written by scripts/op_guess.py; edit that script, not this file.\n")
+            handle.write(reach(nodes, naming, bench))
+    return 0
+
+
+def reach(nodes, naming, bench):
+    """Control block: last transient point to nodesets, operating point, state check."""
+    lines = [".control", "* last point of the reset transient"]
+    for index, (target, _) in enumerate(nodes):
+        lines.append(f"let op_value = v({target})[length(v({target})) - 1]")
+        lines.append(f"alterparam op_{index:04d} = $&op_value")
+    net = {key: rename(node, naming, bench) for key, node in STATE_NETS.items()}
+    lines += ["reset", "op", "", "* state that the figures rely on", "let op_half = v(vdd) / 2",
+              f"let op_code = (v({net['en1']}) gt op_half) + (v({net['en2']}) gt op_half) + (v({net['en3']}) gt op_half)",
+              f"let op_settle = v({net['settle']}) gt op_half",
+              f"let op_gate_offset_mv = 1000 * ((v({net['gate_p']}) + v({net['gate_n']})) / 2 - v({net['vg_ref']}))",
+              f"let op_out_offset_mv = 1000 * ((v({net['out_p']}) + v({net['out_n']})) / 2 - v({net['vg_ref']}))"]
+    margins = [f"v({net['s1p']}) - v({net['ns']})", f"v({net['s1n']}) - v({net['ns']})",
+               f"v({net['ps']}) - v({net['s1p']})", f"v({net['ps']}) - v({net['s1n']})",
+               f"v({net['ns']})", f"v(vdd) - v({net['ps']})"]
+    lines.append(f"let op_margin_mv = 1000 * ({margins[0]})")
+    for margin in margins[1:]:
+        lines += [f"let op_value = 1000 * ({margin})", "if op_value lt op_margin_mv", "  let op_margin_mv = op_value", "end"]
+    lines += ['echo "op_code = $&op_code"', 'echo "op_settle = $&op_settle"',
+              'echo "op_gate_offset_mv = $&op_gate_offset_mv"', 'echo "op_out_offset_mv = $&op_out_offset_mv"',
+              'echo "op_margin_mv = $&op_margin_mv"',
+              "if (op_code ne $expect_code) or (op_settle ne 0) or (abs(op_gate_offset_mv) gt 50) or "
+              "(abs(op_out_offset_mv) gt 50) or (op_margin_mv lt 100)",
+              '  echo "op_state: not the operating point expected after reset with code $expect_code"',
+              "  quit 1", "end", ".endc", ""]
+    return "\n".join(lines)
     return 0
 
 

@@ -90,3 +90,31 @@ def test_bad_inputs_fail(tmp_path, damage):
     result = run(arguments)
     assert result.returncode != 0
     assert "vn_in_uvrms" not in result.stdout
+
+
+def write_pins(folder, gain=50.0, gain_frequencies=None):
+    freq = np.linspace(300, 7500, 11)
+    gain_freq = gain_frequencies if gain_frequencies is not None else freq
+    (folder / "s2.txt").write_text("".join(f" {f:.6e} 1e-5\n" for f in freq))
+    (folder / "g2.txt").write_text("".join(f" {f:.6e} {gain} 0\n" for f in gain_freq))
+    return ["--pins-spectrum", str(folder / "s2.txt"), "--pins-gain", str(folder / "g2.txt")]
+
+
+def test_pins_figure_beside_the_source_figure(tmp_path):
+    # half the gain with the pins driven gives twice the input noise, and neither figure moves the other
+    result = run(write_case(tmp_path) + write_pins(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in result.stdout.splitlines()}
+    assert figures["vn_in_uvrms"] == pytest.approx(0.1 * math.sqrt(7200), rel=1e-3)
+    assert figures["vn_pins_uvrms"] == pytest.approx(0.2 * math.sqrt(7200), rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["alone", "frequencies"])
+def test_bad_pins_inputs_fail(tmp_path, damage):
+    if damage == "alone":
+        arguments = write_case(tmp_path) + write_pins(tmp_path)[:2]
+    else:
+        arguments = write_case(tmp_path) + write_pins(tmp_path, gain_frequencies=np.linspace(300, 7000, 11))
+    result = run(arguments)
+    assert result.returncode != 0
+    assert "vn_pins_uvrms" not in result.stdout

@@ -98,10 +98,16 @@ pseudoresistors, the settle switches and the estimated wire loads.
 
 The benches in benches/ are plain ngspice decks, one per row group. Each drives the inputs through
 the electrode model (10 kOhm in series with 300 pF shunted by 100 MOhm, 50 mV between the
-electrodes), loads the PGA with 2 pF, and runs the gain register as transistors. Operating-point
-benches start Newton from benches/code*.inc (register) and benches/guess_*.inc (analog nodes),
-which scripts/op_guess.py writes from a reset sweep at each corner; rerun it after changing a
-cell. The measurement scripts in scripts/ (phase margin, tone fits, noise report) have their own
+electrodes), loads the PGA with 2 pF, and runs the gain register as transistors. An
+operating-point bench takes the state that the circuit reaches from reset: it releases rst_n,
+loads its gain code with a load edge, runs 0.6 ms of transient, and solves the operating point from
+the last point of that run (benches/reach_*.inc). It then checks the register code, settle, the LNA
+gate and output levels (within 50 mV of VG_REF) and 100 mV of drain-source voltage on the LNA input
+devices and tails, and stops with no figure when any is wrong. scripts/op_guess.py writes those
+includes and the starting values of the first operating point (benches/guess_*.inc); rerun it after
+changing a cell. The noise row is referred to the electrode source through the electrode model, and
+the noise bench prints beside it the figure with the pins driven from a low impedance
+(vn_pins_uvrms). The measurement scripts in scripts/ (phase margin, tone fits, noise report) have their own
 tests in tests/.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
