@@ -6,7 +6,7 @@ BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function
 CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 
-.PHONY: all results test unit signoff pending clean
+.PHONY: all results test unit signoff pending clean crossings mismatch recovery runs
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -42,6 +42,46 @@ signoff:
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Runs kept outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+CROSSINGS := ac band noise thd lna_loops pga_loops function startup
+SAMPLES   ?= 30
+RECOVERY_SAMPLES ?= 3
+
+runs: crossings mismatch recovery
+
+crossings:
+	@mkdir -p build/runs
+	for bench in $(CROSSINGS); do \
+	  signoff sim runs/crossings.toml $$bench > build/runs/crossings_$$bench.log 2>&1; \
+	done; true
+	python3 scripts/runs_report.py values --title "Crossings" --command "make crossings" \
+	  $(foreach bench,$(CROSSINGS),$(bench)=build/signoff/crossings.sim.$(bench):build/runs/crossings_$(bench).log) \
+	  > doc/crossings.md
+
+mismatch:
+	@mkdir -p build/runs
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) cmrr --corner $$corner --samples $(SAMPLES) --out build/runs/mismatch_$$corner \
+	    > build/runs/mismatch_$$corner.log 2>&1; \
+	done; true
+	python3 scripts/runs_report.py samples --title "Mismatch at slow_cold and fast_hot" \
+	  --command "make mismatch" --figure lna_offset_mv --figure gate_cm_v --figure cmrr_db \
+	  slow_cold=build/runs/mismatch_slow_cold/spec/cmrr fast_hot=build/runs/mismatch_fast_hot/spec/cmrr \
+	  > doc/mismatch.md
+
+recovery:
+	@mkdir -p build/runs
+	for bench in recovery_0db recovery_18db; do \
+	  signoff sim runs/recovery.toml $$bench --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \
+	    > build/runs/$$bench.log 2>&1; \
+	done; true
+	python3 scripts/runs_report.py samples --title "Overload recovery" --command "make recovery" \
+	  --figure recovery_pr_ms --figure recovery_settle_ms \
+	  "tt=build/runs/recovery_0db/spec/recovery_0db:tt, 0 dB" "tt=build/runs/recovery_18db/spec/recovery_18db:tt, 18 dB" \
+	  > doc/recovery.md
 
 clean:
 	rm -rf build
