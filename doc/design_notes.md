@@ -145,3 +145,15 @@ node move about half as much. At ff, 1.08 V, 70 C the NMOS inputs were left with
 separate loop amplifier compares the first-stage common mode with VG_REF. The same function run now
 reads 39.99 dB at the 0 dB setting (schematic, `signoff sim signoff/frontend.toml function --corner
 fast_hot --at vdd=1.08`). The local loop's unity gain is near 1 MHz with 107 degrees of margin at tt.
+
+## 16 Operating points picked by the supply
+
+The starting values of every operating point were chosen by the supply alone, so a crossing such
+as ss at 1.32 V took fast_hot's values, Newton failed, gmin stepping dropped the nodesets, and the
+band bench read a -4.4 dB peak from a wrong solution with the register in either state. Each
+operating-point bench now reaches its state from reset with a load edge, solves the operating point
+from the last point of that transient, and checks the code, settle, gate and output levels and the
+input devices' drain voltage before it prints a figure. Where Newton still fails from that start,
+ngspice falls back to a transient operating point with the sources at their time-zero values, which
+holds rst_n low; the check then sees settle asserted and stops the run (tt at 70 C, ac bench, before
+the gate servo was redesigned).
