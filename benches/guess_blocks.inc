@@ -60,40 +60,40 @@
 .nodeset v(xbias.vbpc)={vdd < 1.14 ? 0.2990 : vdd < 1.26 ? 0.2565 : 0.2102}
 .nodeset v(xbias.vgcopy)={vdd < 1.14 ? 0.3947 : vdd < 1.26 ? 0.4458 : 0.4992}
 .nodeset v(xlna.cmo)={vdd < 1.14 ? 0.3051 : vdd < 1.26 ? 0.2727 : 0.2442}
-.nodeset v(xlna.gate_n)={vdd < 1.14 ? 0.3440 : vdd < 1.26 ? 0.4272 : 0.3965}
-.nodeset v(xlna.gate_p)={vdd < 1.14 ? 0.3440 : vdd < 1.26 ? 0.4272 : 0.3965}
-.nodeset v(xlna.s1n)={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.nodeset v(xlna.s1p)={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.nodeset v(xlna.tail_ctl)={vdd < 1.14 ? 0.6399 : vdd < 1.26 ? 0.7996 : 0.9921}
-.nodeset v(xlna.xcm1.dsen)={vdd < 1.14 ? 0.2730 : vdd < 1.26 ? 0.2198 : 0.1420}
-.nodeset v(xlna.xcm1.ta)={vdd < 1.14 ? 0.7373 : vdd < 1.26 ? 0.7240 : 0.7137}
-.nodeset v(xlna.xcm1.tb)={vdd < 1.14 ? 0.7373 : vdd < 1.26 ? 0.7240 : 0.7137}
+.nodeset v(xlna.gate_n)={vdd < 1.14 ? 0.3439 : vdd < 1.26 ? 0.4268 : 0.3949}
+.nodeset v(xlna.gate_p)={vdd < 1.14 ? 0.3439 : vdd < 1.26 ? 0.4268 : 0.3949}
+.nodeset v(xlna.s1n)={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.nodeset v(xlna.s1p)={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.nodeset v(xlna.tail_ctl)={vdd < 1.14 ? 0.6408 : vdd < 1.26 ? 0.8004 : 0.9933}
+.nodeset v(xlna.xcm1.dsen)={vdd < 1.14 ? 0.2722 : vdd < 1.26 ? 0.2192 : 0.1410}
+.nodeset v(xlna.xcm1.ta)={vdd < 1.14 ? 0.7380 : vdd < 1.26 ? 0.7246 : 0.7142}
+.nodeset v(xlna.xcm1.tb)={vdd < 1.14 ? 0.7380 : vdd < 1.26 ? 0.7246 : 0.7142}
 .nodeset v(xlna.xcmfb.sense)={vdd < 1.14 ? 0.3076 : vdd < 1.26 ? 0.2778 : 0.2523}
 .nodeset v(xlna.xcmfb.ta)={vdd < 1.14 ? 0.8035 : vdd < 1.26 ? 0.8130 : 0.8145}
 .nodeset v(xlna.xcmfb.tb)={vdd < 1.14 ? 0.8035 : vdd < 1.26 ? 0.8130 : 0.8145}
-.nodeset v(xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.0622 : vdd < 1.26 ? 0.2269 : 0.3152}
-.nodeset v(xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2402 : 0.4013}
-.nodeset v(xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2332 : 0.3637}
-.nodeset v(xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.3549 : vdd < 1.26 ? 0.4307 : 0.4150}
-.nodeset v(xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4382 : 0.4676}
-.nodeset v(xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4345 : 0.4519}
-.nodeset v(xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.0622 : vdd < 1.26 ? 0.2269 : 0.3152}
-.nodeset v(xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2401 : 0.4013}
-.nodeset v(xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2332 : 0.3637}
-.nodeset v(xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.3549 : vdd < 1.26 ? 0.4307 : 0.4150}
-.nodeset v(xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4382 : 0.4676}
-.nodeset v(xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4345 : 0.4519}
-.nodeset v(xlna.xota.alarm)={vdd < 1.14 ? 0.7491 : vdd < 1.26 ? 0.7836 : 0.6748}
-.nodeset v(xlna.xota.ns)={vdd < 1.14 ? 0.1175 : vdd < 1.26 ? 0.2364 : 0.2656}
-.nodeset v(xlna.xota.ps)={vdd < 1.14 ? 0.7521 : vdd < 1.26 ? 0.7847 : 0.6923}
+.nodeset v(xlna.xnet.xrn.gate_a)={vdd < 1.14 ? 0.0621 : vdd < 1.26 ? 0.2266 : 0.3138}
+.nodeset v(xlna.xnet.xrn.gate_b)={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2401 : 0.4013}
+.nodeset v(xlna.xnet.xrn.gate_mid)={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2331 : 0.3632}
+.nodeset v(xlna.xnet.xrn.inner_a)={vdd < 1.14 ? 0.3548 : vdd < 1.26 ? 0.4303 : 0.4137}
+.nodeset v(xlna.xnet.xrn.inner_b)={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4381 : 0.4672}
+.nodeset v(xlna.xnet.xrn.mid)={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4343 : 0.4513}
+.nodeset v(xlna.xnet.xrp.gate_a)={vdd < 1.14 ? 0.0621 : vdd < 1.26 ? 0.2266 : 0.3138}
+.nodeset v(xlna.xnet.xrp.gate_b)={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2402 : 0.4013}
+.nodeset v(xlna.xnet.xrp.gate_mid)={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2331 : 0.3632}
+.nodeset v(xlna.xnet.xrp.inner_a)={vdd < 1.14 ? 0.3548 : vdd < 1.26 ? 0.4303 : 0.4137}
+.nodeset v(xlna.xnet.xrp.inner_b)={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4381 : 0.4672}
+.nodeset v(xlna.xnet.xrp.mid)={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4343 : 0.4513}
+.nodeset v(xlna.xota.alarm)={vdd < 1.14 ? 0.7485 : vdd < 1.26 ? 0.7828 : 0.6705}
+.nodeset v(xlna.xota.ns)={vdd < 1.14 ? 0.1145 : vdd < 1.26 ? 0.2332 : 0.2615}
+.nodeset v(xlna.xota.ps)={vdd < 1.14 ? 0.7517 : vdd < 1.26 ? 0.7839 : 0.6903}
 .nodeset v(xlna.xota.rescue)={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
-.nodeset v(xlna.xota.t2)={vdd < 1.14 ? 0.7764 : vdd < 1.26 ? 0.7663 : 0.7805}
-.nodeset v(xlna.xota.zn)={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.nodeset v(xlna.xota.zp)={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.nodeset v(xlna.xservo.dref)={vdd < 1.14 ? 0.0644 : vdd < 1.26 ? 0.0269 : 0.0006}
-.nodeset v(xlna.xservo.dsen)={vdd < 1.14 ? 0.1292 : vdd < 1.26 ? 0.0550 : 0.0150}
-.nodeset v(xlna.xservo.dsrc)={vdd < 1.14 ? 0.8535 : vdd < 1.26 ? 1.0452 : 1.2103}
-.nodeset v(xlna.xservo.ts)={vdd < 1.14 ? 0.7700 : vdd < 1.26 ? 0.8005 : 0.7451}
+.nodeset v(xlna.xota.t2)={vdd < 1.14 ? 0.7777 : vdd < 1.26 ? 0.7674 : 0.7819}
+.nodeset v(xlna.xota.zn)={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.nodeset v(xlna.xota.zp)={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.nodeset v(xlna.xservo.dref)={vdd < 1.14 ? 0.0643 : vdd < 1.26 ? 0.0267 : 0.0006}
+.nodeset v(xlna.xservo.dsen)={vdd < 1.14 ? 0.1292 : vdd < 1.26 ? 0.0551 : 0.0151}
+.nodeset v(xlna.xservo.dsrc)={vdd < 1.14 ? 0.8535 : vdd < 1.26 ? 1.0451 : 1.2103}
+.nodeset v(xlna.xservo.ts)={vdd < 1.14 ? 0.7699 : vdd < 1.26 ? 0.8003 : 0.7438}
 .nodeset v(xpga.cmc)={vdd < 1.14 ? 0.2709 : vdd < 1.26 ? 0.2149 : 0.1550}
 .nodeset v(xpga.sum_n)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
 .nodeset v(xpga.sum_p)={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
@@ -116,16 +116,16 @@
 .nodeset v(xpga.xnet.p3dn)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
 .nodeset v(xpga.xnet.p3dp)={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
 .nodeset v(xpga.xnet.xrfn.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
-.nodeset v(xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
+.nodeset v(xpga.xnet.xrfn.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5153}
 .nodeset v(xpga.xnet.xrfn.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
-.nodeset v(xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5907 : 0.6701}
+.nodeset v(xpga.xnet.xrfn.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6701}
 .nodeset v(xpga.xnet.xrfn.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
 .nodeset v(xpga.xnet.xrfn.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6612}
 .nodeset v(xpga.xnet.xrfp.gate_a)={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
 .nodeset v(xpga.xnet.xrfp.gate_b)={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
 .nodeset v(xpga.xnet.xrfp.gate_mid)={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
-.nodeset v(xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5907 : 0.6702}
-.nodeset v(xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
+.nodeset v(xpga.xnet.xrfp.inner_a)={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
+.nodeset v(xpga.xnet.xrfp.inner_b)={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6489}
 .nodeset v(xpga.xnet.xrfp.mid)={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
 .nodeset v(xpga.xota.d1n)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
 .nodeset v(xpga.xota.d1p)={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}

@@ -40,11 +40,11 @@ xtgn   gate_n vg_ref settle settle_b vdd vss settle_switch
 xto    out_p  out_n  settle settle_b vdd vss settle_switch   ; clears C2 through the output short
 
 * estimated wire loads
+* The gate routing and the Miller capacitors' bottom plates belong to the drawn
+* lna_ota and come with its extraction; only the network's own plates remain.
 cw_in_p   in_p   vss 1.5p                                 ; C1 bottom plates at 5 %
 cw_in_n   in_n   vss 1.5p
-cw_gate_p gate_p vss 30f                                  ; gate routing, kept short and shielded
-cw_gate_n gate_n vss 30f
-cw_out_p  out_p  vss 1p                                   ; Miller and C2 bottom plates
-cw_out_n  out_n  vss 1p
+cw_out_p  out_p  vss 15f                                  ; C2 bottom plate at 5 %
+cw_out_n  out_n  vss 15f
 
 .ends lna_network

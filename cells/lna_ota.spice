@@ -16,10 +16,12 @@ xptf ps   vbp      vdd vdd sg13_lv_pmos w=60u l=2u ng=60   ; 60 units of 100 nA,
 xptc ps   tail_ctl vdd vdd sg13_lv_pmos w=10u l=2u ng=10   ; 10 units of the loop's 100 nA diode, 1 uA at balance
 
 * input quad
-xp1  s1n  inp  ps   ps  sg13_lv_pmos w=70u l=2u ng=7     ; 140 um2 against flicker; l=2u lifts Vgs so the stack keeps its Vds at fast_hot
-xp2  s1p  inn  ps   ps  sg13_lv_pmos w=70u l=2u ng=7     ; own n-well on ps removes the body effect
-xn1  s1n  inp  ns   vss sg13_lv_nmos w=70u l=2u ng=7     ; same area and density as the PMOS, gm about 100 uS
-xn2  s1p  inn  ns   vss sg13_lv_nmos w=70u l=2u ng=7
+* Eight fingers each, so that every device splits into the two four-finger
+* halves of the drawn common-centroid quad.
+xp1  s1n  inp  ps   ps  sg13_lv_pmos w=70u l=2u ng=8     ; 140 um2 against flicker; l=2u lifts Vgs so the stack keeps its Vds at fast_hot
+xp2  s1p  inn  ps   ps  sg13_lv_pmos w=70u l=2u ng=8     ; own n-well on ps removes the body effect
+xn1  s1n  inp  ns   vss sg13_lv_nmos w=70u l=2u ng=8     ; same area and density as the PMOS, gm about 100 uS
+xn2  s1p  inn  ns   vss sg13_lv_nmos w=70u l=2u ng=8
 
 * NMOS tail
 xnt  ns   vbn  vss  vss sg13_lv_nmos w=70u l=2u ng=35    ; 70 units of 100 nA, 3.5 uA a branch

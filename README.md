@@ -22,9 +22,11 @@ biases both amplifiers, and a two-flop register applies the gain and settle pins
 On a machine with ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command:
 
 ```
-make          # every bench once at tt, then the table of results
+make          # the LNA core's GDS, every bench once at tt, then the table of results
 make test     # unit tests of the measurement scripts, then signoff run on each configuration
 ```
+
+The layout also needs Magic and KLayout (section 5).
 
 `signoff` is the project's sign-off tool and is needed to run either command. It judges every
 row of signoff/frontend.toml at every corner; its last line is the verdict, and only
@@ -35,7 +37,8 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 ## 2 Results
 
 The table below gives the rows of the specification as measured by `signoff run
-signoff/frontend.toml` (whole run, schematic netlists, estimated wire loads, no layout). Each
+signoff/frontend.toml` (whole run, schematic netlists, estimated wire loads, before the LNA core
+was drawn). Section 5 gives the figures measured since with the core extracted. Each
 figure is the worst over the corners unless a corner is named. A row marked pending is listed in
 signoff/pending with its reason.
 
@@ -94,7 +97,65 @@ pseudoresistors, the settle switches and the estimated wire loads.
 | pga_switch, settle_switch | transmission gates |
 | gain_ctrl | two sg13g2_dfrbpq_1 flops, the settle gate and the thermometer decoder, from the kit's standard cells |
 
-## 5 Verification
+## 5 Layout of the LNA core
+
+lna_ota is drawn by layout/lna_ota.tcl, a Magic script that places the kit's device generators
+(sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim) and routes them with explicit straps, tracks and
+risers. `make gds` runs it through the kit's magicrc and then layout/rhigh_implants.py, which adds
+the nSD and EXTBlock layers that Magic leaves out of an rhigh. The GDS goes to build/gds/lna_ota.gds
+and is never committed; `make` builds it before the benches, and `make png` redraws the figure with
+layout/render_png.py (KLayout in batch mode).
+
+![lna_ota layout](doc/lna_ota_layout.png)
+
+The cell is laid out about one vertical axis, with the outp half on the left. From the top down:
+
+- the PMOS tails (xptf, one row of 60 fingers, with xptc, xpt3 and xsip below it) in an n-well tied to vdd;
+- the PMOS input quad in its own n-well tied to ps, with xsda and xsdb, and the two second-stage
+  drivers in their own wells on t2 on either side;
+- the NMOS input quad, with the five-finger loads xnl1 and xnl2 and the nulling resistors xrz1 and
+  xrz2 on either side;
+- the NMOS tail xnt with the start-up devices, and below them the four Miller capacitors, xcc1 and
+  xcc3 on the left and xcc2 and xcc4 on the right.
+
+Each input quad holds xn1 and xn2 (or xp1 and xp2) as two halves of four fingers each in a
+common-centroid arrangement, xn1 on the upper left and lower right and xn2 on the other two places,
+with a dummy finger at each row end.
+The NMOS dummies are tied to vss and the PMOS dummies to ps. Each NMOS group has its own p-tap ring,
+and the rings are joined on Metal1 to vss. Devices use Metal1 and Metal2 inside the generator cells,
+straps and tracks run on Metal3, risers on Metal4, and the capacitors use Metal5 and TopMetal1.
+
+The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF PASS) are listed below.
+
+| figure | value |
+|---|---|
+| area (lvs check) | 32,676 um2 |
+| extracted wiring capacitance (pex check) | 713 fF |
+| DRC errors, kit's KLayout deck | 0 |
+| LVS | match |
+| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 92.5 / 92.9 / 93.4 deg |
+
+Every bench of signoff/frontend.toml simulates lna_ota extracted (capacitance only). The drawn
+core replaces the estimated loads on the LNA gates and the Miller bottom plates, and lna_network
+keeps 15 fF for the C2 bottom plate on each output. The following figures were measured at tt with
+`signoff sim signoff/frontend.toml BENCH --corner tt`, with the other blocks as schematics. The
+schematic column is taken from section 2, and for lna_loops from a run of the schematic core with
+the former estimated loads.
+
+| bench | figure | extracted core | schematic core |
+|---|---|---|---|
+| lna_loops | differential margin | 92.5 deg | 92.2 deg |
+| lna_loops | output common-mode margin | 93.1 deg | 107.3 deg |
+| lna_loops | input-gate margin | 113.1 deg | 114.5 deg |
+| function | gain at the 0 dB setting, gain error | 40.13 dB, 0.198 dB | 40.13 dB, 0.20 dB |
+| noise | input-referred noise, NEF | 3.69 uVrms, 5.16 | 3.75 uVrms, 5.16 |
+
+The output common-mode loop is faster because the estimated 1 pF output load is gone. The startup
+bench reads the tail current of the device xota.xnt, which the extracted netlist does not keep, so it
+gives no value with the drawn core (signoff/pending). The noise bench's input-device groups match
+device names for the same reason, and that share is now reported under lna_other.
+
+## 6 Verification
 
 The benches in benches/ are plain ngspice decks, one per row group. Each drives the inputs through
 the electrode model (10 kOhm in series with 300 pF shunted by 100 MOhm, 50 mV between the
@@ -105,6 +166,8 @@ cell. The measurement scripts in scripts/ (phase margin, tone fits, noise report
 tests in tests/.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
-The LNA core is not drawn yet, so every figure is from the schematic. The Python model, the
+lna_ota is simulated extracted from its layout; every other block is a schematic with estimated
+wire loads. signoff/lna_ota.toml judges the drawn core alone, with its own DRC, LVS and phase-margin
+row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model, the
 register's RTL bench and flow, the runs kept outside CI and the datasheet are not written yet;
 signoff/pending lists them.

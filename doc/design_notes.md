@@ -135,3 +135,39 @@ second solution with the LNA outputs railed. The nominal guesses do not hold the
 run as a transient from reset instead, settled to a 7 mV LNA offset, so the railed solution is not
 what the circuit reaches from reset. The cmrr row is pending on a way to reach the released
 operating point of each sample.
+
+## 15 Layout of the LNA core: generator limits
+
+Three of the kit's Magic generators gave shapes that the KLayout deck refuses. The 0.15 um wide
+followers of the stack start-up (xsup, xsun) came with their gate contact pads 0.12 um from the
+drain and source Metal1 (M1.b); they are drawn with the gate contacts 0.28 um from the gate instead
+of 0.22 um. The single-finger devices narrower than 0.5 um have drain and source pads below the
+minimum Metal1 and Metal2 areas (M1.d, M2.d), and so do the end pads of the rhigh resistors; the
+layout script widens each of them. Magic writes rhigh without nSD and EXTBlock, so the extraction
+does not see a resistor at all; layout/rhigh_implants.py copies the resistor's pSD outline onto both
+layers after Magic has written the GDS, as the kit's own rhigh draws them.
+
+## 16 Short between outp and vss in the first layout
+
+The first extraction shorted outp and outn to vss. The Metal1 link that ties the resistor rings to
+the quad ring ran straight across the middle load finger, joining its drain (outp) and source (vss)
+columns. The link is now split at the load rings, which carry the substrate connection around the
+loads.
+
+## 17 Benches that probe devices inside lna_ota
+
+The extracted netlist renumbers the devices, so names such as xota.xnt no longer exist once the
+chain simulates the drawn core. The startup bench measures the LNA tail current on
+@n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[ids] and now gives no value at tt (ngspice returns 0 for the
+missing device). The noise bench's groups input_gate and input_channel match device names as well, so
+the input devices' noise is now counted under lna_other; the total is not affected. The tail current
+must be taken from a node or port of the core instead (the row stands in signoff/pending).
+
+## 18 Output common-mode loop with the extracted core
+
+With lna_ota extracted, the estimated 1 pF on each LNA output is replaced by the drawn core's own
+load, about 100 fF on outp and outn, and 15 fF for the C2 bottom plate is kept in lna_network. The
+output common-mode loop's crossing moved from 157 kHz to 177 kHz at tt, and its margin from 107 to
+93 degrees (lna_loops, tt, extracted core against the schematic core with the former loads). The
+differential margin stays at 92 degrees. The gate common mode is 418 mV against 427 mV with the
+schematic core at tt.
