@@ -5,13 +5,15 @@ CONFIG  := signoff/frontend.toml
 BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function
 CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/gds/lna_ota.gds
 
-.PHONY: all results test unit signoff pending clean crossings mismatch recovery runs
+.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
 # ------------------------------------------------------------------------------
-all: results
+all: gds results
 
 results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@cat $^
@@ -19,10 +21,27 @@ results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@head -n 2 build/signoff/frontend.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/frontend.sim.$$bench/spec/table.md; done
 
-$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG)
+$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG) $(GDS)
 	@mkdir -p $(RESULTS)
 	signoff sim $(CONFIG) $* --corner $(CORNER) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Layout of the LNA core
+# ------------------------------------------------------------------------------
+# The old GDS is removed first, so that a script error leaves no stale layout.
+
+gds: $(GDS)
+
+$(GDS): layout/lna_ota.tcl layout/rhigh_implants.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_ota.tcl < /dev/null > build/gds/magic.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/magic.log; exit 1; }
+	klayout -b -r layout/rhigh_implants.py -rd gds=$@
+
+png: $(GDS)
+	klayout -b -r layout/render_png.py -rd gds=$(GDS) -rd png=doc/lna_ota_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests: measurement scripts, then the whole sign-off
@@ -32,7 +51,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@mkdir -p build; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -52,7 +71,7 @@ RECOVERY_SAMPLES ?= 3
 
 runs: crossings mismatch recovery
 
-crossings:
+crossings: $(GDS)
 	@mkdir -p build/runs
 	for bench in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $$bench > build/runs/crossings_$$bench.log 2>&1; \
@@ -61,7 +80,7 @@ crossings:
 	  $(foreach bench,$(CROSSINGS),$(bench)=build/signoff/crossings.sim.$(bench):build/runs/crossings_$(bench).log) \
 	  > doc/crossings.md
 
-mismatch:
+mismatch: $(GDS)
 	@mkdir -p build/runs
 	for corner in slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) cmrr --corner $$corner --samples $(SAMPLES) --out build/runs/mismatch_$$corner \
@@ -72,7 +91,7 @@ mismatch:
 	  slow_cold=build/runs/mismatch_slow_cold/spec/cmrr fast_hot=build/runs/mismatch_fast_hot/spec/cmrr \
 	  > doc/mismatch.md
 
-recovery:
+recovery: $(GDS)
 	@mkdir -p build/runs
 	for bench in recovery_0db recovery_18db; do \
 	  signoff sim runs/recovery.toml $$bench --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \
