@@ -2,7 +2,7 @@
 * guess_lna_loops.inc  -  operating-point start, slow_cold : tt : fast_hot by vdd
 * ==============================================================================
 * Written by scripts/op_guess.py; edit that script, not this file.
-.param op_0000={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0000={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0001={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0002={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0003={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
@@ -10,7 +10,7 @@
 .param op_0005={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0006={vdd < 1.14 ? 0.3928 : vdd < 1.26 ? 0.4424 : 0.4948}
 .param op_0007={vdd < 1.14 ? 0.3928 : vdd < 1.26 ? 0.4424 : 0.4948}
-.param op_0008={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0008={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0009={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0010={vdd < 1.14 ? 0.3024 : vdd < 1.26 ? 0.1948 : 0.0615}
 .param op_0011={vdd < 1.14 ? 0.2899 : vdd < 1.26 ? 0.1790 : 0.0458}
@@ -67,8 +67,8 @@
 .param op_0062={vdd < 1.14 ? 0.4079 : vdd < 1.26 ? 0.4523 : 0.5002}
 .param op_0063={vdd < 1.14 ? 0.2990 : vdd < 1.26 ? 0.2565 : 0.2102}
 .param op_0064={vdd < 1.14 ? 0.3947 : vdd < 1.26 ? 0.4458 : 0.4992}
-.param op_0065={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0066={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0065={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0066={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0067={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0068={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0069={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
@@ -77,74 +77,74 @@
 .param op_0072={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0073={vdd < 1.14 ? 0.0415 : vdd < 1.26 ? 0.0492 : 0.0557}
 .param op_0074={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0075={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0075={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0076={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0077={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0078={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0079={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0080={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0078={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0079={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0080={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0081={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0082={vdd < 1.14 ? 0.1757 : vdd < 1.26 ? 0.1903 : 0.2100}
-.param op_0083={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0084={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0083={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0084={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0085={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0086={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0087={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0087={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0088={vdd < 1.14 ? 0.0402 : vdd < 1.26 ? 0.0463 : 0.0526}
 .param op_0089={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0090={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0090={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0091={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0092={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0093={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0094={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0095={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0093={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0094={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0095={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0096={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0097={vdd < 1.14 ? 0.1757 : vdd < 1.26 ? 0.1903 : 0.2100}
-.param op_0098={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0099={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0098={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0099={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0100={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0101={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0102={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0102={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0103={vdd < 1.14 ? 0.0402 : vdd < 1.26 ? 0.0463 : 0.0526}
-.param op_0104={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0104={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0105={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0106={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0106={vdd < 1.14 ? -0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0107={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0108={vdd < 1.14 ? 0.3051 : vdd < 1.26 ? 0.2727 : 0.2442}
-.param op_0109={vdd < 1.14 ? 0.3440 : vdd < 1.26 ? 0.4272 : 0.3965}
-.param op_0110={vdd < 1.14 ? 0.3440 : vdd < 1.26 ? 0.4272 : 0.3965}
-.param op_0111={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.param op_0112={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.param op_0113={vdd < 1.14 ? 0.6399 : vdd < 1.26 ? 0.7996 : 0.9921}
-.param op_0114={vdd < 1.14 ? 0.2730 : vdd < 1.26 ? 0.2198 : 0.1420}
-.param op_0115={vdd < 1.14 ? 0.7373 : vdd < 1.26 ? 0.7240 : 0.7137}
-.param op_0116={vdd < 1.14 ? 0.7373 : vdd < 1.26 ? 0.7240 : 0.7137}
+.param op_0109={vdd < 1.14 ? 0.3439 : vdd < 1.26 ? 0.4268 : 0.3949}
+.param op_0110={vdd < 1.14 ? 0.3439 : vdd < 1.26 ? 0.4268 : 0.3949}
+.param op_0111={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.param op_0112={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.param op_0113={vdd < 1.14 ? 0.6408 : vdd < 1.26 ? 0.8004 : 0.9933}
+.param op_0114={vdd < 1.14 ? 0.2722 : vdd < 1.26 ? 0.2192 : 0.1410}
+.param op_0115={vdd < 1.14 ? 0.7380 : vdd < 1.26 ? 0.7246 : 0.7142}
+.param op_0116={vdd < 1.14 ? 0.7380 : vdd < 1.26 ? 0.7246 : 0.7142}
 .param op_0117={vdd < 1.14 ? 0.3076 : vdd < 1.26 ? 0.2778 : 0.2523}
 .param op_0118={vdd < 1.14 ? 0.8035 : vdd < 1.26 ? 0.8130 : 0.8145}
 .param op_0119={vdd < 1.14 ? 0.8035 : vdd < 1.26 ? 0.8130 : 0.8145}
-.param op_0120={vdd < 1.14 ? 0.0622 : vdd < 1.26 ? 0.2269 : 0.3152}
-.param op_0121={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2402 : 0.4013}
-.param op_0122={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2332 : 0.3637}
-.param op_0123={vdd < 1.14 ? 0.3549 : vdd < 1.26 ? 0.4307 : 0.4150}
-.param op_0124={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4382 : 0.4676}
-.param op_0125={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4345 : 0.4519}
-.param op_0126={vdd < 1.14 ? 0.0622 : vdd < 1.26 ? 0.2269 : 0.3152}
-.param op_0127={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2401 : 0.4013}
-.param op_0128={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2332 : 0.3637}
-.param op_0129={vdd < 1.14 ? 0.3549 : vdd < 1.26 ? 0.4307 : 0.4150}
-.param op_0130={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4382 : 0.4676}
-.param op_0131={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4345 : 0.4519}
-.param op_0132={vdd < 1.14 ? 0.7491 : vdd < 1.26 ? 0.7836 : 0.6748}
-.param op_0133={vdd < 1.14 ? 0.1175 : vdd < 1.26 ? 0.2364 : 0.2656}
-.param op_0134={vdd < 1.14 ? 0.7521 : vdd < 1.26 ? 0.7847 : 0.6923}
+.param op_0120={vdd < 1.14 ? 0.0621 : vdd < 1.26 ? 0.2266 : 0.3138}
+.param op_0121={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2401 : 0.4013}
+.param op_0122={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2331 : 0.3632}
+.param op_0123={vdd < 1.14 ? 0.3548 : vdd < 1.26 ? 0.4303 : 0.4137}
+.param op_0124={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4381 : 0.4672}
+.param op_0125={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4343 : 0.4513}
+.param op_0126={vdd < 1.14 ? 0.0621 : vdd < 1.26 ? 0.2266 : 0.3138}
+.param op_0127={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2402 : 0.4013}
+.param op_0128={vdd < 1.14 ? 0.0821 : vdd < 1.26 ? 0.2331 : 0.3632}
+.param op_0129={vdd < 1.14 ? 0.3548 : vdd < 1.26 ? 0.4303 : 0.4137}
+.param op_0130={vdd < 1.14 ? 0.3795 : vdd < 1.26 ? 0.4381 : 0.4672}
+.param op_0131={vdd < 1.14 ? 0.3700 : vdd < 1.26 ? 0.4343 : 0.4513}
+.param op_0132={vdd < 1.14 ? 0.7485 : vdd < 1.26 ? 0.7828 : 0.6705}
+.param op_0133={vdd < 1.14 ? 0.1145 : vdd < 1.26 ? 0.2332 : 0.2615}
+.param op_0134={vdd < 1.14 ? 0.7517 : vdd < 1.26 ? 0.7839 : 0.6903}
 .param op_0135={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
-.param op_0136={vdd < 1.14 ? 0.7764 : vdd < 1.26 ? 0.7663 : 0.7805}
-.param op_0137={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.param op_0138={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4397 : 0.5202}
-.param op_0139={vdd < 1.14 ? 0.0644 : vdd < 1.26 ? 0.0269 : 0.0006}
-.param op_0140={vdd < 1.14 ? 0.1292 : vdd < 1.26 ? 0.0550 : 0.0150}
-.param op_0141={vdd < 1.14 ? 0.8535 : vdd < 1.26 ? 1.0452 : 1.2103}
-.param op_0142={vdd < 1.14 ? 0.7700 : vdd < 1.26 ? 0.8005 : 0.7451}
+.param op_0136={vdd < 1.14 ? 0.7777 : vdd < 1.26 ? 0.7674 : 0.7819}
+.param op_0137={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.param op_0138={vdd < 1.14 ? 0.3955 : vdd < 1.26 ? 0.4408 : 0.5215}
+.param op_0139={vdd < 1.14 ? 0.0643 : vdd < 1.26 ? 0.0267 : 0.0006}
+.param op_0140={vdd < 1.14 ? 0.1292 : vdd < 1.26 ? 0.0551 : 0.0151}
+.param op_0141={vdd < 1.14 ? 0.8535 : vdd < 1.26 ? 1.0451 : 1.2103}
+.param op_0142={vdd < 1.14 ? 0.7699 : vdd < 1.26 ? 0.8003 : 0.7438}
 .param op_0143={vdd < 1.14 ? 0.2709 : vdd < 1.26 ? 0.2149 : 0.1550}
 .param op_0144={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
 .param op_0145={vdd < 1.14 ? 0.5376 : vdd < 1.26 ? 0.5915 : 0.6818}
@@ -167,16 +167,16 @@
 .param op_0162={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
 .param op_0163={vdd < 1.14 ? 0.3942 : vdd < 1.26 ? 0.4452 : 0.4987}
 .param op_0164={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
-.param op_0165={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
+.param op_0165={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5153}
 .param op_0166={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
-.param op_0167={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5907 : 0.6701}
+.param op_0167={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6701}
 .param op_0168={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
 .param op_0169={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6612}
 .param op_0170={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3572 : 0.5526}
 .param op_0171={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3547 : 0.5153}
 .param op_0172={vdd < 1.14 ? 0.2161 : vdd < 1.26 ? 0.3557 : 0.5345}
-.param op_0173={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5907 : 0.6702}
-.param op_0174={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5893 : 0.6489}
+.param op_0173={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6702}
+.param op_0174={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6489}
 .param op_0175={vdd < 1.14 ? 0.5381 : vdd < 1.26 ? 0.5898 : 0.6613}
 .param op_0176={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
 .param op_0177={vdd < 1.14 ? 0.7145 : vdd < 1.26 ? 0.8898 : 1.0758}
