@@ -19,7 +19,7 @@ vsrc_n src_n 0 dc 0
 xel_p src_p in_p electrode
 xel_n src_n in_n electrode
 
-xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 
 * ------------------------------------------------------------------------------

@@ -22,7 +22,7 @@ vsrc_n src_n 0 dc 0
 xel_p src_p in_p electrode_quiet
 xel_n src_n in_n electrode_quiet
 
-xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 xlna  vdd_lna 0 in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
 xpga  vdd 0 lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b vbn vbp vg_ref vcm vb_prg pga

@@ -8,7 +8,7 @@ vdd  vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Bias, register and LNA
 * ------------------------------------------------------------------------------
-xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 
 * digital pins held; the register code is set by nodeset, since an operating point has no edges
 vrst    rst_n  0 {vdd}

@@ -4,8 +4,9 @@
 .subckt frontend vdd vss in_p in_n out_p out_n gain0 gain1 load rst_n settle
 
 * bias and control
-xbias vdd vss vbn vbp vg_ref vcm vb_prl vb_prg bias
-xctrl vdd vss gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
+xbias vdd vss vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
+xpor  vdd vss vbp rst_n rst_i por
+xctrl vdd vss gain0 gain1 load rst_i settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 
 * signal path
 xlna vdd vss in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna

@@ -124,3 +124,38 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - lna_loops breaks the local loop too, with the other loops closed, and cm_out_pm_deg is the
        worse of the local and output loops.
      - lna_loops at every corner (pm_lna_cm_out row).
+   * - R21
+     - The startup run stopped on 'timestep too small' at the electrode's internal node during the
+       1 ms ramp at slow_cold, and at tt in a power-up with rst_n rising with the supply.
+     - major
+     - The stack start-up in lna_ota hunts against the settle ties while the supply is between
+       about 0.3 and 0.7 V, and the solver stepped across its edges. The startup bench holds the
+       step to 0.5 us and uses gear integration against ringing at the reset edge, both with their
+       reason in the deck. Switching the start-up off during settle is left to lna_ota (pending:
+       startup_hunting).
+     - startup at every corner.
+   * - R22
+     - VG_REF drives about 64 pF during reset from a 0.2 uA tail and arrived late, so a 200 us hold
+       released the gates high.
+     - major
+     - Twenty more tail units (2 uA) while settle is asserted: VG_REF within 5 mV 9 to 14 us after
+       a 10 us ramp. The hold is now the power-on reset (R24), which ends 0.33 to 1.5 ms after a
+       1 ms ramp.
+     - startup prints vg_ref_settle_us and the hold end of each copy at every corner.
+   * - R23
+     - The startup figure was the NMOS tail current alone, which passes with the gates 0.13 V high
+       or in the low-gate state.
+     - major
+     - Each copy counts its tail current only with the gate common mode within 50 mV of VG_REF and
+       the input quad and NMOS tail saturated at the end of the run. The run ends 2 to 3.5 ms after
+       the hold, not after the 80 ms gate loop has settled.
+     - startup at every corner; with the power-on reset bypassed it reports zero at tt. A run that
+       lets the gate loop settle is not built (pending: run_startup_settled).
+   * - R24
+     - With rst_n rising with the supply, nothing precharged the gates: with the hold bypassed the
+       gates stopped 102 to 110 mV below VG_REF at tt, and the register came up undefined.
+     - major
+     - Power-on reset cell por: a timer from the vbp line holds the register reset and settle until
+       0.95 to 2.5 ms after the start of the supply ramp. rst_n needs no minimum pulse at power-up.
+     - startup third copy (10 us ramp, rst_n on the supply) at every corner. Ramps slower than
+       1 ms are not simulated.

@@ -31,7 +31,7 @@ import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LEAF = ["bias", "pseudores", "settle_switch", "lna_ota", "lna_cmfb_stage1", "lna_cmfb_out", "lna_gate_servo",
-        "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl"]
+        "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl", "por"]
 
 # node prefix of each bench's netlist, longest first
 NAMING = {
@@ -49,6 +49,8 @@ RENAMED = {"lna_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"},
            "pga_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"}}
 # digital and pin nets: the register is set by code*.inc, pins by the bench
 SKIP = re.compile(r"xctrl|\.en[0-9]|settle|#branch|\.[0-9]+$|\.dt$|^(vdd|in_|out_|src_|rst_n|load|gain)")
+# the power-on reset sits in frontend only; the block benches wire gain_ctrl to the pins
+TOP_ONLY = re.compile(r"^xfe\.(xpor\.|rst_i$)")
 
 CORNER_TEST = "{vdd < 1.14 ? %s : vdd < 1.26 ? %s : %s}"
 
@@ -197,6 +199,8 @@ def main(argv):
     for bench, naming in NAMING.items():
         lines = []
         for node in sorted(typical):
+            if bench != "top" and TOP_ONLY.search(node):
+                continue
             target = rename(node, naming, bench)
             if target is None:
                 continue

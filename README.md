@@ -48,13 +48,13 @@ signoff/pending with its reason.
 | high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | 10.8 k | 17.9 k | met |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.21 | 0.18 | met |
 | CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | no value | | | pending |
-| supply current (tt) | at most 22 uA | 12.1 | | | met |
+| supply current (tt) | at most 22 uA | 12.5 | | | met |
 | phase margin, LNA differential loop | at least 55 deg | 92 | 93 | no value | pending |
 | phase margin, LNA output and local loops | at least 55 deg | 108 | 93 | no value | pending |
 | phase margin, LNA input-gate loop | at least 55 deg | 114 | 101 | no crossing | pending |
 | phase margin, PGA differential loop | at least 55 deg | 75 | 76 | 73 | met |
 | phase margin, PGA common-mode loop | at least 55 deg | 98 | 98 | 97 | met |
-| LNA tail current after 10 us and 1 ms ramps | at least 3.5 uA | 7.9 | no value | 11.5 | pending |
+| LNA tail current after supply ramps, stack judged (section 6) | at least 3.5 uA | 7.87 | 5.88 | 11.46 | met |
 | gain error of the whole chain, all codes (tt) | at most 1 dB | 0.20 | | | met |
 | gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.22 | 0.09 | met |
 | model noise, register bench and flow | | | | | not built, pending |
@@ -70,14 +70,32 @@ The top cell is `frontend` (cells/frontend.spice). Its ports are listed below.
 | out_p, out_n | analog output | PGA outputs, common mode VDD/2, load 2 pF |
 | gain0, gain1 | digital input | PGA gain code: 0, 6, 12, 18 dB |
 | load | digital input | rising edge captures gain1:0 |
-| rst_n | digital input | asynchronous reset, active low: 0 dB and settle |
+| rst_n | digital input | asynchronous reset, active low: 0 dB and settle; may be tied to vdd |
 | settle | digital input | high: ties the LNA gates to VG_REF, the PGA summing nodes to VCM, and shorts each output pair |
 
-rst_n must be held low for at least 200 us after the supply has reached its final level, because
-VG_REF settles about 40 us after a slow supply ramp and the settle switches precharge the LNA
-gates to it.
+## 4 Operating sequence
 
-## 4 Blocks
+In normal operation rst_n is high and settle is low, and a rising edge of load captures gain1:0.
+Asserting settle, or taking rst_n low, ties the LNA gates to VG_REF, the PGA summing nodes to VCM
+and each output pair together, which clears an overload. While either is asserted the VG_REF
+follower runs at 2.2 uA instead of 0.2 uA. Loaded by both LNA gates, it then brings VG_REF from
+ground to within 5 mV of its level in 14 us or less at every corner (startup bench, schematic), so
+a settle or reset pulse during operation should last at least 50 us.
+
+At power-up the power-on reset holds the gain register at 0 dB and the chain in settle. Its timer
+starts when the bias reference starts, so rst_n may be tied to vdd, and a reset pulse at power-up
+needs no minimum width. Load edges during the hold are ignored. The hold ends at the times below,
+measured by the startup bench (schematic) from the start of the supply ramp.
+
+| supply ramp | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 10 us | 1.53 ms | 2.00 ms | 0.97 ms |
+| 1 ms | 1.95 ms | 2.50 ms | 1.33 ms |
+
+The hold is timed, not tied to the supply level. After a ramp slower than 1 ms it can end while the
+supply still rises, which was not simulated, so rst_n should then be held low until the supply is up.
+
+## 5 Blocks
 
 Each block is one hand-written SPICE subcircuit in cells/, with the reason for each size beside
 the device. The levels lna.spice, pga.spice and frontend.spice hold the capacitor arrays, the
@@ -85,7 +103,7 @@ pseudoresistors, the settle switches and the estimated wire loads.
 
 | cell | content |
 |---|---|
-| bias | constant-gm core on rppd with start-up, unit mirror lines vbn and vbp (100 nA), VG_REF as the centre of two stack replicas, VCM, PR replica biases |
+| bias | constant-gm core on rppd with start-up, unit mirror lines vbn and vbp (100 nA), VG_REF as the centre of two stack replicas with a follower boosted during settle, VCM, PR replica biases |
 | lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail halves as the local common-mode loop, stack start-up, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
 | lna_cmfb_out | output common-mode loop, difference-difference PMOS pairs |
 | lna_gate_servo | input-gate common-mode loop and the current sources and sinks on the gates |
@@ -93,8 +111,9 @@ pseudoresistors, the settle switches and the estimated wire loads.
 | pga_ota, pga_cmfb | two-stage Miller PGA amplifier with an NMOS input pair, and its output common-mode loop |
 | pga_switch, settle_switch | transmission gates |
 | gain_ctrl | two sg13g2_dfrbpq_1 flops, the settle gate and the thermometer decoder, from the kit's standard cells |
+| por | power-on reset: a 1 nA timer on 2.6 pF from the vbp line, a latched trip inverter, and the gate that combines it with rst_n |
 
-## 5 Verification
+## 6 Verification
 
 The benches in benches/ are plain ngspice decks, one per row group. Each drives the inputs through
 the electrode model (10 kOhm in series with 300 pF shunted by 100 MOhm, 50 mV between the
@@ -103,6 +122,15 @@ benches start Newton from benches/code*.inc (register) and benches/guess_*.inc (
 which scripts/op_guess.py writes from a reset sweep at each corner; rerun it after changing a
 cell. The measurement scripts in scripts/ (phase margin, tone fits, noise report) have their own
 tests in tests/.
+
+The startup bench ramps three copies of the chain from zero: 10 us and 1 ms supply ramps with rst_n
+released 10 us after the ramp, and a 10 us ramp with rst_n on the supply and settle low. Each copy's
+LNA tail current counts for the startup row only if, over the last 0.2 ms of the 4.5 ms run, the
+gate common mode lies within 50 mV of VG_REF and the input quad and the NMOS tail are saturated;
+otherwise it counts as zero. The run ends 2 to 3.5 ms after the power-on hold, far short of the
+gate loop's 80 ms time constant, so the bench also prints the drift of the gate offset over its
+last millisecond. Its time step is held to 0.5 us and it uses gear integration, for the reasons
+given in the deck.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 The LNA core is not drawn yet, so every figure is from the schematic. The Python model, the

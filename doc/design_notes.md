@@ -100,8 +100,8 @@ has a nA path, and the operating point converges at every corner.
 
 During a 1 ms supply ramp VG_REF rose to within 60 mV of vdd until about 40 us after the ramp, and the
 settle switches charged the LNA gates to that level. Released 50 us after the ramp, the gates were left
-near 1.1 V. The startup bench now releases rst_n 200 us after the ramp, and the port table of the README requires rst_n
-to stay low for 200 us after the supply is up.
+near 1.1 V. The startup bench then released rst_n 200 us after the ramp, and the README required rst_n to
+stay low for 200 us after the supply was up. Notes 16 and 17 replace that rule.
 
 ## 11 Common mode of the PGA at slow_cold
 
@@ -135,3 +135,70 @@ second solution with the LNA outputs railed. The nominal guesses do not hold the
 run as a transient from reset instead, settled to a 7 mV LNA offset, so the railed solution is not
 what the circuit reaches from reset. The cmrr row is pending on a way to reach the released
 operating point of each sample.
+
+## 15 Stack start-up during the supply ramp
+
+While the supply ramps through about 0.3 to 0.7 V, the bias already runs but the TCR stack cannot
+keep both input pairs in saturation with its gates at VG_REF. The PMOS inputs leave saturation, the
+stack start-up in lna_ota fires, its followers pull the gates up against the settle ties, the NMOS
+pair takes the current back and the start-up lets go again. It hunts with a period of about 5 us, and
+each edge moves the gates, and through C1 the input node and the electrode, by a few millivolts within
+a fraction of a microsecond. Runs with 0.05 us steps show the same hunting under trapezoidal and gear
+integration, so it belongs to the circuit. With steps up to 5 us the solver landed across these edges
+and stopped on 'timestep too small' at the electrode's internal node (slow_cold, and tt with rst_n
+rising with the supply). A 1 us step still stopped at tt. The startup bench holds the step to 0.5 us.
+
+The hunting does no harm, but the start-up has nothing to do while settle holds the gates. Switching
+it off while settle is asserted would remove both the hunting and the current that it pushes into
+VG_REF through the settle ties. That change belongs to lna_ota and is not made yet.
+
+At the reset edge that ends the hold, trapezoidal integration rang on the register outputs and the
+slow_cold run stopped on settle_i_b. The startup bench uses gear integration, whose figures agree with
+trapezoidal ones to 0.01 % at tt and fast_hot.
+
+## 16 VG_REF drive during settle
+
+While settle is asserted, VG_REF also drives both LNA gates (C1 in series with the electrode) and the
+disabled PGA plates, about 64 pF, and its follower could source or sink only its 0.2 uA tail. Driving
+63 pF alone, the bias cell slewed 2.4 to 4.5 mV/us upward over the corners. In a run of the
+previous startup bench at tt, VG_REF came within 1 mV of its level about 120 us after the 10 us ramp.
+The follower now gets twenty more tail units (2 uA) through a PMOS switch while settle_i_b is low.
+Driving 63 pF alone it slews 24 to 43 mV/us upward and 29 to 49 mV/us downward over the corners, and
+in the startup bench VG_REF is within 5 mV of its hold level 9 to 14 us after the 10 us ramp. The
+boosted follower sits 3 to 4 mV above its normal level, because the copy that closes the outer loop
+runs at the normal current density, so the gates are released that much above VG_REF.
+
+## 17 Power-up without a reset pulse
+
+With rst_n rising with the supply and settle low, nothing precharged the gates and only the stack
+start-up lifted them. It lets go once the PMOS inputs have their drain voltage back, which leaves the
+gates well below VG_REF. In a run of the startup ramps with the power-on reset bypassed (tt, schematic),
+the gate common mode stood 102 mV (10 us ramp) and 110 mV (1 ms ramp) below VG_REF 3 ms into the run,
+for the 2 Hz gate loop to remove over tens of milliseconds, and the gain register came up in whatever
+state its flops chose.
+
+The power-on reset (por) now holds the register's reset low, which also asserts settle. A 1 nA timer
+current from the vbp line charges 2.6 pF, an inverter near half the supply ends the hold, and a weak
+PMOS then latches the timer high. The timer starts only once the bias runs, and its trip level rises
+with the supply, so after a 1 ms ramp the hold lasts 0.33 ms (fast_hot) to 1.5 ms (slow_cold) past the
+end of the ramp. A slower ramp can end the hold while the supply still rises. That case was not
+simulated.
+
+A first version tripped on a long, weak inverter. It left det near half the supply for microseconds,
+and the run stopped on the reset edge. The trip inverter now has logic sizes.
+
+## 18 The start-up figure
+
+The startup figure was the NMOS tail current, which keeps its value with the gates 0.13 V high or in
+the low-gate state of note 6. Each copy of the bench now reports its tail current only if, over the
+last 0.2 ms of the 4.5 ms run, the gate common mode lies within 50 mV of VG_REF and the input quad and
+the NMOS tail keep a positive vds - vdss, and zero otherwise. The gate loop's time constant is about
+80 ms, far beyond a transient of three front ends at 0.5 us steps, so the bench judges the stack 2 to
+3.5 ms after the hold ends. There the gate offset still drifts by -1.4 mV (tt), -2.1 mV (slow_cold)
+and -3.3 mV (fast_hot) per millisecond. Part of the drift is the electrode's double layer relaxing
+(100 MOhm with 300 pF) after the gates were charged through C1, and at fast_hot the leaking servo
+sinks of note 7 add to it. A run long enough for the gate loop to settle is not built yet.
+
+With the power-on reset bypassed, the same bench at tt reports zero for the third copy (gate offset
+-102 mV, tail current 7.8 uA), so the startup row fails on that state.
+
