@@ -8,7 +8,7 @@ vdd  vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Bias, register and LNA
 * ------------------------------------------------------------------------------
-xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 
 * reset, then a load edge at the code; the operating point is taken from there
 vrst    rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})

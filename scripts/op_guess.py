@@ -36,7 +36,7 @@ import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LEAF = ["bias", "pseudores", "settle_switch", "lna_ota", "lna_cmfb_stage1", "lna_cmfb_out", "lna_gate_servo",
-        "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl"]
+        "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl", "por"]
 
 # node prefix of each bench's netlist, longest first
 NAMING = {
@@ -52,7 +52,7 @@ NAMING = {
 # top-level nets of a level that a bench splits and renames
 RENAMED = {"lna_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"},
            "pga_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"}}
-# digital and pin nets: the register is set by code*.inc, pins by the bench
+# pin nets, which the bench sets
 SKIP = re.compile(r"#branch|\.[0-9]+$|\.dt$|^(vdd|in_|out_|src_|rst_n|load|gain|settle$)")
 
 # nets of the frontend level that the state check reads
@@ -60,6 +60,8 @@ STATE_NETS = {"en1": "xfe.en1", "en2": "xfe.en2", "en3": "xfe.en3", "settle": "x
               "gate_p": "xfe.xlna.gate_p", "gate_n": "xfe.xlna.gate_n", "vg_ref": "xfe.vg_ref",
               "out_p": "xfe.lna_p", "out_n": "xfe.lna_n", "s1p": "xfe.xlna.s1p", "s1n": "xfe.xlna.s1n",
               "ns": "xfe.xlna.xota.ns", "ps": "xfe.xlna.xota.ps"}
+# the power-on reset sits in frontend only; the block benches wire gain_ctrl to the pins
+TOP_ONLY = re.compile(r"^xfe\.(xpor\.|rst_i$)")
 
 CORNER_TEST = "{vdd < 1.14 ? %s : vdd < 1.26 ? %s : %s}"
 
@@ -209,6 +211,8 @@ def main(argv):
     for bench, naming in NAMING.items():
         nodes = []
         for node in sorted(typical):
+            if bench != "top" and TOP_ONLY.search(node):
+                continue
             target = rename(node, naming, bench)
             if target is not None:
                 values = [pick[name].get(node, typical[node]) for name in ("slow_cold", "tt", "fast_hot")]
