@@ -7,6 +7,7 @@ CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_ota.gds
+PROBES  := build/probes/startup_save.inc
 
 .PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs
 
@@ -21,7 +22,7 @@ results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@head -n 2 build/signoff/frontend.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/frontend.sim.$$bench/spec/table.md; done
 
-$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG) $(GDS)
+$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG) $(GDS) $(PROBES)
 	@mkdir -p $(RESULTS)
 	signoff sim $(CONFIG) $* --corner $(CORNER) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -32,6 +33,13 @@ $(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc
 # The old GDS is removed first, so that a script error leaves no stale layout.
 
 gds: $(GDS)
+
+# The extracted core numbers its devices afresh; the startup bench finds the tail's fingers here.
+$(PROBES): $(GDS) scripts/core_probes.py signoff/lna_ota.toml cells/lna_ota.spice
+	@mkdir -p build/probes
+	signoff extract signoff/lna_ota.toml lna_ota
+	python3 scripts/core_probes.py build/extracted/lna_ota.spice $@ build/probes/startup_tail.inc \
+	  xfe_f.xlna.xota xfe_s.xlna.xota xfe_n.xlna.xota
 
 $(GDS): layout/lna_ota.tcl layout/rhigh_implants.py
 	@mkdir -p $(dir $@)
@@ -51,7 +59,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: $(GDS)
+signoff: $(GDS) $(PROBES)
 	@mkdir -p build; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -71,7 +79,7 @@ RECOVERY_SAMPLES ?= 3
 
 runs: crossings mismatch recovery
 
-crossings: $(GDS)
+crossings: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	for bench in $(CROSSINGS); do \
 	  signoff sim runs/crossings.toml $$bench > build/runs/crossings_$$bench.log 2>&1; \
@@ -80,7 +88,7 @@ crossings: $(GDS)
 	  $(foreach bench,$(CROSSINGS),$(bench)=build/signoff/crossings.sim.$(bench):build/runs/crossings_$(bench).log) \
 	  > doc/crossings.md
 
-mismatch: $(GDS)
+mismatch: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	for corner in slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) cmrr --corner $$corner --samples $(SAMPLES) --out build/runs/mismatch_$$corner \
@@ -91,7 +99,7 @@ mismatch: $(GDS)
 	  slow_cold=build/runs/mismatch_slow_cold/spec/cmrr fast_hot=build/runs/mismatch_fast_hot/spec/cmrr \
 	  > doc/mismatch.md
 
-recovery: $(GDS)
+recovery: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	for bench in recovery_0db recovery_18db; do \
 	  signoff sim runs/recovery.toml $$bench --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \

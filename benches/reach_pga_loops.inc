@@ -60,310 +60,312 @@ let op_value = v(xbias.degb1)[length(v(xbias.degb1)) - 1]
 alterparam op_0026 = $&op_value
 let op_value = v(xbias.degb2)[length(v(xbias.degb2)) - 1]
 alterparam op_0027 = $&op_value
-let op_value = v(xbias.fdiode)[length(v(xbias.fdiode)) - 1]
+let op_value = v(xbias.fboost)[length(v(xbias.fboost)) - 1]
 alterparam op_0028 = $&op_value
-let op_value = v(xbias.fgs)[length(v(xbias.fgs)) - 1]
+let op_value = v(xbias.fdiode)[length(v(xbias.fdiode)) - 1]
 alterparam op_0029 = $&op_value
-let op_value = v(xbias.fls)[length(v(xbias.fls)) - 1]
+let op_value = v(xbias.fgs)[length(v(xbias.fgs)) - 1]
 alterparam op_0030 = $&op_value
-let op_value = v(xbias.ftail)[length(v(xbias.ftail)) - 1]
+let op_value = v(xbias.fls)[length(v(xbias.fls)) - 1]
 alterparam op_0031 = $&op_value
-let op_value = v(xbias.gdiode)[length(v(xbias.gdiode)) - 1]
+let op_value = v(xbias.ftail)[length(v(xbias.ftail)) - 1]
 alterparam op_0032 = $&op_value
-let op_value = v(xbias.gsrc)[length(v(xbias.gsrc)) - 1]
+let op_value = v(xbias.gdiode)[length(v(xbias.gdiode)) - 1]
 alterparam op_0033 = $&op_value
-let op_value = v(xbias.gtail)[length(v(xbias.gtail)) - 1]
+let op_value = v(xbias.gsrc)[length(v(xbias.gsrc)) - 1]
 alterparam op_0034 = $&op_value
-let op_value = v(xbias.ldiode)[length(v(xbias.ldiode)) - 1]
+let op_value = v(xbias.gtail)[length(v(xbias.gtail)) - 1]
 alterparam op_0035 = $&op_value
-let op_value = v(xbias.lsrc)[length(v(xbias.lsrc)) - 1]
+let op_value = v(xbias.ldiode)[length(v(xbias.ldiode)) - 1]
 alterparam op_0036 = $&op_value
-let op_value = v(xbias.ltail)[length(v(xbias.ltail)) - 1]
+let op_value = v(xbias.lsrc)[length(v(xbias.lsrc)) - 1]
 alterparam op_0037 = $&op_value
-let op_value = v(xbias.midb)[length(v(xbias.midb)) - 1]
+let op_value = v(xbias.ltail)[length(v(xbias.ltail)) - 1]
 alterparam op_0038 = $&op_value
-let op_value = v(xbias.ncore)[length(v(xbias.ncore)) - 1]
+let op_value = v(xbias.midb)[length(v(xbias.midb)) - 1]
 alterparam op_0039 = $&op_value
-let op_value = v(xbias.pcore)[length(v(xbias.pcore)) - 1]
+let op_value = v(xbias.ncore)[length(v(xbias.ncore)) - 1]
 alterparam op_0040 = $&op_value
-let op_value = v(xbias.prg)[length(v(xbias.prg)) - 1]
+let op_value = v(xbias.pcore)[length(v(xbias.pcore)) - 1]
 alterparam op_0041 = $&op_value
-let op_value = v(xbias.prl)[length(v(xbias.prl)) - 1]
+let op_value = v(xbias.prg)[length(v(xbias.prg)) - 1]
 alterparam op_0042 = $&op_value
-let op_value = v(xbias.r1)[length(v(xbias.r1)) - 1]
+let op_value = v(xbias.prl)[length(v(xbias.prl)) - 1]
 alterparam op_0043 = $&op_value
-let op_value = v(xbias.r2)[length(v(xbias.r2)) - 1]
+let op_value = v(xbias.r1)[length(v(xbias.r1)) - 1]
 alterparam op_0044 = $&op_value
-let op_value = v(xbias.r3)[length(v(xbias.r3)) - 1]
+let op_value = v(xbias.r2)[length(v(xbias.r2)) - 1]
 alterparam op_0045 = $&op_value
-let op_value = v(xbias.r4)[length(v(xbias.r4)) - 1]
+let op_value = v(xbias.r3)[length(v(xbias.r3)) - 1]
 alterparam op_0046 = $&op_value
-let op_value = v(xbias.r5)[length(v(xbias.r5)) - 1]
+let op_value = v(xbias.r4)[length(v(xbias.r4)) - 1]
 alterparam op_0047 = $&op_value
-let op_value = v(xbias.r6)[length(v(xbias.r6)) - 1]
+let op_value = v(xbias.r5)[length(v(xbias.r5)) - 1]
 alterparam op_0048 = $&op_value
-let op_value = v(xbias.r7)[length(v(xbias.r7)) - 1]
+let op_value = v(xbias.r6)[length(v(xbias.r6)) - 1]
 alterparam op_0049 = $&op_value
-let op_value = v(xbias.rtop)[length(v(xbias.rtop)) - 1]
+let op_value = v(xbias.r7)[length(v(xbias.r7)) - 1]
 alterparam op_0050 = $&op_value
-let op_value = v(xbias.srcaa)[length(v(xbias.srcaa)) - 1]
+let op_value = v(xbias.rtop)[length(v(xbias.rtop)) - 1]
 alterparam op_0051 = $&op_value
-let op_value = v(xbias.srcax)[length(v(xbias.srcax)) - 1]
+let op_value = v(xbias.srcaa)[length(v(xbias.srcaa)) - 1]
 alterparam op_0052 = $&op_value
-let op_value = v(xbias.srcbb)[length(v(xbias.srcbb)) - 1]
+let op_value = v(xbias.srcax)[length(v(xbias.srcax)) - 1]
 alterparam op_0053 = $&op_value
-let op_value = v(xbias.srcbx)[length(v(xbias.srcbx)) - 1]
+let op_value = v(xbias.srcbb)[length(v(xbias.srcbb)) - 1]
 alterparam op_0054 = $&op_value
-let op_value = v(xbias.stacka)[length(v(xbias.stacka)) - 1]
+let op_value = v(xbias.srcbx)[length(v(xbias.srcbx)) - 1]
 alterparam op_0055 = $&op_value
-let op_value = v(xbias.stackb)[length(v(xbias.stackb)) - 1]
+let op_value = v(xbias.stacka)[length(v(xbias.stacka)) - 1]
 alterparam op_0056 = $&op_value
-let op_value = v(xbias.stackbc)[length(v(xbias.stackbc)) - 1]
+let op_value = v(xbias.stackb)[length(v(xbias.stackb)) - 1]
 alterparam op_0057 = $&op_value
-let op_value = v(xbias.start)[length(v(xbias.start)) - 1]
+let op_value = v(xbias.stackbc)[length(v(xbias.stackbc)) - 1]
 alterparam op_0058 = $&op_value
-let op_value = v(xbias.sumin)[length(v(xbias.sumin)) - 1]
+let op_value = v(xbias.start)[length(v(xbias.start)) - 1]
 alterparam op_0059 = $&op_value
-let op_value = v(xbias.trickle)[length(v(xbias.trickle)) - 1]
+let op_value = v(xbias.sumin)[length(v(xbias.sumin)) - 1]
 alterparam op_0060 = $&op_value
-let op_value = v(xbias.up1)[length(v(xbias.up1)) - 1]
+let op_value = v(xbias.trickle)[length(v(xbias.trickle)) - 1]
 alterparam op_0061 = $&op_value
-let op_value = v(xbias.up2)[length(v(xbias.up2)) - 1]
+let op_value = v(xbias.up1)[length(v(xbias.up1)) - 1]
 alterparam op_0062 = $&op_value
-let op_value = v(xbias.vbpc)[length(v(xbias.vbpc)) - 1]
+let op_value = v(xbias.up2)[length(v(xbias.up2)) - 1]
 alterparam op_0063 = $&op_value
-let op_value = v(xbias.vgcopy)[length(v(xbias.vgcopy)) - 1]
+let op_value = v(xbias.vbpc)[length(v(xbias.vbpc)) - 1]
 alterparam op_0064 = $&op_value
-let op_value = v(xctrl.q0)[length(v(xctrl.q0)) - 1]
+let op_value = v(xbias.vgcopy)[length(v(xbias.vgcopy)) - 1]
 alterparam op_0065 = $&op_value
-let op_value = v(xctrl.q1)[length(v(xctrl.q1)) - 1]
+let op_value = v(xctrl.q0)[length(v(xctrl.q0)) - 1]
 alterparam op_0066 = $&op_value
-let op_value = v(xctrl.xen1.net2)[length(v(xctrl.xen1.net2)) - 1]
+let op_value = v(xctrl.q1)[length(v(xctrl.q1)) - 1]
 alterparam op_0067 = $&op_value
-let op_value = v(xctrl.xen1.net3)[length(v(xctrl.xen1.net3)) - 1]
+let op_value = v(xctrl.xen1.net2)[length(v(xctrl.xen1.net2)) - 1]
 alterparam op_0068 = $&op_value
-let op_value = v(xctrl.xen1_b.net1)[length(v(xctrl.xen1_b.net1)) - 1]
+let op_value = v(xctrl.xen1.net3)[length(v(xctrl.xen1.net3)) - 1]
 alterparam op_0069 = $&op_value
-let op_value = v(xctrl.xen2.net1)[length(v(xctrl.xen2.net1)) - 1]
+let op_value = v(xctrl.xen1_b.net1)[length(v(xctrl.xen1_b.net1)) - 1]
 alterparam op_0070 = $&op_value
-let op_value = v(xctrl.xen3.net2)[length(v(xctrl.xen3.net2)) - 1]
+let op_value = v(xctrl.xen2.net1)[length(v(xctrl.xen2.net1)) - 1]
 alterparam op_0071 = $&op_value
-let op_value = v(xctrl.xen3.net4)[length(v(xctrl.xen3.net4)) - 1]
+let op_value = v(xctrl.xen3.net2)[length(v(xctrl.xen3.net2)) - 1]
 alterparam op_0072 = $&op_value
-let op_value = v(xctrl.xen3_b.net1)[length(v(xctrl.xen3_b.net1)) - 1]
+let op_value = v(xctrl.xen3.net4)[length(v(xctrl.xen3.net4)) - 1]
 alterparam op_0073 = $&op_value
-let op_value = v(xctrl.xq0.clkneg)[length(v(xctrl.xq0.clkneg)) - 1]
+let op_value = v(xctrl.xen3_b.net1)[length(v(xctrl.xen3_b.net1)) - 1]
 alterparam op_0074 = $&op_value
-let op_value = v(xctrl.xq0.clkpos)[length(v(xctrl.xq0.clkpos)) - 1]
+let op_value = v(xctrl.xq0.clkneg)[length(v(xctrl.xq0.clkneg)) - 1]
 alterparam op_0075 = $&op_value
-let op_value = v(xctrl.xq0.db)[length(v(xctrl.xq0.db)) - 1]
+let op_value = v(xctrl.xq0.clkpos)[length(v(xctrl.xq0.clkpos)) - 1]
 alterparam op_0076 = $&op_value
-let op_value = v(xctrl.xq0.net1)[length(v(xctrl.xq0.net1)) - 1]
+let op_value = v(xctrl.xq0.db)[length(v(xctrl.xq0.db)) - 1]
 alterparam op_0077 = $&op_value
-let op_value = v(xctrl.xq0.net10)[length(v(xctrl.xq0.net10)) - 1]
+let op_value = v(xctrl.xq0.net1)[length(v(xctrl.xq0.net1)) - 1]
 alterparam op_0078 = $&op_value
-let op_value = v(xctrl.xq0.net11)[length(v(xctrl.xq0.net11)) - 1]
+let op_value = v(xctrl.xq0.net10)[length(v(xctrl.xq0.net10)) - 1]
 alterparam op_0079 = $&op_value
-let op_value = v(xctrl.xq0.net12)[length(v(xctrl.xq0.net12)) - 1]
+let op_value = v(xctrl.xq0.net11)[length(v(xctrl.xq0.net11)) - 1]
 alterparam op_0080 = $&op_value
-let op_value = v(xctrl.xq0.net2)[length(v(xctrl.xq0.net2)) - 1]
+let op_value = v(xctrl.xq0.net12)[length(v(xctrl.xq0.net12)) - 1]
 alterparam op_0081 = $&op_value
-let op_value = v(xctrl.xq0.net3)[length(v(xctrl.xq0.net3)) - 1]
+let op_value = v(xctrl.xq0.net2)[length(v(xctrl.xq0.net2)) - 1]
 alterparam op_0082 = $&op_value
-let op_value = v(xctrl.xq0.net4)[length(v(xctrl.xq0.net4)) - 1]
+let op_value = v(xctrl.xq0.net3)[length(v(xctrl.xq0.net3)) - 1]
 alterparam op_0083 = $&op_value
-let op_value = v(xctrl.xq0.net5)[length(v(xctrl.xq0.net5)) - 1]
+let op_value = v(xctrl.xq0.net4)[length(v(xctrl.xq0.net4)) - 1]
 alterparam op_0084 = $&op_value
-let op_value = v(xctrl.xq0.net6)[length(v(xctrl.xq0.net6)) - 1]
+let op_value = v(xctrl.xq0.net5)[length(v(xctrl.xq0.net5)) - 1]
 alterparam op_0085 = $&op_value
-let op_value = v(xctrl.xq0.net7)[length(v(xctrl.xq0.net7)) - 1]
+let op_value = v(xctrl.xq0.net6)[length(v(xctrl.xq0.net6)) - 1]
 alterparam op_0086 = $&op_value
-let op_value = v(xctrl.xq0.net8)[length(v(xctrl.xq0.net8)) - 1]
+let op_value = v(xctrl.xq0.net7)[length(v(xctrl.xq0.net7)) - 1]
 alterparam op_0087 = $&op_value
-let op_value = v(xctrl.xq0.net9)[length(v(xctrl.xq0.net9)) - 1]
+let op_value = v(xctrl.xq0.net8)[length(v(xctrl.xq0.net8)) - 1]
 alterparam op_0088 = $&op_value
-let op_value = v(xctrl.xq1.clkneg)[length(v(xctrl.xq1.clkneg)) - 1]
+let op_value = v(xctrl.xq0.net9)[length(v(xctrl.xq0.net9)) - 1]
 alterparam op_0089 = $&op_value
-let op_value = v(xctrl.xq1.clkpos)[length(v(xctrl.xq1.clkpos)) - 1]
+let op_value = v(xctrl.xq1.clkneg)[length(v(xctrl.xq1.clkneg)) - 1]
 alterparam op_0090 = $&op_value
-let op_value = v(xctrl.xq1.db)[length(v(xctrl.xq1.db)) - 1]
+let op_value = v(xctrl.xq1.clkpos)[length(v(xctrl.xq1.clkpos)) - 1]
 alterparam op_0091 = $&op_value
-let op_value = v(xctrl.xq1.net1)[length(v(xctrl.xq1.net1)) - 1]
+let op_value = v(xctrl.xq1.db)[length(v(xctrl.xq1.db)) - 1]
 alterparam op_0092 = $&op_value
-let op_value = v(xctrl.xq1.net10)[length(v(xctrl.xq1.net10)) - 1]
+let op_value = v(xctrl.xq1.net1)[length(v(xctrl.xq1.net1)) - 1]
 alterparam op_0093 = $&op_value
-let op_value = v(xctrl.xq1.net11)[length(v(xctrl.xq1.net11)) - 1]
+let op_value = v(xctrl.xq1.net10)[length(v(xctrl.xq1.net10)) - 1]
 alterparam op_0094 = $&op_value
-let op_value = v(xctrl.xq1.net12)[length(v(xctrl.xq1.net12)) - 1]
+let op_value = v(xctrl.xq1.net11)[length(v(xctrl.xq1.net11)) - 1]
 alterparam op_0095 = $&op_value
-let op_value = v(xctrl.xq1.net2)[length(v(xctrl.xq1.net2)) - 1]
+let op_value = v(xctrl.xq1.net12)[length(v(xctrl.xq1.net12)) - 1]
 alterparam op_0096 = $&op_value
-let op_value = v(xctrl.xq1.net3)[length(v(xctrl.xq1.net3)) - 1]
+let op_value = v(xctrl.xq1.net2)[length(v(xctrl.xq1.net2)) - 1]
 alterparam op_0097 = $&op_value
-let op_value = v(xctrl.xq1.net4)[length(v(xctrl.xq1.net4)) - 1]
+let op_value = v(xctrl.xq1.net3)[length(v(xctrl.xq1.net3)) - 1]
 alterparam op_0098 = $&op_value
-let op_value = v(xctrl.xq1.net5)[length(v(xctrl.xq1.net5)) - 1]
+let op_value = v(xctrl.xq1.net4)[length(v(xctrl.xq1.net4)) - 1]
 alterparam op_0099 = $&op_value
-let op_value = v(xctrl.xq1.net6)[length(v(xctrl.xq1.net6)) - 1]
+let op_value = v(xctrl.xq1.net5)[length(v(xctrl.xq1.net5)) - 1]
 alterparam op_0100 = $&op_value
-let op_value = v(xctrl.xq1.net7)[length(v(xctrl.xq1.net7)) - 1]
+let op_value = v(xctrl.xq1.net6)[length(v(xctrl.xq1.net6)) - 1]
 alterparam op_0101 = $&op_value
-let op_value = v(xctrl.xq1.net8)[length(v(xctrl.xq1.net8)) - 1]
+let op_value = v(xctrl.xq1.net7)[length(v(xctrl.xq1.net7)) - 1]
 alterparam op_0102 = $&op_value
-let op_value = v(xctrl.xq1.net9)[length(v(xctrl.xq1.net9)) - 1]
+let op_value = v(xctrl.xq1.net8)[length(v(xctrl.xq1.net8)) - 1]
 alterparam op_0103 = $&op_value
-let op_value = v(xctrl.xsettle.net1)[length(v(xctrl.xsettle.net1)) - 1]
+let op_value = v(xctrl.xq1.net9)[length(v(xctrl.xq1.net9)) - 1]
 alterparam op_0104 = $&op_value
-let op_value = v(xctrl.xsettle.net2)[length(v(xctrl.xsettle.net2)) - 1]
+let op_value = v(xctrl.xsettle.net1)[length(v(xctrl.xsettle.net1)) - 1]
 alterparam op_0105 = $&op_value
-let op_value = v(xctrl.xsettle_b.b)[length(v(xctrl.xsettle_b.b)) - 1]
+let op_value = v(xctrl.xsettle.net2)[length(v(xctrl.xsettle.net2)) - 1]
 alterparam op_0106 = $&op_value
-let op_value = v(xctrl.xsettle_b.net1)[length(v(xctrl.xsettle_b.net1)) - 1]
+let op_value = v(xctrl.xsettle_b.b)[length(v(xctrl.xsettle_b.b)) - 1]
 alterparam op_0107 = $&op_value
-let op_value = v(xlna.cmo)[length(v(xlna.cmo)) - 1]
+let op_value = v(xctrl.xsettle_b.net1)[length(v(xctrl.xsettle_b.net1)) - 1]
 alterparam op_0108 = $&op_value
-let op_value = v(xlna.gate_n)[length(v(xlna.gate_n)) - 1]
+let op_value = v(xlna.cmo)[length(v(xlna.cmo)) - 1]
 alterparam op_0109 = $&op_value
-let op_value = v(xlna.gate_p)[length(v(xlna.gate_p)) - 1]
+let op_value = v(xlna.gate_n)[length(v(xlna.gate_n)) - 1]
 alterparam op_0110 = $&op_value
-let op_value = v(xlna.s1n)[length(v(xlna.s1n)) - 1]
+let op_value = v(xlna.gate_p)[length(v(xlna.gate_p)) - 1]
 alterparam op_0111 = $&op_value
-let op_value = v(xlna.s1p)[length(v(xlna.s1p)) - 1]
+let op_value = v(xlna.s1n)[length(v(xlna.s1n)) - 1]
 alterparam op_0112 = $&op_value
-let op_value = v(xlna.tail_ctl)[length(v(xlna.tail_ctl)) - 1]
+let op_value = v(xlna.s1p)[length(v(xlna.s1p)) - 1]
 alterparam op_0113 = $&op_value
-let op_value = v(xlna.xcm1.dsen)[length(v(xlna.xcm1.dsen)) - 1]
+let op_value = v(xlna.tail_ctl)[length(v(xlna.tail_ctl)) - 1]
 alterparam op_0114 = $&op_value
-let op_value = v(xlna.xcm1.ta)[length(v(xlna.xcm1.ta)) - 1]
+let op_value = v(xlna.xcm1.dsen)[length(v(xlna.xcm1.dsen)) - 1]
 alterparam op_0115 = $&op_value
-let op_value = v(xlna.xcm1.tb)[length(v(xlna.xcm1.tb)) - 1]
+let op_value = v(xlna.xcm1.ta)[length(v(xlna.xcm1.ta)) - 1]
 alterparam op_0116 = $&op_value
-let op_value = v(xlna.xcmfb.sense)[length(v(xlna.xcmfb.sense)) - 1]
+let op_value = v(xlna.xcm1.tb)[length(v(xlna.xcm1.tb)) - 1]
 alterparam op_0117 = $&op_value
-let op_value = v(xlna.xcmfb.ta)[length(v(xlna.xcmfb.ta)) - 1]
+let op_value = v(xlna.xcmfb.sense)[length(v(xlna.xcmfb.sense)) - 1]
 alterparam op_0118 = $&op_value
-let op_value = v(xlna.xcmfb.tb)[length(v(xlna.xcmfb.tb)) - 1]
+let op_value = v(xlna.xcmfb.ta)[length(v(xlna.xcmfb.ta)) - 1]
 alterparam op_0119 = $&op_value
-let op_value = v(xlna.xnet.xrn.gate_a)[length(v(xlna.xnet.xrn.gate_a)) - 1]
+let op_value = v(xlna.xcmfb.tb)[length(v(xlna.xcmfb.tb)) - 1]
 alterparam op_0120 = $&op_value
-let op_value = v(xlna.xnet.xrn.gate_b)[length(v(xlna.xnet.xrn.gate_b)) - 1]
+let op_value = v(xlna.xnet.xrn.gate_a)[length(v(xlna.xnet.xrn.gate_a)) - 1]
 alterparam op_0121 = $&op_value
-let op_value = v(xlna.xnet.xrn.gate_mid)[length(v(xlna.xnet.xrn.gate_mid)) - 1]
+let op_value = v(xlna.xnet.xrn.gate_b)[length(v(xlna.xnet.xrn.gate_b)) - 1]
 alterparam op_0122 = $&op_value
-let op_value = v(xlna.xnet.xrn.inner_a)[length(v(xlna.xnet.xrn.inner_a)) - 1]
+let op_value = v(xlna.xnet.xrn.gate_mid)[length(v(xlna.xnet.xrn.gate_mid)) - 1]
 alterparam op_0123 = $&op_value
-let op_value = v(xlna.xnet.xrn.inner_b)[length(v(xlna.xnet.xrn.inner_b)) - 1]
+let op_value = v(xlna.xnet.xrn.inner_a)[length(v(xlna.xnet.xrn.inner_a)) - 1]
 alterparam op_0124 = $&op_value
-let op_value = v(xlna.xnet.xrn.mid)[length(v(xlna.xnet.xrn.mid)) - 1]
+let op_value = v(xlna.xnet.xrn.inner_b)[length(v(xlna.xnet.xrn.inner_b)) - 1]
 alterparam op_0125 = $&op_value
-let op_value = v(xlna.xnet.xrp.gate_a)[length(v(xlna.xnet.xrp.gate_a)) - 1]
+let op_value = v(xlna.xnet.xrn.mid)[length(v(xlna.xnet.xrn.mid)) - 1]
 alterparam op_0126 = $&op_value
-let op_value = v(xlna.xnet.xrp.gate_b)[length(v(xlna.xnet.xrp.gate_b)) - 1]
+let op_value = v(xlna.xnet.xrp.gate_a)[length(v(xlna.xnet.xrp.gate_a)) - 1]
 alterparam op_0127 = $&op_value
-let op_value = v(xlna.xnet.xrp.gate_mid)[length(v(xlna.xnet.xrp.gate_mid)) - 1]
+let op_value = v(xlna.xnet.xrp.gate_b)[length(v(xlna.xnet.xrp.gate_b)) - 1]
 alterparam op_0128 = $&op_value
-let op_value = v(xlna.xnet.xrp.inner_a)[length(v(xlna.xnet.xrp.inner_a)) - 1]
+let op_value = v(xlna.xnet.xrp.gate_mid)[length(v(xlna.xnet.xrp.gate_mid)) - 1]
 alterparam op_0129 = $&op_value
-let op_value = v(xlna.xnet.xrp.inner_b)[length(v(xlna.xnet.xrp.inner_b)) - 1]
+let op_value = v(xlna.xnet.xrp.inner_a)[length(v(xlna.xnet.xrp.inner_a)) - 1]
 alterparam op_0130 = $&op_value
-let op_value = v(xlna.xnet.xrp.mid)[length(v(xlna.xnet.xrp.mid)) - 1]
+let op_value = v(xlna.xnet.xrp.inner_b)[length(v(xlna.xnet.xrp.inner_b)) - 1]
 alterparam op_0131 = $&op_value
-let op_value = v(xlna.xota.alarm)[length(v(xlna.xota.alarm)) - 1]
+let op_value = v(xlna.xnet.xrp.mid)[length(v(xlna.xnet.xrp.mid)) - 1]
 alterparam op_0132 = $&op_value
-let op_value = v(xlna.xota.ns)[length(v(xlna.xota.ns)) - 1]
+let op_value = v(xlna.xota.alarm)[length(v(xlna.xota.alarm)) - 1]
 alterparam op_0133 = $&op_value
-let op_value = v(xlna.xota.ps)[length(v(xlna.xota.ps)) - 1]
+let op_value = v(xlna.xota.ns)[length(v(xlna.xota.ns)) - 1]
 alterparam op_0134 = $&op_value
-let op_value = v(xlna.xota.rescue)[length(v(xlna.xota.rescue)) - 1]
+let op_value = v(xlna.xota.ps)[length(v(xlna.xota.ps)) - 1]
 alterparam op_0135 = $&op_value
-let op_value = v(xlna.xota.t2)[length(v(xlna.xota.t2)) - 1]
+let op_value = v(xlna.xota.rescue)[length(v(xlna.xota.rescue)) - 1]
 alterparam op_0136 = $&op_value
-let op_value = v(xlna.xota.zn)[length(v(xlna.xota.zn)) - 1]
+let op_value = v(xlna.xota.t2)[length(v(xlna.xota.t2)) - 1]
 alterparam op_0137 = $&op_value
-let op_value = v(xlna.xota.zp)[length(v(xlna.xota.zp)) - 1]
+let op_value = v(xlna.xota.zn)[length(v(xlna.xota.zn)) - 1]
 alterparam op_0138 = $&op_value
-let op_value = v(xlna.xservo.dref)[length(v(xlna.xservo.dref)) - 1]
+let op_value = v(xlna.xota.zp)[length(v(xlna.xota.zp)) - 1]
 alterparam op_0139 = $&op_value
-let op_value = v(xlna.xservo.dsen)[length(v(xlna.xservo.dsen)) - 1]
+let op_value = v(xlna.xservo.dref)[length(v(xlna.xservo.dref)) - 1]
 alterparam op_0140 = $&op_value
-let op_value = v(xlna.xservo.dsrc)[length(v(xlna.xservo.dsrc)) - 1]
+let op_value = v(xlna.xservo.dsen)[length(v(xlna.xservo.dsen)) - 1]
 alterparam op_0141 = $&op_value
-let op_value = v(xlna.xservo.ts)[length(v(xlna.xservo.ts)) - 1]
+let op_value = v(xlna.xservo.dsrc)[length(v(xlna.xservo.dsrc)) - 1]
 alterparam op_0142 = $&op_value
-let op_value = v(cmc)[length(v(cmc)) - 1]
+let op_value = v(xlna.xservo.ts)[length(v(xlna.xservo.ts)) - 1]
 alterparam op_0143 = $&op_value
-let op_value = v(sum_n)[length(v(sum_n)) - 1]
+let op_value = v(cmc)[length(v(cmc)) - 1]
 alterparam op_0144 = $&op_value
-let op_value = v(sum_p)[length(v(sum_p)) - 1]
+let op_value = v(sum_n)[length(v(sum_n)) - 1]
 alterparam op_0145 = $&op_value
-let op_value = v(xcmfb.ref)[length(v(xcmfb.ref)) - 1]
+let op_value = v(sum_p)[length(v(sum_p)) - 1]
 alterparam op_0146 = $&op_value
-let op_value = v(xcmfb.sense)[length(v(xcmfb.sense)) - 1]
+let op_value = v(xcmfb.ref)[length(v(xcmfb.ref)) - 1]
 alterparam op_0147 = $&op_value
-let op_value = v(xcmfb.tail1)[length(v(xcmfb.tail1)) - 1]
+let op_value = v(xcmfb.sense)[length(v(xcmfb.sense)) - 1]
 alterparam op_0148 = $&op_value
-let op_value = v(xcmfb.tail2)[length(v(xcmfb.tail2)) - 1]
+let op_value = v(xcmfb.tail1)[length(v(xcmfb.tail1)) - 1]
 alterparam op_0149 = $&op_value
-let op_value = v(xnet.p1n)[length(v(xnet.p1n)) - 1]
+let op_value = v(xcmfb.tail2)[length(v(xcmfb.tail2)) - 1]
 alterparam op_0150 = $&op_value
-let op_value = v(xnet.p1p)[length(v(xnet.p1p)) - 1]
+let op_value = v(xnet.p1n)[length(v(xnet.p1n)) - 1]
 alterparam op_0151 = $&op_value
-let op_value = v(xnet.p2an)[length(v(xnet.p2an)) - 1]
+let op_value = v(xnet.p1p)[length(v(xnet.p1p)) - 1]
 alterparam op_0152 = $&op_value
-let op_value = v(xnet.p2ap)[length(v(xnet.p2ap)) - 1]
+let op_value = v(xnet.p2an)[length(v(xnet.p2an)) - 1]
 alterparam op_0153 = $&op_value
-let op_value = v(xnet.p2bn)[length(v(xnet.p2bn)) - 1]
+let op_value = v(xnet.p2ap)[length(v(xnet.p2ap)) - 1]
 alterparam op_0154 = $&op_value
-let op_value = v(xnet.p2bp)[length(v(xnet.p2bp)) - 1]
+let op_value = v(xnet.p2bn)[length(v(xnet.p2bn)) - 1]
 alterparam op_0155 = $&op_value
-let op_value = v(xnet.p3an)[length(v(xnet.p3an)) - 1]
+let op_value = v(xnet.p2bp)[length(v(xnet.p2bp)) - 1]
 alterparam op_0156 = $&op_value
-let op_value = v(xnet.p3ap)[length(v(xnet.p3ap)) - 1]
+let op_value = v(xnet.p3an)[length(v(xnet.p3an)) - 1]
 alterparam op_0157 = $&op_value
-let op_value = v(xnet.p3bn)[length(v(xnet.p3bn)) - 1]
+let op_value = v(xnet.p3ap)[length(v(xnet.p3ap)) - 1]
 alterparam op_0158 = $&op_value
-let op_value = v(xnet.p3bp)[length(v(xnet.p3bp)) - 1]
+let op_value = v(xnet.p3bn)[length(v(xnet.p3bn)) - 1]
 alterparam op_0159 = $&op_value
-let op_value = v(xnet.p3cn)[length(v(xnet.p3cn)) - 1]
+let op_value = v(xnet.p3bp)[length(v(xnet.p3bp)) - 1]
 alterparam op_0160 = $&op_value
-let op_value = v(xnet.p3cp)[length(v(xnet.p3cp)) - 1]
+let op_value = v(xnet.p3cn)[length(v(xnet.p3cn)) - 1]
 alterparam op_0161 = $&op_value
-let op_value = v(xnet.p3dn)[length(v(xnet.p3dn)) - 1]
+let op_value = v(xnet.p3cp)[length(v(xnet.p3cp)) - 1]
 alterparam op_0162 = $&op_value
-let op_value = v(xnet.p3dp)[length(v(xnet.p3dp)) - 1]
+let op_value = v(xnet.p3dn)[length(v(xnet.p3dn)) - 1]
 alterparam op_0163 = $&op_value
-let op_value = v(xnet.xrfn.gate_a)[length(v(xnet.xrfn.gate_a)) - 1]
+let op_value = v(xnet.p3dp)[length(v(xnet.p3dp)) - 1]
 alterparam op_0164 = $&op_value
-let op_value = v(xnet.xrfn.gate_b)[length(v(xnet.xrfn.gate_b)) - 1]
+let op_value = v(xnet.xrfn.gate_a)[length(v(xnet.xrfn.gate_a)) - 1]
 alterparam op_0165 = $&op_value
-let op_value = v(xnet.xrfn.gate_mid)[length(v(xnet.xrfn.gate_mid)) - 1]
+let op_value = v(xnet.xrfn.gate_b)[length(v(xnet.xrfn.gate_b)) - 1]
 alterparam op_0166 = $&op_value
-let op_value = v(xnet.xrfn.inner_a)[length(v(xnet.xrfn.inner_a)) - 1]
+let op_value = v(xnet.xrfn.gate_mid)[length(v(xnet.xrfn.gate_mid)) - 1]
 alterparam op_0167 = $&op_value
-let op_value = v(xnet.xrfn.inner_b)[length(v(xnet.xrfn.inner_b)) - 1]
+let op_value = v(xnet.xrfn.inner_a)[length(v(xnet.xrfn.inner_a)) - 1]
 alterparam op_0168 = $&op_value
-let op_value = v(xnet.xrfn.mid)[length(v(xnet.xrfn.mid)) - 1]
+let op_value = v(xnet.xrfn.inner_b)[length(v(xnet.xrfn.inner_b)) - 1]
 alterparam op_0169 = $&op_value
-let op_value = v(xnet.xrfp.gate_a)[length(v(xnet.xrfp.gate_a)) - 1]
+let op_value = v(xnet.xrfn.mid)[length(v(xnet.xrfn.mid)) - 1]
 alterparam op_0170 = $&op_value
-let op_value = v(xnet.xrfp.gate_b)[length(v(xnet.xrfp.gate_b)) - 1]
+let op_value = v(xnet.xrfp.gate_a)[length(v(xnet.xrfp.gate_a)) - 1]
 alterparam op_0171 = $&op_value
-let op_value = v(xnet.xrfp.gate_mid)[length(v(xnet.xrfp.gate_mid)) - 1]
+let op_value = v(xnet.xrfp.gate_b)[length(v(xnet.xrfp.gate_b)) - 1]
 alterparam op_0172 = $&op_value
-let op_value = v(xnet.xrfp.inner_a)[length(v(xnet.xrfp.inner_a)) - 1]
+let op_value = v(xnet.xrfp.gate_mid)[length(v(xnet.xrfp.gate_mid)) - 1]
 alterparam op_0173 = $&op_value
-let op_value = v(xnet.xrfp.inner_b)[length(v(xnet.xrfp.inner_b)) - 1]
+let op_value = v(xnet.xrfp.inner_a)[length(v(xnet.xrfp.inner_a)) - 1]
 alterparam op_0174 = $&op_value
-let op_value = v(xnet.xrfp.mid)[length(v(xnet.xrfp.mid)) - 1]
+let op_value = v(xnet.xrfp.inner_b)[length(v(xnet.xrfp.inner_b)) - 1]
 alterparam op_0175 = $&op_value
-let op_value = v(xota.d1n)[length(v(xota.d1n)) - 1]
+let op_value = v(xnet.xrfp.mid)[length(v(xnet.xrfp.mid)) - 1]
 alterparam op_0176 = $&op_value
-let op_value = v(xota.d1p)[length(v(xota.d1p)) - 1]
+let op_value = v(xota.d1n)[length(v(xota.d1n)) - 1]
 alterparam op_0177 = $&op_value
-let op_value = v(xota.tail)[length(v(xota.tail)) - 1]
+let op_value = v(xota.d1p)[length(v(xota.d1p)) - 1]
 alterparam op_0178 = $&op_value
-let op_value = v(xota.tailc)[length(v(xota.tailc)) - 1]
+let op_value = v(xota.tail)[length(v(xota.tail)) - 1]
 alterparam op_0179 = $&op_value
+let op_value = v(xota.tailc)[length(v(xota.tailc)) - 1]
+alterparam op_0180 = $&op_value
 reset
 op
 

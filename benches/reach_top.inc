@@ -20,350 +20,362 @@ let op_value = v(xfe.lna_n)[length(v(xfe.lna_n)) - 1]
 alterparam op_0006 = $&op_value
 let op_value = v(xfe.lna_p)[length(v(xfe.lna_p)) - 1]
 alterparam op_0007 = $&op_value
-let op_value = v(xfe.settle_i)[length(v(xfe.settle_i)) - 1]
+let op_value = v(xfe.rst_i)[length(v(xfe.rst_i)) - 1]
 alterparam op_0008 = $&op_value
-let op_value = v(xfe.settle_i_b)[length(v(xfe.settle_i_b)) - 1]
+let op_value = v(xfe.settle_i)[length(v(xfe.settle_i)) - 1]
 alterparam op_0009 = $&op_value
-let op_value = v(xfe.vb_prg)[length(v(xfe.vb_prg)) - 1]
+let op_value = v(xfe.settle_i_b)[length(v(xfe.settle_i_b)) - 1]
 alterparam op_0010 = $&op_value
-let op_value = v(xfe.vb_prl)[length(v(xfe.vb_prl)) - 1]
+let op_value = v(xfe.vb_prg)[length(v(xfe.vb_prg)) - 1]
 alterparam op_0011 = $&op_value
-let op_value = v(xfe.vbn)[length(v(xfe.vbn)) - 1]
+let op_value = v(xfe.vb_prl)[length(v(xfe.vb_prl)) - 1]
 alterparam op_0012 = $&op_value
-let op_value = v(xfe.vbp)[length(v(xfe.vbp)) - 1]
+let op_value = v(xfe.vbn)[length(v(xfe.vbn)) - 1]
 alterparam op_0013 = $&op_value
-let op_value = v(xfe.vcm)[length(v(xfe.vcm)) - 1]
+let op_value = v(xfe.vbp)[length(v(xfe.vbp)) - 1]
 alterparam op_0014 = $&op_value
-let op_value = v(xfe.vg_ref)[length(v(xfe.vg_ref)) - 1]
+let op_value = v(xfe.vcm)[length(v(xfe.vcm)) - 1]
 alterparam op_0015 = $&op_value
-let op_value = v(xfe.xbias.agd)[length(v(xfe.xbias.agd)) - 1]
+let op_value = v(xfe.vg_ref)[length(v(xfe.vg_ref)) - 1]
 alterparam op_0016 = $&op_value
-let op_value = v(xfe.xbias.agt)[length(v(xfe.xbias.agt)) - 1]
+let op_value = v(xfe.xbias.agd)[length(v(xfe.xbias.agd)) - 1]
 alterparam op_0017 = $&op_value
-let op_value = v(xfe.xbias.ald)[length(v(xfe.xbias.ald)) - 1]
+let op_value = v(xfe.xbias.agt)[length(v(xfe.xbias.agt)) - 1]
 alterparam op_0018 = $&op_value
-let op_value = v(xfe.xbias.alt)[length(v(xfe.xbias.alt)) - 1]
+let op_value = v(xfe.xbias.ald)[length(v(xfe.xbias.ald)) - 1]
 alterparam op_0019 = $&op_value
-let op_value = v(xfe.xbias.avg)[length(v(xfe.xbias.avg)) - 1]
+let op_value = v(xfe.xbias.alt)[length(v(xfe.xbias.alt)) - 1]
 alterparam op_0020 = $&op_value
-let op_value = v(xfe.xbias.avgc)[length(v(xfe.xbias.avgc)) - 1]
+let op_value = v(xfe.xbias.avg)[length(v(xfe.xbias.avg)) - 1]
 alterparam op_0021 = $&op_value
-let op_value = v(xfe.xbias.cdiode)[length(v(xfe.xbias.cdiode)) - 1]
+let op_value = v(xfe.xbias.avgc)[length(v(xfe.xbias.avgc)) - 1]
 alterparam op_0022 = $&op_value
-let op_value = v(xfe.xbias.ctail)[length(v(xfe.xbias.ctail)) - 1]
+let op_value = v(xfe.xbias.cdiode)[length(v(xfe.xbias.cdiode)) - 1]
 alterparam op_0023 = $&op_value
-let op_value = v(xfe.xbias.dega1)[length(v(xfe.xbias.dega1)) - 1]
+let op_value = v(xfe.xbias.ctail)[length(v(xfe.xbias.ctail)) - 1]
 alterparam op_0024 = $&op_value
-let op_value = v(xfe.xbias.dega2)[length(v(xfe.xbias.dega2)) - 1]
+let op_value = v(xfe.xbias.dega1)[length(v(xfe.xbias.dega1)) - 1]
 alterparam op_0025 = $&op_value
-let op_value = v(xfe.xbias.degb1)[length(v(xfe.xbias.degb1)) - 1]
+let op_value = v(xfe.xbias.dega2)[length(v(xfe.xbias.dega2)) - 1]
 alterparam op_0026 = $&op_value
-let op_value = v(xfe.xbias.degb2)[length(v(xfe.xbias.degb2)) - 1]
+let op_value = v(xfe.xbias.degb1)[length(v(xfe.xbias.degb1)) - 1]
 alterparam op_0027 = $&op_value
-let op_value = v(xfe.xbias.fdiode)[length(v(xfe.xbias.fdiode)) - 1]
+let op_value = v(xfe.xbias.degb2)[length(v(xfe.xbias.degb2)) - 1]
 alterparam op_0028 = $&op_value
-let op_value = v(xfe.xbias.fgs)[length(v(xfe.xbias.fgs)) - 1]
+let op_value = v(xfe.xbias.fboost)[length(v(xfe.xbias.fboost)) - 1]
 alterparam op_0029 = $&op_value
-let op_value = v(xfe.xbias.fls)[length(v(xfe.xbias.fls)) - 1]
+let op_value = v(xfe.xbias.fdiode)[length(v(xfe.xbias.fdiode)) - 1]
 alterparam op_0030 = $&op_value
-let op_value = v(xfe.xbias.ftail)[length(v(xfe.xbias.ftail)) - 1]
+let op_value = v(xfe.xbias.fgs)[length(v(xfe.xbias.fgs)) - 1]
 alterparam op_0031 = $&op_value
-let op_value = v(xfe.xbias.gdiode)[length(v(xfe.xbias.gdiode)) - 1]
+let op_value = v(xfe.xbias.fls)[length(v(xfe.xbias.fls)) - 1]
 alterparam op_0032 = $&op_value
-let op_value = v(xfe.xbias.gsrc)[length(v(xfe.xbias.gsrc)) - 1]
+let op_value = v(xfe.xbias.ftail)[length(v(xfe.xbias.ftail)) - 1]
 alterparam op_0033 = $&op_value
-let op_value = v(xfe.xbias.gtail)[length(v(xfe.xbias.gtail)) - 1]
+let op_value = v(xfe.xbias.gdiode)[length(v(xfe.xbias.gdiode)) - 1]
 alterparam op_0034 = $&op_value
-let op_value = v(xfe.xbias.ldiode)[length(v(xfe.xbias.ldiode)) - 1]
+let op_value = v(xfe.xbias.gsrc)[length(v(xfe.xbias.gsrc)) - 1]
 alterparam op_0035 = $&op_value
-let op_value = v(xfe.xbias.lsrc)[length(v(xfe.xbias.lsrc)) - 1]
+let op_value = v(xfe.xbias.gtail)[length(v(xfe.xbias.gtail)) - 1]
 alterparam op_0036 = $&op_value
-let op_value = v(xfe.xbias.ltail)[length(v(xfe.xbias.ltail)) - 1]
+let op_value = v(xfe.xbias.ldiode)[length(v(xfe.xbias.ldiode)) - 1]
 alterparam op_0037 = $&op_value
-let op_value = v(xfe.xbias.midb)[length(v(xfe.xbias.midb)) - 1]
+let op_value = v(xfe.xbias.lsrc)[length(v(xfe.xbias.lsrc)) - 1]
 alterparam op_0038 = $&op_value
-let op_value = v(xfe.xbias.ncore)[length(v(xfe.xbias.ncore)) - 1]
+let op_value = v(xfe.xbias.ltail)[length(v(xfe.xbias.ltail)) - 1]
 alterparam op_0039 = $&op_value
-let op_value = v(xfe.xbias.pcore)[length(v(xfe.xbias.pcore)) - 1]
+let op_value = v(xfe.xbias.midb)[length(v(xfe.xbias.midb)) - 1]
 alterparam op_0040 = $&op_value
-let op_value = v(xfe.xbias.prg)[length(v(xfe.xbias.prg)) - 1]
+let op_value = v(xfe.xbias.ncore)[length(v(xfe.xbias.ncore)) - 1]
 alterparam op_0041 = $&op_value
-let op_value = v(xfe.xbias.prl)[length(v(xfe.xbias.prl)) - 1]
+let op_value = v(xfe.xbias.pcore)[length(v(xfe.xbias.pcore)) - 1]
 alterparam op_0042 = $&op_value
-let op_value = v(xfe.xbias.r1)[length(v(xfe.xbias.r1)) - 1]
+let op_value = v(xfe.xbias.prg)[length(v(xfe.xbias.prg)) - 1]
 alterparam op_0043 = $&op_value
-let op_value = v(xfe.xbias.r2)[length(v(xfe.xbias.r2)) - 1]
+let op_value = v(xfe.xbias.prl)[length(v(xfe.xbias.prl)) - 1]
 alterparam op_0044 = $&op_value
-let op_value = v(xfe.xbias.r3)[length(v(xfe.xbias.r3)) - 1]
+let op_value = v(xfe.xbias.r1)[length(v(xfe.xbias.r1)) - 1]
 alterparam op_0045 = $&op_value
-let op_value = v(xfe.xbias.r4)[length(v(xfe.xbias.r4)) - 1]
+let op_value = v(xfe.xbias.r2)[length(v(xfe.xbias.r2)) - 1]
 alterparam op_0046 = $&op_value
-let op_value = v(xfe.xbias.r5)[length(v(xfe.xbias.r5)) - 1]
+let op_value = v(xfe.xbias.r3)[length(v(xfe.xbias.r3)) - 1]
 alterparam op_0047 = $&op_value
-let op_value = v(xfe.xbias.r6)[length(v(xfe.xbias.r6)) - 1]
+let op_value = v(xfe.xbias.r4)[length(v(xfe.xbias.r4)) - 1]
 alterparam op_0048 = $&op_value
-let op_value = v(xfe.xbias.r7)[length(v(xfe.xbias.r7)) - 1]
+let op_value = v(xfe.xbias.r5)[length(v(xfe.xbias.r5)) - 1]
 alterparam op_0049 = $&op_value
-let op_value = v(xfe.xbias.rtop)[length(v(xfe.xbias.rtop)) - 1]
+let op_value = v(xfe.xbias.r6)[length(v(xfe.xbias.r6)) - 1]
 alterparam op_0050 = $&op_value
-let op_value = v(xfe.xbias.srcaa)[length(v(xfe.xbias.srcaa)) - 1]
+let op_value = v(xfe.xbias.r7)[length(v(xfe.xbias.r7)) - 1]
 alterparam op_0051 = $&op_value
-let op_value = v(xfe.xbias.srcax)[length(v(xfe.xbias.srcax)) - 1]
+let op_value = v(xfe.xbias.rtop)[length(v(xfe.xbias.rtop)) - 1]
 alterparam op_0052 = $&op_value
-let op_value = v(xfe.xbias.srcbb)[length(v(xfe.xbias.srcbb)) - 1]
+let op_value = v(xfe.xbias.srcaa)[length(v(xfe.xbias.srcaa)) - 1]
 alterparam op_0053 = $&op_value
-let op_value = v(xfe.xbias.srcbx)[length(v(xfe.xbias.srcbx)) - 1]
+let op_value = v(xfe.xbias.srcax)[length(v(xfe.xbias.srcax)) - 1]
 alterparam op_0054 = $&op_value
-let op_value = v(xfe.xbias.stacka)[length(v(xfe.xbias.stacka)) - 1]
+let op_value = v(xfe.xbias.srcbb)[length(v(xfe.xbias.srcbb)) - 1]
 alterparam op_0055 = $&op_value
-let op_value = v(xfe.xbias.stackb)[length(v(xfe.xbias.stackb)) - 1]
+let op_value = v(xfe.xbias.srcbx)[length(v(xfe.xbias.srcbx)) - 1]
 alterparam op_0056 = $&op_value
-let op_value = v(xfe.xbias.stackbc)[length(v(xfe.xbias.stackbc)) - 1]
+let op_value = v(xfe.xbias.stacka)[length(v(xfe.xbias.stacka)) - 1]
 alterparam op_0057 = $&op_value
-let op_value = v(xfe.xbias.start)[length(v(xfe.xbias.start)) - 1]
+let op_value = v(xfe.xbias.stackb)[length(v(xfe.xbias.stackb)) - 1]
 alterparam op_0058 = $&op_value
-let op_value = v(xfe.xbias.sumin)[length(v(xfe.xbias.sumin)) - 1]
+let op_value = v(xfe.xbias.stackbc)[length(v(xfe.xbias.stackbc)) - 1]
 alterparam op_0059 = $&op_value
-let op_value = v(xfe.xbias.trickle)[length(v(xfe.xbias.trickle)) - 1]
+let op_value = v(xfe.xbias.start)[length(v(xfe.xbias.start)) - 1]
 alterparam op_0060 = $&op_value
-let op_value = v(xfe.xbias.up1)[length(v(xfe.xbias.up1)) - 1]
+let op_value = v(xfe.xbias.sumin)[length(v(xfe.xbias.sumin)) - 1]
 alterparam op_0061 = $&op_value
-let op_value = v(xfe.xbias.up2)[length(v(xfe.xbias.up2)) - 1]
+let op_value = v(xfe.xbias.trickle)[length(v(xfe.xbias.trickle)) - 1]
 alterparam op_0062 = $&op_value
-let op_value = v(xfe.xbias.vbpc)[length(v(xfe.xbias.vbpc)) - 1]
+let op_value = v(xfe.xbias.up1)[length(v(xfe.xbias.up1)) - 1]
 alterparam op_0063 = $&op_value
-let op_value = v(xfe.xbias.vgcopy)[length(v(xfe.xbias.vgcopy)) - 1]
+let op_value = v(xfe.xbias.up2)[length(v(xfe.xbias.up2)) - 1]
 alterparam op_0064 = $&op_value
-let op_value = v(xfe.xctrl.q0)[length(v(xfe.xctrl.q0)) - 1]
+let op_value = v(xfe.xbias.vbpc)[length(v(xfe.xbias.vbpc)) - 1]
 alterparam op_0065 = $&op_value
-let op_value = v(xfe.xctrl.q1)[length(v(xfe.xctrl.q1)) - 1]
+let op_value = v(xfe.xbias.vgcopy)[length(v(xfe.xbias.vgcopy)) - 1]
 alterparam op_0066 = $&op_value
-let op_value = v(xfe.xctrl.xen1.net2)[length(v(xfe.xctrl.xen1.net2)) - 1]
+let op_value = v(xfe.xctrl.q0)[length(v(xfe.xctrl.q0)) - 1]
 alterparam op_0067 = $&op_value
-let op_value = v(xfe.xctrl.xen1.net3)[length(v(xfe.xctrl.xen1.net3)) - 1]
+let op_value = v(xfe.xctrl.q1)[length(v(xfe.xctrl.q1)) - 1]
 alterparam op_0068 = $&op_value
-let op_value = v(xfe.xctrl.xen1_b.net1)[length(v(xfe.xctrl.xen1_b.net1)) - 1]
+let op_value = v(xfe.xctrl.xen1.net2)[length(v(xfe.xctrl.xen1.net2)) - 1]
 alterparam op_0069 = $&op_value
-let op_value = v(xfe.xctrl.xen2.net1)[length(v(xfe.xctrl.xen2.net1)) - 1]
+let op_value = v(xfe.xctrl.xen1.net3)[length(v(xfe.xctrl.xen1.net3)) - 1]
 alterparam op_0070 = $&op_value
-let op_value = v(xfe.xctrl.xen3.net2)[length(v(xfe.xctrl.xen3.net2)) - 1]
+let op_value = v(xfe.xctrl.xen1_b.net1)[length(v(xfe.xctrl.xen1_b.net1)) - 1]
 alterparam op_0071 = $&op_value
-let op_value = v(xfe.xctrl.xen3.net4)[length(v(xfe.xctrl.xen3.net4)) - 1]
+let op_value = v(xfe.xctrl.xen2.net1)[length(v(xfe.xctrl.xen2.net1)) - 1]
 alterparam op_0072 = $&op_value
-let op_value = v(xfe.xctrl.xen3_b.net1)[length(v(xfe.xctrl.xen3_b.net1)) - 1]
+let op_value = v(xfe.xctrl.xen3.net2)[length(v(xfe.xctrl.xen3.net2)) - 1]
 alterparam op_0073 = $&op_value
-let op_value = v(xfe.xctrl.xq0.clkneg)[length(v(xfe.xctrl.xq0.clkneg)) - 1]
+let op_value = v(xfe.xctrl.xen3.net4)[length(v(xfe.xctrl.xen3.net4)) - 1]
 alterparam op_0074 = $&op_value
-let op_value = v(xfe.xctrl.xq0.clkpos)[length(v(xfe.xctrl.xq0.clkpos)) - 1]
+let op_value = v(xfe.xctrl.xen3_b.net1)[length(v(xfe.xctrl.xen3_b.net1)) - 1]
 alterparam op_0075 = $&op_value
-let op_value = v(xfe.xctrl.xq0.db)[length(v(xfe.xctrl.xq0.db)) - 1]
+let op_value = v(xfe.xctrl.xq0.clkneg)[length(v(xfe.xctrl.xq0.clkneg)) - 1]
 alterparam op_0076 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net1)[length(v(xfe.xctrl.xq0.net1)) - 1]
+let op_value = v(xfe.xctrl.xq0.clkpos)[length(v(xfe.xctrl.xq0.clkpos)) - 1]
 alterparam op_0077 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net10)[length(v(xfe.xctrl.xq0.net10)) - 1]
+let op_value = v(xfe.xctrl.xq0.db)[length(v(xfe.xctrl.xq0.db)) - 1]
 alterparam op_0078 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net11)[length(v(xfe.xctrl.xq0.net11)) - 1]
+let op_value = v(xfe.xctrl.xq0.net1)[length(v(xfe.xctrl.xq0.net1)) - 1]
 alterparam op_0079 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net12)[length(v(xfe.xctrl.xq0.net12)) - 1]
+let op_value = v(xfe.xctrl.xq0.net10)[length(v(xfe.xctrl.xq0.net10)) - 1]
 alterparam op_0080 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net2)[length(v(xfe.xctrl.xq0.net2)) - 1]
+let op_value = v(xfe.xctrl.xq0.net11)[length(v(xfe.xctrl.xq0.net11)) - 1]
 alterparam op_0081 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net3)[length(v(xfe.xctrl.xq0.net3)) - 1]
+let op_value = v(xfe.xctrl.xq0.net12)[length(v(xfe.xctrl.xq0.net12)) - 1]
 alterparam op_0082 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net4)[length(v(xfe.xctrl.xq0.net4)) - 1]
+let op_value = v(xfe.xctrl.xq0.net2)[length(v(xfe.xctrl.xq0.net2)) - 1]
 alterparam op_0083 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net5)[length(v(xfe.xctrl.xq0.net5)) - 1]
+let op_value = v(xfe.xctrl.xq0.net3)[length(v(xfe.xctrl.xq0.net3)) - 1]
 alterparam op_0084 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net6)[length(v(xfe.xctrl.xq0.net6)) - 1]
+let op_value = v(xfe.xctrl.xq0.net4)[length(v(xfe.xctrl.xq0.net4)) - 1]
 alterparam op_0085 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net7)[length(v(xfe.xctrl.xq0.net7)) - 1]
+let op_value = v(xfe.xctrl.xq0.net5)[length(v(xfe.xctrl.xq0.net5)) - 1]
 alterparam op_0086 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net8)[length(v(xfe.xctrl.xq0.net8)) - 1]
+let op_value = v(xfe.xctrl.xq0.net6)[length(v(xfe.xctrl.xq0.net6)) - 1]
 alterparam op_0087 = $&op_value
-let op_value = v(xfe.xctrl.xq0.net9)[length(v(xfe.xctrl.xq0.net9)) - 1]
+let op_value = v(xfe.xctrl.xq0.net7)[length(v(xfe.xctrl.xq0.net7)) - 1]
 alterparam op_0088 = $&op_value
-let op_value = v(xfe.xctrl.xq1.clkneg)[length(v(xfe.xctrl.xq1.clkneg)) - 1]
+let op_value = v(xfe.xctrl.xq0.net8)[length(v(xfe.xctrl.xq0.net8)) - 1]
 alterparam op_0089 = $&op_value
-let op_value = v(xfe.xctrl.xq1.clkpos)[length(v(xfe.xctrl.xq1.clkpos)) - 1]
+let op_value = v(xfe.xctrl.xq0.net9)[length(v(xfe.xctrl.xq0.net9)) - 1]
 alterparam op_0090 = $&op_value
-let op_value = v(xfe.xctrl.xq1.db)[length(v(xfe.xctrl.xq1.db)) - 1]
+let op_value = v(xfe.xctrl.xq1.clkneg)[length(v(xfe.xctrl.xq1.clkneg)) - 1]
 alterparam op_0091 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net1)[length(v(xfe.xctrl.xq1.net1)) - 1]
+let op_value = v(xfe.xctrl.xq1.clkpos)[length(v(xfe.xctrl.xq1.clkpos)) - 1]
 alterparam op_0092 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net10)[length(v(xfe.xctrl.xq1.net10)) - 1]
+let op_value = v(xfe.xctrl.xq1.db)[length(v(xfe.xctrl.xq1.db)) - 1]
 alterparam op_0093 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net11)[length(v(xfe.xctrl.xq1.net11)) - 1]
+let op_value = v(xfe.xctrl.xq1.net1)[length(v(xfe.xctrl.xq1.net1)) - 1]
 alterparam op_0094 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net12)[length(v(xfe.xctrl.xq1.net12)) - 1]
+let op_value = v(xfe.xctrl.xq1.net10)[length(v(xfe.xctrl.xq1.net10)) - 1]
 alterparam op_0095 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net2)[length(v(xfe.xctrl.xq1.net2)) - 1]
+let op_value = v(xfe.xctrl.xq1.net11)[length(v(xfe.xctrl.xq1.net11)) - 1]
 alterparam op_0096 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net3)[length(v(xfe.xctrl.xq1.net3)) - 1]
+let op_value = v(xfe.xctrl.xq1.net12)[length(v(xfe.xctrl.xq1.net12)) - 1]
 alterparam op_0097 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net4)[length(v(xfe.xctrl.xq1.net4)) - 1]
+let op_value = v(xfe.xctrl.xq1.net2)[length(v(xfe.xctrl.xq1.net2)) - 1]
 alterparam op_0098 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net5)[length(v(xfe.xctrl.xq1.net5)) - 1]
+let op_value = v(xfe.xctrl.xq1.net3)[length(v(xfe.xctrl.xq1.net3)) - 1]
 alterparam op_0099 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net6)[length(v(xfe.xctrl.xq1.net6)) - 1]
+let op_value = v(xfe.xctrl.xq1.net4)[length(v(xfe.xctrl.xq1.net4)) - 1]
 alterparam op_0100 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net7)[length(v(xfe.xctrl.xq1.net7)) - 1]
+let op_value = v(xfe.xctrl.xq1.net5)[length(v(xfe.xctrl.xq1.net5)) - 1]
 alterparam op_0101 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net8)[length(v(xfe.xctrl.xq1.net8)) - 1]
+let op_value = v(xfe.xctrl.xq1.net6)[length(v(xfe.xctrl.xq1.net6)) - 1]
 alterparam op_0102 = $&op_value
-let op_value = v(xfe.xctrl.xq1.net9)[length(v(xfe.xctrl.xq1.net9)) - 1]
+let op_value = v(xfe.xctrl.xq1.net7)[length(v(xfe.xctrl.xq1.net7)) - 1]
 alterparam op_0103 = $&op_value
-let op_value = v(xfe.xctrl.xsettle.net1)[length(v(xfe.xctrl.xsettle.net1)) - 1]
+let op_value = v(xfe.xctrl.xq1.net8)[length(v(xfe.xctrl.xq1.net8)) - 1]
 alterparam op_0104 = $&op_value
-let op_value = v(xfe.xctrl.xsettle.net2)[length(v(xfe.xctrl.xsettle.net2)) - 1]
+let op_value = v(xfe.xctrl.xq1.net9)[length(v(xfe.xctrl.xq1.net9)) - 1]
 alterparam op_0105 = $&op_value
-let op_value = v(xfe.xctrl.xsettle_b.b)[length(v(xfe.xctrl.xsettle_b.b)) - 1]
+let op_value = v(xfe.xctrl.xsettle.net1)[length(v(xfe.xctrl.xsettle.net1)) - 1]
 alterparam op_0106 = $&op_value
-let op_value = v(xfe.xctrl.xsettle_b.net1)[length(v(xfe.xctrl.xsettle_b.net1)) - 1]
+let op_value = v(xfe.xctrl.xsettle.net2)[length(v(xfe.xctrl.xsettle.net2)) - 1]
 alterparam op_0107 = $&op_value
-let op_value = v(xfe.xlna.cmo)[length(v(xfe.xlna.cmo)) - 1]
+let op_value = v(xfe.xctrl.xsettle_b.b)[length(v(xfe.xctrl.xsettle_b.b)) - 1]
 alterparam op_0108 = $&op_value
-let op_value = v(xfe.xlna.gate_n)[length(v(xfe.xlna.gate_n)) - 1]
+let op_value = v(xfe.xctrl.xsettle_b.net1)[length(v(xfe.xctrl.xsettle_b.net1)) - 1]
 alterparam op_0109 = $&op_value
-let op_value = v(xfe.xlna.gate_p)[length(v(xfe.xlna.gate_p)) - 1]
+let op_value = v(xfe.xlna.cmo)[length(v(xfe.xlna.cmo)) - 1]
 alterparam op_0110 = $&op_value
-let op_value = v(xfe.xlna.s1n)[length(v(xfe.xlna.s1n)) - 1]
+let op_value = v(xfe.xlna.gate_n)[length(v(xfe.xlna.gate_n)) - 1]
 alterparam op_0111 = $&op_value
-let op_value = v(xfe.xlna.s1p)[length(v(xfe.xlna.s1p)) - 1]
+let op_value = v(xfe.xlna.gate_p)[length(v(xfe.xlna.gate_p)) - 1]
 alterparam op_0112 = $&op_value
-let op_value = v(xfe.xlna.tail_ctl)[length(v(xfe.xlna.tail_ctl)) - 1]
+let op_value = v(xfe.xlna.s1n)[length(v(xfe.xlna.s1n)) - 1]
 alterparam op_0113 = $&op_value
-let op_value = v(xfe.xlna.xcm1.dsen)[length(v(xfe.xlna.xcm1.dsen)) - 1]
+let op_value = v(xfe.xlna.s1p)[length(v(xfe.xlna.s1p)) - 1]
 alterparam op_0114 = $&op_value
-let op_value = v(xfe.xlna.xcm1.ta)[length(v(xfe.xlna.xcm1.ta)) - 1]
+let op_value = v(xfe.xlna.tail_ctl)[length(v(xfe.xlna.tail_ctl)) - 1]
 alterparam op_0115 = $&op_value
-let op_value = v(xfe.xlna.xcm1.tb)[length(v(xfe.xlna.xcm1.tb)) - 1]
+let op_value = v(xfe.xlna.xcm1.dsen)[length(v(xfe.xlna.xcm1.dsen)) - 1]
 alterparam op_0116 = $&op_value
-let op_value = v(xfe.xlna.xcmfb.sense)[length(v(xfe.xlna.xcmfb.sense)) - 1]
+let op_value = v(xfe.xlna.xcm1.ta)[length(v(xfe.xlna.xcm1.ta)) - 1]
 alterparam op_0117 = $&op_value
-let op_value = v(xfe.xlna.xcmfb.ta)[length(v(xfe.xlna.xcmfb.ta)) - 1]
+let op_value = v(xfe.xlna.xcm1.tb)[length(v(xfe.xlna.xcm1.tb)) - 1]
 alterparam op_0118 = $&op_value
-let op_value = v(xfe.xlna.xcmfb.tb)[length(v(xfe.xlna.xcmfb.tb)) - 1]
+let op_value = v(xfe.xlna.xcmfb.sense)[length(v(xfe.xlna.xcmfb.sense)) - 1]
 alterparam op_0119 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.gate_a)[length(v(xfe.xlna.xnet.xrn.gate_a)) - 1]
+let op_value = v(xfe.xlna.xcmfb.ta)[length(v(xfe.xlna.xcmfb.ta)) - 1]
 alterparam op_0120 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.gate_b)[length(v(xfe.xlna.xnet.xrn.gate_b)) - 1]
+let op_value = v(xfe.xlna.xcmfb.tb)[length(v(xfe.xlna.xcmfb.tb)) - 1]
 alterparam op_0121 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.gate_mid)[length(v(xfe.xlna.xnet.xrn.gate_mid)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.gate_a)[length(v(xfe.xlna.xnet.xrn.gate_a)) - 1]
 alterparam op_0122 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.inner_a)[length(v(xfe.xlna.xnet.xrn.inner_a)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.gate_b)[length(v(xfe.xlna.xnet.xrn.gate_b)) - 1]
 alterparam op_0123 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.inner_b)[length(v(xfe.xlna.xnet.xrn.inner_b)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.gate_mid)[length(v(xfe.xlna.xnet.xrn.gate_mid)) - 1]
 alterparam op_0124 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrn.mid)[length(v(xfe.xlna.xnet.xrn.mid)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.inner_a)[length(v(xfe.xlna.xnet.xrn.inner_a)) - 1]
 alterparam op_0125 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.gate_a)[length(v(xfe.xlna.xnet.xrp.gate_a)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.inner_b)[length(v(xfe.xlna.xnet.xrn.inner_b)) - 1]
 alterparam op_0126 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.gate_b)[length(v(xfe.xlna.xnet.xrp.gate_b)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn.mid)[length(v(xfe.xlna.xnet.xrn.mid)) - 1]
 alterparam op_0127 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.gate_mid)[length(v(xfe.xlna.xnet.xrp.gate_mid)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.gate_a)[length(v(xfe.xlna.xnet.xrp.gate_a)) - 1]
 alterparam op_0128 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.inner_a)[length(v(xfe.xlna.xnet.xrp.inner_a)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.gate_b)[length(v(xfe.xlna.xnet.xrp.gate_b)) - 1]
 alterparam op_0129 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.inner_b)[length(v(xfe.xlna.xnet.xrp.inner_b)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.gate_mid)[length(v(xfe.xlna.xnet.xrp.gate_mid)) - 1]
 alterparam op_0130 = $&op_value
-let op_value = v(xfe.xlna.xnet.xrp.mid)[length(v(xfe.xlna.xnet.xrp.mid)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.inner_a)[length(v(xfe.xlna.xnet.xrp.inner_a)) - 1]
 alterparam op_0131 = $&op_value
-let op_value = v(xfe.xlna.xota.alarm)[length(v(xfe.xlna.xota.alarm)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.inner_b)[length(v(xfe.xlna.xnet.xrp.inner_b)) - 1]
 alterparam op_0132 = $&op_value
-let op_value = v(xfe.xlna.xota.ns)[length(v(xfe.xlna.xota.ns)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp.mid)[length(v(xfe.xlna.xnet.xrp.mid)) - 1]
 alterparam op_0133 = $&op_value
-let op_value = v(xfe.xlna.xota.ps)[length(v(xfe.xlna.xota.ps)) - 1]
+let op_value = v(xfe.xlna.xota.alarm)[length(v(xfe.xlna.xota.alarm)) - 1]
 alterparam op_0134 = $&op_value
-let op_value = v(xfe.xlna.xota.rescue)[length(v(xfe.xlna.xota.rescue)) - 1]
+let op_value = v(xfe.xlna.xota.ns)[length(v(xfe.xlna.xota.ns)) - 1]
 alterparam op_0135 = $&op_value
-let op_value = v(xfe.xlna.xota.t2)[length(v(xfe.xlna.xota.t2)) - 1]
+let op_value = v(xfe.xlna.xota.ps)[length(v(xfe.xlna.xota.ps)) - 1]
 alterparam op_0136 = $&op_value
-let op_value = v(xfe.xlna.xota.zn)[length(v(xfe.xlna.xota.zn)) - 1]
+let op_value = v(xfe.xlna.xota.rescue)[length(v(xfe.xlna.xota.rescue)) - 1]
 alterparam op_0137 = $&op_value
-let op_value = v(xfe.xlna.xota.zp)[length(v(xfe.xlna.xota.zp)) - 1]
+let op_value = v(xfe.xlna.xota.t2)[length(v(xfe.xlna.xota.t2)) - 1]
 alterparam op_0138 = $&op_value
-let op_value = v(xfe.xlna.xservo.dref)[length(v(xfe.xlna.xservo.dref)) - 1]
+let op_value = v(xfe.xlna.xota.zn)[length(v(xfe.xlna.xota.zn)) - 1]
 alterparam op_0139 = $&op_value
-let op_value = v(xfe.xlna.xservo.dsen)[length(v(xfe.xlna.xservo.dsen)) - 1]
+let op_value = v(xfe.xlna.xota.zp)[length(v(xfe.xlna.xota.zp)) - 1]
 alterparam op_0140 = $&op_value
-let op_value = v(xfe.xlna.xservo.dsrc)[length(v(xfe.xlna.xservo.dsrc)) - 1]
+let op_value = v(xfe.xlna.xservo.dref)[length(v(xfe.xlna.xservo.dref)) - 1]
 alterparam op_0141 = $&op_value
-let op_value = v(xfe.xlna.xservo.ts)[length(v(xfe.xlna.xservo.ts)) - 1]
+let op_value = v(xfe.xlna.xservo.dsen)[length(v(xfe.xlna.xservo.dsen)) - 1]
 alterparam op_0142 = $&op_value
-let op_value = v(xfe.xpga.cmc)[length(v(xfe.xpga.cmc)) - 1]
+let op_value = v(xfe.xlna.xservo.dsrc)[length(v(xfe.xlna.xservo.dsrc)) - 1]
 alterparam op_0143 = $&op_value
-let op_value = v(xfe.xpga.sum_n)[length(v(xfe.xpga.sum_n)) - 1]
+let op_value = v(xfe.xlna.xservo.ts)[length(v(xfe.xlna.xservo.ts)) - 1]
 alterparam op_0144 = $&op_value
-let op_value = v(xfe.xpga.sum_p)[length(v(xfe.xpga.sum_p)) - 1]
+let op_value = v(xfe.xpga.cmc)[length(v(xfe.xpga.cmc)) - 1]
 alterparam op_0145 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.ref)[length(v(xfe.xpga.xcmfb.ref)) - 1]
+let op_value = v(xfe.xpga.sum_n)[length(v(xfe.xpga.sum_n)) - 1]
 alterparam op_0146 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.sense)[length(v(xfe.xpga.xcmfb.sense)) - 1]
+let op_value = v(xfe.xpga.sum_p)[length(v(xfe.xpga.sum_p)) - 1]
 alterparam op_0147 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.tail1)[length(v(xfe.xpga.xcmfb.tail1)) - 1]
+let op_value = v(xfe.xpga.xcmfb.ref)[length(v(xfe.xpga.xcmfb.ref)) - 1]
 alterparam op_0148 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.tail2)[length(v(xfe.xpga.xcmfb.tail2)) - 1]
+let op_value = v(xfe.xpga.xcmfb.sense)[length(v(xfe.xpga.xcmfb.sense)) - 1]
 alterparam op_0149 = $&op_value
-let op_value = v(xfe.xpga.xnet.p1n)[length(v(xfe.xpga.xnet.p1n)) - 1]
+let op_value = v(xfe.xpga.xcmfb.tail1)[length(v(xfe.xpga.xcmfb.tail1)) - 1]
 alterparam op_0150 = $&op_value
-let op_value = v(xfe.xpga.xnet.p1p)[length(v(xfe.xpga.xnet.p1p)) - 1]
+let op_value = v(xfe.xpga.xcmfb.tail2)[length(v(xfe.xpga.xcmfb.tail2)) - 1]
 alterparam op_0151 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2an)[length(v(xfe.xpga.xnet.p2an)) - 1]
+let op_value = v(xfe.xpga.xnet.p1n)[length(v(xfe.xpga.xnet.p1n)) - 1]
 alterparam op_0152 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2ap)[length(v(xfe.xpga.xnet.p2ap)) - 1]
+let op_value = v(xfe.xpga.xnet.p1p)[length(v(xfe.xpga.xnet.p1p)) - 1]
 alterparam op_0153 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2bn)[length(v(xfe.xpga.xnet.p2bn)) - 1]
+let op_value = v(xfe.xpga.xnet.p2an)[length(v(xfe.xpga.xnet.p2an)) - 1]
 alterparam op_0154 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2bp)[length(v(xfe.xpga.xnet.p2bp)) - 1]
+let op_value = v(xfe.xpga.xnet.p2ap)[length(v(xfe.xpga.xnet.p2ap)) - 1]
 alterparam op_0155 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3an)[length(v(xfe.xpga.xnet.p3an)) - 1]
+let op_value = v(xfe.xpga.xnet.p2bn)[length(v(xfe.xpga.xnet.p2bn)) - 1]
 alterparam op_0156 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3ap)[length(v(xfe.xpga.xnet.p3ap)) - 1]
+let op_value = v(xfe.xpga.xnet.p2bp)[length(v(xfe.xpga.xnet.p2bp)) - 1]
 alterparam op_0157 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3bn)[length(v(xfe.xpga.xnet.p3bn)) - 1]
+let op_value = v(xfe.xpga.xnet.p3an)[length(v(xfe.xpga.xnet.p3an)) - 1]
 alterparam op_0158 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3bp)[length(v(xfe.xpga.xnet.p3bp)) - 1]
+let op_value = v(xfe.xpga.xnet.p3ap)[length(v(xfe.xpga.xnet.p3ap)) - 1]
 alterparam op_0159 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3cn)[length(v(xfe.xpga.xnet.p3cn)) - 1]
+let op_value = v(xfe.xpga.xnet.p3bn)[length(v(xfe.xpga.xnet.p3bn)) - 1]
 alterparam op_0160 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3cp)[length(v(xfe.xpga.xnet.p3cp)) - 1]
+let op_value = v(xfe.xpga.xnet.p3bp)[length(v(xfe.xpga.xnet.p3bp)) - 1]
 alterparam op_0161 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3dn)[length(v(xfe.xpga.xnet.p3dn)) - 1]
+let op_value = v(xfe.xpga.xnet.p3cn)[length(v(xfe.xpga.xnet.p3cn)) - 1]
 alterparam op_0162 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3dp)[length(v(xfe.xpga.xnet.p3dp)) - 1]
+let op_value = v(xfe.xpga.xnet.p3cp)[length(v(xfe.xpga.xnet.p3cp)) - 1]
 alterparam op_0163 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_a)[length(v(xfe.xpga.xnet.xrfn.gate_a)) - 1]
+let op_value = v(xfe.xpga.xnet.p3dn)[length(v(xfe.xpga.xnet.p3dn)) - 1]
 alterparam op_0164 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_b)[length(v(xfe.xpga.xnet.xrfn.gate_b)) - 1]
+let op_value = v(xfe.xpga.xnet.p3dp)[length(v(xfe.xpga.xnet.p3dp)) - 1]
 alterparam op_0165 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_mid)[length(v(xfe.xpga.xnet.xrfn.gate_mid)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_a)[length(v(xfe.xpga.xnet.xrfn.gate_a)) - 1]
 alterparam op_0166 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.inner_a)[length(v(xfe.xpga.xnet.xrfn.inner_a)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_b)[length(v(xfe.xpga.xnet.xrfn.gate_b)) - 1]
 alterparam op_0167 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.inner_b)[length(v(xfe.xpga.xnet.xrfn.inner_b)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_mid)[length(v(xfe.xpga.xnet.xrfn.gate_mid)) - 1]
 alterparam op_0168 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.mid)[length(v(xfe.xpga.xnet.xrfn.mid)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.inner_a)[length(v(xfe.xpga.xnet.xrfn.inner_a)) - 1]
 alterparam op_0169 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_a)[length(v(xfe.xpga.xnet.xrfp.gate_a)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.inner_b)[length(v(xfe.xpga.xnet.xrfn.inner_b)) - 1]
 alterparam op_0170 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_b)[length(v(xfe.xpga.xnet.xrfp.gate_b)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.mid)[length(v(xfe.xpga.xnet.xrfn.mid)) - 1]
 alterparam op_0171 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_mid)[length(v(xfe.xpga.xnet.xrfp.gate_mid)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.gate_a)[length(v(xfe.xpga.xnet.xrfp.gate_a)) - 1]
 alterparam op_0172 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.inner_a)[length(v(xfe.xpga.xnet.xrfp.inner_a)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.gate_b)[length(v(xfe.xpga.xnet.xrfp.gate_b)) - 1]
 alterparam op_0173 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.inner_b)[length(v(xfe.xpga.xnet.xrfp.inner_b)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.gate_mid)[length(v(xfe.xpga.xnet.xrfp.gate_mid)) - 1]
 alterparam op_0174 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.mid)[length(v(xfe.xpga.xnet.xrfp.mid)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.inner_a)[length(v(xfe.xpga.xnet.xrfp.inner_a)) - 1]
 alterparam op_0175 = $&op_value
-let op_value = v(xfe.xpga.xota.d1n)[length(v(xfe.xpga.xota.d1n)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.inner_b)[length(v(xfe.xpga.xnet.xrfp.inner_b)) - 1]
 alterparam op_0176 = $&op_value
-let op_value = v(xfe.xpga.xota.d1p)[length(v(xfe.xpga.xota.d1p)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.mid)[length(v(xfe.xpga.xnet.xrfp.mid)) - 1]
 alterparam op_0177 = $&op_value
-let op_value = v(xfe.xpga.xota.tail)[length(v(xfe.xpga.xota.tail)) - 1]
+let op_value = v(xfe.xpga.xota.d1n)[length(v(xfe.xpga.xota.d1n)) - 1]
 alterparam op_0178 = $&op_value
-let op_value = v(xfe.xpga.xota.tailc)[length(v(xfe.xpga.xota.tailc)) - 1]
+let op_value = v(xfe.xpga.xota.d1p)[length(v(xfe.xpga.xota.d1p)) - 1]
 alterparam op_0179 = $&op_value
+let op_value = v(xfe.xpga.xota.tail)[length(v(xfe.xpga.xota.tail)) - 1]
+alterparam op_0180 = $&op_value
+let op_value = v(xfe.xpga.xota.tailc)[length(v(xfe.xpga.xota.tailc)) - 1]
+alterparam op_0181 = $&op_value
+let op_value = v(xfe.xpor.det)[length(v(xfe.xpor.det)) - 1]
+alterparam op_0182 = $&op_value
+let op_value = v(xfe.xpor.mid)[length(v(xfe.xpor.mid)) - 1]
+alterparam op_0183 = $&op_value
+let op_value = v(xfe.xpor.rst_b)[length(v(xfe.xpor.rst_b)) - 1]
+alterparam op_0184 = $&op_value
+let op_value = v(xfe.xpor.timer)[length(v(xfe.xpor.timer)) - 1]
+alterparam op_0185 = $&op_value
 reset
 op
 

@@ -44,22 +44,29 @@ cload_pn out_pn 0 2p
 cload_nn out_nn 0 2p
 
 * Gear integration, because trapezoidal rang on the register's outputs after
-* the reset edge and the slow_cold run stopped there on settle_i_b
-.option method=gear
+* the reset edge and the slow_cold run stopped there on settle_i_b. With the
+* extracted core the tt run also stopped on 'timestep too small' at the
+* electrode's internal node when the power-on hold ended; 1e15 Ohm from every
+* node to ground (1 fA at 1 V, against gate currents of tens of pA) lets it on.
+.option method=gear rshunt=1e15
 
+.include build/probes/startup_save.inc
 .control
-save xfe_f.rst_i xfe_f.xlna.gate_p xfe_f.xlna.gate_n xfe_f.vg_ref @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[ids]
-save @n.xfe_f.xlna.xota.xn1.nsg13_lv_nmos[vsat] @n.xfe_f.xlna.xota.xn2.nsg13_lv_nmos[vsat] @n.xfe_f.xlna.xota.xp1.nsg13_lv_pmos[vsat] @n.xfe_f.xlna.xota.xp2.nsg13_lv_pmos[vsat] @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[vsat]
-save xfe_s.rst_i xfe_s.xlna.gate_p xfe_s.xlna.gate_n xfe_s.vg_ref @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[ids]
-save @n.xfe_s.xlna.xota.xn1.nsg13_lv_nmos[vsat] @n.xfe_s.xlna.xota.xn2.nsg13_lv_nmos[vsat] @n.xfe_s.xlna.xota.xp1.nsg13_lv_pmos[vsat] @n.xfe_s.xlna.xota.xp2.nsg13_lv_pmos[vsat] @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[vsat]
-save xfe_n.rst_i xfe_n.xlna.gate_p xfe_n.xlna.gate_n xfe_n.vg_ref @n.xfe_n.xlna.xota.xnt.nsg13_lv_nmos[ids]
-save @n.xfe_n.xlna.xota.xn1.nsg13_lv_nmos[vsat] @n.xfe_n.xlna.xota.xn2.nsg13_lv_nmos[vsat] @n.xfe_n.xlna.xota.xp1.nsg13_lv_pmos[vsat] @n.xfe_n.xlna.xota.xp2.nsg13_lv_pmos[vsat] @n.xfe_n.xlna.xota.xnt.nsg13_lv_nmos[vsat]
+save xfe_f.rst_i xfe_f.xlna.gate_p xfe_f.xlna.gate_n xfe_f.vg_ref vdd_f
+save xfe_f.xlna.s1p xfe_f.xlna.s1n xfe_f.xlna.xota.ns xfe_f.xlna.xota.ps
+save xfe_s.rst_i xfe_s.xlna.gate_p xfe_s.xlna.gate_n xfe_s.vg_ref vdd_s
+save xfe_s.xlna.s1p xfe_s.xlna.s1n xfe_s.xlna.xota.ns xfe_s.xlna.xota.ps
+save xfe_n.rst_i xfe_n.xlna.gate_p xfe_n.xlna.gate_n xfe_n.vg_ref vdd_n
+save xfe_n.xlna.s1p xfe_n.xlna.s1n xfe_n.xlna.xota.ns xfe_n.xlna.xota.ps
 
 * The LNA stack start-up hunts against the settle ties while the supply is too
 * low for the stack (about 0.3 to 0.7 V), with edges a few microseconds apart.
 * Longer steps land across its edges and the run stops on 'timestep too small'
 * at the electrode (1 us still stopped at tt), so the step is held to 0.5 us.
 tran 2u 4.5m 0 0.5u uic
+.endc
+.include build/probes/startup_tail.inc
+.control
 
 * VG_REF after the fast ramp, against its level during the hold
 meas tran vg_ref_hold find v(xfe_f.vg_ref) at=0.5m
@@ -81,20 +88,29 @@ echo "por_noreset_us = $&por_noreset_us"
 
 * stack state at the end of each copy
 * The tail current counts only with the gate common mode within 50 mV of
-* VG_REF and the input quad and NMOS tail in saturation (PSP vsat = vds - vdss).
+* VG_REF and at least 100 mV of drain-source voltage on the input quad and
+* both tails. The extracted core numbers its devices afresh, so the tail
+* current is the sum of its fingers, found by scripts/core_probes.py.
 * The drift is the change of that offset over the last millisecond.
 
 let gate_cm_f = (v(xfe_f.xlna.gate_p) + v(xfe_f.xlna.gate_n)) / 2 - v(xfe_f.vg_ref)
 meas tran offset_f avg gate_cm_f from=4.3m to=4.5m
 meas tran earlier_f avg gate_cm_f from=3.3m to=3.5m
-meas tran tail_f avg @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[ids] from=4.3m to=4.5m
-meas tran sat_xn1_f min @n.xfe_f.xlna.xota.xn1.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xn2_f min @n.xfe_f.xlna.xota.xn2.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp1_f min @n.xfe_f.xlna.xota.xp1.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp2_f min @n.xfe_f.xlna.xota.xp2.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xnt_f min @n.xfe_f.xlna.xota.xnt.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-let margin_f = min(min(min(sat_xn1_f, sat_xn2_f), min(sat_xp1_f, sat_xp2_f)), sat_xnt_f)
-let stack_ok_f = (abs(offset_f) lt 0.05) * (margin_f gt 0)
+meas tran tail_f avg tail_0_now from=4.3m to=4.5m
+let vds0_f = v(xfe_f.xlna.xota.ns)
+meas tran m0_f min vds0_f from=4.3m to=4.5m
+let vds1_f = v(xfe_f.xlna.s1p) - v(xfe_f.xlna.xota.ns)
+meas tran m1_f min vds1_f from=4.3m to=4.5m
+let vds2_f = v(xfe_f.xlna.s1n) - v(xfe_f.xlna.xota.ns)
+meas tran m2_f min vds2_f from=4.3m to=4.5m
+let vds3_f = v(xfe_f.xlna.xota.ps) - v(xfe_f.xlna.s1p)
+meas tran m3_f min vds3_f from=4.3m to=4.5m
+let vds4_f = v(xfe_f.xlna.xota.ps) - v(xfe_f.xlna.s1n)
+meas tran m4_f min vds4_f from=4.3m to=4.5m
+let vds5_f = v(vdd_f) - v(xfe_f.xlna.xota.ps)
+meas tran m5_f min vds5_f from=4.3m to=4.5m
+let margin_f = min(min(min(m0_f, m1_f), min(m2_f, m3_f)), min(m4_f, m5_f))
+let stack_ok_f = (abs(offset_f) lt 0.05) * (margin_f gt 0.1)
 let offset_fast_mv = 1e3 * offset_f
 let drift_fast_mv = 1e3 * (offset_f - earlier_f)
 let margin_fast_mv = 1e3 * margin_f
@@ -107,14 +123,21 @@ echo "tail_fast_ua = $&tail_fast_ua"
 let gate_cm_s = (v(xfe_s.xlna.gate_p) + v(xfe_s.xlna.gate_n)) / 2 - v(xfe_s.vg_ref)
 meas tran offset_s avg gate_cm_s from=4.3m to=4.5m
 meas tran earlier_s avg gate_cm_s from=3.3m to=3.5m
-meas tran tail_s avg @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[ids] from=4.3m to=4.5m
-meas tran sat_xn1_s min @n.xfe_s.xlna.xota.xn1.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xn2_s min @n.xfe_s.xlna.xota.xn2.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp1_s min @n.xfe_s.xlna.xota.xp1.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp2_s min @n.xfe_s.xlna.xota.xp2.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xnt_s min @n.xfe_s.xlna.xota.xnt.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-let margin_s = min(min(min(sat_xn1_s, sat_xn2_s), min(sat_xp1_s, sat_xp2_s)), sat_xnt_s)
-let stack_ok_s = (abs(offset_s) lt 0.05) * (margin_s gt 0)
+meas tran tail_s avg tail_1_now from=4.3m to=4.5m
+let vds0_s = v(xfe_s.xlna.xota.ns)
+meas tran m0_s min vds0_s from=4.3m to=4.5m
+let vds1_s = v(xfe_s.xlna.s1p) - v(xfe_s.xlna.xota.ns)
+meas tran m1_s min vds1_s from=4.3m to=4.5m
+let vds2_s = v(xfe_s.xlna.s1n) - v(xfe_s.xlna.xota.ns)
+meas tran m2_s min vds2_s from=4.3m to=4.5m
+let vds3_s = v(xfe_s.xlna.xota.ps) - v(xfe_s.xlna.s1p)
+meas tran m3_s min vds3_s from=4.3m to=4.5m
+let vds4_s = v(xfe_s.xlna.xota.ps) - v(xfe_s.xlna.s1n)
+meas tran m4_s min vds4_s from=4.3m to=4.5m
+let vds5_s = v(vdd_s) - v(xfe_s.xlna.xota.ps)
+meas tran m5_s min vds5_s from=4.3m to=4.5m
+let margin_s = min(min(min(m0_s, m1_s), min(m2_s, m3_s)), min(m4_s, m5_s))
+let stack_ok_s = (abs(offset_s) lt 0.05) * (margin_s gt 0.1)
 let offset_slow_mv = 1e3 * offset_s
 let drift_slow_mv = 1e3 * (offset_s - earlier_s)
 let margin_slow_mv = 1e3 * margin_s
@@ -127,14 +150,21 @@ echo "tail_slow_ua = $&tail_slow_ua"
 let gate_cm_n = (v(xfe_n.xlna.gate_p) + v(xfe_n.xlna.gate_n)) / 2 - v(xfe_n.vg_ref)
 meas tran offset_n avg gate_cm_n from=4.3m to=4.5m
 meas tran earlier_n avg gate_cm_n from=3.3m to=3.5m
-meas tran tail_n avg @n.xfe_n.xlna.xota.xnt.nsg13_lv_nmos[ids] from=4.3m to=4.5m
-meas tran sat_xn1_n min @n.xfe_n.xlna.xota.xn1.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xn2_n min @n.xfe_n.xlna.xota.xn2.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp1_n min @n.xfe_n.xlna.xota.xp1.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xp2_n min @n.xfe_n.xlna.xota.xp2.nsg13_lv_pmos[vsat] from=4.3m to=4.5m
-meas tran sat_xnt_n min @n.xfe_n.xlna.xota.xnt.nsg13_lv_nmos[vsat] from=4.3m to=4.5m
-let margin_n = min(min(min(sat_xn1_n, sat_xn2_n), min(sat_xp1_n, sat_xp2_n)), sat_xnt_n)
-let stack_ok_n = (abs(offset_n) lt 0.05) * (margin_n gt 0)
+meas tran tail_n avg tail_2_now from=4.3m to=4.5m
+let vds0_n = v(xfe_n.xlna.xota.ns)
+meas tran m0_n min vds0_n from=4.3m to=4.5m
+let vds1_n = v(xfe_n.xlna.s1p) - v(xfe_n.xlna.xota.ns)
+meas tran m1_n min vds1_n from=4.3m to=4.5m
+let vds2_n = v(xfe_n.xlna.s1n) - v(xfe_n.xlna.xota.ns)
+meas tran m2_n min vds2_n from=4.3m to=4.5m
+let vds3_n = v(xfe_n.xlna.xota.ps) - v(xfe_n.xlna.s1p)
+meas tran m3_n min vds3_n from=4.3m to=4.5m
+let vds4_n = v(xfe_n.xlna.xota.ps) - v(xfe_n.xlna.s1n)
+meas tran m4_n min vds4_n from=4.3m to=4.5m
+let vds5_n = v(vdd_n) - v(xfe_n.xlna.xota.ps)
+meas tran m5_n min vds5_n from=4.3m to=4.5m
+let margin_n = min(min(min(m0_n, m1_n), min(m2_n, m3_n)), min(m4_n, m5_n))
+let stack_ok_n = (abs(offset_n) lt 0.05) * (margin_n gt 0.1)
 let offset_noreset_mv = 1e3 * offset_n
 let drift_noreset_mv = 1e3 * (offset_n - earlier_n)
 let margin_noreset_mv = 1e3 * margin_n

@@ -188,3 +188,13 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        0.95 to 2.5 ms after the start of the supply ramp. rst_n needs no minimum pulse at power-up.
      - startup third copy (10 us ramp, rst_n on the supply) at every corner. Ramps slower than
        1 ms are not simulated.
+   * - R20
+     - 6 of 30 cmrr samples gave no figure, and others were judged from whatever operating point
+       Newton found.
+     - major
+     - The cmrr bench reaches each sample's operating point from reset, as every operating-point
+       bench (R19), and keeps the sample's mismatch across the re-read. A sample whose state fails
+       the check gives no figure and fails the row; none is dropped.
+     - cmrr, 30 samples at tt. At tt 26 samples pass the state check; samples 6, 7, 10 and 12 stop
+       with the gate common mode 38 to 119 mV below VG_REF, which the gate servo cannot hold against
+       their gate-current mismatch (pending: cmrr).
