@@ -260,3 +260,13 @@ sinks of note 7 add to it. A run long enough for the gate loop to settle is not 
 With the power-on reset bypassed, the same bench at tt reports zero for the third copy (gate offset
 -102 mV, tail current 7.8 uA), so the startup row fails on that state.
 
+
+## 25 Start-up run with the extracted core
+
+With lna_ota extracted, the tail current can no longer be probed by its schematic name, so the
+startup bench sums the drain currents of the 35 tail fingers that scripts/core_probes.py finds in
+the extracted netlist (gate on vbn, between ns and vss), and judges saturation by node voltages (at
+least 100 mV across each input pair and tail). The tt run then stopped on 'timestep too small' at the
+electrode's internal node when the power-on hold ended, and with 1e15 Ohm from every node to ground
+the slow_cold run stopped at the same moment on the hold's own output. Both pass with that shunt and
+the step held to 0.25 us (schematic blocks, extracted core): 7.84 uA at tt and 5.86 uA at slow_cold.
