@@ -76,6 +76,14 @@ signoff: $(GDS) $(PROBES)
 CROSSINGS := ac band noise thd lna_loops pga_loops function startup
 SAMPLES   ?= 30
 RECOVERY_SAMPLES ?= 3
+FIGURES_ac        := gain_db
+FIGURES_band      := f_low_hz,f_high_hz
+FIGURES_noise     := vn_in_uvrms,vn_pins_uvrms
+FIGURES_thd       := thd_pct
+FIGURES_lna_loops := dm_pm_deg,cm_out_pm_deg,cm_in_pm_deg
+FIGURES_pga_loops := dm_pm_deg,cm_pm_deg
+FIGURES_function  := gain_error_db
+FIGURES_startup   := tail_ua,offset_fast_mv,margin_fast_mv
 
 runs: crossings mismatch recovery
 
@@ -85,7 +93,7 @@ crossings: $(GDS) $(PROBES)
 	  signoff sim runs/crossings.toml $$bench > build/runs/crossings_$$bench.log 2>&1; \
 	done; true
 	python3 scripts/runs_report.py values --title "Crossings" --command "make crossings" \
-	  $(foreach bench,$(CROSSINGS),$(bench)=build/signoff/crossings.sim.$(bench):build/runs/crossings_$(bench).log) \
+	  $(foreach bench,$(CROSSINGS),$(bench)=build/runs/crossings_$(bench).log:op_gate_offset_mv,$(FIGURES_$(bench))) \
 	  > doc/crossings.md
 
 mismatch: $(GDS) $(PROBES)

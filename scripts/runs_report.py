@@ -4,18 +4,17 @@
 # ==============================================================================
 """Write a Markdown record of runs made by `signoff sim` outside CI.
 
-    runs_report.py values  --title T --command C BENCH=SIMFOLDER:LOG ...
+    runs_report.py values  --title T --command C BENCH=LOG:FIGURE,FIGURE ...
     runs_report.py samples --title T --command C --figure NAME ... CORNER=RUNFOLDER[:HEADING] ...
 
-values: for each bench, the figures of values.csv in SIMFOLDER/spec, one column per corner,
-followed by the verdict lines that signoff printed into LOG.
+values: for each bench, the named figures that `signoff sim` printed into LOG, one column per
+corner, the corners that gave none with their reason, and signoff's verdict lines.
 samples: for each corner, the figures named by --figure in the run.log of every sample folder
 RUNFOLDER/<corner>_sample_<n>, with their least and greatest values; a sample without a figure is
 listed with the last line of its log.
 """
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -24,24 +23,6 @@ import sys
 from wrdata import DataError
 
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def read_values(path):
-    """Rows of values.csv as {row: {where: value}}, keeping the order of first appearance."""
-    if not os.path.isfile(path):
-        raise DataError(f"{path}: no such file")
-    table = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DataError(f"{path}: not a values table")
-        for number, record in enumerate(reader, 2):
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DataError(f"{path}:{number}: not a number: {record['value']!r}")
-            table.setdefault(record["row"], {})[record["where"]] = value
-    return table
 
 
 def verdicts(path):
@@ -94,24 +75,69 @@ def sample_folders(folder, corner):
     return sorted(found)
 
 
+def bench_lines(path, bench):
+    """Figures and failures that `signoff sim` printed for each corner of one bench."""
+    if not os.path.isfile(path):
+        raise DataError(f"{path}: no such file")
+    figures, failures = {}, {}
+    head = re.compile(rf"^{re.escape(bench)} (\S+(?: \S+=\S+)?): (.*)$")
+    with open(path) as handle:
+        for line in handle:
+            match = head.match(line.rstrip())
+            if not match:
+                continue
+            corner, text = match.groups()
+            pairs = re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=([^,\s]+)", text)
+            if pairs and not text.startswith("ngspice:"):
+                values = {}
+                for name, value in pairs:
+                    try:
+                        values[name] = float(value.split("..")[0])
+                    except ValueError:
+                        raise DataError(f"{path}: {bench} {corner}: {name} is not a number: {value!r}")
+                figures[corner] = values
+            else:
+                failures[corner] = text
+    if not figures and not failures:
+        raise DataError(f"{path}: no line of bench {bench}")
+    return figures, failures
+
+
+def run_state(text):
+    """The op_ figures and the last line of the run log that a failure names, if it is there."""
+    match = re.search(r"see (\S+run\.log)", text)
+    if not match or not os.path.isfile(match.group(1)):
+        return ""
+    state, last = [], ""
+    with open(match.group(1)) as handle:
+        for line in handle:
+            if line.strip():
+                last = line.strip()
+            found = ASSIGNMENT.match(line)
+            if found and found.group(1).startswith("op_"):
+                state.append(f"{found.group(1)} = {found.group(2)}")
+    return "; " + ", ".join(state + [f"last line `{last}`"])
+
+
 def values_report(title, command, benches):
-    lines = [f"# {title}", "", f"Made by `{command}`; the figures are signoff's, from the schematic.", ""]
-    for bench, sim, log in benches:
-        table = read_values(os.path.join(sim, "spec", "values.csv"))
-        corners = []
-        for row in table.values():
-            corners += [where for where in row if where not in corners]
-        lines += [f"## {bench}", ""]
-        if table:
-            lines += ["The figures of each row at each corner are:", "",
-                      "| Row | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
-            for name, row in table.items():
-                cells = [f"{row[where]:.4g}" if where in row else "no value" for where in corners]
-                lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines = [f"# {title}", "", f"Made by `{command}`, which runs `signoff sim` on each bench at every corner of",
+             "its configuration. The LNA core is extracted and the other blocks are schematic.", ""]
+    for bench, log, names in benches:
+        figures, failures = bench_lines(log, bench)
+        corners = list(figures) + [corner for corner in failures if corner not in figures]
+        lines += [f"## {bench}", "", "The figures at each corner are:", "",
+                  "| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+        for name in names:
+            cells = [f"{figures[corner][name]:.4g}" if name in figures.get(corner, {}) else "no value"
+                     for corner in corners]
+            lines.append(f"| {name} | " + " | ".join(cells) + " |")
+        lines.append("")
+        if failures:
+            lines += ["Corners without figures, as signoff reported them, with the state that the run",
+                      "printed before it stopped:", ""]
+            lines += [f"- {corner}: `{text}`{run_state(text)}" for corner, text in failures.items()]
             lines.append("")
-        else:
-            lines += ["No run of this bench gave a figure.", ""]
-        lines += ["Signoff printed:", "", "```"] + verdicts(log) + ["```", ""]
+        lines += ["Signoff's verdicts:", "", "```"] + verdicts(log) + ["```", ""]
     return "\n".join(lines)
 
 
@@ -169,7 +195,8 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         if arguments.kind == "values":
-            text = values_report(arguments.title, arguments.command, pairs(arguments.items, ":"))
+            benches = [(bench, log, names.split(",")) for bench, log, names in pairs(arguments.items, ":")]
+            text = values_report(arguments.title, arguments.command, benches)
         else:
             if not arguments.figure:
                 raise DataError("no --figure given")

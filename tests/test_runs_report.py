@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from runs_report import read_figures, read_values, spread  # noqa: E402
+from runs_report import bench_lines, read_figures, spread  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 
@@ -19,21 +19,24 @@ def run(arguments):
                           capture_output=True, text=True)
 
 
-def write_sim(folder, text):
-    (folder / "spec").mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text(text)
-    (folder / "sim.log").write_text("ac tt: gain_db=40.1\nrow gain, met on the schematic: 40.1 dB at tt\n")
+LOG = """ac tt: op_code=0, gain_db=40.137
+ac ff_1v08_70c: op_code=0, gain_db=37.75
+ac slow_cold: ngspice: exit code 1; see run.log
+row gain, not measured: 1 of 3 runs gave no value: at slow_cold, ngspice: exit code 1
+"""
 
 
 def test_values_keep_each_corner_apart(tmp_path):
-    write_sim(tmp_path, "row,where,value,unit,netlist\ngain,tt,40.1,dB,schematic\ngain,ff_1v08_70c,37.75,dB,schematic\n")
-    table = read_values(tmp_path / "spec" / "values.csv")
-    assert table == {"gain": {"tt": 40.1, "ff_1v08_70c": 37.75}}
-    result = run(["values", "--title", "Crossings", "--command", "make crossings",
-                  f"ac={tmp_path}:{tmp_path / 'sim.log'}"])
+    log = tmp_path / "ac.log"
+    log.write_text(LOG)
+    figures, failures = bench_lines(log, "ac")
+    assert figures == {"tt": {"op_code": 0.0, "gain_db": 40.137}, "ff_1v08_70c": {"op_code": 0.0, "gain_db": 37.75}}
+    assert failures == {"slow_cold": "ngspice: exit code 1; see run.log"}
+    result = run(["values", "--title", "Crossings", "--command", "make crossings", f"ac={log}:gain_db"])
     assert result.returncode == 0, result.stderr
-    assert "| gain | 40.1 | 37.75 |" in result.stdout
-    assert "row gain, met on the schematic" in result.stdout
+    assert "| gain_db | 40.14 | 37.75 | no value |" in result.stdout
+    assert "- slow_cold: `ngspice: exit code 1; see run.log`" in result.stdout
+    assert "row gain, not measured" in result.stdout
 
 
 def test_spread_in_both_orders():
@@ -66,18 +69,16 @@ def test_samples_report(tmp_path):
     assert "sample 3: `op_state: not the operating point expected`" in result.stdout
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "header"])
-def test_bad_values_fail(tmp_path, damage):
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other_bench"])
+def test_bad_logs_fail(tmp_path, damage):
+    log = tmp_path / "ac.log"
     if damage == "garbled":
-        write_sim(tmp_path, "row,where,value,unit,netlist\ngain,tt,forty,dB,schematic\n")
-    elif damage == "header":
-        write_sim(tmp_path, "name,corner\ngain,tt\n")
-    else:
-        (tmp_path / "sim.log").write_text("")
+        log.write_text("ac tt: gain_db=forty\n")
+    elif damage == "other_bench":
+        log.write_text("band tt: f_low_hz=113\n")
     with pytest.raises(DataError):
-        read_values(tmp_path / "spec" / "values.csv")
-    result = run(["values", "--title", "Crossings", "--command", "make crossings",
-                  f"ac={tmp_path}:{tmp_path / 'sim.log'}"])
+        bench_lines(log, "ac")
+    result = run(["values", "--title", "Crossings", "--command", "make crossings", f"ac={log}:gain_db"])
     assert result.returncode != 0
 
 
@@ -89,3 +90,14 @@ def test_garbled_figure_and_no_samples_fail(tmp_path):
     result = run(["samples", "--title", "Mismatch", "--command", "make mismatch", "--figure", "cmrr_db",
                   f"fast_hot={tmp_path}"])
     assert result.returncode != 0
+
+
+def test_failure_carries_the_state_of_its_run(tmp_path):
+    run_log = tmp_path / "run.log"
+    run_log.write_text("op_code = 0\nop_gate_offset_mv = -102.2\nop_state: not the operating point expected\n")
+    log = tmp_path / "ac.log"
+    log.write_text(f"ac tt: gain_db=40.1\nac fast_hot: ngspice: exit code 1; see {run_log}\n")
+    result = run(["values", "--title", "Crossings", "--command", "make crossings", f"ac={log}:gain_db"])
+    assert result.returncode == 0, result.stderr
+    assert "op_gate_offset_mv = -102.2" in result.stdout
+    assert "last line `op_state: not the operating point expected`" in result.stdout
