@@ -198,3 +198,23 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - cmrr, 30 samples at tt. At tt 26 samples pass the state check; samples 6, 7, 10 and 12 stop
        with the gate common mode 38 to 119 mV below VG_REF, which the gate servo cannot hold against
        their gate-current mismatch (pending: cmrr).
+   * - R18
+     - The NMOS servo sinks carry about 200 pA at zero Vgs at fast_hot, against a net gate current
+       of about 78 pA, so the gate servo saturates.
+     - major
+     - Not fixed. With the operating-point check of R19 the gates sit 53 mV (slow_cold) and 141 mV
+       (fast_hot) below VG_REF with the core extracted, and the rows that take an operating point
+       stop there.
+     - lna_loops, ac, band, noise and pga_loops at slow_cold and fast_hot stop on op_state; the
+       mismatch record gives the spread (pending: the rows named there).
+   * - Crossings
+     - The specification asks for each block's shortest bench at the crossings of its ranges.
+     - major
+     - runs/crossings.toml adds seven crossings to the locked corners; `make crossings` runs them
+       and writes the record.
+     - Crossings record (every stop is listed with the state its run printed).
+   * - Mismatch at the corners
+     - The largest LNA offset and gate common-mode error are expected at the extreme corners.
+     - minor
+     - `make mismatch` runs the cmrr bench with 30 samples at slow_cold and fast_hot.
+     - Mismatch record: 2 of 30 samples pass the state check at slow_cold and none at fast_hot.

@@ -142,7 +142,7 @@ def values_report(title, command, benches):
 
 
 def samples_report(title, command, names, corners):
-    lines = [f"# {title}", "", f"Made by `{command}`; the figures are from the schematic.", ""]
+    lines = [f"# {title}", "", f"Made by `{command}`. The LNA core is extracted and the other blocks are schematic.", ""]
     for corner, place in corners:
         folder, _, heading = place.partition(":")
         samples = sample_folders(folder, corner)
