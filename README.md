@@ -26,7 +26,7 @@ make          # the LNA core's GDS, every bench once at tt, then the table of re
 make test     # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
-The layout also needs Magic and KLayout (section 5).
+The layout also needs Magic and KLayout (section 6).
 
 `signoff` is the project's sign-off tool and is needed to run either command. It judges every
 row of signoff/frontend.toml at every corner; its last line is the verdict, and only
@@ -36,31 +36,37 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 
 ## 2 Results
 
-The table below gives the rows of the specification as measured by `signoff run
-signoff/frontend.toml` (whole run, schematic netlists, estimated wire loads, before the LNA core
-was drawn). Section 5 gives the figures measured since with the core extracted. Each
+The table below gives the rows of the specification as measured with the LNA core (lna_ota)
+drawn and extracted and every other block as schematic, one bench at a time with `signoff sim
+signoff/frontend.toml BENCH` at each corner; the last whole run is the one that CI makes. Each
 figure is the worst over the corners unless a corner is named. A row marked pending is listed in
-signoff/pending with its reason.
+signoff/pending with its reason. Every bench that takes an operating point checks the state that
+it reaches from reset (section 7); at slow_cold and fast_hot the gate servo leaves the LNA gates
+53 mV and 141 mV below VG_REF, beyond the check's 50 mV, so those benches give no figure there.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| noise, input-referred, 300 Hz to 7.5 kHz | at most 5 uVrms | 3.75 | 3.27 | no value | pending |
-| NEF, on the LNA current (stretch, tt) | at most 3 | 5.16 | | | missed, stretch |
-| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.13 | 40.17 | 40.04 | met |
-| low corner, 18 dB setting | at most 300 Hz | 113 | 89 | 163 | met |
-| high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | 10.8 k | 17.9 k | met |
-| THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.21 | 0.18 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | no value | | | pending |
+| noise from the electrode source, 300 Hz to 7.5 kHz | at most 5 uVrms | 4.07 (3.89 pins driven) | stopped | stopped | pending |
+| NEF, on the LNA current (stretch, tt) | at most 3 | 5.68 | | | missed, stretch |
+| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.14 | stopped | stopped | pending |
+| low corner, 18 dB setting | at most 300 Hz | 112 | stopped | stopped | pending |
+| high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | stopped | stopped | pending |
+| THD, 5 mVpp at 1 kHz | at most 1 % | 0.30 | 0.28 | 0.35 | met |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 26 of 30 reach the checked state | | | pending |
 | supply current (tt) | at most 22 uA | 12.5 | | | met |
-| phase margin, LNA differential loop | at least 55 deg | 92 | 93 | no value | pending |
-| phase margin, LNA output and local loops | at least 55 deg | 108 | 93 | no value | pending |
-| phase margin, LNA input-gate loop | at least 55 deg | 114 | 101 | no crossing | pending |
-| phase margin, PGA differential loop | at least 55 deg | 75 | 76 | 73 | met |
-| phase margin, PGA common-mode loop | at least 55 deg | 98 | 98 | 97 | met |
-| LNA tail current after supply ramps, stack judged (section 6) | at least 3.5 uA | 7.87 | 5.88 | 11.46 | met |
+| phase margin, LNA differential loop | at least 55 deg | 92.5 | stopped | stopped | pending |
+| phase margin, LNA output and local loops | at least 55 deg | 92.7 | stopped | stopped | pending |
+| phase margin, LNA input-gate loop | at least 55 deg | 113 | stopped | stopped | pending |
+| phase margin, PGA differential loop | at least 55 deg | 74.8 | stopped | stopped | pending |
+| phase margin, PGA common-mode loop | at least 55 deg | 97.6 | stopped | stopped | pending |
+| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.84 | 5.86 | 11.42 | met |
 | gain error of the whole chain, all codes (tt) | at most 1 dB | 0.20 | | | met |
-| gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.22 | 0.09 | met |
+| gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.23 | 0.09 | met |
+| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 92.5 | 92.9 | 93.4 | met |
 | model noise, register bench and flow | | | | | not built, pending |
+
+The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
+(`make mismatch`, 30 samples at slow_cold and fast_hot) and doc/recovery.md (`make recovery`).
 
 ## 3 Ports
 
@@ -167,12 +173,13 @@ the former estimated loads.
 | lna_loops | output common-mode margin | 93.1 deg | 107.3 deg |
 | lna_loops | input-gate margin | 113.1 deg | 114.5 deg |
 | function | gain at the 0 dB setting, gain error | 40.13 dB, 0.198 dB | 40.13 dB, 0.20 dB |
-| noise | input-referred noise, NEF | 3.69 uVrms, 5.16 | 3.75 uVrms, 5.16 |
+| noise | input-referred noise at the pins, NEF | 3.69 uVrms, 5.16 | 3.75 uVrms, 5.16 |
 
-The output common-mode loop is faster because the estimated 1 pF output load is gone. The startup
-bench reads the tail current of the device xota.xnt, which the extracted netlist does not keep, so it
-gives no value with the drawn core (signoff/pending). The noise bench's input-device groups match
-device names for the same reason, and that share is now reported under lna_other.
+The output common-mode loop is faster because the estimated 1 pF output load is gone. The noise
+figures in this table are referred to the pins, as the noise bench did before it was referred to the
+electrode source. The extracted netlist numbers its devices afresh, so the startup bench sums the
+tail's fingers that scripts/core_probes.py finds in it, and the noise bench groups the core's
+devices by their gate-current and channel sources.
 
 ## 7 Verification
 
@@ -181,7 +188,7 @@ the electrode model (10 kOhm in series with 300 pF shunted by 100 MOhm, 50 mV be
 electrodes), loads the PGA with 2 pF, and runs the gain register as transistors. An
 operating-point bench takes the state that the circuit reaches from reset: it releases rst_n,
 loads its gain code with a load edge, runs 0.6 ms of transient, and solves the operating point from
-the last point of that run (benches/reach_*.inc). It then checks the register code, settle, the LNA
+the last point of that run (benches/reach_*.inc), with the sample's mismatch kept. It then checks the register code, settle, the LNA
 gate and output levels (within 50 mV of VG_REF) and 100 mV of drain-source voltage on the LNA input
 devices and tails, and stops with no figure when any is wrong. scripts/op_guess.py writes those
 includes and the starting values of the first operating point (benches/guess_*.inc); rerun it after
@@ -196,12 +203,13 @@ LNA tail current counts for the startup row only if, over the last 0.2 ms of the
 gate common mode lies within 50 mV of VG_REF and the input quad and the NMOS tail are saturated;
 otherwise it counts as zero. The run ends 2 to 3.5 ms after the power-on hold, far short of the
 gate loop's 80 ms time constant, so the bench also prints the drift of the gate offset over its
-last millisecond. Its time step is held to 0.5 us and it uses gear integration, for the reasons
-given in the deck.
+last millisecond. Its time step is held to 0.25 us, and it uses gear integration and 1e15 Ohm from
+every node to ground, for the reasons given in the deck. The tail current is the sum of the drain
+currents of the extracted tail fingers, and saturation is judged as at least 100 mV across each
+input pair and tail.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 lna_ota is simulated extracted from its layout; every other block is a schematic with estimated
 wire loads. signoff/lna_ota.toml judges the drawn core alone, with its own DRC, LVS and phase-margin
 row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model, the
-register's RTL bench and flow, the runs kept outside CI and the datasheet are not written yet;
-signoff/pending lists them.
+register's RTL bench and flow and the datasheet are not written yet; signoff/pending lists them.
