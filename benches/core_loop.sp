@@ -15,17 +15,16 @@
 
 * The drawn core's configuration supplies lna_ota alone, so every other block
 * is included here. The circuit and the node names are those of lna_loops.sp,
-* whose nodesets apply, with only the differential loop opened.
+* whose nodesets and state check apply, with only the differential loop opened.
 
 vdd  vdd 0 {vdd}
 
-* digital pins held; the register code is set by nodeset, since an operating point has no edges
-vrst   rst_n  0 {vdd}
+* reset, then a load edge at the code; the operating point is taken from there
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
 vsettle settle 0 0
-vload  load   0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
-.include benches/code3_blocks.inc
 .include benches/guess_lna_loops.inc
 
 vsrc_p src_p 0 dc 50m
@@ -33,7 +32,7 @@ vsrc_n src_n 0 dc 0
 xel_p src_p in_p electrode
 xel_n src_n in_n electrode
 
-xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg bias
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 
 * ------------------------------------------------------------------------------
@@ -64,7 +63,11 @@ cload_p out_p 0 2p
 cload_n out_n 0 2p
 
 .control
-op
+set expect_code = 3
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_lna_loops.inc
+.control
 let out_cm_v = (v(lna_p) + v(lna_n)) / 2
 let gate_cm_v = (v(gate_p) + v(gate_n)) / 2
 echo "core_out_cm_v = $&out_cm_v"

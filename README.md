@@ -62,7 +62,7 @@ it reaches from reset (section 7); at slow_cold and fast_hot the gate servo leav
 | LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.84 | 5.86 | 11.42 | met |
 | gain error of the whole chain, all codes (tt) | at most 1 dB | 0.20 | | | met |
 | gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.23 | 0.09 | met |
-| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 92.5 | 92.9 | 93.4 | met |
+| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 92.5 | stopped | stopped | pending |
 | model noise, register bench and flow | | | | | not built, pending |
 
 The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
@@ -158,7 +158,7 @@ The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF P
 | extracted wiring capacitance (pex check) | 713 fF |
 | DRC errors, kit's KLayout deck | 0 |
 | LVS | match |
-| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 92.5 / 92.9 / 93.4 deg |
+| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 92.5 / 92.9 / 93.4 deg, measured before the operating-point check; with it 92.5 deg at tt and stopped at the other two (pending) |
 
 Every bench of signoff/frontend.toml simulates lna_ota extracted (capacitance only). The drawn
 core replaces the estimated loads on the LNA gates and the Miller bottom plates, and lna_network
