@@ -83,7 +83,7 @@ FIGURES_thd       := thd_pct
 FIGURES_lna_loops := dm_pm_deg,cm_out_pm_deg,cm_in_pm_deg
 FIGURES_pga_loops := dm_pm_deg,cm_pm_deg
 FIGURES_function  := gain_error_db
-FIGURES_startup   := tail_ua,offset_fast_mv,margin_fast_mv
+FIGURES_startup   := por_fast_us,offset_fast_mv
 
 runs: crossings mismatch recovery
 

@@ -270,3 +270,16 @@ least 100 mV across each input pair and tail). The tt run then stopped on 'times
 electrode's internal node when the power-on hold ended, and with 1e15 Ohm from every node to ground
 the slow_cold run stopped at the same moment on the hold's own output. Both pass with that shunt and
 the step held to 0.25 us (schematic blocks, extracted core): 7.84 uA at tt and 5.86 uA at slow_cold.
+
+## 26 Overload recovery with mismatch
+
+`make recovery` steps one electrode by 50 mV at 2 ms in three mismatch samples at tt and waits 300
+ms for the differential output to stay within 12 mV (1 % of the supply) of its level before the
+step. At the 0 dB setting the pseudoresistors bring it back in 27 and 31 ms (samples 3 and 1), and a
+100 us settle pulse in 9.7 ms (sample 3). In sample 1 the settled copy, and at the 18 dB setting
+every copy, stays outside the band at 300 ms: the output offset that the chain holds before the step
+(17 to 65 mV at 18 dB, with and without settle) is not the one it returns to after settle or after
+the pseudoresistors have recovered, so the band around the earlier level is the wrong target for a
+copy whose offset is re-established. Sample 2 stopped on 'timestep too small' at the electrode's
+internal node in its first time point. Measuring recovery against the final settled level, and the
+order of the LNA and PGA releases, are left open (pending: settle_release_order).
