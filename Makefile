@@ -30,8 +30,6 @@ $(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc
 # ------------------------------------------------------------------------------
 # Layout of the LNA core
 # ------------------------------------------------------------------------------
-# The old GDS is removed first, so that a script error leaves no stale layout.
-
 gds: $(GDS)
 
 # The extracted core numbers its devices afresh; the startup bench finds the tail's fingers here.
@@ -41,6 +39,7 @@ $(PROBES): $(GDS) scripts/core_probes.py signoff/lna_ota.toml cells/lna_ota.spic
 	python3 scripts/core_probes.py build/extracted/lna_ota.spice $@ build/probes/startup_tail.inc \
 	  xfe_f.xlna.xota xfe_s.xlna.xota xfe_n.xlna.xota
 
+# The old GDS is removed first, so that a script error leaves no stale layout.
 $(GDS): layout/lna_ota.tcl layout/rhigh_implants.py
 	@mkdir -p $(dir $@)
 	@rm -f $@

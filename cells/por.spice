@@ -18,9 +18,9 @@ xml  timer det   vdd  vdd sg13_lv_pmos w=0.3u l=2u ng=1     ; weak, so the snap 
 xcd  det   vdd   cap_cmim w=6u l=6u                        ; 54 fF, holds det with the supply before the bias runs
 
 * reset out, low while det is high or rst_n is low
-xip  rst_b rst_n vdd  vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xip  rst_b rst_n vdd  vdd sg13_lv_pmos w=0.84u l=0.13u ng=1   ; inverter of logic sizes, drives two gates
 xin  rst_b rst_n vss  vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xop1 mid   rst_b vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xop1 mid   rst_b vdd  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1   ; NOR of logic sizes, drives only the register's reset pins
 xop2 rst_o det   mid  vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xon1 rst_o det   vss  vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xon2 rst_o rst_b vss  vss sg13_lv_nmos w=0.74u l=0.13u ng=1

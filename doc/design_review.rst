@@ -195,9 +195,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The cmrr bench reaches each sample's operating point from reset, as every operating-point
        bench (R19), and keeps the sample's mismatch across the re-read. A sample whose state fails
        the check gives no figure and fails the row; none is dropped.
-     - cmrr, 30 samples at tt. At tt 26 samples pass the state check; samples 6, 7, 10 and 12 stop
-       with the gate common mode 38 to 119 mV below VG_REF, which the gate servo cannot hold against
-       their gate-current mismatch (pending: cmrr).
+     - cmrr, 30 samples at tt (CI run, core extracted): 24 samples give 76 to 87 dB and sample 2
+       gives 29.8 dB; samples 6, 7, 8 and 10 stop on the state check (gate servo), sample 12 on a
+       fallback operating point with rst_n low, and sample 19 finds none (pending: cmrr).
    * - R18
      - The NMOS servo sinks carry about 200 pA at zero Vgs at fast_hot, against a net gate current
        of about 78 pA, so the gate servo saturates.

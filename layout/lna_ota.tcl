@@ -261,29 +261,24 @@ set load_dx    [expr {$drive_dx + 8.19}]
 set rz_dx      50.0
 set cap_dx     35.3
 
-# NMOS input quad: xn1 (inp, s1n) on the upper left and lower right
-set yu [expr {$y_quad_n + $quad_dy}]
-set yl [expr {$y_quad_n - $quad_dy}]
-place n1a $cell_in_n  -$quad_dx  $yu
-place n2a $cell_in_n   $quad_dx  $yu
-place n2b $cell_in_n  -$quad_dx  $yl
-place n1b $cell_in_n   $quad_dx  $yl
-place ndum1 $cell_dum_n -$dummy_dx $yu
-place ndum2 $cell_dum_n  $dummy_dx $yu
-place ndum3 $cell_dum_n -$dummy_dx $yl
-place ndum4 $cell_dum_n  $dummy_dx $yl
+# input quads: device 1 on the upper left and lower right, a dummy at each row end
+proc place_quad {kind cell_in cell_dum y_centre} {
+    global quad_dx quad_dy dummy_dx
+    set yu [expr {$y_centre + $quad_dy}]
+    set yl [expr {$y_centre - $quad_dy}]
+    place ${kind}1a $cell_in  -$quad_dx  $yu
+    place ${kind}2a $cell_in   $quad_dx  $yu
+    place ${kind}2b $cell_in  -$quad_dx  $yl
+    place ${kind}1b $cell_in   $quad_dx  $yl
+    place ${kind}dum1 $cell_dum -$dummy_dx $yu
+    place ${kind}dum2 $cell_dum  $dummy_dx $yu
+    place ${kind}dum3 $cell_dum -$dummy_dx $yl
+    place ${kind}dum4 $cell_dum  $dummy_dx $yl
+}
 
-# PMOS input quad, same pattern
+place_quad n $cell_in_n $cell_dum_n $y_quad_n
+place_quad p $cell_in_p $cell_dum_p $y_quad_p
 set yu [expr {$y_quad_p + $quad_dy}]
-set yl [expr {$y_quad_p - $quad_dy}]
-place p1a $cell_in_p  -$quad_dx  $yu
-place p2a $cell_in_p   $quad_dx  $yu
-place p2b $cell_in_p  -$quad_dx  $yl
-place p1b $cell_in_p   $quad_dx  $yl
-place pdum1 $cell_dum_p -$dummy_dx $yu
-place pdum2 $cell_dum_p  $dummy_dx $yu
-place pdum3 $cell_dum_p -$dummy_dx $yl
-place pdum4 $cell_dum_p  $dummy_dx $yl
 
 # stack start-up sense devices share the input well
 place sdb $cell_sense -$sense_dx $yu

@@ -36,9 +36,10 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 
 ## 2 Results
 
-The table below gives the rows of the specification as measured with the LNA core (lna_ota)
-drawn and extracted and every other block as schematic, one bench at a time with `signoff sim
-signoff/frontend.toml BENCH` at each corner; the last whole run is the one that CI makes. Each
+The table below gives the rows of the specification from the last whole run, `signoff run
+signoff/frontend.toml` and `signoff run signoff/lna_ota.toml` as `.ci/run` makes them from a clean
+clone, with the LNA core (lna_ota) drawn and extracted and every other block as schematic. The
+figures at tt of rows that have no value at another corner were read from the same run's logs. Each
 figure is the worst over the corners unless a corner is named. A row marked pending is listed in
 signoff/pending with its reason. Every bench that takes an operating point checks the state that
 it reaches from reset (section 7); at slow_cold and fast_hot the gate servo leaves the LNA gates
@@ -52,7 +53,7 @@ it reaches from reset (section 7); at slow_cold and fast_hot the gate servo leav
 | low corner, 18 dB setting | at most 300 Hz | 112 | stopped | stopped | pending |
 | high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | stopped | stopped | pending |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.30 | 0.28 | 0.35 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 26 of 30 reach the checked state | | | pending |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 29.8 (24 of 30 samples give a figure) | | | pending |
 | supply current (tt) | at most 22 uA | 12.5 | | | met |
 | phase margin, LNA differential loop | at least 55 deg | 92.5 | stopped | stopped | pending |
 | phase margin, LNA output and local loops | at least 55 deg | 92.7 | stopped | stopped | pending |

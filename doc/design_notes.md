@@ -283,3 +283,10 @@ the pseudoresistors have recovered, so the band around the earlier level is the 
 copy whose offset is re-established. Sample 2 stopped on 'timestep too small' at the electrode's
 internal node in its first time point. Measuring recovery against the final settled level, and the
 order of the LNA and PGA releases, are left open (pending: settle_release_order).
+
+## 27 CMRR of one mismatch sample
+
+In the last whole run (CI, tt, LNA core extracted) mismatch sample 2 reached a sound operating point
+(code 0, gates 26 mV below VG_REF, 223 mV of drain margin) and gave 29.8 dB of CMRR, against 76 to 87
+dB for the other 23 samples with a figure. Its cause has not been found yet; the pseudoresistor and
+C1 mismatch of that sample are the first suspects. The cmrr row stays pending.
