@@ -54,7 +54,7 @@ vcmi_n sense_n     gate_n 0
 xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_ctl lna_ota
 xcm1   vdd 0 s1p s1n vg_ref ctl_a vbp lna_cmfb_stage1
 xcmfb  vdd 0 sense_out_p sense_out_n vg_ref cmo vbp lna_cmfb_out
-xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp lna_gate_servo
+xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp settle_i lna_gate_servo
 xnet   vdd 0 in_p in_n gate_p gate_n lna_p lna_n settle_i settle_i_b vg_ref vb_prl lna_network
 
 * PGA as the load

@@ -51,7 +51,7 @@ icmi_n 0 sense_n   0
 xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_ctl lna_ota
 xcm1   vdd 0 s1p s1n vg_ref ctl_a vbp lna_cmfb_stage1
 xcmfb  vdd 0 sense_out_p sense_out_n vg_ref cmo vbp lna_cmfb_out
-xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp lna_gate_servo
+xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp settle_i lna_gate_servo
 xnet   vdd 0 in_p in_n gate_p gate_n lna_p lna_n settle_i settle_i_b vg_ref vb_prl lna_network
 
 * PGA as the load
@@ -67,8 +67,8 @@ tran 2u 0.6m 0 5u
 .control
 let gate_cm_v  = (v(gate_p) + v(gate_n)) / 2
 let vg_ref_v   = v(vg_ref)
-let source_p_v = v(xservo.dsrc)
-let sink_n_v   = v(xservo.dref)
+let source_p_v = v(xservo.source_gate)
+let sink_n_v   = v(xservo.sink_gate)
 let out_cm_v   = (v(lna_p) + v(lna_n)) / 2
 let stage1_v   = (v(s1p) + v(s1n)) / 2
 echo "gate_cm_v = $&gate_cm_v"

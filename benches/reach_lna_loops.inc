@@ -236,140 +236,169 @@ let op_value = v(tail_ctl)[length(v(tail_ctl)) - 1]
 alterparam op_0114 = $&op_value
 let op_value = v(xcm1.dsen)[length(v(xcm1.dsen)) - 1]
 alterparam op_0115 = $&op_value
-let op_value = v(xcm1.ta)[length(v(xcm1.ta)) - 1]
+let op_value = v(xcm1.sa1)[length(v(xcm1.sa1)) - 1]
 alterparam op_0116 = $&op_value
-let op_value = v(xcm1.tb)[length(v(xcm1.tb)) - 1]
+let op_value = v(xcm1.sa2)[length(v(xcm1.sa2)) - 1]
 alterparam op_0117 = $&op_value
-let op_value = v(xcmfb.sense)[length(v(xcmfb.sense)) - 1]
+let op_value = v(xcm1.sb1)[length(v(xcm1.sb1)) - 1]
 alterparam op_0118 = $&op_value
-let op_value = v(xcmfb.ta)[length(v(xcmfb.ta)) - 1]
+let op_value = v(xcm1.sb2)[length(v(xcm1.sb2)) - 1]
 alterparam op_0119 = $&op_value
-let op_value = v(xcmfb.tb)[length(v(xcmfb.tb)) - 1]
+let op_value = v(xcm1.ta1)[length(v(xcm1.ta1)) - 1]
 alterparam op_0120 = $&op_value
-let op_value = v(xnet.xrn.gate_a)[length(v(xnet.xrn.gate_a)) - 1]
+let op_value = v(xcm1.ta2)[length(v(xcm1.ta2)) - 1]
 alterparam op_0121 = $&op_value
-let op_value = v(xnet.xrn.gate_b)[length(v(xnet.xrn.gate_b)) - 1]
+let op_value = v(xcm1.tb1)[length(v(xcm1.tb1)) - 1]
 alterparam op_0122 = $&op_value
-let op_value = v(xnet.xrn.gate_mid)[length(v(xnet.xrn.gate_mid)) - 1]
+let op_value = v(xcm1.tb2)[length(v(xcm1.tb2)) - 1]
 alterparam op_0123 = $&op_value
-let op_value = v(xnet.xrn.inner_a)[length(v(xnet.xrn.inner_a)) - 1]
+let op_value = v(xcmfb.sense)[length(v(xcmfb.sense)) - 1]
 alterparam op_0124 = $&op_value
-let op_value = v(xnet.xrn.inner_b)[length(v(xnet.xrn.inner_b)) - 1]
+let op_value = v(xcmfb.ta)[length(v(xcmfb.ta)) - 1]
 alterparam op_0125 = $&op_value
-let op_value = v(xnet.xrn.mid)[length(v(xnet.xrn.mid)) - 1]
+let op_value = v(xcmfb.tb)[length(v(xcmfb.tb)) - 1]
 alterparam op_0126 = $&op_value
-let op_value = v(xnet.xrp.gate_a)[length(v(xnet.xrp.gate_a)) - 1]
+let op_value = v(xnet.xrn.gate_a)[length(v(xnet.xrn.gate_a)) - 1]
 alterparam op_0127 = $&op_value
-let op_value = v(xnet.xrp.gate_b)[length(v(xnet.xrp.gate_b)) - 1]
+let op_value = v(xnet.xrn.gate_b)[length(v(xnet.xrn.gate_b)) - 1]
 alterparam op_0128 = $&op_value
-let op_value = v(xnet.xrp.gate_mid)[length(v(xnet.xrp.gate_mid)) - 1]
+let op_value = v(xnet.xrn.gate_mid)[length(v(xnet.xrn.gate_mid)) - 1]
 alterparam op_0129 = $&op_value
-let op_value = v(xnet.xrp.inner_a)[length(v(xnet.xrp.inner_a)) - 1]
+let op_value = v(xnet.xrn.inner_a)[length(v(xnet.xrn.inner_a)) - 1]
 alterparam op_0130 = $&op_value
-let op_value = v(xnet.xrp.inner_b)[length(v(xnet.xrp.inner_b)) - 1]
+let op_value = v(xnet.xrn.inner_b)[length(v(xnet.xrn.inner_b)) - 1]
 alterparam op_0131 = $&op_value
-let op_value = v(xnet.xrp.mid)[length(v(xnet.xrp.mid)) - 1]
+let op_value = v(xnet.xrn.mid)[length(v(xnet.xrn.mid)) - 1]
 alterparam op_0132 = $&op_value
-let op_value = v(xota.alarm)[length(v(xota.alarm)) - 1]
+let op_value = v(xnet.xrp.gate_a)[length(v(xnet.xrp.gate_a)) - 1]
 alterparam op_0133 = $&op_value
-let op_value = v(xota.ns)[length(v(xota.ns)) - 1]
+let op_value = v(xnet.xrp.gate_b)[length(v(xnet.xrp.gate_b)) - 1]
 alterparam op_0134 = $&op_value
-let op_value = v(xota.ps)[length(v(xota.ps)) - 1]
+let op_value = v(xnet.xrp.gate_mid)[length(v(xnet.xrp.gate_mid)) - 1]
 alterparam op_0135 = $&op_value
-let op_value = v(xota.rescue)[length(v(xota.rescue)) - 1]
+let op_value = v(xnet.xrp.inner_a)[length(v(xnet.xrp.inner_a)) - 1]
 alterparam op_0136 = $&op_value
-let op_value = v(xota.t2)[length(v(xota.t2)) - 1]
+let op_value = v(xnet.xrp.inner_b)[length(v(xnet.xrp.inner_b)) - 1]
 alterparam op_0137 = $&op_value
-let op_value = v(xota.zn)[length(v(xota.zn)) - 1]
+let op_value = v(xnet.xrp.mid)[length(v(xnet.xrp.mid)) - 1]
 alterparam op_0138 = $&op_value
-let op_value = v(xota.zp)[length(v(xota.zp)) - 1]
+let op_value = v(xota.alarm)[length(v(xota.alarm)) - 1]
 alterparam op_0139 = $&op_value
-let op_value = v(xservo.dref)[length(v(xservo.dref)) - 1]
+let op_value = v(xota.ns)[length(v(xota.ns)) - 1]
 alterparam op_0140 = $&op_value
-let op_value = v(xservo.dsen)[length(v(xservo.dsen)) - 1]
+let op_value = v(xota.ps)[length(v(xota.ps)) - 1]
 alterparam op_0141 = $&op_value
-let op_value = v(xservo.dsrc)[length(v(xservo.dsrc)) - 1]
+let op_value = v(xota.rescue)[length(v(xota.rescue)) - 1]
 alterparam op_0142 = $&op_value
-let op_value = v(xservo.ts)[length(v(xservo.ts)) - 1]
+let op_value = v(xota.t2)[length(v(xota.t2)) - 1]
 alterparam op_0143 = $&op_value
-let op_value = v(xpga.cmc)[length(v(xpga.cmc)) - 1]
+let op_value = v(xota.zn)[length(v(xota.zn)) - 1]
 alterparam op_0144 = $&op_value
-let op_value = v(xpga.sum_n)[length(v(xpga.sum_n)) - 1]
+let op_value = v(xota.zp)[length(v(xota.zp)) - 1]
 alterparam op_0145 = $&op_value
-let op_value = v(xpga.sum_p)[length(v(xpga.sum_p)) - 1]
+let op_value = v(xservo.follow)[length(v(xservo.follow)) - 1]
 alterparam op_0146 = $&op_value
-let op_value = v(xpga.xcmfb.ref)[length(v(xpga.xcmfb.ref)) - 1]
+let op_value = v(xservo.hold)[length(v(xservo.hold)) - 1]
 alterparam op_0147 = $&op_value
-let op_value = v(xpga.xcmfb.sense)[length(v(xpga.xcmfb.sense)) - 1]
+let op_value = v(xservo.lift)[length(v(xservo.lift)) - 1]
 alterparam op_0148 = $&op_value
-let op_value = v(xpga.xcmfb.tail1)[length(v(xpga.xcmfb.tail1)) - 1]
+let op_value = v(xservo.rest)[length(v(xservo.rest)) - 1]
 alterparam op_0149 = $&op_value
-let op_value = v(xpga.xcmfb.tail2)[length(v(xpga.xcmfb.tail2)) - 1]
+let op_value = v(xservo.sense_load)[length(v(xservo.sense_load)) - 1]
 alterparam op_0150 = $&op_value
-let op_value = v(xpga.xnet.p1n)[length(v(xpga.xnet.p1n)) - 1]
+let op_value = v(xservo.shift)[length(v(xservo.shift)) - 1]
 alterparam op_0151 = $&op_value
-let op_value = v(xpga.xnet.p1p)[length(v(xpga.xnet.p1p)) - 1]
+let op_value = v(xservo.sink_gate)[length(v(xservo.sink_gate)) - 1]
 alterparam op_0152 = $&op_value
-let op_value = v(xpga.xnet.p2an)[length(v(xpga.xnet.p2an)) - 1]
+let op_value = v(xservo.source_gate)[length(v(xservo.source_gate)) - 1]
 alterparam op_0153 = $&op_value
-let op_value = v(xpga.xnet.p2ap)[length(v(xpga.xnet.p2ap)) - 1]
+let op_value = v(xservo.tail)[length(v(xservo.tail)) - 1]
 alterparam op_0154 = $&op_value
-let op_value = v(xpga.xnet.p2bn)[length(v(xpga.xnet.p2bn)) - 1]
+let op_value = v(xservo.tail_r)[length(v(xservo.tail_r)) - 1]
 alterparam op_0155 = $&op_value
-let op_value = v(xpga.xnet.p2bp)[length(v(xpga.xnet.p2bp)) - 1]
+let op_value = v(xservo.tail_s)[length(v(xservo.tail_s)) - 1]
 alterparam op_0156 = $&op_value
-let op_value = v(xpga.xnet.p3an)[length(v(xpga.xnet.p3an)) - 1]
+let op_value = v(xpga.cmc)[length(v(xpga.cmc)) - 1]
 alterparam op_0157 = $&op_value
-let op_value = v(xpga.xnet.p3ap)[length(v(xpga.xnet.p3ap)) - 1]
+let op_value = v(xpga.sum_n)[length(v(xpga.sum_n)) - 1]
 alterparam op_0158 = $&op_value
-let op_value = v(xpga.xnet.p3bn)[length(v(xpga.xnet.p3bn)) - 1]
+let op_value = v(xpga.sum_p)[length(v(xpga.sum_p)) - 1]
 alterparam op_0159 = $&op_value
-let op_value = v(xpga.xnet.p3bp)[length(v(xpga.xnet.p3bp)) - 1]
+let op_value = v(xpga.xcmfb.ref)[length(v(xpga.xcmfb.ref)) - 1]
 alterparam op_0160 = $&op_value
-let op_value = v(xpga.xnet.p3cn)[length(v(xpga.xnet.p3cn)) - 1]
+let op_value = v(xpga.xcmfb.sense)[length(v(xpga.xcmfb.sense)) - 1]
 alterparam op_0161 = $&op_value
-let op_value = v(xpga.xnet.p3cp)[length(v(xpga.xnet.p3cp)) - 1]
+let op_value = v(xpga.xcmfb.tail1)[length(v(xpga.xcmfb.tail1)) - 1]
 alterparam op_0162 = $&op_value
-let op_value = v(xpga.xnet.p3dn)[length(v(xpga.xnet.p3dn)) - 1]
+let op_value = v(xpga.xcmfb.tail2)[length(v(xpga.xcmfb.tail2)) - 1]
 alterparam op_0163 = $&op_value
-let op_value = v(xpga.xnet.p3dp)[length(v(xpga.xnet.p3dp)) - 1]
+let op_value = v(xpga.xnet.p1n)[length(v(xpga.xnet.p1n)) - 1]
 alterparam op_0164 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_a)[length(v(xpga.xnet.xrfn.gate_a)) - 1]
+let op_value = v(xpga.xnet.p1p)[length(v(xpga.xnet.p1p)) - 1]
 alterparam op_0165 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_b)[length(v(xpga.xnet.xrfn.gate_b)) - 1]
+let op_value = v(xpga.xnet.p2an)[length(v(xpga.xnet.p2an)) - 1]
 alterparam op_0166 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_mid)[length(v(xpga.xnet.xrfn.gate_mid)) - 1]
+let op_value = v(xpga.xnet.p2ap)[length(v(xpga.xnet.p2ap)) - 1]
 alterparam op_0167 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_a)[length(v(xpga.xnet.xrfn.inner_a)) - 1]
+let op_value = v(xpga.xnet.p2bn)[length(v(xpga.xnet.p2bn)) - 1]
 alterparam op_0168 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_b)[length(v(xpga.xnet.xrfn.inner_b)) - 1]
+let op_value = v(xpga.xnet.p2bp)[length(v(xpga.xnet.p2bp)) - 1]
 alterparam op_0169 = $&op_value
-let op_value = v(xpga.xnet.xrfn.mid)[length(v(xpga.xnet.xrfn.mid)) - 1]
+let op_value = v(xpga.xnet.p3an)[length(v(xpga.xnet.p3an)) - 1]
 alterparam op_0170 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_a)[length(v(xpga.xnet.xrfp.gate_a)) - 1]
+let op_value = v(xpga.xnet.p3ap)[length(v(xpga.xnet.p3ap)) - 1]
 alterparam op_0171 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_b)[length(v(xpga.xnet.xrfp.gate_b)) - 1]
+let op_value = v(xpga.xnet.p3bn)[length(v(xpga.xnet.p3bn)) - 1]
 alterparam op_0172 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_mid)[length(v(xpga.xnet.xrfp.gate_mid)) - 1]
+let op_value = v(xpga.xnet.p3bp)[length(v(xpga.xnet.p3bp)) - 1]
 alterparam op_0173 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_a)[length(v(xpga.xnet.xrfp.inner_a)) - 1]
+let op_value = v(xpga.xnet.p3cn)[length(v(xpga.xnet.p3cn)) - 1]
 alterparam op_0174 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_b)[length(v(xpga.xnet.xrfp.inner_b)) - 1]
+let op_value = v(xpga.xnet.p3cp)[length(v(xpga.xnet.p3cp)) - 1]
 alterparam op_0175 = $&op_value
-let op_value = v(xpga.xnet.xrfp.mid)[length(v(xpga.xnet.xrfp.mid)) - 1]
+let op_value = v(xpga.xnet.p3dn)[length(v(xpga.xnet.p3dn)) - 1]
 alterparam op_0176 = $&op_value
-let op_value = v(xpga.xota.d1n)[length(v(xpga.xota.d1n)) - 1]
+let op_value = v(xpga.xnet.p3dp)[length(v(xpga.xnet.p3dp)) - 1]
 alterparam op_0177 = $&op_value
-let op_value = v(xpga.xota.d1p)[length(v(xpga.xota.d1p)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_a)[length(v(xpga.xnet.xrfn.gate_a)) - 1]
 alterparam op_0178 = $&op_value
-let op_value = v(xpga.xota.tail)[length(v(xpga.xota.tail)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_b)[length(v(xpga.xnet.xrfn.gate_b)) - 1]
 alterparam op_0179 = $&op_value
-let op_value = v(xpga.xota.tailc)[length(v(xpga.xota.tailc)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_mid)[length(v(xpga.xnet.xrfn.gate_mid)) - 1]
 alterparam op_0180 = $&op_value
+let op_value = v(xpga.xnet.xrfn.inner_a)[length(v(xpga.xnet.xrfn.inner_a)) - 1]
+alterparam op_0181 = $&op_value
+let op_value = v(xpga.xnet.xrfn.inner_b)[length(v(xpga.xnet.xrfn.inner_b)) - 1]
+alterparam op_0182 = $&op_value
+let op_value = v(xpga.xnet.xrfn.mid)[length(v(xpga.xnet.xrfn.mid)) - 1]
+alterparam op_0183 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_a)[length(v(xpga.xnet.xrfp.gate_a)) - 1]
+alterparam op_0184 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_b)[length(v(xpga.xnet.xrfp.gate_b)) - 1]
+alterparam op_0185 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_mid)[length(v(xpga.xnet.xrfp.gate_mid)) - 1]
+alterparam op_0186 = $&op_value
+let op_value = v(xpga.xnet.xrfp.inner_a)[length(v(xpga.xnet.xrfp.inner_a)) - 1]
+alterparam op_0187 = $&op_value
+let op_value = v(xpga.xnet.xrfp.inner_b)[length(v(xpga.xnet.xrfp.inner_b)) - 1]
+alterparam op_0188 = $&op_value
+let op_value = v(xpga.xnet.xrfp.mid)[length(v(xpga.xnet.xrfp.mid)) - 1]
+alterparam op_0189 = $&op_value
+let op_value = v(xpga.xota.d1n)[length(v(xpga.xota.d1n)) - 1]
+alterparam op_0190 = $&op_value
+let op_value = v(xpga.xota.d1p)[length(v(xpga.xota.d1p)) - 1]
+alterparam op_0191 = $&op_value
+let op_value = v(xpga.xota.tail)[length(v(xpga.xota.tail)) - 1]
+alterparam op_0192 = $&op_value
+let op_value = v(xpga.xota.tailc)[length(v(xpga.xota.tailc)) - 1]
+alterparam op_0193 = $&op_value
 reset
+set op_ok = 0
 op
 
 * state that the figures rely on
+* A failed operating point leaves these vectors undefined, every test below then fails,
+* and op_ok stays 0.
 let op_half = v(vdd) / 2
 let op_code = (v(en1) gt op_half) + (v(en2) gt op_half) + (v(en3) gt op_half)
 let op_settle = v(settle_i) gt op_half
@@ -401,7 +430,11 @@ echo "op_settle = $&op_settle"
 echo "op_gate_offset_mv = $&op_gate_offset_mv"
 echo "op_out_offset_mv = $&op_out_offset_mv"
 echo "op_margin_mv = $&op_margin_mv"
-if (op_code ne $expect_code) or (op_settle ne 0) or (abs(op_gate_offset_mv) gt 50) or (abs(op_out_offset_mv) gt 50) or (op_margin_mv lt 100)
+let op_points = length(v(vdd))
+if (op_points eq 1) and (op_code eq $expect_code) and (op_settle eq 0) and (abs(op_gate_offset_mv) le 50) and (abs(op_out_offset_mv) le 50) and (op_margin_mv ge 100)
+  set op_ok = 1
+end
+if $op_ok eq 0
   echo "op_state: not the operating point expected after reset with code $expect_code"
   quit 1
 end

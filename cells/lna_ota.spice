@@ -9,11 +9,11 @@
 .subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_ctl
 
 * PMOS tail
-* Six sevenths come from vbp and match the NMOS tail's 70 units to within the
-* mirror errors; the controlled tenth spans 0 to 2 uA, which covers twice the
-* worst PMOS-to-NMOS unit error of the bias lines.
-xptf ps   vbp      vdd vdd sg13_lv_pmos w=60u l=2u ng=60   ; 60 units of 100 nA, the fixed 6 uA
-xptc ps   tail_ctl vdd vdd sg13_lv_pmos w=10u l=2u ng=10   ; 10 units of the loop's 100 nA diode, 1 uA at balance
+* Five sevenths come from vbp and match the NMOS tail's 70 units to within the
+* mirror errors. The controlled part spans 0 to 4 uA, so it covers a mismatch
+* of 28 % between the PMOS and NMOS tails.
+xptf ps   vbp      vdd vdd sg13_lv_pmos w=50u l=2u ng=50   ; 50 units of 100 nA, the fixed 5 uA
+xptc ps   tail_ctl vdd vdd sg13_lv_pmos w=20u l=2u ng=20   ; 20 units of the loop's 100 nA diode, 2 uA at balance, so the loop spans 0 to 4 uA against tail mismatch
 
 * input quad
 * Eight fingers each, so that every device splits into the two four-finger

@@ -24,9 +24,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - critical
      - Replica-biased pseudoresistors whose resistance follows 4UT/I_F. The LNA PR is 10 GOhm
        (I_F 10 pA), because the input devices' own gate-current mismatch also flows through it.
-     - cmrr bench prints each sample's LNA output offset (30 samples at tt); 16 samples have no valid
-       operating point yet (pending: cmrr). The mismatch run at slow_cold and fast_hot is not built
-       yet (pending: run_mismatch_corners).
+     - cmrr bench prints each sample's LNA output offset (30 samples at tt, every sample reaches
+       its state); the mismatch record gives the offsets at slow_cold and fast_hot.
    * - R2
      - The PGA gate current had no path, so at slow_cold the PGA pair was cut off.
      - critical
@@ -50,8 +49,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The noise budget counted the net gate current instead of the sum of the NMOS and PMOS
        tunnelling currents and left out the sources' shot noise.
      - major
-     - Every gate and source current is budgeted as 2q times the sum of magnitudes; C1 = 30 pF,
-       C2 = 285 fF (trimmed for the finite loop gain), input devices of 140 um2 (70 um by 2 um).
+     - Every gate and source current is budgeted as 2q times the sum of magnitudes; C1 = 45 pF,
+       C2 = 428 fF (trimmed for the finite loop gain), input devices of 140 um2 (70 um by 2 um).
+       C1 was 30 pF until the gate-current shot noise missed the row at fast_hot (design note 29).
      - noise bench prints each device group's share at every corner. The model_noise row is not
        built yet (pending: model).
    * - R6
@@ -60,14 +60,14 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - critical
      - Bidirectional subthreshold current sources; settle switches precharge the gates to vg_ref
        while rst_n is low; a stack start-up pulls the gates up if the PMOS inputs leave
-       saturation. The NMOS sinks still leak about 200 pA at fast_hot (pending: pm_lna_cm_in).
+       saturation. The sinks return to a lifted node, so they turn off at fast_hot (R18).
      - startup bench at every corner (10 us and 1 ms ramps); lna_loops prints the source gate
        voltages at every corner.
    * - R7
      - Overload recovery through leakage-set pseudoresistors takes seconds.
      - major
      - Replica-biased pseudoresistors, and the settle pin clears an overload in microseconds.
-     - Not covered yet: the overload-recovery run is not built (pending: run_overload_recovery).
+     - Overload recovery record (`make recovery`, 0 dB and 18 dB settings, with mismatch).
    * - R8
      - The PGA's noise gain of 9 needs a strong input stage.
      - major
@@ -96,7 +96,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The largest LNA offset is at fast_hot, which had no mismatch run.
      - minor
      - The mismatch run also covers fast_hot.
-     - Not covered yet (pending: run_mismatch_corners).
+     - Mismatch record (`make mismatch`, 30 samples at slow_cold and fast_hot).
    * - R13
      - The electrode model left the inputs without a DC path, so every operating point was singular.
      - major
@@ -110,13 +110,13 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Settle also shorts out_p to out_n at the LNA and at the PGA, so C2 and Cf are cleared while
        the gates and summing nodes are tied. The LNA and PGA are still released together.
      - function and supply benches run through a reset at tt with matched devices only. Release
-       order and recovery with mismatch are not covered yet (pending: settle_release_order,
-       run_overload_recovery).
+       order is not separated yet (pending: settle_release_order); recovery with mismatch is in the
+       overload recovery record.
    * - R15
      - No sign-off configuration checks DRC and LVS of the drawn LNA core.
      - major
      - A configuration of kind analog for lna_ota comes with the layout.
-     - Not covered yet: the core is not drawn (pending: lna_ota_layout, lna_ota_analog_config).
+     - signoff/lna_ota.toml: drc, lvs and pex of the drawn core, and core_loop at every corner.
    * - R16
      - The first-stage local tail loop of the LNA is a third common-mode loop whose margin was not
        measured.
@@ -195,18 +195,23 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The cmrr bench reaches each sample's operating point from reset, as every operating-point
        bench (R19), and keeps the sample's mismatch across the re-read. A sample whose state fails
        the check gives no figure and fails the row; none is dropped.
-     - cmrr, 30 samples at tt (CI run, core extracted): 24 samples give 76 to 87 dB and sample 2
-       gives 29.8 dB; samples 6, 7, 8 and 10 stop on the state check (gate servo), sample 12 on a
-       fallback operating point with rst_n low, and sample 19 finds none (pending: cmrr).
+     - cmrr, 30 samples at tt (`signoff sim`, core extracted): every sample reaches its state and
+       gives 75.5 to 89.3 dB. On the way there the first-stage tail range and the bias lines'
+       matching were widened, and a failed operating point now stops the run (design notes 31
+       and 32).
    * - R18
      - The NMOS servo sinks carry about 200 pA at zero Vgs at fast_hot, against a net gate current
        of about 78 pA, so the gate servo saturates.
      - major
-     - Not fixed. With the operating-point check of R19 the gates sit 53 mV (slow_cold) and 141 mV
-       (fast_hot) below VG_REF with the core extracted, and the rows that take an operating point
-       stop there.
-     - lna_loops, ac, band, noise and pga_loops at slow_cold and fast_hot stop on op_state; the
-       mismatch record gives the spread (pending: the rows named there).
+     - The servo integrates: the sinks' gate is a 10 pF hold node plus the sense pair's imbalance,
+       so at DC the pair balances whatever the sinks carry, and the sinks return to a lifted node
+       (0.16 to 0.28 V) so that their Vgs can go negative. The gates sit -0.7, +0.6 and -11.5 mV
+       from VG_REF (tt, slow_cold, fast_hot), with the loop's unity gain at 0.31 to 5.5 Hz. With
+       the sinks now carrying exactly the net gate current, its shot noise missed the noise row at
+       fast_hot (5.61 uVrms), and C1 went to 45 pF (design notes 28 and 29).
+     - lna_loops, ac, band, noise and pga_loops at every corner (`signoff sim`, core extracted):
+       every row met; cmrr at tt gives a figure for all 30 samples; the mismatch record gives the
+       gate offsets at slow_cold and fast_hot.
    * - Crossings
      - The specification asks for each block's shortest bench at the crossings of its ranges.
      - major
@@ -217,4 +222,5 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor
      - `make mismatch` runs the cmrr bench with 30 samples at slow_cold and fast_hot.
-     - Mismatch record: 2 of 30 samples pass the state check at slow_cold and none at fast_hot.
+     - Mismatch record: every sample reaches its state at both corners, with gate offsets of -20.5
+       to +21.8 mV and CMRR of 70.8 to 90.8 dB.

@@ -221,7 +221,8 @@ set cell_in_n   [generate sg13g2::sg13_lv_nmos w 8.75 l 2 nf 4 conn_gates 1 {*}$
 set cell_dum_n  [generate sg13g2::sg13_lv_nmos w 8.75 l 2 nf 1 {*}$mos]
 set cell_in_p   [generate sg13g2::sg13_lv_pmos w 8.75 l 2 nf 4 conn_gates 1 {*}$mos]
 set cell_dum_p  [generate sg13g2::sg13_lv_pmos w 8.75 l 2 nf 1 {*}$mos]
-set cell_tail_p [generate sg13g2::sg13_lv_pmos w 1 l 2 nf 60 conn_gates 1 {*}$mos]
+set cell_tail_p [generate sg13g2::sg13_lv_pmos w 1 l 2 nf 50 conn_gates 1 {*}$mos]
+set cell_ctl_t  [generate sg13g2::sg13_lv_pmos w 1 l 2 nf 20 conn_gates 1 {*}$mos]
 set cell_ctl_p  [generate sg13g2::sg13_lv_pmos w 1 l 2 nf 10 conn_gates 1 {*}$mos]
 set cell_sip    [generate sg13g2::sg13_lv_pmos w 0.3 l 10 nf 1 {*}$mos]
 set cell_sense  [generate sg13g2::sg13_lv_pmos w 4 l 1 nf 1 {*}$mos]
@@ -297,8 +298,8 @@ for {set i 0} {$i < 5} {incr i} {
 
 # PMOS tails and the start-up pull-up source
 place ptf $cell_tail_p 0   $y_row_a
-place ptc $cell_ctl_p  0   $y_row_b
-place pt3 $cell_ctl_p -36  $y_row_b
+place ptc $cell_ctl_t  0   $y_row_b
+place pt3 $cell_ctl_p -40  $y_row_b
 place sip $cell_sip    36  $y_row_b
 
 # NMOS tail and start-up devices
@@ -534,17 +535,17 @@ set y_vdd_a [strap ptf [even ptf] 0.325 0.29 [list -$vdd_ring_x $vdd_ring_x]]
 strap ptf [odd ptf] -0.325 0.29
 stack 1 4 -$vdd_ring_x $y_vdd_a
 stack 1 4  $vdd_ring_x $y_vdd_a
-foreach name {ptc pt3} {
-    strap $name [even $name] 0.325 0.29
-    strap $name [odd $name] -0.325 0.29
-}
+strap ptc [even ptc] 0.325 0.29
+strap ptc [odd ptc] -0.325 0.29
+strap pt3 [even pt3] 0.325 0.29
+strap pt3 [odd pt3] -0.325 0.29 [list $x_t2_left]
 widen sip 0
 widen sip 1
 stack 2 4 [colx sip 0] [devy sip]
 stack 2 4 [colx sip 1] [devy sip]
 
 # vdd risers from row B to the tail row
-foreach {x y} [list -40 [devy pt3 0.325] -6 [devy ptc 0.325] 6 [devy ptc 0.325] [colx sip 0] [devy sip]] {
+foreach {x y} [list -44 [devy pt3 0.325] -6 [devy ptc 0.325] 6 [devy ptc 0.325] [colx sip 0] [devy sip]] {
     vwire m4 $x $y $y_vdd_a
     via 3 $x $y
     via 3 $x $y_vdd_a

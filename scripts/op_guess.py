@@ -20,7 +20,8 @@ picks them by the corner's supply.
 
     op_guess.py [--out benches]
 
-A corner whose sweep fails is settled instead by a 0.6 s transient from reset. A corner where
+A corner whose sweep fails is settled instead by a 0.6 s transient from reset, whose last point
+starts an operating point of the released circuit. A corner where
 both fail takes the typical values; the script says so and exits 0 only if the typical corner
 converged.
 """
@@ -83,7 +84,7 @@ def header(corner):
         f".lib {models}/cornerCAP.lib cap_{passive}",
         f".lib {models}/cornerHBT.lib hbt_{passive}",
         f".lib {models}/cornerDIO.lib dio_{process}",
-        ".option reltol=1e-4 itl1=1000",
+        ".option reltol=1e-4 itl1=1000 rshunt=1e15",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
@@ -126,10 +127,24 @@ def settle_deck(corner):
     return text.replace(sweep, "tran 10u 0.6 0 1m")
 
 
+def polish_deck(corner, values):
+    """The released circuit at DC, started from the end of the settling transient."""
+    vdd = corner["vdd"]
+    text = deck(corner).replace("vrst   rst_n  0 0", f"vrst   rst_n  0 {vdd}")
+    text = text.replace("itl1=1000", "itl1=100000")
+    start = [f".nodeset v({node})={value:.5f}" for node, value in sorted(values.items()) if node.startswith("xfe.")]
+    text = text.replace("xfe vdd 0", "\n".join(start) + "\nxfe vdd 0")
+    return text.replace(f"dc vrst 0 {vdd} {vdd / 12:.6g}", "op")
+
+
 def solve(corner, folder):
     values = run_deck(deck(corner), corner, folder)
     if values is None:
         values = run_deck(settle_deck(corner), corner, folder)
+        if values:
+            # The gate servo's hold node still moves at the end of the transient, and
+            # Newton finishes it from there.
+            values = run_deck(polish_deck(corner, values), corner, folder) or values
     return values
 
 
@@ -240,7 +255,10 @@ def reach(nodes, naming, bench):
         lines.append(f"let op_value = v({target})[length(v({target})) - 1]")
         lines.append(f"alterparam op_{index:04d} = $&op_value")
     net = {key: rename(node, naming, bench) for key, node in STATE_NETS.items()}
-    lines += ["reset", "op", "", "* state that the figures rely on", "let op_half = v(vdd) / 2",
+    lines += ["reset", "set op_ok = 0", "op", "", "* state that the figures rely on",
+              "* A failed operating point leaves these vectors undefined, every test below then fails,",
+              "* and op_ok stays 0.",
+              "let op_half = v(vdd) / 2",
               f"let op_code = (v({net['en1']}) gt op_half) + (v({net['en2']}) gt op_half) + (v({net['en3']}) gt op_half)",
               f"let op_settle = v({net['settle']}) gt op_half",
               f"let op_gate_offset_mv = 1000 * ((v({net['gate_p']}) + v({net['gate_n']})) / 2 - v({net['vg_ref']}))",
@@ -254,8 +272,11 @@ def reach(nodes, naming, bench):
     lines += ['echo "op_code = $&op_code"', 'echo "op_settle = $&op_settle"',
               'echo "op_gate_offset_mv = $&op_gate_offset_mv"', 'echo "op_out_offset_mv = $&op_out_offset_mv"',
               'echo "op_margin_mv = $&op_margin_mv"',
-              "if (op_code ne $expect_code) or (op_settle ne 0) or (abs(op_gate_offset_mv) gt 50) or "
-              "(abs(op_out_offset_mv) gt 50) or (op_margin_mv lt 100)",
+              "let op_points = length(v(vdd))",
+              "if (op_points eq 1) and (op_code eq $expect_code) and (op_settle eq 0) and "
+              "(abs(op_gate_offset_mv) le 50) and (abs(op_out_offset_mv) le 50) and (op_margin_mv ge 100)",
+              "  set op_ok = 1", "end",
+              "if $op_ok eq 0",
               '  echo "op_state: not the operating point expected after reset with code $expect_code"',
               "  quit 1", "end", ".endc", ""]
     return "\n".join(lines)

@@ -47,8 +47,12 @@ def fit_harmonics(time, value, freq, harmonics=1):
 def load_pair(path):
     rows = read_columns(path, 4, min_rows=16)
     data = np.array([row[:4] for row in rows])
-    if np.any(np.diff(data[:, 0]) <= 0):
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
         raise DataError(f"{path}: time is not rising")
+    # Steps below wrdata's printed resolution (a few at a breakpoint) repeat a time
+    # stamp; the last row of each repeat is kept.
+    data = data[np.append(step > 0, True)]
     return data[:, 0], data[:, 1], data[:, 3]
 
 

@@ -87,3 +87,20 @@ def test_missing_garbled_and_outside_inputs_fail(tmp_path):
     result = run("gain", str(path), "--freq", "1000", "--window", "1e-3:4e-3:40")
     assert result.returncode != 0
     assert "gain_error_db" not in result.stdout
+
+
+def test_repeated_time_stamps_keep_the_last_row_and_falling_time_fails(tmp_path):
+    time = uneven_time(4e-3)
+    clean = write(tmp_path / "clean.txt", time, 1e-3 * np.sin(6283.185 * time), 0.1 * np.sin(6283.185 * time))
+    repeated = np.insert(time, 500, [time[500]] * 2)
+    doubled = write(tmp_path / "doubled.txt", repeated, 1e-3 * np.sin(6283.185 * repeated),
+                    0.1 * np.sin(6283.185 * repeated))
+    arguments = ["--freq", "1000", "--window", "1e-3:4e-3:40"]
+    first = run("gain", str(clean), *arguments)
+    second = run("gain", str(doubled), *arguments)
+    assert first.returncode == 0 and second.returncode == 0
+    assert first.stdout == second.stdout
+    falling = time.copy()
+    falling[500], falling[501] = falling[501], falling[500]
+    path = write(tmp_path / "falling.txt", falling, np.sin(6283 * falling), np.sin(6283 * falling))
+    assert run("gain", str(path), *arguments).returncode != 0

@@ -8,7 +8,7 @@ sampling capacitor of a later SAR converter. A constant-gm reference with a star
 biases both amplifiers, and a two-flop register applies the gain and settle pins.
 
 ```
-          C1 30p                 C2 285f || PR 10G              Cin 1..8 x 500f    Cf 500f || PR 4G
+          C1 45p                 C2 428f || PR 10G              Cin 1..8 x 500f    Cf 500f || PR 4G
  in_p --||--+--------+-----------------+--------+      +--||--+----------+-----------+-----+--> out_p
             |  gate  |     lna_ota     |        |      |      |  pga_ota |  pga_cmfb |        (VDD/2,
  in_n --||--+ servo  +  TCR + PMOS pair, +----------+----||--+----------+-----------+-----+--> out_n  2 pF)
@@ -113,10 +113,10 @@ pseudoresistors, the settle switches and the estimated wire loads.
 
 | cell | content |
 |---|---|
-| bias | constant-gm core on rppd with start-up, unit mirror lines vbn and vbp (100 nA), VG_REF as the centre of two stack replicas with a follower boosted during settle, VCM, PR replica biases |
-| lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail halves as the local common-mode loop, stack start-up, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
+| bias | constant-gm core on rppd with start-up, four-unit mirror lines vbn and vbp (100 nA a unit), VG_REF as the centre of two stack replicas with a follower boosted during settle, VCM, PR replica biases |
+| lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail of 50 fixed and 20 controlled units for the first-stage common-mode loop, stack start-up, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
 | lna_cmfb_out | output common-mode loop, difference-difference PMOS pairs |
-| lna_gate_servo | input-gate common-mode loop and the current sources and sinks on the gates |
+| lna_gate_servo | integrating input-gate common-mode loop: current sinks on a lifted source node, set by a 10 pF hold node and the sense pair, and idle current sources |
 | pseudores | two back-to-back PMOS pairs, each gate driven by a replica-biased NMOS follower from its own outer terminal |
 | pga_ota, pga_cmfb | two-stage Miller PGA amplifier with an NMOS input pair, and its output common-mode loop |
 | pga_switch, settle_switch | transmission gates |
@@ -136,7 +136,7 @@ layout/render_png.py (KLayout in batch mode).
 
 The cell is laid out about one vertical axis, with the outp half on the left. From the top down:
 
-- the PMOS tails (xptf, one row of 60 fingers, with xptc, xpt3 and xsip below it) in an n-well tied to vdd;
+- the PMOS tails (xptf, one row of 50 fingers, with the 20 fingers of xptc, xpt3 and xsip below it) in an n-well tied to vdd;
 - the PMOS input quad in its own n-well tied to ps, with xsda and xsdb, and the two second-stage
   drivers in their own wells on t2 on either side;
 - the NMOS input quad, with the five-finger loads xnl1 and xnl2 and the nulling resistors xrz1 and
@@ -163,24 +163,9 @@ The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF P
 
 Every bench of signoff/frontend.toml simulates lna_ota extracted (capacitance only). The drawn
 core replaces the estimated loads on the LNA gates and the Miller bottom plates, and lna_network
-keeps 15 fF for the C2 bottom plate on each output. The following figures were measured at tt with
-`signoff sim signoff/frontend.toml BENCH --corner tt`, with the other blocks as schematics. The
-schematic column is taken from section 2, and for lna_loops from a run of the schematic core with
-the former estimated loads.
-
-| bench | figure | extracted core | schematic core |
-|---|---|---|---|
-| lna_loops | differential margin | 92.5 deg | 92.2 deg |
-| lna_loops | output common-mode margin | 93.1 deg | 107.3 deg |
-| lna_loops | input-gate margin | 113.1 deg | 114.5 deg |
-| function | gain at the 0 dB setting, gain error | 40.13 dB, 0.198 dB | 40.13 dB, 0.20 dB |
-| noise | input-referred noise at the pins, NEF | 3.69 uVrms, 5.16 | 3.75 uVrms, 5.16 |
-
-The output common-mode loop is faster because the estimated 1 pF output load is gone. The noise
-figures in this table are referred to the pins, as the noise bench did before it was referred to the
-electrode source. The extracted netlist numbers its devices afresh, so the startup bench sums the
-tail's fingers that scripts/core_probes.py finds in it, and the noise bench groups the core's
-devices by their gate-current and channel sources.
+keeps 21 fF for the C2 bottom plate on each output. The extracted netlist numbers its devices
+afresh, so the startup bench sums the tail's fingers that scripts/core_probes.py finds in it, and
+the noise bench groups the core's devices by their gate-current and channel sources.
 
 ## 7 Verification
 
@@ -203,9 +188,10 @@ released 10 us after the ramp, and a 10 us ramp with rst_n on the supply and set
 LNA tail current counts for the startup row only if, over the last 0.2 ms of the 4.5 ms run, the
 gate common mode lies within 50 mV of VG_REF and the input quad and the NMOS tail are saturated;
 otherwise it counts as zero. The run ends 2 to 3.5 ms after the power-on hold, far short of the
-gate loop's 80 ms time constant, so the bench also prints the drift of the gate offset over its
-last millisecond. Its time step is held to 0.25 us, and it uses gear integration and 1e15 Ohm from
-every node to ground, for the reasons given in the deck. The tail current is the sum of the drain
+gate loop's settling, so the bench also prints the drift of the gate offset over its last
+millisecond. Its time step is held to 0.25 us, and it uses gear integration, 1e15 Ohm from every
+node to ground and a current tolerance of 0.1 fA, for the reasons given in the deck. Every other
+bench also has the 1e15 Ohm shunt, set in the configurations. The tail current is the sum of the drain
 currents of the extracted tail fingers, and saturation is judged as at least 100 mV across each
 input pair and tail.
 

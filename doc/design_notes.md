@@ -282,7 +282,10 @@ every copy, stays outside the band at 300 ms: the output offset that the chain h
 the pseudoresistors have recovered, so the band around the earlier level is the wrong target for a
 copy whose offset is re-established. Sample 2 stopped on 'timestep too small' at the electrode's
 internal node in its first time point. Measuring recovery against the final settled level, and the
-order of the LNA and PGA releases, are left open (pending: settle_release_order).
+order of the LNA and PGA releases, are left open (pending: settle_release_order). With the integrating
+gate servo and the changes of notes 29 to 32 the record was made again: at 0 dB the pseudoresistors
+bring the output back in 41 and 58 ms (samples 3 and 1, sample 2 not within 300 ms) and a settle
+pulse in 3.9 to 8.0 ms in all three samples; at 18 dB still no copy comes back within 1 %.
 
 ## 27 CMRR of one mismatch sample
 
@@ -290,3 +293,82 @@ In the last whole run (CI, tt, LNA core extracted) mismatch sample 2 reached a s
 (code 0, gates 26 mV below VG_REF, 223 mV of drain margin) and gave 29.8 dB of CMRR, against 76 to 87
 dB for the other 23 samples with a figure. Its cause has not been found yet; the pseudoresistor and
 C1 mismatch of that sample are the first suspects. The cmrr row stays pending.
+
+## 28 Gate servo with integral action
+
+The proportional gate servo mirrored its sinks from a diode fed by one side of the sense pair, so
+the sink current could move only within about a factor of two of its balance value, while the net
+gate current that the sinks must carry spans more than a decade over the corners (a few pA at
+slow_cold, 74 pA at fast_hot). With the operating-point check the gates sat 53 mV (slow_cold) and 141
+mV (fast_hot) below VG_REF. Lifting the sinks' sources alone moved the floor but not the range. The
+servo now integrates: the sink gate is a slow hold node (10 pF) plus the sense pair's imbalance, and
+the hold node follows the sink gate through a weak-inversion PMOS of 2 to 75 GOhm, so at DC the pair
+balances whatever current the sinks carry. The sinks return to a lifted node (0.16 to 0.28 V) so
+that their Vgs can go negative at fast_hot. While settle is asserted the hold node is loaded with a
+rest level from a replica.
+
+Three hazards were met on the way. With the hold capacitor's bottom plate (and the kit model's series
+resistor) on the hold node, Newton took thousands of iterations at slow_cold, so the plate sits on
+vss. The hold node still moves at the end of the 0.6 s settling transient that scripts/op_guess.py
+uses where its DC sweep fails, so that script finishes such a corner with an operating point started
+from the transient's last point. And the follower on the hold node must stay small: drawn at 8u by
+4u for matching, its gate current (0.11 pA at tt) leaked from the hold node through the 34 GOhm
+integrator resistor and moved the gates by 11 mV, so it keeps 4u by 2u while the current devices
+that set the balance (tails, lift diode and its copy) have four times a unit's area.
+
+The gates now sit -0.7 mV (tt), +0.6 mV (slow_cold) and -11.5 mV (fast_hot) from VG_REF, where the
+lift diode's copy has only 90 mV across it. The loop has its unity gain at 1.3, 0.31 and 5.5 Hz with
+76, 98 and 78 degrees of margin (lna_loops, `signoff sim`, LNA core extracted).
+
+## 29 Noise at fast_hot and the size of C1
+
+With the integrating servo every bench reached its operating point at fast_hot, and the noise bench
+read 5.61 uVrms there (limit 5): the input devices' gate current (2.86 uVrms) and the servo sinks
+that carry its net (2.53 uVrms) are shot noise at the gate node, where the PMOS input fingers alone
+draw 84 pA a side. A current at the gate node is referred to the electrode source through the series
+of C1 and the electrode's double layer, so C1 is now 45 pF (six plates a side) and C2 428 fF, the
+same ratio. The noise bench then reads 3.70 (tt), 3.43 (slow_cold) and 4.73 uVrms (fast_hot), and
+the gain 40.15, 40.17 and 40.06 dB (ac), with the changes of notes 31 and 32 in place (`signoff
+sim`, LNA core extracted). At fast_hot the gate-current and sink shares fall to 2.05 and 1.81 uVrms.
+The input capacitance that the electrode sees grows to 45 pF a side.
+
+## 30 Repeated time stamps in a transient
+
+The function bench at slow_cold stopped in scripts/tone.py with 'time is not rising': at the
+gain-change breakpoint ngspice took steps shorter than the 11 digits that wrdata prints, so three
+rows carried the same time. tone.py now keeps the last row of each repeated time stamp and still
+fails on a time that falls.
+
+## 31 First-stage tail range under mismatch
+
+With the integrating servo, the cmrr run at tt (30 samples) still had samples that stopped on the
+state check with 6 to 65 mV of drain margin: their first-stage outputs sat up to 140 mV below VG_REF
+and the NMOS input devices were in triode. The controlled part of the PMOS tail (10 of 70 units,
+0 to 2 uA) covers a PMOS-to-NMOS tail mismatch of 14 %, while four single-unit mirrors in the bias
+lines (core diodes, vbn and vbp diodes and their feeds) spread that ratio by about 10 %. The bias
+core and both lines now have four units each (1.2 uA more supply current at tt), which took the
+failures from five samples to one, and the tail is split 50 fixed and 20 controlled units, so the
+loop spans 0 to 4 uA. The larger controlled part doubled the local loop's gain and the output
+common-mode margin fell to 57 degrees at fast_hot, so the first-stage loop's sense pairs are now
+degenerated to half their transconductance (1.5 MOhm between split tails). With all three changes
+every sample reaches its state, with at least 160 mV of drain margin, and the output loop has 79 to
+101 degrees again (cmrr and lna_loops, `signoff sim`, LNA core extracted).
+
+## 32 Operating points that fail
+
+In the same runs, Newton failed from the reset state in three samples, with gmin and source stepping
+too, and the transient's own start stopped on the electrode's internal node. In two others the
+operating point after the transient failed, and ngspice fell back to one with reset asserted. With
+1e15 Ohm from every node to ground (at most 1.3 fA against tens of pA at the gates) in both
+configurations every sample converged. One of the failures also showed a hole in the state check:
+a failed operating point leaves the state vectors undefined, an `if` on an undefined vector is
+false in ngspice, so the check let the run go on and a figure of -21.7 dB was printed. The check now
+starts from a flag that only a complete, good state sets, so a failed operating point stops the run.
+
+## 33 Start-up step at the end of the hold
+
+After the bias change of note 31 the startup run at slow_cold stopped again on 'timestep too small'
+at the electrode's internal node, 2 us after the power-on hold ended. The default current tolerance
+of ngspice (1 pA) is of the order of the gate currents themselves; with 0.1 fA (abstol) the step
+passes, as it also did with the truncation tolerance at 1 or a 0.1 us step. The startup bench
+carries the tighter current tolerance.

@@ -8,76 +8,45 @@ Made by `make mismatch`. The LNA core is extracted and the other blocks are sche
 
 | Figure | Samples with a value | Least | Greatest |
 |---|---|---|---|
-| op_gate_offset_mv | 30 | -60.49 | 6.58 |
-| op_margin_mv | 30 | 10.15 | 192.3 |
-| lna_offset_mv | 2 | 1.212 | 6.312 |
-| cmrr_db | 2 | 83.73 | 85.24 |
+| op_gate_offset_mv | 30 | -10.16 | 21.8 |
+| op_margin_mv | 30 | 128.8 | 178.1 |
+| lna_offset_mv | 30 | -6.636 | 10.2 |
+| cmrr_db | 30 | 77.4 | 90.52 |
 
 Each sample's figures are:
 
 | Sample | op_gate_offset_mv | op_margin_mv | lna_offset_mv | cmrr_db |
 |---|---|---|---|---|
-| 1 | -50.87 | 105.5 | no value | no value |
-| 2 | 6.41 | 147.4 | no value | no value |
-| 3 | -3.176 | 146.7 | no value | no value |
-| 4 | -55.27 | 96.26 | no value | no value |
-| 5 | -56.15 | 110.2 | no value | no value |
-| 6 | -60.49 | 10.15 | no value | no value |
-| 7 | -59.35 | 11.76 | no value | no value |
-| 8 | -6.03 | 115.3 | no value | no value |
-| 9 | -53.83 | 110.5 | no value | no value |
-| 10 | -58.96 | 15.24 | no value | no value |
-| 11 | -51.07 | 99.94 | no value | no value |
-| 12 | -50.19 | 106 | no value | no value |
-| 13 | -5.366 | 106.9 | no value | no value |
-| 14 | -54.94 | 106 | no value | no value |
-| 15 | -56.82 | 112.4 | no value | no value |
-| 16 | -50.75 | 133.8 | no value | no value |
-| 17 | -55.26 | 98.81 | no value | no value |
-| 18 | -55.58 | 113.7 | no value | no value |
-| 19 | -52.69 | 48.89 | no value | no value |
-| 20 | -5.706 | 98.91 | no value | no value |
-| 21 | -48.12 | 128.2 | 6.312 | 83.73 |
-| 22 | 5.698 | 185.1 | no value | no value |
-| 23 | -49.22 | 121.5 | 1.212 | 85.24 |
-| 24 | -57.75 | 114.9 | no value | no value |
-| 25 | -57.06 | 105.8 | no value | no value |
-| 26 | 6.24 | 192.3 | no value | no value |
-| 27 | -48.21 | 99.84 | no value | no value |
-| 28 | -50.11 | 115.4 | no value | no value |
-| 29 | 6.58 | 177 | no value | no value |
-| 30 | -6.305 | 116.1 | no value | no value |
-
-Samples without every figure, with the last line of their log:
-
-- sample 1: `ngspice-45 done`
-- sample 2: `ngspice-45 done`
-- sample 3: `ngspice-45 done`
-- sample 4: `ngspice-45 done`
-- sample 5: `ngspice-45 done`
-- sample 6: `ngspice-45 done`
-- sample 7: `ngspice-45 done`
-- sample 8: `ngspice-45 done`
-- sample 9: `ngspice-45 done`
-- sample 10: `ngspice-45 done`
-- sample 11: `ngspice-45 done`
-- sample 12: `ngspice-45 done`
-- sample 13: `ngspice-45 done`
-- sample 14: `ngspice-45 done`
-- sample 15: `ngspice-45 done`
-- sample 16: `ngspice-45 done`
-- sample 17: `ngspice-45 done`
-- sample 18: `ngspice-45 done`
-- sample 19: `ngspice-45 done`
-- sample 20: `ngspice-45 done`
-- sample 22: `ngspice-45 done`
-- sample 24: `ngspice-45 done`
-- sample 25: `ngspice-45 done`
-- sample 26: `ngspice-45 done`
-- sample 27: `ngspice-45 done`
-- sample 28: `ngspice-45 done`
-- sample 29: `ngspice-45 done`
-- sample 30: `ngspice-45 done`
+| 1 | -7.463 | 141.4 | 0.4228 | 85.84 |
+| 2 | -9.768 | 143.8 | 6.287 | 82.94 |
+| 3 | 8.02 | 169.8 | 3.12 | 88.83 |
+| 4 | 4.876 | 147.2 | 3.28 | 82.01 |
+| 5 | -8.171 | 145.9 | -5.854 | 86.92 |
+| 6 | -1.959 | 158.1 | -3.173 | 77.4 |
+| 7 | 3.285 | 140.8 | -0.2473 | 84.25 |
+| 8 | 10.01 | 172 | -0.6328 | 85.37 |
+| 9 | -5.821 | 154.6 | -3.273 | 82.76 |
+| 10 | 1.47 | 158.4 | -0.7995 | 89.73 |
+| 11 | 4.715 | 147.2 | -2.481 | 90.52 |
+| 12 | 5.38 | 154.6 | 6.211 | 82.19 |
+| 13 | -0.6105 | 153 | 5.428 | 81.62 |
+| 14 | -9.618 | 151 | 0.5381 | 83.13 |
+| 15 | -8.128 | 157.1 | -1.411 | 82.87 |
+| 16 | -5.069 | 178.1 | 2.013 | 87.42 |
+| 17 | -4.075 | 128.8 | 5.461 | 85.41 |
+| 18 | 12.63 | 175.1 | -6.636 | 83.68 |
+| 19 | 6.376 | 169 | 1.998 | 86.97 |
+| 20 | 1.224 | 156.7 | -2.666 | 85.93 |
+| 21 | 8.688 | 175.6 | 2.343 | 89.05 |
+| 22 | -1.727 | 140.3 | -1.519 | 83.06 |
+| 23 | -2.835 | 153.9 | 4.231 | 89.25 |
+| 24 | 2.134 | 157.6 | 1.036 | 87.29 |
+| 25 | 17.96 | 169.6 | 10.2 | 79.28 |
+| 26 | 0.4508 | 159.6 | -1.793 | 84.29 |
+| 27 | 21.8 | 166.3 | 2.374 | 84.66 |
+| 28 | 8.034 | 161.9 | -0.1529 | 85.98 |
+| 29 | 8.318 | 151 | 1.521 | 85.8 |
+| 30 | -10.16 | 158.8 | 1.582 | 79.24 |
 
 ## fast_hot
 
@@ -85,76 +54,43 @@ Samples without every figure, with the last line of their log:
 
 | Figure | Samples with a value | Least | Greatest |
 |---|---|---|---|
-| op_gate_offset_mv | 30 | -237.4 | -68.64 |
-| op_margin_mv | 30 | 108.4 | 126.9 |
-| lna_offset_mv | 0 | none | none |
-| cmrr_db | 0 | none | none |
+| op_gate_offset_mv | 30 | -20.48 | 3.582 |
+| op_margin_mv | 30 | 146.8 | 212.9 |
+| lna_offset_mv | 30 | -15.84 | 22.09 |
+| cmrr_db | 30 | 70.78 | 90.75 |
 
 Each sample's figures are:
 
 | Sample | op_gate_offset_mv | op_margin_mv | lna_offset_mv | cmrr_db |
 |---|---|---|---|---|
-| 1 | -141.8 | 120.9 | no value | no value |
-| 2 | -68.64 | 121.7 | no value | no value |
-| 3 | -116.1 | 126.5 | no value | no value |
-| 4 | -151.2 | 119.1 | no value | no value |
-| 5 | -152.8 | 108.4 | no value | no value |
-| 6 | -197.2 | 111.3 | no value | no value |
-| 7 | -237.4 | 109.3 | no value | no value |
-| 8 | -182.6 | 126.9 | no value | no value |
-| 9 | -153.6 | 123.8 | no value | no value |
-| 10 | -189.4 | 122 | no value | no value |
-| 11 | -156.4 | 120.5 | no value | no value |
-| 12 | -177 | 109.6 | no value | no value |
-| 13 | -170 | 117.3 | no value | no value |
-| 14 | -119.5 | 124.1 | no value | no value |
-| 15 | -139.4 | 123.8 | no value | no value |
-| 16 | -157.5 | 120.4 | no value | no value |
-| 17 | -120.4 | 121.7 | no value | no value |
-| 18 | -145.9 | 120.9 | no value | no value |
-| 19 | -179.5 | 122.8 | no value | no value |
-| 20 | -183.3 | 111.9 | no value | no value |
-| 21 | -161.2 | 116.1 | no value | no value |
-| 22 | -78.58 | 116.3 | no value | no value |
-| 23 | -120.1 | 115.7 | no value | no value |
-| 24 | -127.2 | 115.3 | no value | no value |
-| 25 | -110.9 | 119.4 | no value | no value |
-| 26 | -80.64 | 123.2 | no value | no value |
-| 27 | -167.3 | 124.6 | no value | no value |
-| 28 | -131.2 | 124.3 | no value | no value |
-| 29 | -93.8 | 120.9 | no value | no value |
-| 30 | -178.7 | 120.9 | no value | no value |
-
-Samples without every figure, with the last line of their log:
-
-- sample 1: `ngspice-45 done`
-- sample 2: `ngspice-45 done`
-- sample 3: `ngspice-45 done`
-- sample 4: `ngspice-45 done`
-- sample 5: `ngspice-45 done`
-- sample 6: `ngspice-45 done`
-- sample 7: `ngspice-45 done`
-- sample 8: `ngspice-45 done`
-- sample 9: `ngspice-45 done`
-- sample 10: `ngspice-45 done`
-- sample 11: `ngspice-45 done`
-- sample 12: `ngspice-45 done`
-- sample 13: `ngspice-45 done`
-- sample 14: `ngspice-45 done`
-- sample 15: `ngspice-45 done`
-- sample 16: `ngspice-45 done`
-- sample 17: `ngspice-45 done`
-- sample 18: `ngspice-45 done`
-- sample 19: `ngspice-45 done`
-- sample 20: `ngspice-45 done`
-- sample 21: `ngspice-45 done`
-- sample 22: `ngspice-45 done`
-- sample 23: `ngspice-45 done`
-- sample 24: `ngspice-45 done`
-- sample 25: `ngspice-45 done`
-- sample 26: `ngspice-45 done`
-- sample 27: `ngspice-45 done`
-- sample 28: `ngspice-45 done`
-- sample 29: `ngspice-45 done`
-- sample 30: `ngspice-45 done`
+| 1 | -19.6 | 168.1 | 3.607 | 81.63 |
+| 2 | -20.48 | 160.3 | 22.09 | 72.18 |
+| 3 | -7.196 | 198.5 | 2.631 | 85.21 |
+| 4 | -7.806 | 197.3 | 12.24 | 79.58 |
+| 5 | -18.06 | 183.2 | -15.84 | 80.65 |
+| 6 | -12.81 | 212.9 | -10.76 | 70.78 |
+| 7 | -8.887 | 201.9 | -0.3095 | 83.32 |
+| 8 | -4.157 | 183.4 | 3.809 | 86.08 |
+| 9 | -14.06 | 194.6 | -4.419 | 83.55 |
+| 10 | -12.42 | 158.7 | -5.599 | 90.75 |
+| 11 | -8.733 | 171.4 | -7.945 | 85.24 |
+| 12 | -9.84 | 157.2 | 18.36 | 73.34 |
+| 13 | -12.41 | 176.7 | 14.12 | 76.44 |
+| 14 | -19.43 | 190.8 | 0.3666 | 81.31 |
+| 15 | -17.23 | 193 | -1.981 | 82.99 |
+| 16 | -16.03 | 211.7 | 5.996 | 85.28 |
+| 17 | -14.59 | 156.1 | 15.96 | 77.31 |
+| 18 | -2.213 | 195.7 | -7.287 | 80.43 |
+| 19 | -9.011 | 165.8 | 9.767 | 86.44 |
+| 20 | -11.53 | 146.8 | -8.816 | 83.22 |
+| 21 | -4.796 | 165.7 | 14.99 | 81.94 |
+| 22 | -13.29 | 169.2 | -4.79 | 83.92 |
+| 23 | -13.55 | 201 | 10.89 | 80.98 |
+| 24 | -10.68 | 183.4 | 5.365 | 85.47 |
+| 25 | 1.279 | 192.9 | 19.01 | 72.14 |
+| 26 | -11.06 | 197.2 | -8.314 | 82.81 |
+| 27 | 3.582 | 176.5 | 4.235 | 81.33 |
+| 28 | -5.79 | 162.9 | -2.608 | 83.05 |
+| 29 | -3.457 | 209.1 | 1.652 | 82.32 |
+| 30 | -19.93 | 192.6 | 8.858 | 75.49 |
 

@@ -8,21 +8,20 @@ Made by `make recovery`. The LNA core is extracted and the other blocks are sche
 
 | Figure | Samples with a value | Least | Greatest |
 |---|---|---|---|
-| recovery_pr_ms | 2 | 26.96 | 31.35 |
-| recovery_settle_ms | 1 | 9.679 | 9.679 |
+| recovery_pr_ms | 2 | 41.1 | 58.09 |
+| recovery_settle_ms | 3 | 3.893 | 8.039 |
 
 Each sample's figures are:
 
 | Sample | recovery_pr_ms | recovery_settle_ms |
 |---|---|---|
-| 1 | 31.35 | no value |
-| 2 | no value | no value |
-| 3 | 26.96 | 9.679 |
+| 1 | 58.09 | 8.039 |
+| 2 | no value | 6.317 |
+| 3 | 41.1 | 3.893 |
 
 Samples without every figure, with the last line of their log:
 
-- sample 1: `Note: Simulation executed from .control section`
-- sample 2: `no simulations run!`
+- sample 2: `Note: Simulation executed from .control section`
 
 ## tt, 18 dB
 
