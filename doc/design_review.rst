@@ -217,7 +217,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - major
      - runs/crossings.toml adds seven crossings to the locked corners; `make crossings` runs them
        and writes the record.
-     - Crossings record (every stop is listed with the state its run printed).
+     - Crossings record: every operating-point bench, thd and function give figures at all ten
+       corners; the startup bench stops at four crossings (pending: crossings_startup).
    * - Mismatch at the corners
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor

@@ -38,32 +38,31 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 
 The table below gives the rows of the specification from the last whole run, `signoff run
 signoff/frontend.toml` and `signoff run signoff/lna_ota.toml` as `.ci/run` makes them from a clean
-clone, with the LNA core (lna_ota) drawn and extracted and every other block as schematic. The
-figures at tt of rows that have no value at another corner were read from the same run's logs. Each
+clone, with the LNA core (lna_ota) drawn and extracted and every other block as schematic. Each
 figure is the worst over the corners unless a corner is named. A row marked pending is listed in
 signoff/pending with its reason. Every bench that takes an operating point checks the state that
-it reaches from reset (section 7); at slow_cold and fast_hot the gate servo leaves the LNA gates
-53 mV and 141 mV below VG_REF, beyond the check's 50 mV, so those benches give no figure there.
+it reaches from reset (section 7), and every one reached it at every corner and in every sample.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| noise from the electrode source, 300 Hz to 7.5 kHz | at most 5 uVrms | 4.07 (3.89 pins driven) | stopped | stopped | pending |
-| NEF, on the LNA current (stretch, tt) | at most 3 | 5.68 | | | missed, stretch |
-| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.14 | stopped | stopped | pending |
-| low corner, 18 dB setting | at most 300 Hz | 112 | stopped | stopped | pending |
-| high corner, 18 dB setting | at least 7.5 kHz | 14.0 k | stopped | stopped | pending |
-| THD, 5 mVpp at 1 kHz | at most 1 % | 0.30 | 0.28 | 0.35 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 29.8 (24 of 30 samples give a figure) | | | pending |
-| supply current (tt) | at most 22 uA | 12.5 | | | met |
-| phase margin, LNA differential loop | at least 55 deg | 92.5 | stopped | stopped | pending |
-| phase margin, LNA output and local loops | at least 55 deg | 92.7 | stopped | stopped | pending |
-| phase margin, LNA input-gate loop | at least 55 deg | 113 | stopped | stopped | pending |
-| phase margin, PGA differential loop | at least 55 deg | 74.8 | stopped | stopped | pending |
-| phase margin, PGA common-mode loop | at least 55 deg | 97.6 | stopped | stopped | pending |
-| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.84 | 5.86 | 11.42 | met |
-| gain error of the whole chain, all codes (tt) | at most 1 dB | 0.20 | | | met |
-| gain error of the whole chain, all codes | at most 1 dB | 0.20 | 0.23 | 0.09 | met |
-| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 92.5 | stopped | stopped | pending |
+| noise from the electrode source, 300 Hz to 7.5 kHz | at most 5 uVrms | 3.70 (3.52 pins driven) | 3.43 | 4.73 | met |
+| NEF, on the LNA current (stretch, tt) | at most 3 | 5.24 | | | missed, stretch |
+| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.15 | 40.17 | 40.06 | met |
+| low corner, 18 dB setting | at most 300 Hz | 101 | 83 | 157 | met |
+| high corner, 18 dB setting | at least 7.5 kHz | 14.3 k | 11.2 k | 18.3 k | met |
+| THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.25 | 0.28 | met |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 75.5 (30 of 30 samples, 75.5 to 89.3) | | | met |
+| supply current (tt) | at most 22 uA | 13.8 | | | met |
+| phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
+| phase margin, LNA output and local loops | at least 55 deg | 92.5 | 100.8 | 79.4 | met |
+| phase margin, LNA input-gate loop | at least 55 deg | 76.2 | 98.2 | 78.5 | met |
+| phase margin, PGA differential loop | at least 55 deg | 74.8 | 76.2 | 73.1 | met |
+| phase margin, PGA common-mode loop | at least 55 deg | 97.7 | 98.1 | 97.1 | met |
+| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.80 | 5.84 | 10.87 | met |
+| gain error of the whole chain, all codes (tt) | at most 1 dB | 0.21 | | | met |
+| gain error of the whole chain, all codes | at most 1 dB | 0.21 | 0.24 | 0.13 | met |
+| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
+| planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | | | | listed miss, pending |
 | model noise, register bench and flow | | | | | not built, pending |
 
 The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
@@ -159,7 +158,7 @@ The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF P
 | extracted wiring capacitance (pex check) | 713 fF |
 | DRC errors, kit's KLayout deck | 0 |
 | LVS | match |
-| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 92.5 / 92.9 / 93.4 deg, measured before the operating-point check; with it 92.5 deg at tt and stopped at the other two (pending) |
+| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 93.1 / 93.6 / 92.4 deg |
 
 Every bench of signoff/frontend.toml simulates lna_ota extracted (capacitance only). The drawn
 core replaces the estimated loads on the LNA gates and the Miller bottom plates, and lna_network

@@ -7,85 +7,49 @@ its configuration. The LNA core is extracted and the other blocks are schematic.
 
 The figures at each corner are:
 
-| Figure | tt | sf_1v20_27c | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op_gate_offset_mv | -27.57 | -5.144 | no value | no value | no value | no value | no value | no value | no value | no value |
-| gain_db | 40.14 | 40.12 | no value | no value | no value | no value | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- slow_cold: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/slow_cold/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.2327, op_out_offset_mv = -1.44654, op_margin_mv = 112.061, last line `ngspice-45 done`
-- fast_hot: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/fast_hot/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -141.486, op_out_offset_mv = -4.00023, op_margin_mv = 120.492, last line `ngspice-45 done`
-- ff_1v08_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/ff_1v08_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -0.726614, op_out_offset_mv = -35.5661, op_margin_mv = 174.568, last line `ngspice-45 done`
-- ss_1v32_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/ss_1v32_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.5952, op_out_offset_mv = -2.86324, op_margin_mv = 208.747, last line `ngspice-45 done`
-- tt_1v20_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/tt_1v20_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -1.96309, op_out_offset_mv = -34.5136, op_margin_mv = 186.143, last line `ngspice-45 done`
-- fs_1v20_27c: `ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/signoff/crossings.sim.ac/spec/ac/fs_1v20_27c/run.log`; last line `no simulations run!`
-- ss_bcs_1v08_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/ss_bcs_1v08_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -55.4656, op_out_offset_mv = -1.20291, op_margin_mv = 105.156, last line `ngspice-45 done`
-- ff_wcs_1v32_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/ff_wcs_1v32_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -144.479, op_out_offset_mv = -4.45212, op_margin_mv = 111.417, last line `ngspice-45 done`
+| op_gate_offset_mv | -0.7443 | 0.627 | -11.52 | -14.39 | 0.7854 | -18.14 | 1.862 | 3.263 | 1.008 | -18.04 |
+| gain_db | 40.15 | 40.17 | 40.06 | 40.05 | 40.19 | 40.09 | 40.14 | 40.15 | 40.16 | 40.1 |
 
 Signoff's verdicts:
 
 ```
-row gain, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.ac/spec/ac/slow_cold/run.log
+row gain, met on the schematic: 40.1913 dB (at least 39, at most 41) at ss_1v32_0c; 10 values from 40.054 to 40.191
 ```
 
 ## band
 
 The figures at each corner are:
 
-| Figure | tt | sf_1v20_27c | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op_gate_offset_mv | -27.6 | -5.147 | no value | no value | no value | no value | no value | no value | no value | no value |
-| f_low_hz | 112.1 | 125.4 | no value | no value | no value | no value | no value | no value | no value | no value |
-| f_high_hz | 1.401e+04 | 1.432e+04 | no value | no value | no value | no value | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- slow_cold: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/slow_cold/run.log`; op_code = 3, op_settle = 0, op_gate_offset_mv = -53.2343, op_out_offset_mv = -1.44499, op_margin_mv = 112.054, last line `ngspice-45 done`
-- fast_hot: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/fast_hot/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -141.488, op_out_offset_mv = -4.00024, op_margin_mv = 120.491, last line `ngspice-45 done`
-- ff_1v08_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/ff_1v08_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -116.626, op_out_offset_mv = -2.71328, op_margin_mv = 115.362, last line `ngspice-45 done`
-- ss_1v32_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/ss_1v32_0c/run.log`; op_code = 3, op_settle = 0, op_gate_offset_mv = -53.6177, op_out_offset_mv = -2.86023, op_margin_mv = 208.716, last line `ngspice-45 done`
-- tt_1v20_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/tt_1v20_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -2.05577, op_out_offset_mv = -29.4713, op_margin_mv = 181.509, last line `ngspice-45 done`
-- fs_1v20_27c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/fs_1v20_27c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -1.70307, op_out_offset_mv = -30.571, op_margin_mv = 209.1, last line `ngspice-45 done`
-- ss_bcs_1v08_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/ss_bcs_1v08_0c/run.log`; op_code = 3, op_settle = 0, op_gate_offset_mv = -55.474, op_out_offset_mv = -1.20165, op_margin_mv = 105.144, last line `ngspice-45 done`
-- ff_wcs_1v32_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/ff_wcs_1v32_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -144.498, op_out_offset_mv = -4.4524, op_margin_mv = 111.416, last line `ngspice-45 done`
+| op_gate_offset_mv | -0.745 | 0.6197 | -11.51 | -14.38 | 0.7798 | -18.14 | 1.863 | 3.273 | 1.005 | -18.02 |
+| f_low_hz | 101.2 | 83.39 | 157.2 | 124.8 | 106.9 | 95.03 | 111.8 | 95.55 | 117.4 | 114.1 |
+| f_high_hz | 1.432e+04 | 1.123e+04 | 1.83e+04 | 1.393e+04 | 1.491e+04 | 1.405e+04 | 1.459e+04 | 1.407e+04 | 1.66e+04 | 1.248e+04 |
 
 Signoff's verdicts:
 
 ```
-row low_corner, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/slow_cold/run.log
-row high_corner, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.band/spec/band/slow_cold/run.log
+row low_corner, met on the schematic: 157.2502 Hz (at most 300) at fast_hot; 18 values from 83.391 to 157.25
+row high_corner, met on the schematic: 11227.66 Hz (at least 7500) at slow_cold; 19 values from 11228 to 18300
 ```
 
 ## noise
 
 The figures at each corner are:
 
-| Figure | tt | sf_1v20_27c | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op_gate_offset_mv | -27.58 | -5.122 | no value | no value | no value | no value | no value | no value | no value | no value |
-| vn_in_uvrms | 4.065 | 4.29 | no value | no value | no value | no value | no value | no value | no value | no value |
-| vn_pins_uvrms | 3.888 | 4.079 | no value | no value | no value | no value | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- slow_cold: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/slow_cold/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.2736, op_out_offset_mv = -1.44688, op_margin_mv = 112.033, last line `ngspice-45 done`
-- fast_hot: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/fast_hot/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -141.012, op_out_offset_mv = -3.99859, op_margin_mv = 120.506, last line `ngspice-45 done`
-- ff_1v08_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/ff_1v08_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -116.081, op_out_offset_mv = -2.71291, op_margin_mv = 115.371, last line `ngspice-45 done`
-- ss_1v32_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/ss_1v32_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.6322, op_out_offset_mv = -2.86321, op_margin_mv = 208.721, last line `ngspice-45 done`
-- tt_1v20_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/tt_1v20_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -1.92597, op_out_offset_mv = -43.9463, op_margin_mv = 194.894, last line `ngspice-45 done`
-- fs_1v20_27c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/fs_1v20_27c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -0.855192, op_out_offset_mv = -36.2458, op_margin_mv = 213.957, last line `ngspice-45 done`
-- ss_bcs_1v08_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/ss_bcs_1v08_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -55.4787, op_out_offset_mv = -1.20333, op_margin_mv = 105.151, last line `ngspice-45 done`
-- ff_wcs_1v32_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/ff_wcs_1v32_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -144.009, op_out_offset_mv = -4.45011, op_margin_mv = 111.434, last line `ngspice-45 done`
+| op_gate_offset_mv | -0.742 | 0.6257 | -11.51 | -14.38 | 0.7803 | -18.14 | 1.865 | 3.293 | 1.01 | -18.01 |
+| vn_in_uvrms | 3.697 | 3.432 | 4.727 | 4.428 | 3.436 | 4.012 | 3.821 | 3.631 | 3.498 | 4.334 |
+| vn_pins_uvrms | 3.521 | 3.294 | 4.396 | 4.133 | 3.296 | 3.82 | 3.614 | 3.473 | 3.358 | 4.034 |
 
 Signoff's verdicts:
 
 ```
-row noise, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.noise/spec/noise/slow_cold/run.log
-row nef, missed on the schematic: 5.683 (at most 3) at tt
+row noise, met on the schematic: 4.727 uVrms (at most 5) at fast_hot; 10 values from 3.432 to 4.727
+row nef, missed on the schematic: 5.243 (at most 3) at tt
 ```
 
 ## thd
@@ -95,72 +59,48 @@ The figures at each corner are:
 | Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
 | op_gate_offset_mv | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| thd_pct | 0.2972 | 0.2775 | 0.3545 | 0.253 | 0.3882 | 0.2136 | 0.315 | 0.2853 | 0.29 | 0.2854 |
+| thd_pct | 0.2653 | 0.2493 | 0.2779 | 0.2043 | 0.3469 | 0.1925 | 0.2751 | 0.2576 | 0.2538 | 0.2301 |
 
 Signoff's verdicts:
 
 ```
-row thd, met on the schematic: 0.3882 % (at most 1) at ss_1v32_0c; 10 values from 0.2136 to 0.3882
+row thd, met on the schematic: 0.3469 % (at most 1) at ss_1v32_0c; 10 values from 0.1925 to 0.3469
 ```
 
 ## lna_loops
 
 The figures at each corner are:
 
-| Figure | tt | sf_1v20_27c | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op_gate_offset_mv | -27.45 | -5.064 | no value | no value | no value | no value | no value | no value | no value | no value |
-| dm_pm_deg | 92.51 | 92.65 | no value | no value | no value | no value | no value | no value | no value | no value |
-| cm_out_pm_deg | 92.65 | 101.3 | no value | no value | no value | no value | no value | no value | no value | no value |
-| cm_in_pm_deg | 113.1 | 112.2 | no value | no value | no value | no value | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- slow_cold: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/slow_cold/run.log`; op_code = 3, op_settle = 0, op_gate_offset_mv = -53.2151, op_out_offset_mv = -1.4452, op_margin_mv = 112.076, last line `ngspice-45 done`
-- fast_hot: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/fast_hot/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -141.01, op_out_offset_mv = -3.99859, op_margin_mv = 120.509, last line `ngspice-45 done`
-- ff_1v08_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/ff_1v08_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -116.08, op_out_offset_mv = -2.71291, op_margin_mv = 115.371, last line `ngspice-45 done`
-- ss_1v32_0c: `ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000100001, timestep = 6.25e-18: trouble with node "xel_p.mid", tran simulation(s) aborted; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/ss_1v32_0c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -1.97123, op_out_offset_mv = -121.996, op_margin_mv = 243.247, last line `ngspice-45 done`
-- tt_1v20_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/tt_1v20_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -1.75796, op_out_offset_mv = -61.3915, op_margin_mv = 203.214, last line `ngspice-45 done`
-- fs_1v20_27c: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/fs_1v20_27c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -0.857215, op_out_offset_mv = -36.1109, op_margin_mv = 213.842, last line `ngspice-45 done`
-- ss_bcs_1v08_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/ss_bcs_1v08_0c/run.log`; op_code = 3, op_settle = 0, op_gate_offset_mv = -55.3936, op_out_offset_mv = -1.20182, op_margin_mv = 105.217, last line `ngspice-45 done`
-- ff_wcs_1v32_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/ff_wcs_1v32_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -144.009, op_out_offset_mv = -4.45011, op_margin_mv = 111.436, last line `ngspice-45 done`
+| op_gate_offset_mv | -0.7277 | 0.6493 | -11.49 | -14.36 | 0.7989 | -18.1 | 1.874 | 3.366 | 1.025 | -17.97 |
+| dm_pm_deg | 93.07 | 93.57 | 92.4 | 92.85 | 93.41 | 92.74 | 93.19 | 92.97 | 91.85 | 93.88 |
+| cm_out_pm_deg | 92.51 | 100.8 | 79.35 | 83.71 | 101.7 | 88.82 | 96.8 | 88.63 | 86.39 | 96.38 |
+| cm_in_pm_deg | 76.17 | 98.17 | 78.45 | 82.55 | 98.12 | 79.87 | 48.35 | 122.1 | 94.76 | 86.28 |
 
 Signoff's verdicts:
 
 ```
-row pm_lna_dm, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/slow_cold/run.log
-row pm_lna_cm_out, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/slow_cold/run.log
-row pm_lna_cm_in, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.lna_loops/spec/lna_loops/slow_cold/run.log
+row pm_lna_dm, met on the schematic: 91.85 deg (at least 55) at ss_bcs_1v08_0c; 10 values from 91.85 to 93.88
+row pm_lna_cm_out, met on the schematic: 79.35 deg (at least 55) at fast_hot; 10 values from 79.35 to 101.67
+row pm_lna_cm_in, missed on the schematic: 48.35 deg (at least 55) at sf_1v20_27c; 10 values from 48.35 to 122.09, 1 outside
 ```
 
 ## pga_loops
 
 The figures at each corner are:
 
-| Figure | tt | sf_1v20_27c | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
-| op_gate_offset_mv | -27.59 | -5.147 | no value | no value | no value | no value | no value | no value | no value | no value |
-| dm_pm_deg | 74.76 | 74.66 | no value | no value | no value | no value | no value | no value | no value | no value |
-| cm_pm_deg | 97.64 | 97.67 | no value | no value | no value | no value | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- slow_cold: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/slow_cold/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.2533, op_out_offset_mv = -1.44684, op_margin_mv = 112.05, last line `ngspice-45 done`
-- fast_hot: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/fast_hot/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -141.013, op_out_offset_mv = -3.99859, op_margin_mv = 120.505, last line `ngspice-45 done`
-- ff_1v08_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/ff_1v08_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -116.081, op_out_offset_mv = -2.71291, op_margin_mv = 115.37, last line `ngspice-45 done`
-- ss_1v32_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/ss_1v32_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -53.6152, op_out_offset_mv = -2.8632, op_margin_mv = 208.736, last line `ngspice-45 done`
-- tt_1v20_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/tt_1v20_70c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -2.06466, op_out_offset_mv = -34.2401, op_margin_mv = 186.475, last line `ngspice-45 done`
-- fs_1v20_27c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/fs_1v20_27c/run.log`; op_code = 0, op_settle = 1, op_gate_offset_mv = -0.854318, op_out_offset_mv = -36.2492, op_margin_mv = 213.959, last line `ngspice-45 done`
-- ss_bcs_1v08_0c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/ss_bcs_1v08_0c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -55.4704, op_out_offset_mv = -1.20331, op_margin_mv = 105.158, last line `ngspice-45 done`
-- ff_wcs_1v32_70c: `ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/ff_wcs_1v32_70c/run.log`; op_code = 0, op_settle = 0, op_gate_offset_mv = -144.01, op_out_offset_mv = -4.45011, op_margin_mv = 111.434, last line `ngspice-45 done`
+| op_gate_offset_mv | -0.7394 | 0.6261 | -11.51 | -14.38 | 0.7776 | -18.15 | 1.865 | 3.294 | 1.006 | -18.02 |
+| dm_pm_deg | 74.78 | 76.15 | 73.07 | 75.06 | 74.52 | 74.9 | 74.67 | 74.82 | 74.1 | 75.35 |
+| cm_pm_deg | 97.65 | 98.08 | 97.13 | 97.89 | 97.47 | 97.82 | 97.68 | 97.62 | 97.38 | 97.95 |
 
 Signoff's verdicts:
 
 ```
-row pm_pga_dm, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/slow_cold/run.log
-row pm_pga_cm, not measured: 8 of 10 runs gave no value: at slow_cold, ngspice: exit code 1; see build/signoff/crossings.sim.pga_loops/spec/pga_loops/slow_cold/run.log
+row pm_pga_dm, met on the schematic: 73.07 deg (at least 55) at fast_hot; 10 values from 73.07 to 76.15
+row pm_pga_cm, met on the schematic: 97.13 deg (at least 55) at fast_hot; 10 values from 97.13 to 98.08
 ```
 
 ## function
@@ -170,28 +110,36 @@ The figures at each corner are:
 | Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
 | op_gate_offset_mv | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| gain_error_db | 0.197 | 0.234 | 0.094 | 0.1 | 0.249 | 0.14 | 0.186 | 0.204 | 0.227 | 0.138 |
+| gain_error_db | 0.21 | 0.239 | 0.125 | 0.115 | 0.261 | 0.153 | 0.204 | 0.214 | 0.232 | 0.158 |
 
 Signoff's verdicts:
 
 ```
-row function_typical, met on the schematic: 0.197 dB (at most 1) at tt
-row function, met on the schematic: 0.249 dB (at most 1) at ss_1v32_0c; 10 values from 0.094 to 0.249
+row function_typical, met on the schematic: 0.21 dB (at most 1) at tt
+row function, met on the schematic: 0.261 dB (at most 1) at ss_1v32_0c; 10 values from 0.115 to 0.261
 ```
 
 ## startup
 
 The figures at each corner are:
 
-| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | tt_1v20_70c | sf_1v20_27c | ss_1v32_0c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
 | op_gate_offset_mv | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| por_fast_us | 1531 | 1998 | 966.1 | 1087 | 1857 | 1304 | 1605 | 1450 | 1347 | 1394 |
-| offset_fast_mv | -1.429 | -2.544 | -9.917 | -7.829 | -4.406 | -5.216 | -0.6728 | -2.704 | -4.789 | -8.028 |
+| por_fast_us | 1538 | 2002 | 1011 | 1140 | 1325 | 1610 | no value | no value | no value | no value |
+| offset_fast_mv | -1.74 | -2.167 | -7.475 | -3.206 | -2.681 | -1.304 | no value | no value | no value | no value |
+
+Corners without figures, as signoff reported them, with the state that the run
+printed before it stopped:
+
+- ss_1v32_0c: `ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ss_1v32_0c/run.log`; last line `now using transient initial conditions.`
+- fs_1v20_27c: `ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00145941, timestep = 3.125e-19: trouble with node "xfe_f.xctrl.q0", tran simulation(s) aborted and 1 more; see build/signoff/crossings.sim.startup/spec/startup/fs_1v20_27c/run.log`; last line `no simulations run!`
+- ss_bcs_1v08_0c: `ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0013508, timestep = 3.125e-19: trouble with node "xfe_f.rst_i", tran simulation(s) aborted and 1 more; see build/signoff/crossings.sim.startup/spec/startup/ss_bcs_1v08_0c/run.log`; last line `no simulations run!`
+- ff_wcs_1v32_70c: `ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ff_wcs_1v32_70c/run.log`; last line `now using transient initial conditions.`
 
 Signoff's verdicts:
 
 ```
-row startup, met on the schematic: 5.86227 uA (at least 3.5) at slow_cold; 10 values from 5.8623 to 11.418
+row startup, not measured: 4 of 10 runs gave no value: at ss_1v32_0c, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ss_1v32_0c/run.log
 ```
 

@@ -372,3 +372,27 @@ at the electrode's internal node, 2 us after the power-on hold ended. The defaul
 of ngspice (1 pA) is of the order of the gate currents themselves; with 0.1 fA (abstol) the step
 passes, as it also did with the truncation tolerance at 1 or a 0.1 us step. The startup bench
 carries the tighter current tolerance.
+
+## 34 The planted output common-mode fault
+
+The planted fault lna_cmfb_sense_swap swaps the sense and reference inputs of the LNA output
+common-mode loop, so that the loop feeds back positively, and is aimed at pm_lna_cm_out. It has not
+been caught yet, in three attempts. When it was planted, pm_lna_cm_out already failed at slow_cold
+without the fault, so there was nothing to compare. With the operating-point check (R19) the row
+had no value at slow_cold and fast_hot without the fault, because the gate servo did not hold the
+gates. With the integrating servo the row is met at every corner without the fault (CI run), but
+with it the outputs latch 402 mV (fast_hot) and 442 mV (tt) below VG_REF, and at slow_cold Newton
+falls back to an operating point with settle asserted; the check stops lna_loops at every corner, and
+signoff counts a run without a figure as not caught. With the check bypassed in a scratch copy at tt,
+the margin script finds no loop gain left at the latched state (|L| of 0.0014 at 1 Hz for the
+differential loop), so no margin can be read from it either. The fault stays a listed miss.
+
+## 35 Start-up at the crossings
+
+The crossings record (`make crossings`) after notes 28 to 33 has every operating-point bench, thd
+and function with figures at all ten corners, the gates within 18 mV of VG_REF. The startup bench
+stops at four: at ss 1.32 V 0 C and at ff 1.32 V 70 C with wcs passives ngspice had not finished after
+30 minutes, and at fs 1.2 V 27 C and at ss 1.08 V 0 C with bcs passives the step collapsed at the gain
+register (q0 and rst_i) near the end of the power-on hold. Before the current tolerance of note 33
+the same bench held at all ten crossings with the former servo, so the tolerance is the first
+suspect; it stays listed (pending: crossings_startup).
