@@ -88,18 +88,20 @@ In normal operation rst_n is high and settle is low, and a rising edge of load c
 Asserting settle, or taking rst_n low, ties the LNA gates to VG_REF, the PGA summing nodes to VCM
 and each output pair together, which clears an overload. While either is asserted the VG_REF
 follower runs at 2.2 uA instead of 0.2 uA. Loaded by both LNA gates, it then brings VG_REF from
-ground to within 5 mV of its level in 14 us or less at every corner (startup bench, schematic), so
+ground to within 5 mV of its level in 24 us or less at every corner (startup bench in the last
+whole run, core extracted), so
 a settle or reset pulse during operation should last at least 50 us.
 
 At power-up the power-on reset holds the gain register at 0 dB and the chain in settle. Its timer
 starts when the bias reference starts, so rst_n may be tied to vdd, and a reset pulse at power-up
 needs no minimum width. Load edges during the hold are ignored. The hold ends at the times below,
-measured by the startup bench (schematic) from the start of the supply ramp.
+measured by the startup bench of the last whole run (core extracted) from the start of the supply
+ramp.
 
 | supply ramp | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 10 us | 1.53 ms | 2.00 ms | 0.97 ms |
-| 1 ms | 1.95 ms | 2.50 ms | 1.33 ms |
+| 10 us | 1.54 ms | 2.00 ms | 1.01 ms |
+| 1 ms | 1.96 ms | 2.50 ms | 1.37 ms |
 
 The hold is timed, not tied to the supply level. After a ramp slower than 1 ms it can end while the
 supply still rises, which was not simulated, so rst_n should then be held low until the supply is up.
