@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_ota.gds
 PROBES  := build/probes/startup_save.inc
 
-.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs
+.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -49,6 +49,15 @@ $(GDS): layout/lna_ota.tcl layout/rhigh_implants.py
 
 png: $(GDS)
 	klayout -b -r layout/render_png.py -rd gds=$(GDS) -rd png=doc/lna_ota_layout.png
+
+# ------------------------------------------------------------------------------
+# Gain register logic
+# ------------------------------------------------------------------------------
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests: measurement scripts, then the whole sign-off

@@ -26,7 +26,8 @@ make          # the LNA core's GDS, every bench once at tt, then the table of re
 make test     # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
-The layout also needs Magic and KLayout (section 6).
+The layout also needs Magic and KLayout (section 6), and the gain register needs Icarus Verilog,
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (section 8).
 
 `signoff` is the project's sign-off tool and is needed to run either command. It judges every
 row of signoff/frontend.toml at every corner; its last line is the verdict, and only
@@ -63,9 +64,16 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | gain error of the whole chain, all codes | at most 1 dB | 0.21 | 0.24 | 0.13 | met |
 | phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
 | planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | | | | listed miss, pending |
-| model noise, register bench and flow | | | | | not built, pending |
+| register bench failures, RTL and cell netlist (Icarus, no corner) | at most 0 | 0 | | | met |
+| register outputs unknown after reset (Icarus, no corner) | at most 0 | 0 | | | met |
+| register worst setup or hold slack, routed, slow and fast Liberty, 5 % derate | at least 0 ns | 199.89 | | | met |
+| register DRC, antenna and unrouted nets after routing | at most 0 | 0 | | | met |
+| planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
+| model noise | | | | | not built, pending |
 
-The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
+The register rows come from `signoff sim signoff/frontend.toml logic --corner tt` and `flow`
+(section 8), which no process corner bears on; the fault row is the logic bench run on a copy of
+the project with the patch applied. The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
 (`make mismatch`, 30 samples at slow_cold and fast_hot) and doc/recovery.md (`make recovery`).
 
 ## 3 Ports
@@ -197,5 +205,51 @@ input pair and tail.
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 lna_ota is simulated extracted from its layout; every other block is a schematic with estimated
 wire loads. signoff/lna_ota.toml judges the drawn core alone, with its own DRC, LVS and phase-margin
-row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model, the
-register's RTL bench and flow and the datasheet are not written yet; signoff/pending lists them.
+row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model and
+the datasheet are not written yet; signoff/pending lists them.
+
+## 8 Gain register logic
+
+The gain register is described twice: cells/gain_ctrl.spice, built from the kit's standard cells
+and simulated as transistors in every bench, and rtl/gain_ctrl.sv, which the flow takes to a
+routed layout. Its function is given in the table below.
+
+| output | value |
+|---|---|
+| en1, en2, en3 | thermometer code of the loaded gain1:0 (en1 from code 1, en2 from code 2, en3 at code 3) |
+| en1_b, en2_b, en3_b | complements of en1 to en3 |
+| settle_o | settle OR NOT rst_n |
+| settle_o_b | complement of settle_o |
+
+The two flops load gain0 and gain1 on the rising edge of load and are cleared to code 0 (0 dB) while
+rst_n is low. Settle does not touch the code.
+
+The command bench `logic` (scripts/logic_bench.py) checks the register in three ways, and counts
+every mismatch in `failures`:
+
+- Yosys proves the RTL equal to the cell netlist. The netlist is written as Verilog from the SPICE
+  subcircuit with the kit's pin order, the cells' functions come from the kit's typical Liberty,
+  and clk2fflogic turns the load edge and the asynchronous reset into sampled logic. Temporal
+  induction from the cleared state must be proven within 8 steps; a counterexample or an
+  undecided proof counts as one failure.
+- tb/gain_ctrl_tb.sv runs both the RTL and the cell netlist (with the kit's Verilog models) in
+  Icarus against a reference model in the testbench: every code from every code, gain moves
+  without a rising edge, reset between loads, while load is high and across load edges, settle
+  in every code, and 2000 random steps from a fixed seed, 2231 checks in all.
+- tb/gain_ctrl_reset_tb.sv starts with every input unknown, asserts reset, releases it with the
+  gain still unknown and counts every x or z output bit in `reset_unknowns`.
+
+The command bench `flow` (flow/run.sh) takes the RTL through the kit's stock OpenROAD flow into
+build/flow, with the settings of flow/config.mk: both the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, a 120 um die with a 70 um core, the kit's tracks on the cells'
+grid, and timing repair after the clock tree with the constraints read again. load is constrained
+at 1 MHz, the rate of a host controller, with a 5 % derate (flow/gain_ctrl.sdc). After routing,
+flow/report.tcl times the extracted layout at both corners and counts antenna and unrouted nets,
+and KLayout runs the kit's minimal DRC deck on the GDS. The deck's global density rules (AFil,
+GFil, M1 to M5, TM1 and TM2) are left out, because they judge a whole chip after fill and the
+lone block fails all fourteen. scripts/flow_report.py prints the worst of the four slacks and the
+sum of router DRC, KLayout DRC, antenna and unrouted counts. The run takes one to two minutes.
+
+The planted fault tests/faults/gain_ctrl_en3_or.patch takes en3 as q0 OR q1, so the 6 and 12 dB
+codes also switch in the third capacitor unit. On a copy of the project the logic bench reports 876
+failures: 875 against the reference model and the failed proof.

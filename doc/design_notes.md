@@ -396,3 +396,20 @@ stops at four: at ss 1.32 V 0 C and at ff 1.32 V 70 C with wcs passives ngspice 
 register (q0 and rst_i) near the end of the power-on hold. Before the current tolerance of note 33
 the same bench held at all ten crossings with the former servo, so the tolerance is the first
 suspect; it stays listed (pending: crossings_startup).
+
+## 36 Register flow floorplan and DRC
+
+With a 40 um core the flow stopped at the power grid (PDN-0185), because the kit's TopMetal1
+stripes need about 54 um of core width. The register is placed in a 70 um core on a 120 um die,
+which leaves the power ring its margin. On the routed block the kit's minimal KLayout deck reported
+14 errors, all global density rules (Activ, GatPoly, Metal1 to Metal5 and TopMetal1), and density
+fill in the flow cleared only TopMetal2. Those rules judge the whole chip after fill, so the flow
+runs the deck with them left out and counts every other rule.
+
+## 37 Register benches in Icarus
+
+Icarus rejects the kit's Verilog library as a whole (ifnone with an edge-sensitive path, in cells
+the register does not use), so the logic bench passes it the models of the used cells alone. In
+the first runs the RTL flops stayed unknown, because a variable initialised to 0 at time 0 gives
+Icarus no falling edge on rst_n; the testbench now drives reset low at 1 ns.
+
