@@ -6,7 +6,6 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 work=$root/build/flow
-platform=$FLOW_HOME/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/gain_ctrl/base
 reports=$work/reports/ihp-sg13g2/gain_ctrl/base
 
@@ -18,6 +17,7 @@ fail() {
 
 # tools
 [ -d "${FLOW_HOME:-}" ] || fail "FLOW_HOME does not name the OpenROAD flow"
+platform=$FLOW_HOME/platforms/ihp-sg13g2
 for tool in make yosys openroad klayout python3; do
   command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done

@@ -244,7 +244,8 @@ build/flow, with the settings of flow/config.mk: both the slow (1.08 V, 125 C) a
 (1.32 V, -40 C) Liberty corners, a 120 um die with a 70 um core, the kit's tracks on the cells'
 grid, and timing repair after the clock tree with the constraints read again. load is constrained
 at 1 MHz, the rate of a host controller, with a 5 % derate (flow/gain_ctrl.sdc). After routing,
-flow/report.tcl times the extracted layout at both corners and counts antenna and unrouted nets,
+flow/report.tcl times the layout at both corners with the parasitics that OpenRCX extracts once
+from the platform's rules, and counts antenna and unrouted nets,
 and KLayout runs the kit's minimal DRC deck on the GDS. The deck's global density rules (AFil,
 GFil, M1 to M5, TM1 and TM2) are left out, because they judge a whole chip after fill and the
 lone block fails all fourteen. scripts/flow_report.py prints the worst of the four slacks and the
