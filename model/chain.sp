@@ -1,0 +1,50 @@
+* chain.sp  -  chain at its reset state: operating point of every block, then .noise
+.include @HEADER@
+.include @NETLIST@
+.include cells/lna.spice
+.include cells/pga.spice
+.include benches/fixture.spice
+
+vdd     vdd     0 {vdd}
+vdd_lna vdd_lna 0 {vdd}
+
+vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
+vsettle settle 0 0
+vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
+vgain0 gain0  0 0
+vgain1 gain1  0 0
+.include benches/guess_blocks.inc
+
+* noiseless electrodes; the source drives in_p alone, as in the noise bench
+vsrc_p src_p 0 dc 50m ac 1
+vsrc_n src_n 0 dc 0
+xel_p src_p in_p electrode_quiet
+xel_n src_n in_n electrode_quiet
+
+xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
+xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
+xlna  vdd_lna 0 in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
+xpga  vdd 0 lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b vbn vbp vg_ref vcm vb_prg pga
+cw_lna_p lna_p 0 20f
+cw_lna_n lna_n 0 20f
+cload_p out_p 0 2p
+cload_n out_n 0 2p
+
+.control
+set expect_code = 0
+tran 2u 0.6m 0 5u
+.endc
+.include benches/reach_blocks.inc
+.control
+@PROBES@
+
+noise v(out_p, out_n) vsrc_p lin 361 300 7500 1
+print all > chain_terms.txt
+setplot noise1
+wrdata chain_spectrum.txt onoise_spectrum
+
+ac lin 361 300 7500
+let gain = (v(out_p) - v(out_n)) / (v(src_p) - v(src_n))
+wrdata chain_gain.txt gain
+.endc
+.end
