@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_ota.gds
 PROBES  := build/probes/startup_save.inc
 
-.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs
+.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs model-records
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -84,7 +84,7 @@ FIGURES_pga_loops := dm_pm_deg,cm_pm_deg
 FIGURES_function  := gain_error_db
 FIGURES_startup   := por_fast_us,offset_fast_mv
 
-runs: crossings mismatch recovery
+runs: crossings mismatch recovery model-records
 
 crossings: $(GDS) $(PROBES)
 	@mkdir -p build/runs
@@ -116,6 +116,19 @@ recovery: $(GDS) $(PROBES)
 	  --figure recovery_pr_ms --figure recovery_settle_ms \
 	  "tt=build/runs/recovery_0db/spec/recovery_0db:tt, 0 dB" "tt=build/runs/recovery_18db/spec/recovery_18db:tt, 18 dB" \
 	  > doc/recovery.md
+
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-records: $(GDS) $(PROBES)
+	@mkdir -p build/runs
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/runs/model_$$corner \
+	    > build/runs/model_$$corner.log 2>&1 || { cat build/runs/model_$$corner.log; exit 1; }; \
+	done
+	python3 -m model.records --command "make model-records" \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/runs/model_$(corner)/spec/model/$(corner)/model_parameters.json) \
+	  > doc/model.md.part
+	@mv doc/model.md.part doc/model.md
 
 clean:
 	rm -rf build

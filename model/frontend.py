@@ -208,23 +208,35 @@ def ideal_gain_db(p, setting=0):
 # Common mode to differential
 # ------------------------------------------------------------------------------
 
-def cmrr_db(freq, p, c1_error=(0.0, 0.0), c2_error=(0.0, 0.0), pr_error=(0.0, 0.0)):
-    """LNA CMRR from the two sides' network mismatch; the amplifier rejects common mode fully.
+def gate_common_mode(freq, p, c1, c2, r_pr):
+    """Gate voltage per common-mode source volt; the output loop holds both outputs still."""
+    freq = np.asarray(freq, dtype=float)
+    lna = p["lna"]
+    w = 2 * math.pi * freq
+    y_e = electrode_admittance(freq, p["electrode"])
+    y_w = 1j * w * lna["c_pin"]
+    y_1 = 1j * w * c1
+    y_2 = 1j * w * c2 + 1 / r_pr
+    y_g = 1j * w * lna["c_gate"]
+    pin = y_e / (y_e + y_w + y_1 * (y_2 + y_g) / (y_1 + y_2 + y_g))
+    return pin * y_1 / (y_1 + y_2 + y_g)
 
-    Each error is a relative deviation of side p and side n, so equal errors give no
-    conversion. The differential gain is the sides' mean, the conversion their difference.
+
+def cmrr_db(freq, p, c1_error=(0.0, 0.0), c2_error=(0.0, 0.0), pr_error=(0.0, 0.0)):
+    """LNA CMRR from the two sides' network mismatch.
+
+    Each error is a relative deviation of side p and side n. A common-mode input moves
+    both gates through their own C1 : C2 || PR : Cgate dividers, and the difference of
+    the two gates is amplified like the amplifier's own input voltage. The amplifier and
+    its output loop are taken as matched.
     """
     lna = p["lna"]
-    sides = []
-    for index in range(2):
-        half = lna_half(freq, p, c1=lna["c1"] * (1 + c1_error[index]),
-                        c2=lna["c2"] * (1 + c2_error[index]),
-                        r_pr=lna["r_pr"] * (1 + pr_error[index]))
-        sides.append(half["source"])
-    differential = (sides[0] + sides[1]) / 2
-    conversion = sides[0] - sides[1]
+    nominal = lna_half(freq, p)
+    gates = [gate_common_mode(freq, p, lna["c1"] * (1 + c1_error[index]), lna["c2"] * (1 + c2_error[index]),
+                              lna["r_pr"] * (1 + pr_error[index])) for index in range(2)]
+    conversion = nominal["voltage"] * (gates[0] - gates[1])
     with np.errstate(divide="ignore"):
-        return 20 * np.log10(np.abs(differential) / np.abs(conversion))
+        return 20 * np.log10(np.abs(nominal["source"]) / np.abs(conversion))
 
 
 # ------------------------------------------------------------------------------

@@ -63,7 +63,9 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | gain error of the whole chain, all codes | at most 1 dB | 0.21 | 0.24 | 0.13 | met |
 | phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
 | planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | | | | listed miss, pending |
-| model noise, register bench and flow | | | | | not built, pending |
+| model noise against the transistors' .noise (model bench) | at most 1 dB | 0.41 | 0.40 | 0.66 | met |
+| planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.22 | 34.24 | 34.15 | caught |
+| register bench and flow | | | | | not built, pending |
 
 The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
 (`make mismatch`, 30 samples at slow_cold and fast_hot) and doc/recovery.md (`make recovery`).
@@ -197,5 +199,25 @@ input pair and tail.
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 lna_ota is simulated extracted from its layout; every other block is a schematic with estimated
 wire loads. signoff/lna_ota.toml judges the drawn core alone, with its own DRC, LVS and phase-margin
-row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model, the
-register's RTL bench and flow and the datasheet are not written yet; signoff/pending lists them.
+row, and plants a floating-dummy fault in the layout script that LVS must catch. The register's RTL bench and
+flow and the datasheet are not written yet; signoff/pending lists them.
+
+## 8 Model
+
+model/frontend.py is a small-signal model of the chain in numpy, one function per effect: the
+gain of each setting with the finite loop gain, the pseudoresistor corners from the replica
+currents, the closed-loop corners, common mode to differential conversion, and the noise of each
+device group referred to the electrode source. The model bench (`python3 -m model.bench`, bench
+model in signoff/frontend.toml) takes its parameters at each corner from the chain's operating
+point reached from reset, with the LNA core extracted, and from the capacitors simulated alone. In
+the same run it takes the transistors' .noise as the noise bench does, and prints
+noise_error_db, the difference of the two integrated figures. `make model-records` writes
+doc/model.md (noise at every setting, noise density, CMRR against frequency and the spread of the
+LNA's PR corner), all from the model.
+
+The model is 0.4 to 0.7 dB below the transistors (model bench, LNA extracted). By group, its LNA
+input, servo and PGA input figures lie within 7 % of the transistors' at every corner, and its
+LNA gate-current figure within 11 % at tt and fast_hot but 30 % low at slow_cold. It gives 24 to
+44 % less for both pseudoresistor groups, because it leaves out the followers and the PR devices'
+own flicker, and its PGA input gate term (2 q Ig of the tunnelling current) is several times below
+what the transistors' .noise gives for those devices, a difference not yet traced.

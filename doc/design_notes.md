@@ -396,3 +396,19 @@ stops at four: at ss 1.32 V 0 C and at ff 1.32 V 70 C with wcs passives ngspice 
 register (q0 and rst_i) near the end of the power-on hold. Before the current tolerance of note 33
 the same bench held at all ten crossings with the former servo, so the tolerance is the first
 suspect; it stays listed (pending: crossings_startup).
+
+## 36 Common-mode conversion in the model
+
+The model's first CMRR function passed a common-mode input through each side's differential half
+circuit and took the difference of the two outputs. For a PR mismatch of 6 % a side it gave 47 dB at
+1 kHz, below the 75.5 dB that the transistors give at worst over 30 samples. The output loop holds
+both outputs still for a common-mode input, so the gates follow the input through their own
+C1 : C2 || PR : Cgate dividers, and only the difference of the two dividers is amplified. The
+function now works that way, and the same mismatch gives 87 dB at 1 kHz and 61 dB at 50 Hz (model
+record, `make model-records`).
+
+## 37 Tests of small densities
+
+pytest.approx has an absolute floor of 1e-12, so a test of a noise density in V^2/Hz passes for any
+two values below it. A model test of the LNA input noise passed with the density wrong by nine
+orders of magnitude. The model tests compare with a relative tolerance and no absolute floor.
