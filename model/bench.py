@@ -412,6 +412,9 @@ def main():
     print(f"transistor_gain_db = {20 * math.log10(midband):.4g}")
     print(f"lna_pr_corner_hz = {frontend.pr_corner(parameters['lna']['r_pr'], parameters['lna']['c2']):.4g}")
     print(f"pga_pr_corner_hz = {frontend.pr_corner(parameters['pga']['r_pr'], parameters['pga']['cf']):.4g}")
+    lna_upper, pga_upper = frontend.upper_corners(parameters, 0)
+    print(f"lna_upper_corner_hz = {lna_upper:.4g}")
+    print(f"pga_upper_corner_hz = {pga_upper:.4g}")
     for name, value in model_shares.items():
         print(f"model_{name}_uvrms = {value * 1e6:.4g}")
     for name, value in shares.items():

@@ -197,6 +197,15 @@ def chain_gain(freq, p, setting=0):
     return lna_half(freq, p)["source"] * pga_half(freq, p, setting)["input"]
 
 
+def upper_corners(p, setting=0):
+    """Closed-loop upper corners of the LNA and the PGA, in Hz."""
+    lna, pga = p["lna"], p["pga"]
+    on = (1 + PGA_UNITS[setting]) * pga["cu"]
+    off = (PGA_UNITS_TOTAL - PGA_UNITS[setting]) * pga["cu"] + pga["c_sum"]
+    return (closed_loop_corner(lna["gm1"], lna["cc"], lna["c2"], [lna["c1"], lna["c_gate"]]),
+            closed_loop_corner(pga["gm1"], pga["cc"], pga["cf"], [on, off]))
+
+
 def ideal_gain_db(p, setting=0):
     """Gain set by the capacitor ratios alone."""
     lna = p["lna"]["c1"] / p["lna"]["c2"]

@@ -83,8 +83,22 @@ def record(corners, command, mismatch):
             rows.append([corner, f"{setting} dB", f"{20 * math.log10(gain):.2f}", f"{noise * 1e6:.2f}"])
     out += [table(["corner", "setting", "gain (dB)", "noise (uVrms)"], rows), ""]
 
+    # poles
+    out += ["## 2 Poles", ""]
+    out.append("The table gives the pseudoresistor corners (4 UT / I_F with C2 or Cf) and the closed-loop "
+               "upper corners (the loop's unity-gain frequency from gm and the Miller capacitor), in Hz. The PGA's feedback factor is the same at every setting, because the disabled units stay on the summing node.")
+    out.append("")
+    rows = []
+    for corner, parameters in corners:
+        lna, pga = parameters["lna"], parameters["pga"]
+        rows.append([corner, f"{frontend.pr_corner(lna['r_pr'], lna['c2']):.1f}",
+                     f"{frontend.pr_corner(pga['r_pr'], pga['cf']):.1f}"]
+                    + [f"{value:.0f}" for value in frontend.upper_corners(parameters, 0)]
+                    + [f"{frontend.upper_corners(parameters, 18)[1]:.0f}"])
+    out += [table(["corner", "LNA PR", "PGA PR", "LNA upper", "PGA upper, 0 dB", "PGA upper, 18 dB"], rows), ""]
+
     # density
-    out += ["## 2 Noise density", ""]
+    out += ["## 3 Noise density", ""]
     out.append(f"The table gives the input-referred density at {name}, 0 dB setting, in nV/sqrt(Hz), "
                "by group and in total.")
     out.append("")
@@ -104,7 +118,7 @@ def record(corners, command, mismatch):
     sigma_vsg = pr_vsg_sigma(mismatch)
     slope = frontend.SLOPE_FACTOR["pmos"]
     sigma_pr = sigma_vsg / (slope * frontend.thermal_voltage(temp)) / 2
-    out += ["## 3 CMRR against frequency", ""]
+    out += ["## 4 CMRR against frequency", ""]
     out.append(f"The LNA converts common mode into differential signal through the mismatch of C1, C2 and the "
                f"pseudoresistors; the amplifier's own rejection is taken as complete. The table gives the CMRR at "
                f"{name} for one-sigma deviations of opposite sign on the two sides: C1 {sigma_cap_c1 * 100:.2f} %, "
@@ -125,7 +139,7 @@ def record(corners, command, mismatch):
     out += [table(["Hz"] + [label for label, _ in cases], rows), ""]
 
     # PR corner
-    out += ["## 4 Pseudoresistor corner over mismatch", ""]
+    out += ["## 5 Pseudoresistor corner over mismatch", ""]
     out.append(f"Each PR device conducts the replica's forward current at zero bias, so the LNA's PR is "
                f"4 UT / I_F. The table gives the LNA's PR corner with C2 over {SAMPLES} samples (seed 1) "
                f"at each corner, with a Vsg spread of {sigma_vsg * 1e3:.2f} mV a device.")

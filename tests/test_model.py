@@ -144,6 +144,14 @@ def test_closed_loop_corner():
     assert corner == approx(0.01 * 2e-4 / (2 * math.pi * 14e-12))
 
 
+def test_upper_corners():
+    p = ideal()
+    lna, pga = frontend.upper_corners(p, 18)
+    assert lna == approx(1e-12 / 101e-12 / (2 * math.pi * 1e-12))
+    assert pga == approx(1 / 9 / (2 * math.pi * 1e-12), rel=1e-6)
+    assert frontend.upper_corners(p, 0)[1] == approx(pga)
+
+
 def test_second_stage_referral():
     value = frontend.second_stage_referral(np.array([1e3]), 1e-4, 0.0, 1e-5, 1e-12)
     jwc = 2 * math.pi * 1e3 * 1e-12

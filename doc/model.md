@@ -21,7 +21,17 @@ The table gives the noise integrated over 300 Hz to 7.5 kHz and referred to the 
 | fast_hot | 12 dB | 50.99 | 4.24 |
 | fast_hot | 18 dB | 57.01 | 4.23 |
 
-## 2 Noise density
+## 2 Poles
+
+The table gives the pseudoresistor corners (4 UT / I_F with C2 or Cf) and the closed-loop upper corners (the loop's unity-gain frequency from gm and the Miller capacitor), in Hz. The PGA's feedback factor is the same at every setting, because the disabled units stay on the summing node.
+
+| corner | LNA PR | PGA PR | LNA upper | PGA upper, 0 dB | PGA upper, 18 dB |
+|---|---|---|---|---|---|
+| tt | 36.4 | 88.6 | 21225 | 60806 | 60806 |
+| slow_cold | 32.5 | 79.1 | 16477 | 42946 | 42946 |
+| fast_hot | 41.7 | 102.1 | 27511 | 88698 | 88698 |
+
+## 3 Noise density
 
 The table gives the input-referred density at tt, 0 dB setting, in nV/sqrt(Hz), by group and in total.
 
@@ -34,7 +44,7 @@ The table gives the input-referred density at tt, 0 dB setting, in nV/sqrt(Hz), 
 | 5000 | 25.3 | 3.5 | 1.5 | 3.3 | 9.2 | 0.2 | 2.2 | 27.5 |
 | 7500 | 21.6 | 2.4 | 1.0 | 2.2 | 9.0 | 0.1 | 1.5 | 23.7 |
 
-## 3 CMRR against frequency
+## 4 CMRR against frequency
 
 The LNA converts common mode into differential signal through the mismatch of C1, C2 and the pseudoresistors; the amplifier's own rejection is taken as complete. The table gives the CMRR at tt for one-sigma deviations of opposite sign on the two sides: C1 0.01 %, C2 0.06 % and PR resistance 5.9 %, each alone and together. The capacitor spread is the kit's 1 % over the square root of the area (about 1.5 fF/um2), the PR spread that of four devices whose Vsg moves with their own threshold and with their follower's and sink's.
 
@@ -49,7 +59,7 @@ The LNA converts common mode into differential signal through the mismatch of C1
 | 5000 | 108.7 | 98.1 | 100.8 | 97.9 |
 | 7500 | 108.7 | 98.1 | 104.3 | 99.4 |
 
-## 4 Pseudoresistor corner over mismatch
+## 5 Pseudoresistor corner over mismatch
 
 Each PR device conducts the replica's forward current at zero bias, so the LNA's PR is 4 UT / I_F. The table gives the LNA's PR corner with C2 over 2000 samples (seed 1) at each corner, with a Vsg spread of 3.78 mV a device.
 
