@@ -69,7 +69,8 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | register worst setup or hold slack, routed, slow and fast Liberty, 5 % derate | at least 0 ns | 199.89 | | | met |
 | register DRC, antenna and unrouted nets after routing | at most 0 | 0 | | | met |
 | planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
-| model noise | | | | | not built, pending |
+| model noise against the transistors' .noise (model bench) | at most 1 dB | 0.41 | 0.40 | 0.66 | met |
+| planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.22 | 34.24 | 34.15 | caught |
 
 The register rows come from `signoff sim signoff/frontend.toml logic --corner tt` and `flow`
 (section 8), which no process corner bears on; the fault row is the logic bench run on a copy of
@@ -207,8 +208,7 @@ input pair and tail.
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 lna_ota is simulated extracted from its layout; every other block is a schematic with estimated
 wire loads. signoff/lna_ota.toml judges the drawn core alone, with its own DRC, LVS and phase-margin
-row, and plants a floating-dummy fault in the layout script that LVS must catch. The Python model and
-the datasheet are not written yet; signoff/pending lists them.
+row, and plants a floating-dummy fault in the layout script that LVS must catch.
 
 ## 8 Gain register logic
 
@@ -256,3 +256,23 @@ sum of router DRC, KLayout DRC, antenna and unrouted counts. The run takes one t
 The planted fault tests/faults/gain_ctrl_en3_or.patch takes en3 as q0 OR q1, so the 6 and 12 dB
 codes also switch in the third capacitor unit. On a copy of the project the logic bench reports 876
 failures: 875 against the reference model and the failed proof.
+
+## 9 Model
+
+model/frontend.py is a small-signal model of the chain in numpy, one function per effect: the
+gain of each setting with the finite loop gain, the pseudoresistor corners from the replica
+currents, the closed-loop corners, common mode to differential conversion, and the noise of each
+device group referred to the electrode source. The model bench (`python3 -m model.bench`, bench
+model in signoff/frontend.toml) takes its parameters at each corner from the chain's operating
+point reached from reset, with the LNA core extracted, and from the capacitors simulated alone. In
+the same run it takes the transistors' .noise as the noise bench does, and prints
+noise_error_db, the difference of the two integrated figures. `make model-records` writes
+doc/model.md (noise at every setting, noise density, CMRR against frequency and the spread of the
+LNA's PR corner), all from the model.
+
+The model is 0.4 to 0.7 dB below the transistors (model bench, LNA extracted). By group, its LNA
+input, servo and PGA input figures lie within 7 % of the transistors' at every corner, and its
+LNA gate-current figure within 11 % at tt and fast_hot but 30 % low at slow_cold. It gives 24 to
+44 % less for both pseudoresistor groups, because it leaves out the followers and the PR devices'
+own flicker, and its PGA input gate term (2 q Ig of the tunnelling current) is several times below
+what the transistors' .noise gives for those devices, a difference not yet traced.

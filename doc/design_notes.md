@@ -413,3 +413,18 @@ the register does not use), so the logic bench passes it the models of the used 
 the first runs the RTL flops stayed unknown, because a variable initialised to 0 at time 0 gives
 Icarus no falling edge on rst_n; the testbench now drives reset low at 1 ns.
 
+## 38 Common-mode conversion in the model
+
+The model's first CMRR function passed a common-mode input through each side's differential half
+circuit and took the difference of the two outputs. For a PR mismatch of 6 % a side it gave 47 dB at
+1 kHz, below the 75.5 dB that the transistors give at worst over 30 samples. The output loop holds
+both outputs still for a common-mode input, so the gates follow the input through their own
+C1 : C2 || PR : Cgate dividers, and only the difference of the two dividers is amplified. The
+function now works that way, and the same mismatch gives 87 dB at 1 kHz and 61 dB at 50 Hz (model
+record, `make model-records`).
+
+## 39 Tests of small densities
+
+pytest.approx has an absolute floor of 1e-12, so a test of a noise density in V^2/Hz passes for any
+two values below it. A model test of the LNA input noise passed with the density wrong by nine
+orders of magnitude. The model tests compare with a relative tolerance and no absolute floor.
