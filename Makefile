@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_ota.gds
 PROBES  := build/probes/startup_save.inc
 
-.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records
+.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -138,6 +138,12 @@ model-records: $(GDS) $(PROBES)
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=build/runs/model_$(corner)/spec/model/$(corner)/model_parameters.json) \
 	  > doc/model.md.part
 	@mv doc/model.md.part doc/model.md
+
+# Datasheet curves from the last whole run (make test) and its model bench at tt.
+plots:
+	python3 scripts/plots.py noise build/signoff/frontend/spec/noise doc/plot_noise.png
+	python3 scripts/plots.py gain build/signoff/frontend/spec/model/tt/model_parameters.json doc/plot_gain.png
+	python3 scripts/plots.py cmrr build/signoff/frontend/spec/model/tt/model_parameters.json doc/plot_cmrr.png
 
 clean:
 	rm -rf build

@@ -48,10 +48,11 @@ cload_nn out_nn 0 2p
 * extracted core the tt run also stopped on 'timestep too small' at the
 * electrode's internal node when the power-on hold ended; 1e15 Ohm from every
 * node to ground (1 fA at 1 V, against gate currents of tens of pA) lets it on.
-* The same stop came back at slow_cold with the four-unit bias lines. The
-* default current tolerance of 1 pA is that of the gate currents themselves,
-* and with 0.1 fA the step passes the end of the hold.
-.option method=gear rshunt=1e15 abstol=1e-13
+* The same stop came back at slow_cold with the four-unit bias lines. With the
+* truncation-error factor at 1 instead of 7 the step passes the end of the
+* hold at every corner and crossing; a 0.1 fA current tolerance also passed
+* slow_cold but stopped at the register or ran past 30 minutes at four crossings.
+.option method=gear rshunt=1e15 trtol=1
 
 .include build/probes/startup_save.inc
 .control

@@ -54,6 +54,15 @@ def pr_vsg_sigma(mismatch):
     return math.sqrt(pr**2 + 2 * follower**2)
 
 
+def one_sigma(p, mismatch):
+    """One-sigma relative spreads of C1, C2 and the LNA pseudoresistor."""
+    sigma_cap_c1 = mismatch["cap"] / math.sqrt(p["lna"]["c1"] / 1.5e-15 / 6) / math.sqrt(6)
+    sigma_cap_c2 = mismatch["cap"] / math.sqrt(p["lna"]["c2"] / 1.5e-15)
+    slope = frontend.SLOPE_FACTOR["pmos"]
+    sigma_pr = pr_vsg_sigma(mismatch) / (slope * frontend.thermal_voltage(p["temp_c"])) / 2
+    return sigma_cap_c1, sigma_cap_c2, sigma_pr
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -62,7 +71,6 @@ def table(header, rows):
 
 def record(corners, command, mismatch):
     name, p = corners[0]
-    temp = p["temp_c"]
     out = ["# Model record", ""]
     out.append(f"Every figure below comes from the Python model (model/frontend.py), written by `{command}`. "
                "Its parameters come from the model bench (`signoff sim signoff/frontend.toml model`), which "
@@ -113,11 +121,9 @@ def record(corners, command, mismatch):
     out += [table(["Hz"] + names + ["total"], rows), ""]
 
     # CMRR
-    sigma_cap_c1 = mismatch["cap"] / math.sqrt(p["lna"]["c1"] / 1.5e-15 / 6) / math.sqrt(6)
-    sigma_cap_c2 = mismatch["cap"] / math.sqrt(p["lna"]["c2"] / 1.5e-15)
+    sigma_cap_c1, sigma_cap_c2, sigma_pr = one_sigma(p, mismatch)
     sigma_vsg = pr_vsg_sigma(mismatch)
     slope = frontend.SLOPE_FACTOR["pmos"]
-    sigma_pr = sigma_vsg / (slope * frontend.thermal_voltage(temp)) / 2
     out += ["## 4 CMRR against frequency", ""]
     out.append(f"The LNA converts common mode into differential signal through the mismatch of C1, C2 and the "
                f"pseudoresistors; the amplifier's own rejection is taken as complete. The table gives the CMRR at "

@@ -370,8 +370,9 @@ starts from a flag that only a complete, good state sets, so a failed operating 
 After the bias change of note 31 the startup run at slow_cold stopped again on 'timestep too small'
 at the electrode's internal node, 2 us after the power-on hold ended. The default current tolerance
 of ngspice (1 pA) is of the order of the gate currents themselves; with 0.1 fA (abstol) the step
-passes, as it also did with the truncation tolerance at 1 or a 0.1 us step. The startup bench
-carries the tighter current tolerance.
+passes, as it also did with the truncation tolerance at 1 or a 0.1 us step. The bench first carried
+the tighter current tolerance, which failed at four crossings (note 35), and now carries the
+truncation-error factor of 1.
 
 ## 34 The planted output common-mode fault
 
@@ -394,8 +395,11 @@ and function with figures at all ten corners, the gates within 18 mV of VG_REF. 
 stops at four: at ss 1.32 V 0 C and at ff 1.32 V 70 C with wcs passives ngspice had not finished after
 30 minutes, and at fs 1.2 V 27 C and at ss 1.08 V 0 C with bcs passives the step collapsed at the gain
 register (q0 and rst_i) near the end of the power-on hold. Before the current tolerance of note 33
-the same bench held at all ten crossings with the former servo, so the tolerance is the first
-suspect; it stays listed (pending: crossings_startup).
+the same bench held at all ten crossings with the former servo, so the tolerance was the first
+suspect. With the truncation-error factor at 1 in its place, the bench passed all four of them in
+scratch copies of their decks (7.42 uA at fs 1.2 V 27 C, 7.08 at ss 1.08 V 0 C with bcs passives,
+7.54 at ss 1.32 V 0 C, 8.99 at ff 1.32 V 70 C with wcs passives, each in about ten minutes) and gave
+the same figures as before at tt, slow_cold and fast_hot. The crossings record was then made again.
 
 ## 36 Register flow floorplan and DRC
 
