@@ -217,8 +217,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - major
      - runs/crossings.toml adds seven crossings to the locked corners; `make crossings` runs them
        and writes the record.
-     - Crossings record: every operating-point bench, thd and function give figures at all ten
-       corners; the startup bench stops at four crossings (pending: crossings_startup).
+     - Crossings record: every bench gives its figures at all ten corners, with the gates within
+       18 mV of VG_REF and a startup tail current of at least 5.84 uA (design note 35).
    * - Mismatch at the corners
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor

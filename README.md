@@ -29,6 +29,9 @@ make test     # unit tests of the measurement scripts, then signoff run on each 
 The layout also needs Magic and KLayout (section 6), and the gain register needs Icarus Verilog,
 Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (section 8).
 
+The datasheet is doc/datasheet.md. After `make test`, `make plots` redraws its curves from that
+run with matplotlib (`python3 -m pip install matplotlib`), which nothing else needs.
+
 `signoff` is the project's sign-off tool and is needed to run either command. It judges every
 row of signoff/frontend.toml at every corner; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is listed in

@@ -123,23 +123,15 @@ row function, met on the schematic: 0.261 dB (at most 1) at ss_1v32_0c; 10 value
 
 The figures at each corner are:
 
-| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | tt_1v20_70c | sf_1v20_27c | ss_1v32_0c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
+| Figure | tt | slow_cold | fast_hot | ff_1v08_70c | ss_1v32_0c | tt_1v20_70c | sf_1v20_27c | fs_1v20_27c | ss_bcs_1v08_0c | ff_wcs_1v32_70c |
 |---|---|---|---|---|---|---|---|---|---|---|
 | op_gate_offset_mv | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| por_fast_us | 1538 | 2002 | 1011 | 1140 | 1325 | 1610 | no value | no value | no value | no value |
-| offset_fast_mv | -1.74 | -2.167 | -7.475 | -3.206 | -2.681 | -1.304 | no value | no value | no value | no value |
-
-Corners without figures, as signoff reported them, with the state that the run
-printed before it stopped:
-
-- ss_1v32_0c: `ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ss_1v32_0c/run.log`; last line `now using transient initial conditions.`
-- fs_1v20_27c: `ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00145941, timestep = 3.125e-19: trouble with node "xfe_f.xctrl.q0", tran simulation(s) aborted and 1 more; see build/signoff/crossings.sim.startup/spec/startup/fs_1v20_27c/run.log`; last line `no simulations run!`
-- ss_bcs_1v08_0c: `ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0013508, timestep = 3.125e-19: trouble with node "xfe_f.rst_i", tran simulation(s) aborted and 1 more; see build/signoff/crossings.sim.startup/spec/startup/ss_bcs_1v08_0c/run.log`; last line `no simulations run!`
-- ff_wcs_1v32_70c: `ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ff_wcs_1v32_70c/run.log`; last line `now using transient initial conditions.`
+| por_fast_us | 1538 | 2002 | 1011 | 1140 | 1862 | 1325 | 1610 | 1460 | 1351 | 1472 |
+| offset_fast_mv | -1.74 | -2.167 | -7.476 | -3.206 | -3.611 | -2.681 | -1.304 | -2.409 | -3.172 | -7.381 |
 
 Signoff's verdicts:
 
 ```
-row startup, not measured: 4 of 10 runs gave no value: at ss_1v32_0c, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/signoff/crossings.sim.startup/spec/startup/ss_1v32_0c/run.log
+row startup, met on the schematic: 5.84323 uA (at least 3.5) at slow_cold; 10 values from 5.8432 to 10.872
 ```
 
