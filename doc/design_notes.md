@@ -432,3 +432,11 @@ record, `make model-records`).
 pytest.approx has an absolute floor of 1e-12, so a test of a noise density in V^2/Hz passes for any
 two values below it. A model test of the LNA input noise passed with the density wrong by nine
 orders of magnitude. The model tests compare with a relative tolerance and no absolute floor.
+
+## 40 Planted circuit faults
+
+Three circuit faults are planted. The swapped sense of the LNA output loop stays a listed miss (note
+34). The LNA feedback capacitors at twice their area move the model's gain and fail the gain row.
+The PGA wired with its second and third enables crossed at the frontend level gives 55.71 dB at the
+12 dB code, and the function bench fails with a gain error of 3.71 dB at tt (`signoff sim` on a
+patched copy, LNA extracted).
