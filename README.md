@@ -74,11 +74,14 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
 | model noise against the transistors' .noise (model bench) | at most 1 dB | 0.41 | 0.40 | 0.66 | met |
 | planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.22 | 34.24 | 34.15 | caught |
+| planted fault: PGA enables 2 and 3 crossed | caught by function | 3.71 dB error | | | caught |
 
-The register rows come from `signoff sim signoff/frontend.toml logic --corner tt` and `flow`
-(section 8), which no process corner bears on; the fault row is the logic bench run on a copy of
-the project with the patch applied. The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
-(`make mismatch`, 30 samples at slow_cold and fast_hot) and doc/recovery.md (`make recovery`).
+The register rows (section 8) and the model row (section 9) are commands that the same run makes;
+the register's rows have no process corner. Each planted fault is judged by that run on a patched
+copy: the figures given for the caught faults are those of `signoff sim` on a copy, and the run
+itself reports each caught fault as passed. The runs kept outside CI are recorded in
+doc/crossings.md (`make crossings`), doc/mismatch.md (`make mismatch`, 30 samples at slow_cold and
+fast_hot) and doc/recovery.md (`make recovery`).
 
 ## 3 Ports
 

@@ -179,11 +179,14 @@ below.
 | settle switches, a power-on reset and a two-flop gain register | recovery from electrode overload, defined gates at power-up, and gain pins captured on an edge |
 | on-chip constant-gm reference in rppd with four-unit mirror lines | product IP with no test pins; the lines' matching sets the first-stage tail balance under mismatch |
 
-## 9 Open items
+## 9 Verification and open items
 
-The items not met or not built are listed in signoff/pending, which `make test` prints. At the
-time of the last whole run they are the Python model and its noise row, the gain register's RTL,
-its benches and flow, the planted logic and model faults, the planted output common-mode fault of
-the LNA (a listed miss, design note 34), the start-up bench at four of the ten crossings (design note
-35), and four records (pseudoresistor harmonics, settled start-up, settle release order, start-up
-hunting).
+Every row of the specification above is met in the last whole run. Four faults are planted, each as
+a patch that the run applies to a copy: a floating dummy gate in the layout script (caught by LVS),
+the third decoder enable taken as an OR in the register's RTL (caught by the logic bench), the LNA
+feedback capacitors at twice their area (caught by the gain row, and followed by the model), and the
+PGA's second and third enables crossed at the frontend level (caught by the function bench). A fifth,
+the swapped sense inputs of the LNA output common-mode loop, latches the LNA outputs, so the
+operating-point check stops the loop bench and no margin is printed; it stays a listed miss in
+signoff/pending. The records kept outside CI (crossings, mismatch at slow_cold and fast_hot,
+overload recovery and the model's records) are in doc/, each with the command that made it.
