@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/gds/lna_ota.gds
 PROBES  := build/probes/startup_save.inc
 
-.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs
+.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery harmonics startup-settled runs
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -75,6 +75,16 @@ signoff: $(GDS) $(PROBES)
 CROSSINGS := ac band noise thd lna_loops pga_loops function startup
 SAMPLES   ?= 30
 RECOVERY_SAMPLES ?= 3
+RECOVERY_FIGURES := recovery_pr_ms recovery_settle_ms recovery_lna_first_ms \
+                    lna_recovery_pr_ms lna_recovery_settle_ms lna_recovery_lna_first_ms \
+                    offset_shift_pr_mv offset_shift_settle_mv offset_shift_lna_first_mv \
+                    end_drift_pr_mv end_drift_settle_mv end_drift_lna_first_mv
+HARMONICS_FIGURES := vg_ref_v,vcm_v,lna_cap_pa,lna_h1_deg,lna_h1_pct,lna_h2_pct,lna_h3_pct,lna_h5_pct,lna_hd_pct,$\
+                     pga_cap_pa,pga_h1_deg,pga_h1_pct,pga_h2_pct,pga_h3_pct,pga_h5_pct,pga_hd_pct
+SPACE := $(subst ,, )
+SETTLED_FIGURES := $(subst $(SPACE),,$(foreach copy,fast slow noreset,hunt_count_$(copy),hunt_on_$(copy)_us,hunt_end_$(copy)_us,$\
+                     offset_$(copy)_mv,drift_$(copy)_mv,tail_$(copy)_ua,settled_$(copy)_mv,settled_drift_$(copy)_mv_s,$\
+                     settled_tail_$(copy)_ua,settled_margin_$(copy)_mv,))settle_s
 FIGURES_ac        := gain_db
 FIGURES_band      := f_low_hz,f_high_hz
 FIGURES_noise     := vn_in_uvrms,vn_pins_uvrms
@@ -84,7 +94,7 @@ FIGURES_pga_loops := dm_pm_deg,cm_pm_deg
 FIGURES_function  := gain_error_db
 FIGURES_startup   := por_fast_us,offset_fast_mv
 
-runs: crossings mismatch recovery
+runs: crossings mismatch recovery harmonics startup-settled
 
 crossings: $(GDS) $(PROBES)
 	@mkdir -p build/runs
@@ -112,10 +122,24 @@ recovery: $(GDS) $(PROBES)
 	  signoff sim runs/recovery.toml $$bench --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \
 	    > build/runs/$$bench.log 2>&1; \
 	done; true
-	python3 scripts/runs_report.py samples --title "Overload recovery" --command "make recovery" \
-	  --figure recovery_pr_ms --figure recovery_settle_ms \
+	python3 scripts/runs_report.py samples --title "Overload recovery" --command "make recovery" --intro runs/recovery.md \
+	  $(foreach figure,$(RECOVERY_FIGURES),--figure $(figure)) \
 	  "tt=build/runs/recovery_0db/spec/recovery_0db:tt, 0 dB" "tt=build/runs/recovery_18db/spec/recovery_18db:tt, 18 dB" \
 	  > doc/recovery.md
+
+harmonics:
+	@mkdir -p build/runs
+	signoff sim runs/pr_harmonics.toml pr_harmonics > build/runs/pr_harmonics.log 2>&1; true
+	python3 scripts/runs_report.py values --title "Pseudoresistor harmonic currents" --command "make harmonics" \
+	  --intro runs/pr_harmonics.md --views "The bias cell and the pseudoresistors are schematic." \
+	  pr_harmonics=build/runs/pr_harmonics.log:$(HARMONICS_FIGURES) > doc/pr_harmonics.md
+
+# One corner after another, each up to a few hours (slow_cold settles for 1.5 s).
+startup-settled: $(GDS) $(PROBES)
+	@mkdir -p build/runs
+	signoff sim runs/startup.toml startup_settled > build/runs/startup_settled.log 2>&1; true
+	python3 scripts/runs_report.py values --title "Start-up until the gate loop settles" --command "make startup-settled" \
+	  --intro runs/startup.md startup_settled=build/runs/startup_settled.log:$(SETTLED_FIGURES) > doc/startup.md
 
 clean:
 	rm -rf build

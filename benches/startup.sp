@@ -61,6 +61,7 @@ save xfe_s.rst_i xfe_s.xlna.gate_p xfe_s.xlna.gate_n xfe_s.vg_ref vdd_s
 save xfe_s.xlna.s1p xfe_s.xlna.s1n xfe_s.xlna.xota.ns xfe_s.xlna.xota.ps
 save xfe_n.rst_i xfe_n.xlna.gate_p xfe_n.xlna.gate_n xfe_n.vg_ref vdd_n
 save xfe_n.xlna.s1p xfe_n.xlna.s1n xfe_n.xlna.xota.ns xfe_n.xlna.xota.ps
+save xfe_f.xlna.xota.rescue xfe_s.xlna.xota.rescue xfe_n.xlna.xota.rescue
 
 * The LNA stack start-up hunts against the settle ties while the supply is too
 * low for the stack (about 0.3 to 0.7 V), with edges a few microseconds apart.
@@ -89,6 +90,37 @@ let por_noreset_us = 1e6 * por_n
 echo "por_fast_us = $&por_fast_us"
 echo "por_slow_us = $&por_slow_us"
 echo "por_noreset_us = $&por_noreset_us"
+
+* hunting of the stack start-up
+* The start-up pulls the gates up while its rescue node is above half the
+* copy's supply. Each copy prints how often it fired, how long it was on in
+* all, and when it let go for the last time, from the start of its ramp.
+let points = length(time)
+let dt = time[1,points-1] - time[0,points-2]
+
+let fire_f = v(xfe_f.xlna.xota.rescue) gt (v(vdd_f) / 2)
+let hunt_count_fast = mean(fire_f[1,points-1] * (1 - fire_f[0,points-2])) * (points - 1)
+let hunt_on_fast_us = 1e6 * mean(fire_f[1,points-1] * dt) * (points - 1)
+let hunt_end_fast_us = 1e6 * vecmax(fire_f[0,points-2] * (1 - fire_f[1,points-1]) * time[1,points-1])
+echo "hunt_count_fast = $&hunt_count_fast"
+echo "hunt_on_fast_us = $&hunt_on_fast_us"
+echo "hunt_end_fast_us = $&hunt_end_fast_us"
+
+let fire_s = v(xfe_s.xlna.xota.rescue) gt (v(vdd_s) / 2)
+let hunt_count_slow = mean(fire_s[1,points-1] * (1 - fire_s[0,points-2])) * (points - 1)
+let hunt_on_slow_us = 1e6 * mean(fire_s[1,points-1] * dt) * (points - 1)
+let hunt_end_slow_us = 1e6 * vecmax(fire_s[0,points-2] * (1 - fire_s[1,points-1]) * time[1,points-1])
+echo "hunt_count_slow = $&hunt_count_slow"
+echo "hunt_on_slow_us = $&hunt_on_slow_us"
+echo "hunt_end_slow_us = $&hunt_end_slow_us"
+
+let fire_n = v(xfe_n.xlna.xota.rescue) gt (v(vdd_n) / 2)
+let hunt_count_noreset = mean(fire_n[1,points-1] * (1 - fire_n[0,points-2])) * (points - 1)
+let hunt_on_noreset_us = 1e6 * mean(fire_n[1,points-1] * dt) * (points - 1)
+let hunt_end_noreset_us = 1e6 * vecmax(fire_n[0,points-2] * (1 - fire_n[1,points-1]) * time[1,points-1])
+echo "hunt_count_noreset = $&hunt_count_noreset"
+echo "hunt_on_noreset_us = $&hunt_on_noreset_us"
+echo "hunt_end_noreset_us = $&hunt_end_noreset_us"
 
 * stack state at the end of each copy
 * The tail current counts only with the gate common mode within 50 mV of

@@ -7,6 +7,9 @@
     runs_report.py values  --title T --command C BENCH=LOG:FIGURE,FIGURE ...
     runs_report.py samples --title T --command C --figure NAME ... CORNER=RUNFOLDER[:HEADING] ...
 
+--intro FILE puts a Markdown text between the title and the tables, and --views TEXT replaces the
+sentence that says which blocks were simulated extracted.
+
 values: for each bench, the named figures that `signoff sim` printed into LOG, one column per
 corner, the corners that gave none with their reason, and signoff's verdict lines.
 samples: for each corner, the figures named by --figure in the run.log of every sample folder
@@ -119,9 +122,25 @@ def run_state(text):
     return "; " + ", ".join(state + [f"last line `{last}`"])
 
 
-def values_report(title, command, benches):
-    lines = [f"# {title}", "", f"Made by `{command}`, which runs `signoff sim` on each bench at every corner of",
-             "its configuration. The LNA core is extracted and the other blocks are schematic.", ""]
+VIEWS = "The LNA core is extracted and the other blocks are schematic."
+
+
+def introduction(path):
+    if path is None:
+        return []
+    if not os.path.isfile(path):
+        raise DataError(f"{path}: no such file")
+    with open(path) as handle:
+        text = handle.read().strip()
+    if not text:
+        raise DataError(f"{path}: empty")
+    return text.splitlines() + [""]
+
+
+def values_report(title, command, benches, intro=None, views=VIEWS):
+    lines = [f"# {title}", ""] + introduction(intro)
+    lines += [f"Made by `{command}`, which runs `signoff sim` on each bench at every corner of",
+              f"its configuration. {views}", ""]
     for bench, log, names in benches:
         figures, failures = bench_lines(log, bench)
         corners = list(figures) + [corner for corner in failures if corner not in figures]
@@ -141,8 +160,8 @@ def values_report(title, command, benches):
     return "\n".join(lines)
 
 
-def samples_report(title, command, names, corners):
-    lines = [f"# {title}", "", f"Made by `{command}`. The LNA core is extracted and the other blocks are schematic.", ""]
+def samples_report(title, command, names, corners, intro=None, views=VIEWS):
+    lines = [f"# {title}", ""] + introduction(intro) + [f"Made by `{command}`. {views}", ""]
     for corner, place in corners:
         folder, _, heading = place.partition(":")
         samples = sample_folders(folder, corner)
@@ -191,17 +210,19 @@ def main(argv):
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True)
     parser.add_argument("--figure", action="append", default=[])
+    parser.add_argument("--intro")
+    parser.add_argument("--views", default=VIEWS)
     parser.add_argument("items", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         if arguments.kind == "values":
             benches = [(bench, log, names.split(",")) for bench, log, names in pairs(arguments.items, ":")]
-            text = values_report(arguments.title, arguments.command, benches)
+            text = values_report(arguments.title, arguments.command, benches, arguments.intro, arguments.views)
         else:
             if not arguments.figure:
                 raise DataError("no --figure given")
             text = samples_report(arguments.title, arguments.command, arguments.figure,
-                                  pairs(arguments.items, None))
+                                  pairs(arguments.items, None), arguments.intro, arguments.views)
     except DataError as error:
         print(f"runs_report.py: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,16 @@
 
     tone.py gain FILE --freq F --window T0:T1:NOMINAL_DB ...   prints gain_CODE_db and gain_error_db
     tone.py thd  FILE --freq F --from T0 --to T1               prints thd_pct
+    tone.py harmonics NAME=FILE ... --freq F --from T0 --to T1  prints NAME_cap_pa, NAME_hK_pct, NAME_hd_pct
 
-FILE holds wrdata of two vectors, the input and the output: time, v_in, time, v_out.
+FILE holds wrdata of two vectors, the input and the output: time, v_in, time, v_out. For
+harmonics the two vectors are currents, a capacitor's and that of the element across it; each
+harmonic of the second is given as a percentage of the first's fundamental.
 The fit works on the simulator's uneven time steps, so no resampling is needed.
 """
 
 import argparse
+import cmath
 import math
 import sys
 
@@ -20,8 +24,8 @@ import numpy as np
 from wrdata import DataError, read_columns
 
 
-def fit_harmonics(time, value, freq, harmonics=1):
-    """Amplitudes of harmonics 1..N of freq, with an offset and a slope taken out."""
+def fit_phasors(time, value, freq, harmonics=1):
+    """Harmonics 1..N of freq as complex amplitudes (angle from sine), with an offset and a slope taken out."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 8 * harmonics + 8:
@@ -41,7 +45,12 @@ def fit_harmonics(time, value, freq, harmonics=1):
     weight[-1] = (time[-1] - time[-2]) / 2
     root = np.sqrt(weight)
     solution, *_ = np.linalg.lstsq(basis * root[:, None], value * root, rcond=None)
-    return [math.hypot(solution[2 * k], solution[2 * k + 1]) for k in range(1, harmonics + 1)]
+    return [complex(solution[2 * k], solution[2 * k + 1]) for k in range(1, harmonics + 1)]
+
+
+def fit_harmonics(time, value, freq, harmonics=1):
+    """Amplitudes of harmonics 1..N of freq."""
+    return [abs(phasor) for phasor in fit_phasors(time, value, freq, harmonics)]
 
 
 def load_pair(path):
@@ -93,6 +102,29 @@ def thd(arguments):
     print(f"thd_pct = {100 * distortion:.4g}")
 
 
+def harmonics(arguments):
+    for pair in arguments.pairs:
+        name, separator, path = pair.partition("=")
+        if not separator or not name.isidentifier() or not path:
+            raise DataError(f"bad pair {pair!r}, expected NAME=FILE")
+        time, reference, current = load_pair(path)
+        mask = select(time, arguments.start, arguments.stop)
+        capacitor = fit_phasors(time[mask], reference[mask], arguments.freq)[0]
+        fundamental = abs(capacitor)
+        if fundamental <= 0:
+            raise DataError(f"{path}: no capacitor current")
+        phasors = fit_phasors(time[mask], current[mask], arguments.freq, harmonics=arguments.harmonics)
+        amplitudes = [abs(phasor) for phasor in phasors]
+        # a resistive element lags its capacitor by 90 degrees
+        phase = math.degrees(cmath.phase(phasors[0] / capacitor)) if amplitudes[0] > 0 else 0.0
+        print(f"{name}_cap_pa = {fundamental * 1e12:.4g}")
+        print(f"{name}_h1_deg = {phase:.1f}")
+        for order, amplitude in enumerate(amplitudes, 1):
+            print(f"{name}_h{order}_pct = {100 * amplitude / fundamental:.4g}")
+        distortion = math.sqrt(sum(a * a for a in amplitudes[1:])) / fundamental
+        print(f"{name}_hd_pct = {100 * distortion:.4g}")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="tone.py")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -106,9 +138,16 @@ def main(argv):
     parser_thd.add_argument("--from", dest="start", type=float, required=True)
     parser_thd.add_argument("--to", dest="stop", type=float, required=True)
     parser_thd.add_argument("--harmonics", type=int, default=9)
+    parser_harmonics = sub.add_parser("harmonics")
+    parser_harmonics.add_argument("pairs", nargs="+", metavar="NAME=FILE")
+    parser_harmonics.add_argument("--freq", type=float, required=True)
+    parser_harmonics.add_argument("--from", dest="start", type=float, required=True)
+    parser_harmonics.add_argument("--to", dest="stop", type=float, required=True)
+    parser_harmonics.add_argument("--harmonics", type=int, default=5)
     arguments = parser.parse_args(argv)
+    commands = {"gain": gain, "thd": thd, "harmonics": harmonics}
     try:
-        gain(arguments) if arguments.command == "gain" else thd(arguments)
+        commands[arguments.command](arguments)
     except DataError as error:
         print(f"tone.py: {error}", file=sys.stderr)
         return 1

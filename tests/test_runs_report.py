@@ -101,3 +101,23 @@ def test_failure_carries_the_state_of_its_run(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "op_gate_offset_mv = -102.2" in result.stdout
     assert "last line `op_state: not the operating point expected`" in result.stdout
+
+
+def test_introduction_and_views(tmp_path):
+    log = tmp_path / "ac.log"
+    log.write_text(LOG)
+    intro = tmp_path / "intro.md"
+    intro.write_text("## 1 Bench\n\nThe bench drives each branch.\n")
+    result = run(["values", "--title", "Harmonics", "--command", "make harmonics", "--intro", str(intro),
+                  "--views", "Every block is schematic.", f"ac={log}:gain_db"])
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert text.index("The bench drives each branch.") < text.index("Made by `make harmonics`")
+    assert "Every block is schematic." in text and "LNA core is extracted" not in text
+    for damage in ("missing", "empty"):
+        path = tmp_path / f"{damage}.md"
+        if damage == "empty":
+            path.write_text("\n")
+        result = run(["values", "--title", "Harmonics", "--command", "make harmonics", "--intro", str(path),
+                      f"ac={log}:gain_db"])
+        assert result.returncode != 0

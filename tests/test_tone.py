@@ -104,3 +104,53 @@ def test_repeated_time_stamps_keep_the_last_row_and_falling_time_fails(tmp_path)
     falling[500], falling[501] = falling[501], falling[500]
     path = write(tmp_path / "falling.txt", falling, np.sin(6283 * falling), np.sin(6283 * falling))
     assert run("gain", str(path), *arguments).returncode != 0
+
+
+def harmonic_currents(time, cap, resistive, third, second):
+    """A capacitor current and a resistive branch beside it, driven by the same sine."""
+    angle = 2 * math.pi * 1e3 * time
+    capacitor = cap * np.cos(angle)
+    branch = resistive * np.sin(angle) + third * np.sin(3 * angle) + second * np.cos(2 * angle) + 2e-12
+    return capacitor, branch
+
+
+def test_harmonic_currents_against_the_capacitor(tmp_path):
+    time = uneven_time(10e-3, points=20000)
+    capacitor, branch = harmonic_currents(time, 336e-12, 12e-12, 4e-12, 1e-12)
+    path = write(tmp_path / "pr.txt", time, capacitor, branch)
+    result = run("harmonics", f"lna={path}", "--freq", "1000", "--from", "5e-3", "--to", "10e-3")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["lna_cap_pa"] == pytest.approx(336, rel=1e-3)
+    assert values["lna_h1_pct"] == pytest.approx(100 * 12 / 336, rel=1e-3)
+    assert values["lna_h2_pct"] == pytest.approx(100 * 1 / 336, rel=1e-2)
+    assert values["lna_h3_pct"] == pytest.approx(100 * 4 / 336, rel=1e-3)
+    assert values["lna_hd_pct"] == pytest.approx(100 * math.hypot(4, 1) / 336, rel=1e-3)
+    assert values["lna_h1_deg"] == pytest.approx(-90, abs=0.5)
+
+
+def test_harmonic_currents_keep_their_columns_and_sign(tmp_path):
+    time = uneven_time(10e-3, points=20000)
+    capacitor, branch = harmonic_currents(time, 336e-12, 12e-12, 4e-12, 0)
+    swapped = write(tmp_path / "swapped.txt", time, branch, capacitor)
+    reversed_branch = write(tmp_path / "reversed.txt", time, capacitor, -branch)
+    arguments = ["--freq", "1000", "--from", "5e-3", "--to", "10e-3"]
+    values = figures(run("harmonics", f"a={swapped}", f"b={reversed_branch}", *arguments).stdout)
+    assert values["a_cap_pa"] == pytest.approx(12, rel=1e-2)
+    assert values["b_cap_pa"] == pytest.approx(336, rel=1e-3)
+    assert values["b_h1_deg"] == pytest.approx(90, abs=0.5)
+
+
+def test_harmonic_currents_refuse_bad_input(tmp_path):
+    arguments = ["--freq", "1000", "--from", "5e-3", "--to", "10e-3"]
+    assert run("harmonics", f"lna={tmp_path / 'none.txt'}", *arguments).returncode != 0
+    time = uneven_time(10e-3)
+    capacitor, branch = harmonic_currents(time, 336e-12, 12e-12, 4e-12, 0)
+    path = write(tmp_path / "pr.txt", time, capacitor, branch)
+    assert run("harmonics", str(path), *arguments).returncode != 0
+    silent = write(tmp_path / "silent.txt", time, 0 * time, branch)
+    result = run("harmonics", f"lna={silent}", *arguments)
+    assert result.returncode != 0 and "lna_hd_pct" not in result.stdout
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-", "x-", 5))
+    assert run("harmonics", f"lna={garbled}", *arguments).returncode != 0
