@@ -156,7 +156,11 @@ def values_report(title, command, benches, intro=None, views=VIEWS):
                       "printed before it stopped:", ""]
             lines += [f"- {corner}: `{text}`{run_state(text)}" for corner, text in failures.items()]
             lines.append("")
-        lines += ["Signoff's verdicts:", "", "```"] + verdicts(log) + ["```", ""]
+        judged = verdicts(log)
+        if judged:
+            lines += ["Signoff's verdicts:", "", "```"] + judged + ["```", ""]
+        else:
+            lines += ["No row of the configuration judges these figures.", ""]
     return "\n".join(lines)
 
 

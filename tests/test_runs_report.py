@@ -114,6 +114,10 @@ def test_introduction_and_views(tmp_path):
     text = result.stdout
     assert text.index("The bench drives each branch.") < text.index("Made by `make harmonics`")
     assert "Every block is schematic." in text and "LNA core is extracted" not in text
+    unjudged = tmp_path / "unjudged.log"
+    unjudged.write_text("ac tt: gain_db=40.1\n")
+    result = run(["values", "--title", "Harmonics", "--command", "make harmonics", f"ac={unjudged}:gain_db"])
+    assert "No row of the configuration judges" in result.stdout and "```" not in result.stdout
     for damage in ("missing", "empty"):
         path = tmp_path / f"{damage}.md"
         if damage == "empty":

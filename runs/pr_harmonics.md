@@ -27,4 +27,6 @@ In the amplifiers both halves of each pair of pseudoresistors see opposite swing
 harmonics cancel in the differential output to the extent that the halves match, and the odd
 harmonics (h3, h5) are the ones that reach the THD of the chain. 125 mV peak is the swing that
 the specification's THD test (5 mVpp at 1 kHz, 0 dB setting) puts on each LNA output and each PGA
-output, and so across each pseudoresistor, whose other end is a virtual ground.
+output, and so across each pseudoresistor, whose other end is a virtual ground. In the closed
+loop a harmonic current K times the tone's frequency flows through the feedback capacitor, whose
+impedance there is K times lower, so the output distortion at that harmonic is about hK_pct / K.
