@@ -119,7 +119,7 @@ mismatch: $(GDS) $(PROBES)
 recovery: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	for bench in recovery_0db recovery_18db; do \
-	  signoff sim runs/recovery.toml $$bench --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \
+	  signoff sim runs/recovery.toml $$bench -j 2 --corner tt --samples $(RECOVERY_SAMPLES) --out build/runs/$$bench \
 	    > build/runs/$$bench.log 2>&1; \
 	done; true
 	python3 scripts/runs_report.py samples --title "Overload recovery" --command "make recovery" --intro runs/recovery.md \
@@ -129,15 +129,15 @@ recovery: $(GDS) $(PROBES)
 
 harmonics:
 	@mkdir -p build/runs
-	signoff sim runs/pr_harmonics.toml pr_harmonics > build/runs/pr_harmonics.log 2>&1; true
+	signoff sim runs/pr_harmonics.toml pr_harmonics -j 1 > build/runs/pr_harmonics.log 2>&1; true
 	python3 scripts/runs_report.py values --title "Pseudoresistor harmonic currents" --command "make harmonics" \
 	  --intro runs/pr_harmonics.md --views "The bias cell and the pseudoresistors are schematic." \
 	  pr_harmonics=build/runs/pr_harmonics.log:$(HARMONICS_FIGURES) > doc/pr_harmonics.md
 
-# One corner after another, each up to a few hours (slow_cold settles for 1.5 s).
+# Two corners at a time; slow_cold settles for 1.5 s and takes the longest.
 startup-settled: $(GDS) $(PROBES)
 	@mkdir -p build/runs
-	signoff sim runs/startup.toml startup_settled > build/runs/startup_settled.log 2>&1; true
+	signoff sim runs/startup.toml startup_settled -j 2 > build/runs/startup_settled.log 2>&1; true
 	python3 scripts/runs_report.py values --title "Start-up until the gate loop settles" --command "make startup-settled" \
 	  --intro runs/startup.md startup_settled=build/runs/startup_settled.log:$(SETTLED_FIGURES) > doc/startup.md
 

@@ -165,7 +165,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        step to 0.5 us and uses gear integration against ringing at the reset edge, both with their
        reason in the deck. Switching the start-up off during settle is left to lna_ota (pending:
        startup_hunting).
-     - startup at every corner.
+     - startup at every corner, which prints how often the start-up fired and when it let go:
+       once within 4 us of the end of a 10 us ramp, up to 18 times over 0.45 ms of a 1 ms ramp
+       (tt), and every copy reaches its state (design note 36).
    * - R22
      - VG_REF drives about 64 pF during reset from a 0.2 uA tail and arrived late, so a 200 us hold
        released the gates high.

@@ -66,7 +66,8 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | model noise, register bench and flow | | | | | not built, pending |
 
 The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
-(`make mismatch`, 30 samples at slow_cold and fast_hot) and doc/recovery.md (`make recovery`).
+(`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md (`make recovery`),
+doc/pr_harmonics.md (`make harmonics`) and doc/startup.md (`make startup-settled`).
 
 ## 3 Ports
 
@@ -188,7 +189,7 @@ LNA tail current counts for the startup row only if, over the last 0.2 ms of the
 gate common mode lies within 50 mV of VG_REF and the input quad and the NMOS tail are saturated;
 otherwise it counts as zero. The run ends 2 to 3.5 ms after the power-on hold, far short of the
 gate loop's settling, so the bench also prints the drift of the gate offset over its last
-millisecond. Its time step is held to 0.25 us, and it uses gear integration, 1e15 Ohm from every
+millisecond, and how often the stack start-up fired during each ramp. Its time step is held to 0.25 us, and it uses gear integration, 1e15 Ohm from every
 node to ground and a current tolerance of 0.1 fA, for the reasons given in the deck. Every other
 bench also has the 1e15 Ohm shunt, set in the configurations. The tail current is the sum of the drain
 currents of the extracted tail fingers, and saturation is judged as at least 100 mV across each

@@ -396,3 +396,30 @@ stops at four: at ss 1.32 V 0 C and at ff 1.32 V 70 C with wcs passives ngspice 
 register (q0 and rst_i) near the end of the power-on hold. Before the current tolerance of note 33
 the same bench held at all ten crossings with the former servo, so the tolerance is the first
 suspect; it stays listed (pending: crossings_startup).
+
+## 36 Hunting of the stack start-up during supply ramps
+
+The startup bench now prints, for each copy, how often the stack start-up in lna_ota fired (its
+rescue node rising through half the copy's supply), how long it was on in all, and when it let go
+for the last time. The figures from `signoff sim signoff/frontend.toml startup --corner C` (LNA core
+extracted, other blocks schematic) are listed below. The third copy (rst_n on the supply) follows
+the first exactly, because the power-on reset holds settle in both.
+
+| Corner | 10 us ramp: firings, on, last release | 1 ms ramp: firings, on, last release | Tail current at 4.5 ms, each copy |
+|---|---|---|---|
+| tt | 1, 3.8 us, 9.8 us | 18, 146 us, 456 us | 7.80, 7.80, 7.80 uA |
+| slow_cold | 1, 5.6 us, 13.3 us | 2, 359 us, 699 us | 5.84, 5.85, 5.84 uA |
+| fast_hot | 1, 2.1 us, 7.7 us | 0 (on for 0.4 us from the start), 0.48 us | 10.87, 10.88, 10.87 uA |
+
+With the fast ramp the start-up fires once while the supply rises and lets go within 4 us of the
+end of the ramp at every corner. With the 1 ms ramp it acts while the supply lies between about
+0.3 and 0.7 V: at tt it hunts, 18 times in about 0.45 ms, at slow_cold it stays on for most of
+0.36 ms in two spells, and at fast_hot, where the stack fits at a lower supply, it is on only in
+the first half microsecond. At every corner every copy reaches its state after the ramp: the gates
+within 7.5 mV of VG_REF, at least 155 mV across the input quad and tails, and the tail current
+counted. Every firing ends more than 0.3 ms before the power-on hold ends (1.0 to 2.5 ms), so
+the hold, not the start-up, sets the state in which the chain is released.
+
+The hunting therefore costs only simulation time: the startup bench needs its 0.25 us step over
+the ramps (note 21). Switching the start-up off while settle is asserted would end it, and that
+change belongs to lna_ota and its layout, which stay as drawn.
