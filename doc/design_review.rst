@@ -80,7 +80,10 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Each gate of each back-to-back pair follows its own outer terminal, through a replica-biased
        NMOS follower instead of a bootstrap capacitor, so a pair conducts I_F tanh(V/2UT); two pairs
        per pseudoresistor.
-     - thd bench at every corner. The PR harmonic bench is not built yet (pending: run_pr_harmonics).
+     - thd bench at every corner; pseudoresistor harmonic record (`make harmonics`, bench
+       pr_harmonics, schematic): at 125 mV peak and 1 kHz the third harmonic of the pseudoresistor
+       current is 0.15 to 0.29 % (LNA) and 0.37 to 0.61 % (PGA) of the capacitor current over the
+       three corners, the largest at fast_hot, which puts about a third of that at the output.
    * - R10
      - The PGA gate current lowers the PGA PR's resistance at fast_hot and pushes the chain's low
        corner past 300 Hz.
@@ -162,7 +165,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        step to 0.5 us and uses gear integration against ringing at the reset edge, both with their
        reason in the deck. Switching the start-up off during settle is left to lna_ota (pending:
        startup_hunting).
-     - startup at every corner.
+     - startup at every corner, which prints how often the start-up fired and when it let go:
+       once within 4 us of the end of a 10 us ramp, up to 18 times over 0.45 ms of a 1 ms ramp
+       (tt), and every copy reaches its state (design note 41).
    * - R22
      - VG_REF drives about 64 pF during reset from a 0.2 uA tail and arrived late, so a 200 us hold
        released the gates high.
