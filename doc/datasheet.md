@@ -189,4 +189,11 @@ PGA's second and third enables crossed at the frontend level (caught by the func
 the swapped sense inputs of the LNA output common-mode loop, latches the LNA outputs, so the
 operating-point check stops the loop bench and no margin is printed; it stays a listed miss in
 signoff/pending. The records kept outside CI (crossings, mismatch at slow_cold and fast_hot,
-overload recovery and the model's records) are in doc/, each with the command that made it.
+overload recovery, pseudoresistor harmonic currents and the model's records) are in doc/, each with
+the command that made it.
+
+Three items stand open in signoff/pending: the order in which settle releases the LNA and the PGA,
+whose effect on recovery is not yet separated; the start-up run continued until the gate loop has
+settled, whose record is not yet made; and the stack start-up's hunting during supply ramps, which
+ends before the power-on hold does at every corner but would only stop if the start-up were switched
+off while settle is asserted, a change to lna_ota and its layout.
