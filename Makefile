@@ -82,6 +82,7 @@ RECOVERY_FIGURES := recovery_pr_ms recovery_settle_ms recovery_lna_first_ms \
 HARMONICS_FIGURES := vg_ref_v,vcm_v,lna_cap_pa,lna_h1_deg,lna_h1_pct,lna_h2_pct,lna_h3_pct,lna_h5_pct,lna_hd_pct,$\
                      pga_cap_pa,pga_h1_deg,pga_h1_pct,pga_h2_pct,pga_h3_pct,pga_h5_pct,pga_hd_pct
 SPACE := $(subst ,, )
+COMMA := ,
 SETTLED_FIGURES := $(subst $(SPACE),,$(foreach copy,fast slow noreset,hunt_count_$(copy),hunt_on_$(copy)_us,hunt_end_$(copy)_us,$\
                      offset_$(copy)_mv,drift_$(copy)_mv,tail_$(copy)_ua,settled_$(copy)_mv,settled_drift_$(copy)_mv_s,$\
                      settled_tail_$(copy)_ua,settled_margin_$(copy)_mv,))settle_s
@@ -126,6 +127,11 @@ recovery: $(GDS) $(PROBES)
 	  $(foreach figure,$(RECOVERY_FIGURES),--figure $(figure)) \
 	  "tt=build/runs/recovery_0db/spec/recovery_0db:tt, 0 dB" "tt=build/runs/recovery_18db/spec/recovery_18db:tt, 18 dB" \
 	  > doc/recovery.md
+	signoff sim runs/recovery.toml recovery_18db -j 1 --corner tt --out build/runs/recovery_18db_matched \
+	  > build/runs/recovery_18db_matched.log 2>&1; true
+	python3 scripts/runs_report.py values --title "Overload recovery without mismatch" --command "make recovery" \
+	  --intro runs/recovery_matched.md recovery_18db=build/runs/recovery_18db_matched.log:$(subst $(SPACE),$(COMMA),$(strip $(RECOVERY_FIGURES))) \
+	  > doc/recovery_matched.md
 
 harmonics:
 	@mkdir -p build/runs

@@ -44,16 +44,25 @@ cload_nb out_nb 0 2p
 cload_pc out_pc 0 2p
 cload_nc out_nc 0 2p
 
+* In some mismatch samples the operating point failed in every method, and the
+* transient that ngspice then tries stopped on 'timestep too small' at the
+* electrode's internal node. A transient operating point with 50 ns steps over
+* 20 us, with the current tolerance of the startup bench, reached it in each of
+* three samples at 18 dB that were tried.
+.option abstol=1e-13
+
 .control
 save vdd out_pa out_na out_pb out_nb out_pc out_nc
 save xfe_a.lna_p xfe_a.lna_n xfe_b.lna_p xfe_b.lna_n xfe_c.lna_p xfe_c.lna_n
+optran 0 0 0 50n 20u 0
 tran 10u 300m 0 50u
 let band = v(vdd)[length(v(vdd)) - 1] / 100
 let pga_gain = 1
 
 * each copy's output and LNA output against its own level before the step and at the end
 * A meas that finds no crossing keeps the value set before it, so each crossing starts at
-* zero and a copy without one prints no figure.
+* zero and a copy without one prints no figure. Every copy has its own names, so a failed
+* measure cannot print the figure of another copy.
 let out_a = v(out_pa) - v(out_na)
 let out_b = v(out_pb) - v(out_nb)
 let out_c = v(out_pc) - v(out_nc)
@@ -65,25 +74,25 @@ meas tran before_a avg out_a from=1.5m to=2m
 meas tran final_a avg out_a from=290m to=300m
 meas tran prior_a avg out_a from=280m to=290m
 meas tran lna_final_a avg lna_a from=290m to=300m
-let shift_mv = 1000 * (final_a - before_a)
-let drift_mv = 1000 * (final_a - prior_a)
-echo "offset_shift_pr_mv = $&shift_mv"
-echo "end_drift_pr_mv = $&drift_mv"
+let offset_shift_pr_mv = 1000 * (final_a - before_a)
+let end_drift_pr_mv = 1000 * (final_a - prior_a)
+echo "offset_shift_pr_mv = $&offset_shift_pr_mv"
+echo "end_drift_pr_mv = $&end_drift_pr_mv"
 let error_a = abs(out_a - final_a) - band
 let lna_error_a = abs(lna_a - lna_final_a) - band / pga_gain
 let last_a = 0
 let lna_last_a = 0
 meas tran last_a when error_a=0 cross=last
 meas tran lna_last_a when lna_error_a=0 cross=last
-let recovery_ms = 1000 * (last_a - 2m)
-let lna_recovery_ms = 1000 * (lna_last_a - 2m)
+let recovery_pr_ms = 1000 * (last_a - 2m)
+let lna_recovery_pr_ms = 1000 * (lna_last_a - 2m)
 if last_a gt 0
-  echo "recovery_pr_ms = $&recovery_ms"
+  echo "recovery_pr_ms = $&recovery_pr_ms"
 else
   echo "recovery_pr: no crossing of the band"
 end
 if lna_last_a gt 0
-  echo "lna_recovery_pr_ms = $&lna_recovery_ms"
+  echo "lna_recovery_pr_ms = $&lna_recovery_pr_ms"
 else
   echo "lna_recovery_pr: no crossing of the band"
 end
@@ -92,28 +101,28 @@ meas tran before_b avg out_b from=1.5m to=2m
 meas tran final_b avg out_b from=290m to=300m
 meas tran prior_b avg out_b from=280m to=290m
 meas tran lna_final_b avg lna_b from=290m to=300m
-let shift_mv = 1000 * (final_b - before_b)
-let drift_mv = 1000 * (final_b - prior_b)
-echo "offset_shift_settle_mv = $&shift_mv"
-echo "end_drift_settle_mv = $&drift_mv"
+let offset_shift_settle_mv = 1000 * (final_b - before_b)
+let end_drift_settle_mv = 1000 * (final_b - prior_b)
+echo "offset_shift_settle_mv = $&offset_shift_settle_mv"
+echo "end_drift_settle_mv = $&end_drift_settle_mv"
 let error_b = abs(out_b - final_b) - band
 let lna_error_b = abs(lna_b - lna_final_b) - band / pga_gain
 let last_b = 0
 let lna_last_b = 0
 meas tran last_b when error_b=0 cross=last
 meas tran lna_last_b when lna_error_b=0 cross=last
-let recovery_ms = 1000 * (last_b - 2m)
-let lna_recovery_ms = 1000 * (lna_last_b - 2m)
-if recovery_ms lt 0.11
-  let recovery_ms = 0.11
+let recovery_settle_ms = 1000 * (last_b - 2m)
+let lna_recovery_settle_ms = 1000 * (lna_last_b - 2m)
+if recovery_settle_ms lt 0.11
+  let recovery_settle_ms = 0.11
 end
 if last_b gt 0
-  echo "recovery_settle_ms = $&recovery_ms"
+  echo "recovery_settle_ms = $&recovery_settle_ms"
 else
   echo "recovery_settle: no crossing of the band"
 end
 if lna_last_b gt 0
-  echo "lna_recovery_settle_ms = $&lna_recovery_ms"
+  echo "lna_recovery_settle_ms = $&lna_recovery_settle_ms"
 else
   echo "lna_recovery_settle: no crossing of the band"
 end
@@ -122,28 +131,28 @@ meas tran before_c avg out_c from=1.5m to=2m
 meas tran final_c avg out_c from=290m to=300m
 meas tran prior_c avg out_c from=280m to=290m
 meas tran lna_final_c avg lna_c from=290m to=300m
-let shift_mv = 1000 * (final_c - before_c)
-let drift_mv = 1000 * (final_c - prior_c)
-echo "offset_shift_lna_first_mv = $&shift_mv"
-echo "end_drift_lna_first_mv = $&drift_mv"
+let offset_shift_lna_first_mv = 1000 * (final_c - before_c)
+let end_drift_lna_first_mv = 1000 * (final_c - prior_c)
+echo "offset_shift_lna_first_mv = $&offset_shift_lna_first_mv"
+echo "end_drift_lna_first_mv = $&end_drift_lna_first_mv"
 let error_c = abs(out_c - final_c) - band
 let lna_error_c = abs(lna_c - lna_final_c) - band / pga_gain
 let last_c = 0
 let lna_last_c = 0
 meas tran last_c when error_c=0 cross=last
 meas tran lna_last_c when lna_error_c=0 cross=last
-let recovery_ms = 1000 * (last_c - 2m)
-let lna_recovery_ms = 1000 * (lna_last_c - 2m)
-if recovery_ms lt 0.31
-  let recovery_ms = 0.31
+let recovery_lna_first_ms = 1000 * (last_c - 2m)
+let lna_recovery_lna_first_ms = 1000 * (lna_last_c - 2m)
+if recovery_lna_first_ms lt 0.31
+  let recovery_lna_first_ms = 0.31
 end
 if last_c gt 0
-  echo "recovery_lna_first_ms = $&recovery_ms"
+  echo "recovery_lna_first_ms = $&recovery_lna_first_ms"
 else
   echo "recovery_lna_first: no crossing of the band"
 end
 if lna_last_c gt 0
-  echo "lna_recovery_lna_first_ms = $&lna_recovery_ms"
+  echo "lna_recovery_lna_first_ms = $&lna_recovery_lna_first_ms"
 else
   echo "lna_recovery_lna_first: no crossing of the band"
 end

@@ -19,3 +19,6 @@ of that level, and lna_recovery_ms the same for the LNA output, in the band divi
 gain (1 or 8). offset_shift_mv is the final level against the level before the step, and
 end_drift_mv the change of the output between the last two 10 ms windows, which shows whether the
 final level is settled. A copy given a pulse counts at least until its PGA is released.
+
+Each copy draws its own mismatch, so within a sample the copies differ in more than their
+recovery path. The release order alone is compared in the record without mismatch.
