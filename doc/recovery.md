@@ -22,6 +22,9 @@ gain (1 or 8). offset_shift_mv is the final level against the level before the s
 end_drift_mv the change of the output between the last two 10 ms windows, which shows whether the
 final level is settled. A copy given a pulse counts at least until its PGA is released.
 
+Each copy draws its own mismatch, so within a sample the copies differ in more than their
+recovery path. The release order alone is compared in the record without mismatch.
+
 Made by `make recovery`. The LNA core is extracted and the other blocks are schematic.
 
 ## tt, 18 dB
