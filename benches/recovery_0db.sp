@@ -44,17 +44,9 @@ cload_nb out_nb 0 2p
 cload_pc out_pc 0 2p
 cload_nc out_nc 0 2p
 
-* In some mismatch samples the operating point failed in every method, and the
-* transient that ngspice then tries stopped on 'timestep too small' at the
-* electrode's internal node. A transient operating point with 50 ns steps over
-* 20 us, with the current tolerance of the startup bench, reached it in each of
-* three samples at 18 dB that were tried.
-.option abstol=1e-13
-
 .control
 save vdd out_pa out_na out_pb out_nb out_pc out_nc
 save xfe_a.lna_p xfe_a.lna_n xfe_b.lna_p xfe_b.lna_n xfe_c.lna_p xfe_c.lna_n
-optran 0 0 0 50n 20u 0
 tran 10u 300m 0 50u
 let band = v(vdd)[length(v(vdd)) - 1] / 100
 let pga_gain = 1

@@ -112,9 +112,12 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - major
      - Settle also shorts out_p to out_n at the LNA and at the PGA, so C2 and Cf are cleared while
        the gates and summing nodes are tied. The LNA and PGA are still released together.
-     - function and supply benches run through a reset at tt with matched devices only. Release
-       order is not separated yet (pending: settle_release_order); recovery with mismatch is in the
-       overload recovery record.
+     - function and supply benches run through a reset at tt with matched devices only. The
+       overload recovery record judges each copy against its final level and runs a copy with
+       the LNA released 200 us before the PGA. Without mismatch at 18 dB the chain output is back
+       within 1 % in 44.6 ms released together and 44.1 ms LNA first, so the release order is not
+       what limits it (the electrode's 35 ms double-layer tail is, design note 37); the LNA and PGA
+       stay released together.
    * - R15
      - No sign-off configuration checks DRC and LVS of the drawn LNA core.
      - major

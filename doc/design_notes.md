@@ -423,3 +423,38 @@ the hold, not the start-up, sets the state in which the chain is released.
 The hunting therefore costs only simulation time: the startup bench needs its 0.25 us step over
 the ramps (note 21). Switching the start-up off while settle is asserted would end it, and that
 change belongs to lna_ota and its layout, which stay as drawn.
+
+## 37 Recovery against the final level, and the release order
+
+The recovery benches now judge each copy against its own final level (the mean of the last 10 ms
+of the 300 ms run) instead of the level before the step, print the LNA output's recovery beside
+the PGA output's, and carry a third copy (frontend_split, bench wiring only) whose PGA is released
+200 us after its LNA. In the one mismatch sample at 18 dB that ran through (sample 2, tt, LNA core
+extracted, `make recovery`), the copies came back within 1 % of their final level in 86.9 ms on
+the pseudoresistors, 30.2 ms with a settle pulse releasing both amplifiers together, and 52.7 ms
+with the LNA released first. Their LNA outputs came within the same band divided by the PGA gain
+in 207, 124 and 134 ms, so the PGA output is back well before the LNA output, and in this sample
+releasing the LNA first did not shorten the PGA's recovery. Each copy draws its own mismatch,
+which also gave final levels 159 mV below, 48 mV above and 0.6 mV below the level before the
+step, so the release order is judged from a run without mismatch.
+
+Without mismatch (same bench, `signoff sim runs/recovery.toml recovery_18db --corner tt`, record
+doc/recovery_matched.md) the copies return to within 0.1 mV of their level before the step, and
+the PGA output is back in 66.8 ms on the pseudoresistors, 44.6 ms with both amplifiers released
+together and 44.1 ms with the LNA released first. The release order moves the recovery by 0.5 ms
+of 44, so the PGA's recovery is not set by the LNA's release step, and gain_ctrl and the settle
+wiring stay as they are. What sets it is the electrode. The 50 mV step reaches the pin through
+the double layer at about 300/347 of its size, and the rest follows as the double layer charges
+through the charge-transfer resistance with a time constant of about 100 MOhm times 347 pF, 35
+ms. Settle cannot clear a step that is still arriving. The LNA passes its high-pass share of that
+tail, and its output needs 144 ms to come within 1.5 mV of its final level (the 12 mV band divided
+by the PGA gain), while the PGA's own high pass brings the chain output within 12 mV in 44 ms.
+
+Samples 1 and 3 stopped before the run began: the operating point failed in every method, and
+the transient that ngspice then tries stopped on 'timestep too small' at the electrode's internal
+node (xel_pa.mid). A transient operating point (optran, 50 ns steps over 20 us, with the startup
+bench's 0.1 fA current tolerance) passed that point in all three samples in a 30 us trial. It
+starts the power-on reset's timer from zero, though, so the hold runs on past the load edge that
+sets the 18 dB code (edges are ignored during the hold), and the run without mismatch stopped at
+1.49 ms on 'timestep too small' at copy c's electrode node, near the end of the hold (1.54 ms at
+tt in the startup bench). It was not kept. The 0 dB bench has not been run again since the change.
