@@ -187,7 +187,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        the input quad and NMOS tail saturated at the end of the run. The run ends 2 to 3.5 ms after
        the hold, not after the 80 ms gate loop has settled.
      - startup at every corner; with the power-on reset bypassed it reports zero at tt. A run that
-       lets the gate loop settle is not built (pending: run_startup_settled).
+       lets the gate loop settle is built (startup_settled) but has not finished at any corner
+       (pending: run_startup_settled).
    * - R24
      - With rst_n rising with the supply, nothing precharged the gates: with the hold bypassed the
        gates stopped 102 to 110 mV below VG_REF at tt, and the register came up undefined.

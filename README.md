@@ -66,8 +66,10 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | model noise, register bench and flow | | | | | not built, pending |
 
 The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
-(`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md (`make recovery`),
-doc/pr_harmonics.md (`make harmonics`) and doc/startup.md (`make startup-settled`).
+(`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
+doc/recovery_matched.md (`make recovery`) and doc/pr_harmonics.md (`make harmonics`).
+`make startup-settled` runs the startup ramps on until the gate loop settles and writes
+doc/startup.md; no corner of it has finished yet (signoff/pending).
 
 ## 3 Ports
 
