@@ -79,10 +79,11 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 The register rows (section 8) and the model row (section 9) are commands that the same run makes;
 the register's rows have no process corner. Each planted fault is judged by that run on a patched
 copy: the figures given for the caught faults are those of `signoff sim` on a copy, and the run
-itself reports each caught fault as passed. The runs kept outside CI are recorded in
-doc/crossings.md (`make crossings`), doc/mismatch.md (`make mismatch`, 30 samples at slow_cold and
-fast_hot), doc/recovery.md (`make recovery`), doc/pr_harmonics.md (`make harmonics`) and
-doc/startup.md (`make startup-settled`).
+itself reports each caught fault as passed. The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
+(`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
+doc/recovery_matched.md (`make recovery`) and doc/pr_harmonics.md (`make harmonics`).
+`make startup-settled` runs the startup ramps on until the gate loop settles and writes
+doc/startup.md; no corner of it has finished yet (signoff/pending).
 
 ## 3 Ports
 
