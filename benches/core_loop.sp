@@ -51,7 +51,7 @@ vloc   tail_ctl    ctl_a  0
 vcmi_p sense_p     gate_p 0
 vcmi_n sense_n     gate_n 0
 
-xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_ctl lna_ota
+xota   vdd 0 amp_p amp_n lna_p lna_n cmo vbn vbp s1p s1n tail_ctl settle_i lna_ota
 xcm1   vdd 0 s1p s1n vg_ref ctl_a vbp lna_cmfb_stage1
 xcmfb  vdd 0 sense_out_p sense_out_n vg_ref cmo vbp lna_cmfb_out
 xservo vdd 0 sense_p sense_n gate_p gate_n vg_ref vbp settle_i lna_gate_servo

@@ -64,11 +64,8 @@ save xfe_n.rst_i xfe_n.xlna.gate_p xfe_n.xlna.gate_n xfe_n.vg_ref vdd_n
 save xfe_n.xlna.s1p xfe_n.xlna.s1n xfe_n.xlna.xota.ns xfe_n.xlna.xota.ps
 save xfe_f.xlna.xota.rescue xfe_s.xlna.xota.rescue xfe_n.xlna.xota.rescue
 
-* The LNA stack start-up hunts against the settle ties while the supply is too
-* low for the stack (about 0.3 to 0.7 V), with edges a few microseconds apart.
-* Longer steps land across its edges and the run stops on 'timestep too small'
-* at the electrode (1 us still stopped at tt), so the step is held to 0.25 us,
-* which the slow_cold run with the extracted core also needs at the end of the hold.
+* The step is held to 0.25 us, which the slow_cold run with the extracted core
+* needs at the end of the hold.
 tran 2u 4.5m 0 0.25u uic
 .endc
 .include build/probes/startup_tail.inc

@@ -6,7 +6,7 @@
 * the loop bench open that local loop. With the first-stage outputs at the
 * gate level, the NMOS inputs keep a Vds equal to their Vgs and the PMOS inputs
 * a Vsd equal to their Vsg, at every supply and corner.
-.subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_ctl
+.subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_ctl settle
 
 * PMOS tail
 * Five sevenths come from vbp and match the NMOS tail's 70 units to within the
@@ -39,6 +39,7 @@ xsdb alarm  s1n    ps  ps  sg13_lv_pmos w=4u l=1u ng=1
 xsdl alarm  vbn    vss vss sg13_lv_nmos w=0.3u l=10u ng=1   ; about 6 nA
 xsin rescue alarm  vss vss sg13_lv_nmos w=1u l=1u ng=1
 xsip rescue vbp    vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1   ; about 6 nA
+xsoff rescue settle vss vss sg13_lv_nmos w=1u l=1u ng=1  ; same as xsin, sinks the 6 nA with settle well below its logic level
 xsup vdd    rescue inp vss sg13_lv_nmos w=0.15u l=4u ng=1   ; followers, off with their gate at 0 V below the LNA gates
 xsun vdd    rescue inn vss sg13_lv_nmos w=0.15u l=4u ng=1
 

@@ -163,20 +163,19 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The startup run stopped on 'timestep too small' at the electrode's internal node during the
        1 ms ramp at slow_cold, and at tt in a power-up with rst_n rising with the supply.
      - major
-     - The stack start-up in lna_ota hunts against the settle ties while the supply is between
-       about 0.3 and 0.7 V, and the solver stepped across its edges. The startup bench holds the
-       step to 0.5 us and uses gear integration against ringing at the reset edge, both with their
-       reason in the deck. Switching the start-up off during settle is left to lna_ota (pending:
-       startup_hunting).
-     - startup at every corner, which prints how often the start-up fired and when it let go:
-       once within 4 us of the end of a 10 us ramp, up to 18 times over 0.45 ms of a 1 ms ramp
-       (tt), and every copy reaches its state (design note 41).
+     - The stack start-up in lna_ota hunted against the settle ties while the supply was between
+       about 0.3 and 0.7 V, and the solver stepped across its edges. Settle now holds the
+       start-up off (xsoff in lna_ota, drawn), so it acts only after the power-on hold. The
+       startup bench keeps its 0.25 us step and gear integration against ringing at the reset
+       edge, both with their reason in the deck.
+     - startup at every corner, which prints how often the start-up fired and when it let go: no
+       firing at any corner, and every copy reaches its state (design note 41).
    * - R22
      - VG_REF drives about 64 pF during reset from a 0.2 uA tail and arrived late, so a 200 us hold
        released the gates high.
      - major
-     - Twenty more tail units (2 uA) while settle is asserted: VG_REF within 5 mV 9 to 14 us after
-       a 10 us ramp. The hold is now the power-on reset (R24), which ends 0.33 to 1.5 ms after a
+     - Twenty more tail units (2 uA) while settle is asserted: VG_REF within 5 mV 15 to 29 us
+       after a 10 us ramp. The hold is now the power-on reset (R24), which ends 0.33 to 1.5 ms after a
        1 ms ramp.
      - startup prints vg_ref_settle_us and the hold end of each copy at every corner.
    * - R23

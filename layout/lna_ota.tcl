@@ -308,6 +308,7 @@ place sup $cell_follow -47 $y_row_e
 place sun $cell_follow  47 $y_row_e
 place sdl $cell_sdl     58 $y_row_e
 place sin $cell_sin     67 $y_row_e
+place soff $cell_sin   -58 $y_row_e
 
 # nulling resistors, R1 end up
 place rz1 $cell_rz -$rz_dx $y_quad_n
@@ -384,6 +385,7 @@ set y_vdd_low   -19.6
 set y_vbn       -21.5
 set y_alarm     -22.5
 set y_rescue    -23.5
+set y_settle    -24.5
 set y_plate     -25.8
 
 # ------------------------------------------------------------------------------
@@ -598,13 +600,13 @@ foreach {name k} {sdb 0 sda 1} {
 }
 widen sdl 0
 widen sdl 1
-foreach {name k y} [list sdl 0 $y_alarm sin 0 $y_rescue sip 1 $y_rescue] {
+foreach {name k y} [list sdl 0 $y_alarm sin 0 $y_rescue soff 0 $y_rescue sip 1 $y_rescue] {
     set x [colx $name $k]
     if {$name ne "sip"} { stack 2 4 $x [devy $name] }
     vwire m4 $x [devy $name] $y
     via 3 $x $y
 }
-foreach name {sdl sin} {
+foreach name {sdl sin soff} {
     set x [colx $name 1]
     stack 2 4 $x [devy $name]
     vwire m4 $x [devy $name] $row_e_ring_y
@@ -612,9 +614,11 @@ foreach name {sdl sin} {
 }
 gate_stub sdl bottom 0 $y_vbn
 gate_stub sin bottom 0 $y_alarm
+gate_stub soff bottom 0 $y_settle
+hwire m3 $y_settle [devx soff -1.0] [devx soff 1.0]
 hwire m3 $y_vbn -11.9 [devx sdl]
 hwire m3 $y_alarm -$x_alarm [devx sin]
-hwire m3 $y_rescue [devx sup] [colx sin 0]
+hwire m3 $y_rescue [colx soff 0] [colx sin 0]
 
 # ------------------------------------------------------------------------------
 # Substrate ring links
@@ -676,6 +680,7 @@ tag vbp      m3 0 $y_vbp
 tag s1p      m3 [expr {$x_s1p_left + 1.0}] $y_s1p
 tag s1n      m3 [expr {$x_s1n_left - 1.0}] $y_s1n
 tag tail_ctl m3 $x_tail_ctl $y_tail_ctl
+tag settle   m3 [devx soff] $y_settle
 tag ps       m4 0 [devy p1a 4.0] 0
 tag ns       m4 0 [devy nt 2.5] 0
 tag t2       m3 0 $y_t2 0

@@ -132,7 +132,7 @@ pseudoresistors, the settle switches and the estimated wire loads.
 | cell | content |
 |---|---|
 | bias | constant-gm core on rppd with start-up, four-unit mirror lines vbn and vbp (100 nA a unit), VG_REF as the centre of two stack replicas with a follower boosted during settle, VCM, PR replica biases |
-| lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail of 50 fixed and 20 controlled units for the first-stage common-mode loop, stack start-up, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
+| lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail of 50 fixed and 20 controlled units for the first-stage common-mode loop, stack start-up held off during settle, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
 | lna_cmfb_out | output common-mode loop, difference-difference PMOS pairs |
 | lna_gate_servo | integrating input-gate common-mode loop: current sinks on a lifted source node, set by a 10 pF hold node and the sense pair, and idle current sources |
 | pseudores | two back-to-back PMOS pairs, each gate driven by a replica-biased NMOS follower from its own outer terminal |
@@ -159,7 +159,8 @@ The cell is laid out about one vertical axis, with the outp half on the left. Fr
   drivers in their own wells on t2 on either side;
 - the NMOS input quad, with the five-finger loads xnl1 and xnl2 and the nulling resistors xrz1 and
   xrz2 on either side;
-- the NMOS tail xnt with the start-up devices, and below them the four Miller capacitors, xcc1 and
+- the NMOS tail xnt with the start-up devices (xsup and xsoff on the left, xsun, xsdl and xsin on
+  the right), and below them the four Miller capacitors, xcc1 and
   xcc3 on the left and xcc2 and xcc4 on the right.
 
 Each input quad holds xn1 and xn2 (or xp1 and xp2) as two halves of four fingers each in a
@@ -174,7 +175,7 @@ The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF P
 | figure | value |
 |---|---|
 | area (lvs check) | 32,676 um2 |
-| extracted wiring capacitance (pex check) | 713 fF |
+| extracted wiring capacitance (pex check) | 716 fF |
 | DRC errors, kit's KLayout deck | 0 |
 | LVS | match |
 | phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 93.1 / 93.6 / 92.4 deg |

@@ -464,9 +464,16 @@ within 7.5 mV of VG_REF, at least 155 mV across the input quad and tails, and th
 counted. Every firing ends more than 0.3 ms before the power-on hold ends (1.0 to 2.5 ms), so
 the hold, not the start-up, sets the state in which the chain is released.
 
-The hunting therefore costs only simulation time: the startup bench needs its 0.25 us step over
-the ramps (note 21). Switching the start-up off while settle is asserted would end it, and that
-change belongs to lna_ota and its layout, which stay as drawn.
+The hunting cost only simulation time, but the start-up was pulling on the settle ties, which
+already hold the gates at VG_REF while the settle tail units carry the stack. lna_ota now has a
+settle port, and xsoff (1u/1u, beside xsin in the drawn core) holds the rescue node low while
+settle is asserted, so the start-up acts only after the power-on hold. After the change
+(`signoff sim signoff/frontend.toml startup --corner C`, LNA core extracted, DRC clean and LVS
+match) no copy fires at any corner. The rescue node is above half the supply only in the first
+0.05 us of the fast ramps and the first 0.4 to 5.1 us of the 1 ms ramp, while the supply is still
+below the register's logic level. The tail currents are unchanged (7.80, 5.84 and 10.87 uA at tt,
+slow_cold and fast_hot), and VG_REF now comes within 5 mV of its hold level 21, 29 and 15 us after
+the 10 us ramp instead of 18, 23 and 14 us, since the start-up no longer charges it through the ties.
 
 ## 42 Recovery against the final level, and the release order
 
