@@ -52,8 +52,10 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Every gate and source current is budgeted as 2q times the sum of magnitudes; C1 = 45 pF,
        C2 = 428 fF (trimmed for the finite loop gain), input devices of 140 um2 (70 um by 2 um).
        C1 was 30 pF until the gate-current shot noise missed the row at fast_hot (design note 29).
-     - noise bench prints each device group's share at every corner. The model_noise row is not
-       built yet (pending: model).
+     - noise bench prints each device group's share at every corner. The model bench holds the
+       model, which carries every one of these terms, within 0.40 to 0.66 dB of the transistors'
+       noise (model_noise row). Its deck runs the same state check as the benches: with the
+       expected code set to 2 it stopped at op_state and the bench exited 1 (tt).
    * - R6
      - A sink-only gate loop sized as an ordinary long device pulls the gates to ground at
        fast_hot and cannot raise them at power-up.
@@ -94,7 +96,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The noise at the PGA summing node (PR thermal and shot noise, gate current) was left out.
      - major
      - Cf = 500 fF; the budget carries every term at the summing node.
-     - noise bench splits the PGA share into OTA, PR and gate current. The model is not built yet.
+     - noise bench splits the PGA share into OTA, PR and gate current; the model carries the same
+       terms at the summing node (model_noise row).
    * - R12
      - The largest LNA offset is at fast_hot, which had no mismatch run.
      - minor
