@@ -8,8 +8,8 @@
 .param op_0003={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0004={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0005={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0006={vdd < 1.14 ? 0.3929 : vdd < 1.26 ? 0.4425 : 0.4951}
-.param op_0007={vdd < 1.14 ? 0.3928 : vdd < 1.26 ? 0.4424 : 0.4951}
+.param op_0006={vdd < 1.14 ? 0.3928 : vdd < 1.26 ? 0.4424 : 0.4951}
+.param op_0007={vdd < 1.14 ? 0.3929 : vdd < 1.26 ? 0.4424 : 0.4951}
 .param op_0008={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .param op_0009={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0010={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
@@ -128,20 +128,20 @@
 .param op_0123={vdd < 1.14 ? 0.7328 : vdd < 1.26 ? 0.7362 : 0.7220}
 .param op_0124={vdd < 1.14 ? 0.7358 : vdd < 1.26 ? 0.7288 : 0.7082}
 .param op_0125={vdd < 1.14 ? 0.3074 : vdd < 1.26 ? 0.2774 : 0.2480}
-.param op_0126={vdd < 1.14 ? 0.8034 : vdd < 1.26 ? 0.8128 : 0.8130}
+.param op_0126={vdd < 1.14 ? 0.8035 : vdd < 1.26 ? 0.8128 : 0.8130}
 .param op_0127={vdd < 1.14 ? 0.8034 : vdd < 1.26 ? 0.8128 : 0.8130}
 .param op_0128={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2433 : 0.4009}
 .param op_0129={vdd < 1.14 ? 0.1010 : vdd < 1.26 ? 0.2403 : 0.4026}
 .param op_0130={vdd < 1.14 ? 0.1017 : vdd < 1.26 ? 0.2414 : 0.4020}
-.param op_0131={vdd < 1.14 ? 0.3946 : vdd < 1.26 ? 0.4447 : 0.4939}
-.param op_0132={vdd < 1.14 ? 0.3932 : vdd < 1.26 ? 0.4430 : 0.4948}
-.param op_0133={vdd < 1.14 ? 0.3936 : vdd < 1.26 ? 0.4437 : 0.4945}
+.param op_0131={vdd < 1.14 ? 0.3946 : vdd < 1.26 ? 0.4448 : 0.4939}
+.param op_0132={vdd < 1.14 ? 0.3933 : vdd < 1.26 ? 0.4430 : 0.4948}
+.param op_0133={vdd < 1.14 ? 0.3937 : vdd < 1.26 ? 0.4437 : 0.4945}
 .param op_0134={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2433 : 0.4009}
-.param op_0135={vdd < 1.14 ? 0.1010 : vdd < 1.26 ? 0.2403 : 0.4026}
-.param op_0136={vdd < 1.14 ? 0.1017 : vdd < 1.26 ? 0.2415 : 0.4020}
-.param op_0137={vdd < 1.14 ? 0.3946 : vdd < 1.26 ? 0.4448 : 0.4939}
-.param op_0138={vdd < 1.14 ? 0.3933 : vdd < 1.26 ? 0.4431 : 0.4948}
-.param op_0139={vdd < 1.14 ? 0.3937 : vdd < 1.26 ? 0.4437 : 0.4945}
+.param op_0135={vdd < 1.14 ? 0.1009 : vdd < 1.26 ? 0.2403 : 0.4026}
+.param op_0136={vdd < 1.14 ? 0.1016 : vdd < 1.26 ? 0.2414 : 0.4020}
+.param op_0137={vdd < 1.14 ? 0.3945 : vdd < 1.26 ? 0.4448 : 0.4939}
+.param op_0138={vdd < 1.14 ? 0.3932 : vdd < 1.26 ? 0.4430 : 0.4948}
+.param op_0139={vdd < 1.14 ? 0.3936 : vdd < 1.26 ? 0.4437 : 0.4945}
 .param op_0140={vdd < 1.14 ? 0.8041 : vdd < 1.26 ? 0.8022 : 0.7867}
 .param op_0141={vdd < 1.14 ? 0.1581 : vdd < 1.26 ? 0.2500 : 0.3466}
 .param op_0142={vdd < 1.14 ? 0.8048 : vdd < 1.26 ? 0.8033 : 0.7885}
@@ -182,17 +182,17 @@
 .param op_0177={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
 .param op_0178={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
 .param op_0179={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
-.param op_0180={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
+.param op_0180={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3549 : 0.5158}
 .param op_0181={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
-.param op_0182={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
+.param op_0182={vdd < 1.14 ? 0.5377 : vdd < 1.26 ? 0.5906 : 0.6707}
 .param op_0183={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6486}
 .param op_0184={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
 .param op_0185={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
 .param op_0186={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
 .param op_0187={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
-.param op_0188={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
+.param op_0188={vdd < 1.14 ? 0.5377 : vdd < 1.26 ? 0.5906 : 0.6707}
 .param op_0189={vdd < 1.14 ? 0.5385 : vdd < 1.26 ? 0.5892 : 0.6486}
-.param op_0190={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
+.param op_0190={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5897 : 0.6615}
 .param op_0191={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
 .param op_0192={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
 .param op_0193={vdd < 1.14 ? 0.3734 : vdd < 1.26 ? 0.4860 : 0.6439}

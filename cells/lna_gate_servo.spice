@@ -31,13 +31,16 @@ xnr  rest       rest      lift     vss sg13_lv_nmos w=40u l=1u ng=1      ; rest 
 xnl  lift       lift      vss      vss sg13_lv_nmos w=2u l=8u ng=1       ; 0.18 to 0.28 V, lets the sinks' Vgs go negative
 
 * integrator
-* xrh runs in weak inversion with the diode voltage of xdk as its Vsg, 75 GOhm
-* at slow_cold to 2 GOhm at fast_hot, and with the 10 pF it keeps the
-* integrator zero below the loop's unity gain at every corner. The bottom
-* plate of xch is on hold and the kit model's series resistor on vss: with
-* the 55 mOhm on hold, Newton took thousands of iterations at slow_cold.
+* xrh runs in weak inversion with the diode voltage of xdk as its Vsg, so its
+* resistance falls steeply with slow NMOS and fast PMOS, where the integrator
+* zero rises toward the loop's unity gain. 30 pF keeps 63 degrees of margin
+* at sf, 1.2 V, 27 C (10 pF gave 48). The bottom plates of xcha to xchc are
+* on hold and the kit model's series resistor on vss: with the 55 mOhm on
+* hold, Newton took thousands of iterations at slow_cold.
 xrh  hold       shift     sink_gate sink_gate sg13_lv_pmos w=0.15u l=20u ng=1 ; n-well on sink_gate, so hold's junction has no bias at DC
-xch  vss        hold      cap_cmim w=81u l=81u                           ; 10 pF
+xcha vss        hold      cap_cmim w=81u l=81u                           ; three 10 pF plates, margin at the sf crossing
+xchb vss        hold      cap_cmim w=81u l=81u
+xchc vss        hold      cap_cmim w=81u l=81u
 xsw  hold       settle    rest     vss sg13_lv_nmos w=0.3u l=60u ng=1    ; settle loads hold with the rest level; long, so it leaks little when off
 
 * gate current sinks

@@ -214,10 +214,10 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The NMOS servo sinks carry about 200 pA at zero Vgs at fast_hot, against a net gate current
        of about 78 pA, so the gate servo saturates.
      - major
-     - The servo integrates: the sinks' gate is a 10 pF hold node plus the sense pair's imbalance,
+     - The servo integrates: the sinks' gate is a 30 pF hold node plus the sense pair's imbalance,
        so at DC the pair balances whatever the sinks carry, and the sinks return to a lifted node
        (0.16 to 0.28 V) so that their Vgs can go negative. The gates sit -0.7, +0.6 and -11.5 mV
-       from VG_REF (tt, slow_cold, fast_hot), with the loop's unity gain at 0.31 to 5.5 Hz. With
+       from VG_REF (tt, slow_cold, fast_hot), with the loop's unity gain at 0.20 to 3.9 Hz. With
        the sinks now carrying exactly the net gate current, its shot noise missed the noise row at
        fast_hot (5.61 uVrms), and C1 went to 45 pF (design notes 28 and 29).
      - lna_loops, ac, band, noise and pga_loops at every corner (`signoff sim`, core extracted):
@@ -229,7 +229,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - runs/crossings.toml adds seven crossings to the locked corners; `make crossings` runs them
        and writes the record.
      - Crossings record: every bench gives its figures at all ten corners, with the gates within
-       18 mV of VG_REF and a startup tail current of at least 5.84 uA (design note 35).
+       18 mV of VG_REF and a startup tail current of at least 5.84 uA (design note 35). The
+       input-gate loop had 48.4 degrees of margin at sf, 1.2 V, 27 C; the servo's hold capacitor
+       went to 30 pF, which gives 62.8 degrees there (design note 43).
    * - Mismatch at the corners
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor

@@ -134,7 +134,7 @@ pseudoresistors, the settle switches and the estimated wire loads.
 | bias | constant-gm core on rppd with start-up, four-unit mirror lines vbn and vbp (100 nA a unit), VG_REF as the centre of two stack replicas with a follower boosted during settle, VCM, PR replica biases |
 | lna_ota | TCR input quad (70 um by 2 um devices), PMOS tail of 50 fixed and 20 controlled units for the first-stage common-mode loop, stack start-up held off during settle, PMOS source-coupled second stage, Miller capacitors with nulling resistors |
 | lna_cmfb_out | output common-mode loop, difference-difference PMOS pairs |
-| lna_gate_servo | integrating input-gate common-mode loop: current sinks on a lifted source node, set by a 10 pF hold node and the sense pair, and idle current sources |
+| lna_gate_servo | integrating input-gate common-mode loop: current sinks on a lifted source node, set by a 30 pF hold node and the sense pair, and idle current sources |
 | pseudores | two back-to-back PMOS pairs, each gate driven by a replica-biased NMOS follower from its own outer terminal |
 | pga_ota, pga_cmfb | two-stage Miller PGA amplifier with an NMOS input pair, and its output common-mode loop |
 | pga_switch, settle_switch | transmission gates |

@@ -509,3 +509,18 @@ starts the power-on reset's timer from zero, though, so the hold runs on past th
 sets the 18 dB code (edges are ignored during the hold), and the run without mismatch stopped at
 1.49 ms on 'timestep too small' at copy c's electrode node, near the end of the hold (1.54 ms at
 tt in the startup bench). It was not kept. The 0 dB bench has not been run again since the change.
+
+## 43 Input-gate loop margin at the sf crossing
+
+The crossings record gave the input-gate common-mode loop 48.4 degrees of phase margin at sf, 1.2 V,
+27 C, below the 55 degrees of pm_lna_cm_in, while every locked corner had 76 degrees or more. The
+loop is the servo's proportional path plus its integrator, whose zero is set by the hold capacitor
+and xrh, a weak-inversion PMOS whose Vsg is the NMOS diode voltage of xdk. Slow NMOS raise that Vsg
+and fast PMOS conduct more at it, so at sf the resistance is lowest and the zero rises to the
+loop's unity gain (4.1 Hz there), where its phase lag is not yet undone. The hold capacitor went
+from 10 pF to three 10 pF plates, which lowers the zero threefold without moving the DC balance:
+the margin at sf is now 62.8 degrees (unity gain 2.5 Hz; 20 pF gave 56.4), and at the locked
+corners 98.6 (tt), 125.1 (slow_cold) and 91.6 (fast_hot) degrees with the unity gain at 0.97, 0.20
+and 3.9 Hz (`signoff sim`, lna_loops, LNA core extracted). The loop gain at 1 kHz, which sets the
+conversion of common mode through the sources' mismatch, is unchanged (0.0004 to 0.0039). A
+resistance that tracked a replica current would remove the spread itself; it was not tried.
