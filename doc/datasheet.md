@@ -173,7 +173,7 @@ below.
 | replica-biased pseudoresistors whose gates follow their own outer terminals through NMOS followers, LNA PR 10 GOhm | a leakage-set pseudoresistor spans several hundred times over the corners, and a gate held at a fixed level makes it exponential and fails THD |
 | a first-stage common-mode loop on 20 of the 70 units of the PMOS tail | the first-stage outputs otherwise sit at vdd minus a Vsg and leave the NMOS inputs in triode at 1.08 V; the controlled part covers 28 % of tail mismatch |
 | VG_REF from two replicas of the TCR stack, boosted during settle | the stack centre moves by about 120 mV over the corners, and the gates must be precharged within the reset hold |
-| a stack start-up in lna_ota | the stack has a second operating point with the gates near 0.1 V, where the NMOS pair starves and the PMOS inputs leave saturation (design note 6) |
+| a stack start-up in lna_ota, held off while settle is asserted | the stack has a second operating point with the gates near 0.1 V, where the NMOS pair starves and the PMOS inputs leave saturation (design note 6); during settle the ties hold the gates, and a start-up left on hunted against them while the supply ramped (design note 41) |
 | PMOS source-coupled second stage with Miller capacitors and nulling resistors | grounded NMOS drivers ran at 3 uS from the first-stage level and did not split the poles; the source-coupled drivers run at 15 uS (design note 4) |
 | PGA with a constant feedback factor (500 fF units) and its own pseudoresistor near 4 GOhm | one compensation for every gain; the PR carries the PGA's own gate current |
 | settle switches, a power-on reset and a two-flop gain register | recovery from electrode overload, defined gates at power-up, and gain pins captured on an edge |
