@@ -94,7 +94,7 @@ SPACE := $(subst ,, )
 COMMA := ,
 SETTLED_FIGURES := $(subst $(SPACE),,$(foreach copy,fast slow noreset,hunt_count_$(copy),hunt_on_$(copy)_us,hunt_end_$(copy)_us,$\
                      offset_$(copy)_mv,drift_$(copy)_mv,tail_$(copy)_ua,settled_$(copy)_mv,settled_drift_$(copy)_mv_s,$\
-                     settled_tail_$(copy)_ua,settled_margin_$(copy)_mv,))settle_s
+                     settled_tail_$(copy)_ua,settled_margin_$(copy)_mv,excursion_$(copy)_mv,least_margin_$(copy)_mv,))settle_s
 FIGURES_ac        := gain_db
 FIGURES_band      := f_low_hz,f_high_hz
 FIGURES_noise     := vn_in_uvrms,vn_pins_uvrms
@@ -168,7 +168,7 @@ harmonics:
 	  --intro runs/pr_harmonics.md --views "The bias cell and the pseudoresistors are schematic." \
 	  pr_harmonics=build/runs/pr_harmonics.log:$(HARMONICS_FIGURES) > doc/pr_harmonics.md
 
-# Two corners at a time; slow_cold settles for 1.5 s and takes the longest.
+# Two corners at a time; slow_cold settles for 6 s and takes the longest, about 20 minutes.
 startup-settled: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	signoff sim runs/startup.toml startup_settled -j 2 > build/runs/startup_settled.log 2>&1; true

@@ -3,238 +3,58 @@
 .include cells/pga.spice
 .include cells/frontend.spice
 .include benches/fixture.spice
+.include benches/startup_copies.inc
 
-* Three copies of the front end share the run. The first two ramp their supply
-* with rst_n low and release it 10 us after the ramp. The third takes rst_n
-* from its own supply, so only the power-on reset holds it.
+* Options of the startup bench, with their reasons given there: gear
+* integration against ringing at the reset edge, 1e15 Ohm from every node to
+* ground, and a truncation-error factor of 1 to pass the end of the hold.
+.option method=gear rshunt=1e15 trtol=1
 
-* ------------------------------------------------------------------------------
-* 10 us ramp, reset pulse
-* ------------------------------------------------------------------------------
-vdd_f   vdd_f   0 pwl(0 0 10u {vdd})
-vrst_f  rst_f   0 pwl(0 0 20u 0 20.002u {vdd})
-vsrc_pf src_pf  0 dc 50m
-xel_pf  src_pf  in_pf electrode
-xel_nf  0        in_nf electrode
-xfe_f   vdd_f   0 in_pf in_nf out_pf out_nf 0 0 0 rst_f 0 frontend
-cload_pf out_pf 0 2p
-cload_nf out_nf 0 2p
-
-* ------------------------------------------------------------------------------
-* 1 ms ramp, reset pulse
-* ------------------------------------------------------------------------------
-vdd_s   vdd_s   0 pwl(0 0 1m {vdd})
-vrst_s  rst_s   0 pwl(0 0 1.01m 0 1.010002m {vdd})
-vsrc_ps src_ps  0 dc 50m
-xel_ps  src_ps  in_ps electrode
-xel_ns  0        in_ns electrode
-xfe_s   vdd_s   0 in_ps in_ns out_ps out_ns 0 0 0 rst_s 0 frontend
-cload_ps out_ps 0 2p
-cload_ns out_ns 0 2p
-
-* ------------------------------------------------------------------------------
-* 10 us ramp, rst_n on the supply and settle low
-* ------------------------------------------------------------------------------
-vdd_n   vdd_n   0 pwl(0 0 10u {vdd})
-vsrc_pn src_pn  0 dc 50m
-xel_pn  src_pn  in_pn electrode
-xel_nn  0        in_nn electrode
-xfe_n   vdd_n   0 in_pn in_nn out_pn out_nn 0 0 0 vdd_n 0 frontend
-cload_pn out_pn 0 2p
-cload_nn out_nn 0 2p
-
-* ------------------------------------------------------------------------------
-* Step grid
-* ------------------------------------------------------------------------------
-* ngspice keeps one step limit for a whole run, and 0.25 us over a settling of
-* up to 1.5 s would take days. A breakpoint every 0.4 us up to 4.5 ms makes the
-* solver restart at a tenth of the interval after each one, so the step stays
-* at or below 0.22 us over the ramps and the end of the hold and is free later.
-* The gate loop settles with its unity gain at 0.31 Hz (slow_cold), 1.3 Hz (tt)
-* and 5.5 Hz (fast_hot), so the run lasts 1.5, 0.5 and 0.15 s, three to five
-* of its time constants, picked by the supply as the operating-point guesses are.
-vgrid grid 0 pulse(0 1 0 0.4u 0.4u 0.4u 1.2u 3750)
-rgrid grid 0 1meg
-
-* Gear integration, because trapezoidal rang on the register's outputs after
-* the reset edge and the slow_cold run stopped there on settle_i_b. With the
-* extracted core the tt run also stopped on 'timestep too small' at the
-* electrode's internal node when the power-on hold ended; 1e15 Ohm from every
-* node to ground (1 fA at 1 V, against gate currents of tens of pA) lets it on.
-* The same stop came back at slow_cold with the four-unit bias lines. The
-* default current tolerance of 1 pA is that of the gate currents themselves,
-* and with 0.1 fA the step passes the end of the hold.
-.option method=gear rshunt=1e15 abstol=1e-13
-
+* Charging the gates to VG_REF lifts each pin by about 50 mV through C1, and
+* the pins fall back through the electrode's 100 MOhm with a time constant of
+* about 35 ms. After the hold the gates follow them down until the gate loop,
+* with its unity gain at 0.31 Hz (slow_cold), 1.3 Hz (tt) and 5.5 Hz
+* (fast_hot), takes them back. The run lasts 6, 2 and 0.5 s, picked by the
+* supply as the operating-point guesses are.
 .include build/probes/startup_save.inc
-.csparam settle_stop = {vdd < 1.14 ? 1.5 : vdd < 1.26 ? 0.5 : 0.15}
+.csparam settle_stop = {vdd < 1.14 ? 6 : vdd < 1.26 ? 2 : 0.5}
 .control
-save xfe_f.rst_i xfe_f.xlna.gate_p xfe_f.xlna.gate_n xfe_f.vg_ref vdd_f
-save xfe_f.xlna.s1p xfe_f.xlna.s1n xfe_f.xlna.xota.ns xfe_f.xlna.xota.ps
-save xfe_s.rst_i xfe_s.xlna.gate_p xfe_s.xlna.gate_n xfe_s.vg_ref vdd_s
-save xfe_s.xlna.s1p xfe_s.xlna.s1n xfe_s.xlna.xota.ns xfe_s.xlna.xota.ps
-save xfe_n.rst_i xfe_n.xlna.gate_p xfe_n.xlna.gate_n xfe_n.vg_ref vdd_n
-save xfe_n.xlna.s1p xfe_n.xlna.s1n xfe_n.xlna.xota.ns xfe_n.xlna.xota.ps
-save xfe_f.xlna.xota.rescue xfe_s.xlna.xota.rescue xfe_n.xlna.xota.rescue
 
-* The LNA stack start-up hunts against the settle ties while the supply is too
-* low for the stack (about 0.3 to 0.7 V), with edges a few microseconds apart.
-* Longer steps land across its edges and the run stops on 'timestep too small'
-* at the electrode (1 us still stopped at tt), so the step is held to 0.25 us,
-* which the slow_cold run with the extracted core also needs at the end of the hold.
-* Here the breakpoints of vgrid hold it instead, to at most 0.22 us up to 4.5 ms,
-* and the settling that follows runs at up to 50 us.
-tran 10u $&settle_stop 0 50u uic
+* ramps and power-on hold
+* With no step limit given, tran holds the step to its print step of 0.25 us,
+* as the startup bench does up to 4.5 ms. The run pauses there, and
+* nostepsizelimit lifts the limit to a fiftieth of the run for the settling.
+* A part that ends early, on 'timestep too small' for one, stops the run
+* with no figure, so that resume never carries on from it.
+stop when time = 4.5m
+tran 0.25u $&settle_stop 0 uic
+let part_end = time[length(time) - 1]
+if part_end lt 4.4999m
+  echo "error: the ramps stopped at $&part_end s"
+  quit 1
+end
+
+* settling
+delete all
+set nostepsizelimit
+resume
+let part_end = time[length(time) - 1]
+if part_end lt (0.99999 * settle_stop)
+  echo "error: the settling stopped at $&part_end s"
+  quit 1
+end
 .endc
 .include build/probes/startup_tail.inc
+.include benches/startup_checks.inc
 .control
-
-* VG_REF after the fast ramp, against its level during the hold
-meas tran vg_ref_hold find v(xfe_f.vg_ref) at=0.5m
-let vg_ref_error = abs(v(xfe_f.vg_ref) - vg_ref_hold)
-meas tran vg_ref_in when vg_ref_error=5m fall=last from=10u to=0.5m
-let vg_ref_settle_us = 1e6 * (vg_ref_in - 10u)
-echo "vg_ref_settle_us = $&vg_ref_settle_us"
-
-* end of the power-on hold, from the start of each ramp
-meas tran por_f when v(xfe_f.rst_i)=0.5 rise=1
-meas tran por_s when v(xfe_s.rst_i)=0.5 rise=1
-meas tran por_n when v(xfe_n.rst_i)=0.5 rise=1
-let por_fast_us = 1e6 * por_f
-let por_slow_us = 1e6 * por_s
-let por_noreset_us = 1e6 * por_n
-echo "por_fast_us = $&por_fast_us"
-echo "por_slow_us = $&por_slow_us"
-echo "por_noreset_us = $&por_noreset_us"
-
-* hunting of the stack start-up
-* The start-up pulls the gates up while its rescue node is above half the
-* copy's supply. Each copy prints how often it fired, how long it was on in
-* all, and when it let go for the last time, from the start of its ramp.
-let points = length(time)
-let dt = time[1,points-1] - time[0,points-2]
-
-let fire_f = v(xfe_f.xlna.xota.rescue) gt (v(vdd_f) / 2)
-let hunt_count_fast = mean(fire_f[1,points-1] * (1 - fire_f[0,points-2])) * (points - 1)
-let hunt_on_fast_us = 1e6 * mean(fire_f[1,points-1] * dt) * (points - 1)
-let hunt_end_fast_us = 1e6 * vecmax(fire_f[0,points-2] * (1 - fire_f[1,points-1]) * time[1,points-1])
-echo "hunt_count_fast = $&hunt_count_fast"
-echo "hunt_on_fast_us = $&hunt_on_fast_us"
-echo "hunt_end_fast_us = $&hunt_end_fast_us"
-
-let fire_s = v(xfe_s.xlna.xota.rescue) gt (v(vdd_s) / 2)
-let hunt_count_slow = mean(fire_s[1,points-1] * (1 - fire_s[0,points-2])) * (points - 1)
-let hunt_on_slow_us = 1e6 * mean(fire_s[1,points-1] * dt) * (points - 1)
-let hunt_end_slow_us = 1e6 * vecmax(fire_s[0,points-2] * (1 - fire_s[1,points-1]) * time[1,points-1])
-echo "hunt_count_slow = $&hunt_count_slow"
-echo "hunt_on_slow_us = $&hunt_on_slow_us"
-echo "hunt_end_slow_us = $&hunt_end_slow_us"
-
-let fire_n = v(xfe_n.xlna.xota.rescue) gt (v(vdd_n) / 2)
-let hunt_count_noreset = mean(fire_n[1,points-1] * (1 - fire_n[0,points-2])) * (points - 1)
-let hunt_on_noreset_us = 1e6 * mean(fire_n[1,points-1] * dt) * (points - 1)
-let hunt_end_noreset_us = 1e6 * vecmax(fire_n[0,points-2] * (1 - fire_n[1,points-1]) * time[1,points-1])
-echo "hunt_count_noreset = $&hunt_count_noreset"
-echo "hunt_on_noreset_us = $&hunt_on_noreset_us"
-echo "hunt_end_noreset_us = $&hunt_end_noreset_us"
-
-* stack state at the end of each copy
-* The tail current counts only with the gate common mode within 50 mV of
-* VG_REF and at least 100 mV of drain-source voltage on the input quad and
-* both tails. The extracted core numbers its devices afresh, so the tail
-* current is the sum of its fingers, found by scripts/core_probes.py.
-* The drift is the change of that offset over the last millisecond.
-
-let gate_cm_f = (v(xfe_f.xlna.gate_p) + v(xfe_f.xlna.gate_n)) / 2 - v(xfe_f.vg_ref)
-meas tran offset_f avg gate_cm_f from=4.3m to=4.5m
-meas tran earlier_f avg gate_cm_f from=3.3m to=3.5m
-meas tran tail_f avg tail_0_now from=4.3m to=4.5m
-let vds0_f = v(xfe_f.xlna.xota.ns)
-meas tran m0_f min vds0_f from=4.3m to=4.5m
-let vds1_f = v(xfe_f.xlna.s1p) - v(xfe_f.xlna.xota.ns)
-meas tran m1_f min vds1_f from=4.3m to=4.5m
-let vds2_f = v(xfe_f.xlna.s1n) - v(xfe_f.xlna.xota.ns)
-meas tran m2_f min vds2_f from=4.3m to=4.5m
-let vds3_f = v(xfe_f.xlna.xota.ps) - v(xfe_f.xlna.s1p)
-meas tran m3_f min vds3_f from=4.3m to=4.5m
-let vds4_f = v(xfe_f.xlna.xota.ps) - v(xfe_f.xlna.s1n)
-meas tran m4_f min vds4_f from=4.3m to=4.5m
-let vds5_f = v(vdd_f) - v(xfe_f.xlna.xota.ps)
-meas tran m5_f min vds5_f from=4.3m to=4.5m
-let margin_f = min(min(min(m0_f, m1_f), min(m2_f, m3_f)), min(m4_f, m5_f))
-let stack_ok_f = (abs(offset_f) lt 0.05) * (margin_f gt 0.1)
-let offset_fast_mv = 1e3 * offset_f
-let drift_fast_mv = 1e3 * (offset_f - earlier_f)
-let margin_fast_mv = 1e3 * margin_f
-let tail_fast_ua = 1e6 * abs(tail_f) * stack_ok_f
-echo "offset_fast_mv = $&offset_fast_mv"
-echo "drift_fast_mv = $&drift_fast_mv"
-echo "margin_fast_mv = $&margin_fast_mv"
-echo "tail_fast_ua = $&tail_fast_ua"
-
-let gate_cm_s = (v(xfe_s.xlna.gate_p) + v(xfe_s.xlna.gate_n)) / 2 - v(xfe_s.vg_ref)
-meas tran offset_s avg gate_cm_s from=4.3m to=4.5m
-meas tran earlier_s avg gate_cm_s from=3.3m to=3.5m
-meas tran tail_s avg tail_1_now from=4.3m to=4.5m
-let vds0_s = v(xfe_s.xlna.xota.ns)
-meas tran m0_s min vds0_s from=4.3m to=4.5m
-let vds1_s = v(xfe_s.xlna.s1p) - v(xfe_s.xlna.xota.ns)
-meas tran m1_s min vds1_s from=4.3m to=4.5m
-let vds2_s = v(xfe_s.xlna.s1n) - v(xfe_s.xlna.xota.ns)
-meas tran m2_s min vds2_s from=4.3m to=4.5m
-let vds3_s = v(xfe_s.xlna.xota.ps) - v(xfe_s.xlna.s1p)
-meas tran m3_s min vds3_s from=4.3m to=4.5m
-let vds4_s = v(xfe_s.xlna.xota.ps) - v(xfe_s.xlna.s1n)
-meas tran m4_s min vds4_s from=4.3m to=4.5m
-let vds5_s = v(vdd_s) - v(xfe_s.xlna.xota.ps)
-meas tran m5_s min vds5_s from=4.3m to=4.5m
-let margin_s = min(min(min(m0_s, m1_s), min(m2_s, m3_s)), min(m4_s, m5_s))
-let stack_ok_s = (abs(offset_s) lt 0.05) * (margin_s gt 0.1)
-let offset_slow_mv = 1e3 * offset_s
-let drift_slow_mv = 1e3 * (offset_s - earlier_s)
-let margin_slow_mv = 1e3 * margin_s
-let tail_slow_ua = 1e6 * abs(tail_s) * stack_ok_s
-echo "offset_slow_mv = $&offset_slow_mv"
-echo "drift_slow_mv = $&drift_slow_mv"
-echo "margin_slow_mv = $&margin_slow_mv"
-echo "tail_slow_ua = $&tail_slow_ua"
-
-let gate_cm_n = (v(xfe_n.xlna.gate_p) + v(xfe_n.xlna.gate_n)) / 2 - v(xfe_n.vg_ref)
-meas tran offset_n avg gate_cm_n from=4.3m to=4.5m
-meas tran earlier_n avg gate_cm_n from=3.3m to=3.5m
-meas tran tail_n avg tail_2_now from=4.3m to=4.5m
-let vds0_n = v(xfe_n.xlna.xota.ns)
-meas tran m0_n min vds0_n from=4.3m to=4.5m
-let vds1_n = v(xfe_n.xlna.s1p) - v(xfe_n.xlna.xota.ns)
-meas tran m1_n min vds1_n from=4.3m to=4.5m
-let vds2_n = v(xfe_n.xlna.s1n) - v(xfe_n.xlna.xota.ns)
-meas tran m2_n min vds2_n from=4.3m to=4.5m
-let vds3_n = v(xfe_n.xlna.xota.ps) - v(xfe_n.xlna.s1p)
-meas tran m3_n min vds3_n from=4.3m to=4.5m
-let vds4_n = v(xfe_n.xlna.xota.ps) - v(xfe_n.xlna.s1n)
-meas tran m4_n min vds4_n from=4.3m to=4.5m
-let vds5_n = v(vdd_n) - v(xfe_n.xlna.xota.ps)
-meas tran m5_n min vds5_n from=4.3m to=4.5m
-let margin_n = min(min(min(m0_n, m1_n), min(m2_n, m3_n)), min(m4_n, m5_n))
-let stack_ok_n = (abs(offset_n) lt 0.05) * (margin_n gt 0.1)
-let offset_noreset_mv = 1e3 * offset_n
-let drift_noreset_mv = 1e3 * (offset_n - earlier_n)
-let margin_noreset_mv = 1e3 * margin_n
-let tail_noreset_ua = 1e6 * abs(tail_n) * stack_ok_n
-echo "offset_noreset_mv = $&offset_noreset_mv"
-echo "drift_noreset_mv = $&drift_noreset_mv"
-echo "margin_noreset_mv = $&margin_noreset_mv"
-echo "tail_noreset_ua = $&tail_noreset_ua"
-
-* worst of the three copies at 4.5 ms
-let tail_ua = min(min(tail_fast_ua, tail_slow_ua), tail_noreset_ua)
-echo "tail_ua = $&tail_ua"
 
 * settled state of each copy
 * The offset is the gate common mode against VG_REF over the last tenth of the
 * run, and the drift is its change from the tenth before, per second. The tail
-* current and the least drain-source margin of the quad and tails are printed
-* beside them, as at 4.5 ms.
+* current and the least drain-source voltage of the quad and tails over the
+* last tenth are printed beside them, as at 4.5 ms. The excursion is the gate
+* common mode farthest from VG_REF after 4.5 ms, and the least margin is taken
+* over the same span.
 let stop_time = time[length(time) - 1]
 let last_from = 0.9 * stop_time
 let before_from = 0.8 * stop_time
@@ -257,6 +77,19 @@ meas tran e5_f min vds5_f from=$&last_from to=$&stop_time
 let settled_margin_fast_mv = 1e3 * min(min(min(e0_f, e1_f), min(e2_f, e3_f)), min(e4_f, e5_f))
 echo "settled_tail_fast_ua = $&settled_tail_fast_ua"
 echo "settled_margin_fast_mv = $&settled_margin_fast_mv"
+meas tran low_f min gate_end_f from=4.5m to=$&stop_time
+meas tran high_f max gate_end_f from=4.5m to=$&stop_time
+let below_f = abs(low_f) gt abs(high_f)
+let excursion_fast_mv = 1e3 * (below_f * low_f + (1 - below_f) * high_f)
+echo "excursion_fast_mv = $&excursion_fast_mv"
+meas tran w0_f min vds0_f from=4.5m to=$&stop_time
+meas tran w1_f min vds1_f from=4.5m to=$&stop_time
+meas tran w2_f min vds2_f from=4.5m to=$&stop_time
+meas tran w3_f min vds3_f from=4.5m to=$&stop_time
+meas tran w4_f min vds4_f from=4.5m to=$&stop_time
+meas tran w5_f min vds5_f from=4.5m to=$&stop_time
+let least_margin_fast_mv = 1e3 * min(min(min(w0_f, w1_f), min(w2_f, w3_f)), min(w4_f, w5_f))
+echo "least_margin_fast_mv = $&least_margin_fast_mv"
 
 let gate_end_s = (v(xfe_s.xlna.gate_p) + v(xfe_s.xlna.gate_n)) / 2 - v(xfe_s.vg_ref)
 meas tran final_s avg gate_end_s from=$&last_from to=$&stop_time
@@ -276,6 +109,19 @@ meas tran e5_s min vds5_s from=$&last_from to=$&stop_time
 let settled_margin_slow_mv = 1e3 * min(min(min(e0_s, e1_s), min(e2_s, e3_s)), min(e4_s, e5_s))
 echo "settled_tail_slow_ua = $&settled_tail_slow_ua"
 echo "settled_margin_slow_mv = $&settled_margin_slow_mv"
+meas tran low_s min gate_end_s from=4.5m to=$&stop_time
+meas tran high_s max gate_end_s from=4.5m to=$&stop_time
+let below_s = abs(low_s) gt abs(high_s)
+let excursion_slow_mv = 1e3 * (below_s * low_s + (1 - below_s) * high_s)
+echo "excursion_slow_mv = $&excursion_slow_mv"
+meas tran w0_s min vds0_s from=4.5m to=$&stop_time
+meas tran w1_s min vds1_s from=4.5m to=$&stop_time
+meas tran w2_s min vds2_s from=4.5m to=$&stop_time
+meas tran w3_s min vds3_s from=4.5m to=$&stop_time
+meas tran w4_s min vds4_s from=4.5m to=$&stop_time
+meas tran w5_s min vds5_s from=4.5m to=$&stop_time
+let least_margin_slow_mv = 1e3 * min(min(min(w0_s, w1_s), min(w2_s, w3_s)), min(w4_s, w5_s))
+echo "least_margin_slow_mv = $&least_margin_slow_mv"
 
 let gate_end_n = (v(xfe_n.xlna.gate_p) + v(xfe_n.xlna.gate_n)) / 2 - v(xfe_n.vg_ref)
 meas tran final_n avg gate_end_n from=$&last_from to=$&stop_time
@@ -295,6 +141,20 @@ meas tran e5_n min vds5_n from=$&last_from to=$&stop_time
 let settled_margin_noreset_mv = 1e3 * min(min(min(e0_n, e1_n), min(e2_n, e3_n)), min(e4_n, e5_n))
 echo "settled_tail_noreset_ua = $&settled_tail_noreset_ua"
 echo "settled_margin_noreset_mv = $&settled_margin_noreset_mv"
+meas tran low_n min gate_end_n from=4.5m to=$&stop_time
+meas tran high_n max gate_end_n from=4.5m to=$&stop_time
+let below_n = abs(low_n) gt abs(high_n)
+let excursion_noreset_mv = 1e3 * (below_n * low_n + (1 - below_n) * high_n)
+echo "excursion_noreset_mv = $&excursion_noreset_mv"
+meas tran w0_n min vds0_n from=4.5m to=$&stop_time
+meas tran w1_n min vds1_n from=4.5m to=$&stop_time
+meas tran w2_n min vds2_n from=4.5m to=$&stop_time
+meas tran w3_n min vds3_n from=4.5m to=$&stop_time
+meas tran w4_n min vds4_n from=4.5m to=$&stop_time
+meas tran w5_n min vds5_n from=4.5m to=$&stop_time
+let least_margin_noreset_mv = 1e3 * min(min(min(w0_n, w1_n), min(w2_n, w3_n)), min(w4_n, w5_n))
+echo "least_margin_noreset_mv = $&least_margin_noreset_mv"
+
 let settle_s = stop_time
 echo "settle_s = $&settle_s"
 .endc

@@ -185,9 +185,12 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Each copy counts its tail current only with the gate common mode within 50 mV of VG_REF and
        the input quad and NMOS tail saturated at the end of the run. The run ends 2 to 3.5 ms after
        the hold, not after the 80 ms gate loop has settled.
-     - startup at every corner; with the power-on reset bypassed it reports zero at tt. A run that
-       lets the gate loop settle is built (startup_settled) but has not finished at any corner
-       (pending: run_startup_settled).
+     - startup at every corner; with the power-on reset bypassed it reports zero at tt. The settled
+       start-up record (`make startup-settled`, core extracted) runs the same copies on for 6, 2
+       and 0.5 s: every copy settles with its gates -0.75, +0.58 and -11.5 mV from VG_REF (tt,
+       slow_cold, fast_hot). After the hold the electrode pins take the gates down by up to 56 mV
+       (slow_cold) before the loop brings them back, with at least 110 mV left across the input
+       quad and tails (design note 43).
    * - R24
      - With rst_n rising with the supply, nothing precharged the gates: with the hold bypassed the
        gates stopped 102 to 110 mV below VG_REF at tt, and the register came up undefined.

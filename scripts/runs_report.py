@@ -78,14 +78,29 @@ def sample_folders(folder, corner):
     return sorted(found)
 
 
-def bench_lines(path, bench):
-    """Figures and failures that `signoff sim` printed for each corner of one bench."""
+LEFT_OUT = re.compile(r" and \d+ more$")
+RUN_FOLDER = re.compile(r"; runs in (\S+)$")
+
+
+def bench_lines(path, bench, names=()):
+    """Figures and failures that `signoff sim` printed for each corner of one bench.
+
+    signoff's line for a corner counts the figures past its first thirty ('and 98 more'). Those
+    of `names` are then read from the corner's run.log, in the folder that signoff names after it.
+    """
     if not os.path.isfile(path):
         raise DataError(f"{path}: no such file")
-    figures, failures = {}, {}
+    figures, failures, waiting = {}, {}, []
     head = re.compile(rf"^{re.escape(bench)} (\S+(?: \S+=\S+)?): (.*)$")
     with open(path) as handle:
         for line in handle:
+            folder = RUN_FOLDER.search(line.rstrip())
+            if folder:
+                for corner in waiting:
+                    run_log = os.path.join(folder.group(1), bench, corner, "run.log")
+                    found, _ = read_figures(run_log, names)
+                    figures[corner].update((name, value) for name, value in found.items() if value is not None)
+                waiting = []
             match = head.match(line.rstrip())
             if not match:
                 continue
@@ -99,8 +114,12 @@ def bench_lines(path, bench):
                     except ValueError:
                         raise DataError(f"{path}: {bench} {corner}: {name} is not a number: {value!r}")
                 figures[corner] = values
+                if LEFT_OUT.search(text):
+                    waiting.append(corner)
             else:
                 failures[corner] = text
+    if waiting:
+        raise DataError(f"{path}: {bench} {', '.join(waiting)}: figures left out and no run folder named")
     if not figures and not failures:
         raise DataError(f"{path}: no line of bench {bench}")
     return figures, failures
@@ -142,7 +161,7 @@ def values_report(title, command, benches, intro=None, views=VIEWS):
     lines += [f"Made by `{command}`, which runs `signoff sim` on each bench at every corner of",
               f"its configuration. {views}", ""]
     for bench, log, names in benches:
-        figures, failures = bench_lines(log, bench)
+        figures, failures = bench_lines(log, bench, names)
         corners = list(figures) + [corner for corner in failures if corner not in figures]
         lines += [f"## {bench}", "", "The figures at each corner are:", "",
                   "| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]

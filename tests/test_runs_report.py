@@ -39,6 +39,50 @@ def test_values_keep_each_corner_apart(tmp_path):
     assert "row gain, not measured" in result.stdout
 
 
+def settled_run(tmp_path, runs_line=True):
+    runs = tmp_path / "spec"
+    for corner, value in (("tt", "-0.75"), ("slow_cold", "0.58")):
+        folder = runs / "startup_settled" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"offset_f            =  -1.7e-03 from=  4.3e-03 to=  4.5e-03\n"
+                                        f"settled_fast_mv = {value}\nsettle_s = 2\n")
+    log = tmp_path / "startup_settled.log"
+    text = ("startup_settled tt: por_fast_us=1537.9, offset_fast_mv=-1.7404 and 98 more\n"
+            "startup_settled slow_cold: por_fast_us=2002.5, offset_fast_mv=-2.1678 and 98 more\n")
+    if runs_line:
+        text += f"Not a sign-off. Schematic of bias and 6 more; runs in {runs}\n"
+    log.write_text(text)
+    return log, runs
+
+
+def test_figures_left_out_come_from_each_run_log(tmp_path):
+    log, _ = settled_run(tmp_path)
+    figures, failures = bench_lines(log, "startup_settled", ["offset_fast_mv", "settled_fast_mv", "settle_s"])
+    assert figures == {"tt": {"por_fast_us": 1537.9, "offset_fast_mv": -1.7404, "settled_fast_mv": -0.75, "settle_s": 2.0},
+                       "slow_cold": {"por_fast_us": 2002.5, "offset_fast_mv": -2.1678, "settled_fast_mv": 0.58,
+                                     "settle_s": 2.0}}
+    assert failures == {}
+    result = run(["values", "--title", "Start-up", "--command", "make startup-settled",
+                  f"startup_settled={log}:settled_fast_mv"])
+    assert result.returncode == 0, result.stderr
+    assert "| settled_fast_mv | -0.75 | 0.58 |" in result.stdout
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_folder"])
+def test_figures_left_out_without_their_run_log_fail(tmp_path, damage):
+    log, runs = settled_run(tmp_path, runs_line=damage != "no_folder")
+    run_log = runs / "startup_settled" / "slow_cold" / "run.log"
+    if damage == "missing":
+        run_log.unlink()
+    elif damage == "garbled":
+        run_log.write_text("settled_fast_mv = 0.5.8\n")
+    with pytest.raises(DataError):
+        bench_lines(log, "startup_settled", ["settled_fast_mv"])
+    result = run(["values", "--title", "Start-up", "--command", "make startup-settled",
+                  f"startup_settled={log}:settled_fast_mv"])
+    assert result.returncode != 0
+
+
 def test_spread_in_both_orders():
     assert spread([3.0, None, -1.0]) == (-1.0, 3.0)
     assert spread([-1.0, 3.0]) == (-1.0, 3.0)

@@ -83,7 +83,7 @@ itself reports each caught fault as passed. The runs kept outside CI are recorde
 (`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
 doc/recovery_matched.md (`make recovery`) and doc/pr_harmonics.md (`make harmonics`).
 `make startup-settled` runs the startup ramps on until the gate loop settles and writes
-doc/startup.md; no corner of it has finished yet (signoff/pending).
+doc/startup.md.
 
 ## 3 Ports
 
@@ -208,9 +208,11 @@ LNA tail current counts for the startup row only if, over the last 0.2 ms of the
 gate common mode lies within 50 mV of VG_REF and the input quad and the NMOS tail are saturated;
 otherwise it counts as zero. The run ends 2 to 3.5 ms after the power-on hold, far short of the
 gate loop's settling, so the bench also prints the drift of the gate offset over its last
-millisecond, and how often the stack start-up fired during each ramp. Its time step is held to 0.25 us, and it uses gear integration, 1e15 Ohm from every
-node to ground and a current tolerance of 0.1 fA, for the reasons given in the deck. Every other
-bench also has the 1e15 Ohm shunt, set in the configurations. The tail current is the sum of the drain
+millisecond, and how often the stack start-up fired during each ramp. The same copies, run on
+until the gate loop settles, are recorded in doc/startup.md. The time step is held to 0.25 us, and
+the bench uses gear integration, 1e15 Ohm from every node to ground and a truncation-error factor
+of 1, for the reasons given in the deck. Every other bench also has the 1e15 Ohm shunt, set in the
+configurations. The tail current is the sum of the drain
 currents of the extracted tail fingers, and saturation is judged as at least 100 mV across each
 input pair and tail.
 

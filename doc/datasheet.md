@@ -189,13 +189,13 @@ PGA's second and third enables crossed at the frontend level (caught by the func
 the swapped sense inputs of the LNA output common-mode loop, latches the LNA outputs, so the
 operating-point check stops the loop bench and no margin is printed; it stays a listed miss in
 signoff/pending. The records kept outside CI (crossings, mismatch at slow_cold and fast_hot,
-overload recovery, pseudoresistor harmonic currents and the model's records) are in doc/, each with
-the command that made it.
+overload recovery, pseudoresistor harmonic currents, the start-up run on until the gate loop
+settles, and the model's records) are in doc/, each with the command that made it.
 
-Three items stand open in signoff/pending. The overload recovery record with mismatch is incomplete
-(two of three samples at 18 dB stop before their transient); without mismatch, releasing the LNA
-200 us before the PGA changes the recovery by 0.5 ms out of 44 ms, so the LNA and the PGA are
-released together (design note 42). The start-up run continued until the gate loop has settled is
-written but has not finished at any corner. The stack start-up hunts during slow supply ramps; it
-lets go before the power-on hold ends at every corner, and ending it would take switching it off
-while settle is asserted, a change to lna_ota and its layout.
+Besides the listed miss, one item stands open in signoff/pending. The overload recovery record with
+mismatch is incomplete (two of three samples at 18 dB stop before their transient); without
+mismatch, releasing the LNA 200 us before the PGA changes the recovery by 0.5 ms out of 44 ms, so
+the LNA and the PGA are released together (design note 42). Settle holds the stack start-up off, so
+it no longer hunts during slow supply ramps (design note 41). Run on until the gate loop settles,
+the start-up ramps leave the gates within 12 mV of VG_REF at every corner, after the electrode pins
+have taken them down by up to 56 mV at slow_cold (design note 43).

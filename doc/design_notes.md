@@ -509,3 +509,42 @@ starts the power-on reset's timer from zero, though, so the hold runs on past th
 sets the 18 dB code (edges are ignored during the hold), and the run without mismatch stopped at
 1.49 ms on 'timestep too small' at copy c's electrode node, near the end of the hold (1.54 ms at
 tt in the startup bench). It was not kept. The 0 dB bench has not been run again since the change.
+
+## 43 Start-up run continued until the gate loop settles
+
+The settled start-up bench (startup_settled) finished no corner, and its fast_hot run, the
+shortest at 0.15 s, was stopped after 103 minutes. It carried a pulse source whose breakpoints
+every 0.4 us held the step up to 4.5 ms, against the hunting of the stack start-up (note 21), and
+the current tolerance of 0.1 fA of note 33. In a copy of that deck at fast_hot with a progress print
+(one core), the run took 16 minutes for the first 0.5 ms, with steps of 7 to 12 ns, far below the
+limit that the breakpoints set. The tolerance was the cost. With the truncation-error factor of 1
+of the startup bench in its place and the breakpoints kept, the same copy reached 4.5 ms in 17
+minutes and finished in 19. The breakpoints still cost about twice the steps of a run held to
+0.25 us, because each of them cuts the next step to a tenth of the interval and the integration
+order to one.
+
+The bench now takes the startup bench's options, and the transient holds the step to 0.25 us by
+its own limit: tran is given a print step of 0.25 us and no maximum step. The run pauses at 4.5 ms
+(stop when time = 4.5m), and `set nostepsizelimit` before resume lifts the limit to a fiftieth of
+the run, because ngspice sets the limit again when a transient resumes. The figures at 4.5 ms then
+agree with the startup bench's to five digits at tt.
+
+The first runs to finish, three times as long as the former ones at slow_cold and fast_hot,
+showed that those were too short. Charging the gates to VG_REF during the hold lifts each
+electrode pin by about 50 mV through C1, and the pins fall back through the electrode's 100 MOhm
+with a time constant of about 35 ms. After the hold the gates follow them down, faster than the
+gate loop can hold them, and the loop takes them back over the following seconds.
+At fast_hot the gate common mode went to 38 mV below VG_REF at 35 ms, overshot to -8.8 mV near
+0.15 s, where the run used to end, and settled at -11.5 mV. At slow_cold it went to 56 mV below
+VG_REF at 140 ms and stood more than 50 mV below from 65 to 333 ms, and at 1.5 s it was still at
+-8.9 mV and rising by about 15 mV/s, on its way to +0.6 mV. The runs now last 6 s (slow_cold), 2 s
+(tt) and 0.5 s (fast_hot), and each copy also prints its largest excursion and its least margin
+over the settling.
+
+In `make startup-settled` (LNA core extracted) every corner finished on one core, in 7.9 minutes at
+tt, 18.4 at slow_cold and 6.9 at fast_hot. The gates settle at -0.75, +0.58 and -11.5 mV from
+VG_REF, as the operating points of R18 give them, after excursions to -33, -56 and -38 mV, and the
+input quad and tails keep at least 110 mV (slow_cold) throughout. The record first showed no value
+for most figures, because signoff lists only the first thirty figures of a run on its line and
+counts the rest ('and 98 more'). scripts/runs_report.py now reads the figures left out from each
+corner's run.log, in the folder that signoff names.

@@ -1,0 +1,106 @@
+# Start-up until the gate loop settles
+
+## 1 Bench
+
+benches/startup_settled.sp ramps the three copies of the startup bench (10 us and 1 ms supply ramps
+with a reset pulse, and a 10 us ramp with rst_n on the supply), taken from the same include, and
+runs them on until the input-gate loop has settled. Up to 4.5 ms the transient is that of the
+startup bench: gear integration, 1e15 Ohm from every node to ground, a truncation-error factor of 1
+and steps of at most 0.25 us. Only the start differs, with a first step of 2.5 ns against 20 ns,
+which moves the start-up's on-time in the first 2 us of a ramp by a few hundredths of a
+microsecond. The figures at 4.5 ms agree with the startup bench's to five digits at tt. The run then pauses, the step limit is lifted to a fiftieth of the
+run, and the settling goes on with steps set by the truncation error alone.
+
+When the power-on hold charges the gates to VG_REF, each electrode pin is lifted by about 50 mV
+through C1. The pins fall back through the electrode's 100 MOhm with a time constant of about
+35 ms, faster than the gate loop can follow (unity gain at 0.31 Hz at slow_cold, 1.3 Hz at tt and
+5.5 Hz at fast_hot). After the hold the gates therefore go down with the pins before the loop takes
+them back, and the run lasts 6 s at slow_cold, 2 s at tt and 0.5 s at fast_hot.
+
+The first version of the bench finished no corner (design note 43). Against it, the bench now
+simulates the following differently:
+
+- the truncation-error factor of 1 of the startup bench replaces a current tolerance of 0.1 fA;
+- the step is held to 0.25 us up to 4.5 ms by the transient's own limit, where a pulse source with
+  1 MOhm to ground set a breakpoint every 0.4 us;
+- the runs last 6, 2 and 0.5 s instead of 1.5, 0.5 and 0.15 s, which ended at slow_cold and
+  fast_hot before the gate common mode had settled;
+- each copy prints its excursion and its least margin over the settling.
+
+## 2 Figures
+
+The figures of each copy (fast, slow, noreset) are listed below. The settling figures are taken
+from 4.5 ms to the end of the run.
+
+| Figure | Meaning |
+|---|---|
+| hunt_count | rising edges of the stack start-up's rescue node through half the copy's supply |
+| hunt_on_us | time for which the start-up was on, in all |
+| hunt_end_us | last time the start-up let go, from the start of the ramp |
+| offset_mv, drift_mv, tail_ua | gate common mode against VG_REF at 4.5 ms, its change over the millisecond before, and the tail current, as the startup bench judges them |
+| settled_mv | gate common mode against VG_REF over the last tenth of the run |
+| settled_drift_mv_s | its change from the tenth before, per second |
+| settled_tail_ua, settled_margin_mv | tail current and least drain-source voltage of the input quad and tails over the last tenth |
+| excursion_mv | gate common mode against VG_REF farthest from zero during the settling |
+| least_margin_mv | least drain-source voltage of the input quad and tails during the settling |
+| settle_s | length of the run |
+
+## 3 Runs
+
+`make startup-settled` ran the bench at tt, slow_cold and fast_hot, two corners at a time and each
+on one core, in 7.9, 18.4 and 6.9 minutes. Every copy printed every figure at every corner. The
+gates settle 0.75 mV below VG_REF at tt, 0.58 mV above it at slow_cold and 11.5 mV below it at
+fast_hot, with less than 0.2 mV/s of drift left. On the way they go 33, 56 and 38 mV below VG_REF,
+so at slow_cold the gate common mode leaves the 50 mV window of the startup bench for a while after
+the hold. The input quad and tails keep at least 202, 110 and 180 mV of drain-source voltage
+throughout.
+
+Made by `make startup-settled`, which runs `signoff sim` on each bench at every corner of
+its configuration. The LNA core is extracted and the other blocks are schematic.
+
+## startup_settled
+
+The figures at each corner are:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| hunt_count_fast | 0 | 0 | 0 |
+| hunt_on_fast_us | 0.03133 | 0.04206 | 0.0264 |
+| hunt_end_fast_us | 0.03893 | 0.05049 | 0.03342 |
+| offset_fast_mv | -1.74 | -2.168 | -7.475 |
+| drift_fast_mv | -1.665 | -1.979 | -3.123 |
+| tail_fast_ua | 7.796 | 5.843 | 10.87 |
+| settled_fast_mv | -0.7458 | 0.5771 | -11.54 |
+| settled_drift_fast_mv_s | -0.005679 | 0.07705 | -0.111 |
+| settled_tail_fast_ua | 7.802 | 5.857 | 10.85 |
+| settled_margin_fast_mv | 209.5 | 157.4 | 185.2 |
+| excursion_fast_mv | -32.69 | -56.23 | -38.36 |
+| least_margin_fast_mv | 202.2 | 110.2 | 180.9 |
+| hunt_count_slow | 0 | 0 | 0 |
+| hunt_on_slow_us | 1.992 | 5.121 | 0.2828 |
+| hunt_end_slow_us | 2.078 | 5.145 | 0.3229 |
+| offset_slow_mv | -1.068 | -1.205 | -6.405 |
+| drift_slow_mv | -1.704 | -2.022 | -3.22 |
+| tail_slow_ua | 7.8 | 5.848 | 10.88 |
+| settled_slow_mv | -0.7508 | 0.5926 | -11.54 |
+| settled_drift_slow_mv_s | 0.01534 | 0.08756 | -0.1692 |
+| settled_tail_slow_ua | 7.802 | 5.857 | 10.85 |
+| settled_margin_slow_mv | 209.5 | 157.5 | 185.2 |
+| excursion_slow_mv | -32.87 | -56.33 | -38.54 |
+| least_margin_slow_mv | 202.1 | 110.1 | 179.7 |
+| hunt_count_noreset | 0 | 0 | 0 |
+| hunt_on_noreset_us | 0.03133 | 0.04206 | 0.0264 |
+| hunt_end_noreset_us | 0.03893 | 0.05049 | 0.03342 |
+| offset_noreset_mv | -1.74 | -2.168 | -7.475 |
+| drift_noreset_mv | -1.665 | -1.979 | -3.123 |
+| tail_noreset_ua | 7.796 | 5.843 | 10.87 |
+| settled_noreset_mv | -0.7404 | 0.5832 | -11.54 |
+| settled_drift_noreset_mv_s | 0.03667 | 0.08017 | -0.0948 |
+| settled_tail_noreset_ua | 7.802 | 5.857 | 10.85 |
+| settled_margin_noreset_mv | 209.5 | 157.4 | 185.2 |
+| excursion_noreset_mv | -32.69 | -56.23 | -38.36 |
+| least_margin_noreset_mv | 202.2 | 110.2 | 180.9 |
+| settle_s | 2 | 6 | 0.5 |
+
+No row of the configuration judges these figures.
+
