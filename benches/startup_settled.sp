@@ -13,7 +13,7 @@
 * Charging the gates to VG_REF lifts each pin by about 50 mV through C1, and
 * the pins fall back through the electrode's 100 MOhm with a time constant of
 * about 35 ms. After the hold the gates follow them down until the gate loop,
-* with its unity gain at 0.31 Hz (slow_cold), 1.3 Hz (tt) and 5.5 Hz
+* with its unity gain at 0.20 Hz (slow_cold), 0.97 Hz (tt) and 3.9 Hz
 * (fast_hot), takes them back. The run lasts 6, 2 and 0.5 s, picked by the
 * supply as the operating-point guesses are.
 .include build/probes/startup_save.inc

@@ -11,8 +11,8 @@ run, and the settling goes on with steps set by the truncation error alone.
 
 When the power-on hold charges the gates to VG_REF, each electrode pin is lifted by about 50 mV
 through C1. The pins fall back through the electrode's 100 MOhm with a time constant of about
-35 ms, faster than the gate loop can follow (unity gain at 0.31 Hz at slow_cold, 1.3 Hz at tt and
-5.5 Hz at fast_hot). After the hold the gates therefore go down with the pins before the loop takes
+35 ms, faster than the gate loop can follow (unity gain at 0.20 Hz at slow_cold, 0.97 Hz at tt and
+3.9 Hz at fast_hot). After the hold the gates therefore go down with the pins before the loop takes
 them back, and the run lasts 6 s at slow_cold, 2 s at tt and 0.5 s at fast_hot.
 
 The first version of the bench finished no corner (design note 44). Against it, the bench now
