@@ -25,6 +25,15 @@ vnone  settle_a 0 0
 vpulse settle_b 0 pwl(0 0 2.01m 0 2.010002m {vdd} 2.11m {vdd} 2.110002m 0)
 vlate  settle_c 0 pwl(0 0 2.01m 0 2.010002m {vdd} 2.31m {vdd} 2.310002m 0)
 
+* Gmin stepping failed on the three copies together from a cold start, so every copy
+* starts from the operating point with rst_n and the gain pins low. Direct Newton from
+* there still diverged to NaN in one mismatch sample, and gmin stepping, source stepping
+* and the transient operating point all failed from that point, so the operating point
+* goes straight to gmin stepping. Each copy must have reached its state from reset
+* 0.1 ms before the step, or the run stops without a figure.
+.include benches/guess_recovery.inc
+.option noopiter
+
 * electrodes 50 mV apart, then 50 mV more on the positive one
 vsrc_p src_p 0 pwl(0 50m 2m 50m 2.000002m 100m)
 xel_pa src_p in_pa electrode
@@ -45,9 +54,14 @@ cload_pc out_pc 0 2p
 cload_nc out_nc 0 2p
 
 .control
+set expect_code = 0
+set reach_time = 1.9m
 save vdd out_pa out_na out_pb out_nb out_pc out_nc
 save xfe_a.lna_p xfe_a.lna_n xfe_b.lna_p xfe_b.lna_n xfe_c.lna_p xfe_c.lna_n
 tran 10u 300m 0 50u
+.endc
+.include benches/reach_recovery.inc
+.control
 let band = v(vdd)[length(v(vdd)) - 1] / 100
 let pga_gain = 1
 

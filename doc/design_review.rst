@@ -67,7 +67,13 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Overload recovery through leakage-set pseudoresistors takes seconds.
      - major
      - Replica-biased pseudoresistors, and the settle pin clears an overload in microseconds.
-     - Overload recovery record (`make recovery`, 0 dB and 18 dB settings, with mismatch).
+     - Overload recovery record (`make recovery`, 0 dB and 18 dB settings, three mismatch samples
+       at tt, LNA core extracted), in which every copy's state from reset is checked before the
+       step. After a 50 mV electrode step the chain output is back within 1 % of its final level
+       in 39 to 87 ms on the pseudoresistors alone and in 5.7 to 56 ms with a 100 us settle pulse,
+       in every sample. Design note 42 traces these times to the rest of the step, which arrives
+       through the electrode's double layer, rather than to the amplifiers. Note 43 describes how
+       these runs start.
    * - R8
      - The PGA's noise gain of 9 needs a strong input stage.
      - major

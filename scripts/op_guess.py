@@ -18,6 +18,13 @@ operating point with rst_n low at time zero. They are made at each corner of the
 from the operating point with rst_n low, followed by a DC sweep of rst_n up to vdd, and the deck
 picks them by the corner's supply.
 
+The recovery benches run three copies of the front end (xfe_a, xfe_b and the frontend_split
+xfe_c) from time zero to the end without a second operating point. guess_recovery.inc starts each
+copy from the operating point with rst_n and the gain pins low itself, the first point of the
+sweep, and xfe_c's second register from the state of its first. reach_recovery.inc saves the
+state nets of every copy, reads them at the first point from the time that the bench sets in the
+variable reach_time, and applies the same check to each copy.
+
     op_guess.py [--out benches]
 
 A corner whose sweep fails is settled instead by a 0.6 s transient from reset, whose last point
@@ -63,6 +70,21 @@ STATE_NETS = {"en1": "xfe.en1", "en2": "xfe.en2", "en3": "xfe.en3", "settle": "x
               "ns": "xfe.xlna.xota.ns", "ps": "xfe.xlna.xota.ps"}
 # the power-on reset sits in frontend only; the block benches wire gain_ctrl to the pins
 TOP_ONLY = re.compile(r"^xfe\.(xpor\.|rst_i$)")
+
+# Copies of the frontend level in the benches that start at rst_n low. Each copy lists pairs of a
+# frontend net and a net of its own that starts at that net's value: with both settle pins low,
+# the second register of frontend_split (xlate) is in the state of xctrl.
+COPIES = {
+    "recovery": {
+        "xfe_a.": [],
+        "xfe_b.": [],
+        "xfe_c.": [("xctrl.", "xlate."), ("settle_i", "settle_p"), ("settle_i_b", "settle_p_b"),
+                   ("en1", "spare1"), ("en1_b", "spare1_b"), ("en2", "spare2"), ("en2_b", "spare2_b"),
+                   ("en3", "spare3"), ("en3_b", "spare3_b")],
+    },
+}
+# the PGA's settle of a frontend_split copy, which the state check also reads
+SPLIT_SETTLE = {"xfe_c.": "settle_p"}
 
 CORNER_TEST = "{vdd < 1.14 ? %s : vdd < 1.26 ? %s : %s}"
 
@@ -138,17 +160,21 @@ def polish_deck(corner, values):
 
 
 def solve(corner, folder):
-    values = run_deck(deck(corner), corner, folder)
-    if values is None:
-        values = run_deck(settle_deck(corner), corner, folder)
-        if values:
+    """Node voltages of the released circuit and of the circuit held in reset, or None."""
+    points = run_deck(deck(corner), corner, folder)
+    if points is None:
+        points = run_deck(settle_deck(corner), corner, folder)
+        if points:
             # The gate servo's hold node still moves at the end of the transient, and
             # Newton finishes it from there.
-            values = run_deck(polish_deck(corner, values), corner, folder) or values
-    return values
+            polished = run_deck(polish_deck(corner, points[0]), corner, folder)
+            if polished:
+                points = (polished[0], points[1])
+    return points
 
 
 def run_deck(text, corner, folder):
+    """Last and first point of a deck's run, or None when it failed."""
     path = os.path.join(folder, f"{corner['name']}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -166,35 +192,53 @@ def run_deck(text, corner, folder):
     text = run.stdout + run.stderr
     if run.returncode or re.search(r"stepping failed|Transient op|could not|rror", text) or not os.path.exists(raw):
         return None
-    values = {name: value for name, value in last_point(raw).items() if not SKIP.search(name)}
+    try:
+        points = [{name: value for name, value in point_values(raw, index).items() if not SKIP.search(name)}
+                  for index in (-1, 0)]
+    except RawError:
+        return None
     os.remove(raw)
-    return values or None
+    return tuple(points) if all(points) else None
 
 
-def last_point(path):
-    """Node voltages at the last point of an ASCII rawfile."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    names, start = [], None
-    for index, line in enumerate(lines):
+class RawError(Exception):
+    pass
+
+
+def point_values(path, index):
+    """Node voltages at one point (0 first, -1 last) of an ASCII rawfile."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RawError(f"{path}: {error.strerror}")
+    names, start, body = [], None, None
+    for number, line in enumerate(lines):
         if line.startswith("Variables:"):
-            start = index + 1
+            start = number + 1
         elif line.startswith("Values:"):
-            body = lines[index + 1:]
+            body = lines[number + 1:]
             break
         elif start is not None:
             fields = line.split()
+            if len(fields) < 2:
+                raise RawError(f"{path}: garbled variable line {line!r}")
             names.append(fields[1].lower())
-    else:
-        return {}
+    if not names or body is None:
+        raise RawError(f"{path}: no variables or no values")
     tokens = " ".join(body).split()
     width = len(names) + 1
-    point = tokens[-width:]
+    if not tokens or len(tokens) % width:
+        raise RawError(f"{path}: {len(tokens)} values do not make whole points of {width}")
+    point = tokens[index * width:][:width]
     values = {}
     for name, value in zip(names, point[1:]):
         match = re.fullmatch(r"v\((.+)\)", name)
         if match:
-            values[match.group(1)] = float(value)
+            try:
+                values[match.group(1)] = float(value)
+            except ValueError:
+                raise RawError(f"{path}: {name} is not a number: {value!r}")
     return values
 
 
@@ -207,6 +251,42 @@ def rename(node, naming, bench):
     return None
 
 
+def copy_targets(node, copies):
+    """Names of a frontend-level node in every copy, with the nets that a copy takes from it."""
+    if not node.startswith("xfe."):
+        return []
+    net = node[len("xfe."):]
+    targets = []
+    for prefix, taken in copies.items():
+        targets.append(prefix + net)
+        for old, new in taken:
+            if net == old or (old.endswith(".") and net.startswith(old)):
+                targets.append(prefix + new + net[len(old):])
+    return targets
+
+
+def corner_values(table, node):
+    typical = table["tt"]
+    return [table[name].get(node, typical[node]) for name in ("slow_cold", "tt", "fast_hot")]
+
+
+def guess(nodes):
+    """Parameter of each node's starting value by corner, and a nodeset for each of its names."""
+    lines = [f".param op_{index:04d}=" + CORNER_TEST % tuple(f"{value:.4f}" for value in values)
+             for index, (_, values) in enumerate(nodes)]
+    lines += [f".nodeset v({target})={{op_{index:04d}}}"
+              for index, (targets, _) in enumerate(nodes) for target in targets]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, name, title, body):
+    rule = "=" * 78
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(f"* {rule}\n* {name}  -  {title}\n* {rule}\n"
+                     "* Written by scripts/op_guess.py; edit that script, not this file.\n")
+        handle.write(body)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="op_guess.py")
     parser.add_argument("--out", default=os.path.join(ROOT, "benches"))
@@ -214,44 +294,44 @@ def main(argv):
     table = {}
     with tempfile.TemporaryDirectory() as folder:
         for corner in corners():
-            values = solve(corner, folder)
-            print(f"{corner['name']}: {'converged' if values else 'did not converge, typical values used'}")
-            table[corner["name"]] = values
+            points = solve(corner, folder)
+            print(f"{corner['name']}: {'converged' if points else 'did not converge, typical values used'}")
+            table[corner["name"]] = points
     if not table.get("tt"):
         print("op_guess.py: the typical operating point did not converge", file=sys.stderr)
         return 1
-    typical = table["tt"]
-    pick = {name: table.get(name) or typical for name in ("slow_cold", "tt", "fast_hot")}
-    rule = "=" * 78
+    pick = {name: table.get(name) or table["tt"] for name in ("slow_cold", "tt", "fast_hot")}
+    released = {name: points[0] for name, points in pick.items()}
+    reset = {name: points[1] for name, points in pick.items()}
+    title = "operating-point start, slow_cold : tt : fast_hot by vdd"
+
+    # single front end, started released
     for bench, naming in NAMING.items():
         nodes = []
-        for node in sorted(typical):
+        for node in sorted(released["tt"]):
             if bench != "top" and TOP_ONLY.search(node):
                 continue
             target = rename(node, naming, bench)
             if target is not None:
-                values = [pick[name].get(node, typical[node]) for name in ("slow_cold", "tt", "fast_hot")]
-                nodes.append((target, values))
-        guess = [f".param op_{index:04d}=" + CORNER_TEST % tuple(f"{value:.4f}" for value in values)
-                 for index, (_, values) in enumerate(nodes)]
-        guess += [f".nodeset v({target})={{op_{index:04d}}}" for index, (target, _) in enumerate(nodes)]
-        name = f"guess_{bench}.inc"
-        with open(os.path.join(arguments.out, name), "w") as handle:
-            handle.write(f"* {rule}\n* {name}  -  operating-point start, slow_cold : tt : fast_hot by vdd\n* {rule}\n"
-                         "* Written by scripts/op_guess.py; edit that script, not this file.\n")
-            handle.write("\n".join(guess) + "\n")
-        name = f"reach_{bench}.inc"
-        with open(os.path.join(arguments.out, name), "w") as handle:
-            handle.write(f"* {rule}\n* {name}  -  operating point reached from reset, and its state\n* {rule}\n"
-                         "* Written by scripts/op_guess.py; edit that script, not this file.\n")
-            handle.write(reach(nodes, naming, bench))
+                nodes.append(([target], corner_values(released, node)))
+        write(arguments.out, f"guess_{bench}.inc", title, guess(nodes))
+        write(arguments.out, f"reach_{bench}.inc", "operating point reached from reset, and its state",
+              reach(nodes, naming, bench))
+
+    # copies of the front end, started in reset
+    for bench, copies in COPIES.items():
+        nodes = [(copy_targets(node, copies), corner_values(reset, node))
+                 for node in sorted(reset["tt"]) if copy_targets(node, copies)]
+        write(arguments.out, f"guess_{bench}.inc", title, guess(nodes))
+        write(arguments.out, f"reach_{bench}.inc", "state of each copy after reset, before the figures",
+              reach_copies(copies))
     return 0
 
 
 def reach(nodes, naming, bench):
     """Control block: last transient point to nodesets, operating point, state check."""
     lines = [".control", "* last point of the reset transient"]
-    for index, (target, _) in enumerate(nodes):
+    for index, ([target], _) in enumerate(nodes):
         lines.append(f"let op_value = v({target})[length(v({target})) - 1]")
         lines.append(f"alterparam op_{index:04d} = $&op_value")
     net = {key: rename(node, naming, bench) for key, node in STATE_NETS.items()}
@@ -280,7 +360,60 @@ def reach(nodes, naming, bench):
               '  echo "op_state: not the operating point expected after reset with code $expect_code"',
               "  quit 1", "end", ".endc", ""]
     return "\n".join(lines)
-    return 0
+
+
+def copy_nets(prefix):
+    """State nets of one copy, by the keys of STATE_NETS, and the PGA's settle of a split copy."""
+    nets = {key: prefix + node[len("xfe."):] for key, node in STATE_NETS.items()}
+    if prefix in SPLIT_SETTLE:
+        nets["settle_pga"] = prefix + SPLIT_SETTLE[prefix]
+    return nets
+
+
+def reach_copies(copies):
+    """Saves of every copy's state nets, and a control block that checks them at reach_time."""
+    lines = [".save v(vdd)"]
+    lines += [".save " + " ".join(f"v({net})" for net in copy_nets(prefix).values()) for prefix in copies]
+    lines += [".control", "* state of each copy at the first point from reach_time, which the figures rely on",
+              "* The levels are read as plain vectors and printed as text, not as figures, because",
+              "* the summary line of a run in signoff's log holds only its first 30 figures, and the",
+              "* record without mismatch reads the bench's own figures from there. A copy counts only",
+              "* when all its tests pass. A level that cannot be read leaves its vector undefined,",
+              "* and every test on it is then false.",
+              "let op_good = 0",
+              "let op_late = time ge $reach_time",
+              "let op_at = floor(length(time) - mean(op_late) * length(time) + 0.5)",
+              "let op_vdd = v(vdd)[op_at]",
+              "let op_half = op_vdd / 2"]
+    for prefix in copies:
+        tag = "op_" + prefix.rstrip(".").split("_")[-1]
+        nets = copy_nets(prefix)
+        lines += ["", f"* {prefix.rstrip('.')}"]
+        lines += [f"let {tag}_{key}_v = v({net})[op_at]" for key, net in nets.items()]
+        settles = " + ".join(f"({tag}_{key}_v gt op_half)" for key in ("settle", "settle_pga") if key in nets)
+        lines += [f"let {tag}_code = ({tag}_en1_v gt op_half) + ({tag}_en2_v gt op_half) + ({tag}_en3_v gt op_half)",
+                  f"let {tag}_settle = {settles}",
+                  f"let {tag}_gate_offset_mv = 1000 * (({tag}_gate_p_v + {tag}_gate_n_v) / 2 - {tag}_vg_ref_v)",
+                  f"let {tag}_out_offset_mv = 1000 * (({tag}_out_p_v + {tag}_out_n_v) / 2 - {tag}_vg_ref_v)"]
+        margins = [f"{tag}_s1p_v - {tag}_ns_v", f"{tag}_s1n_v - {tag}_ns_v", f"{tag}_ps_v - {tag}_s1p_v",
+                   f"{tag}_ps_v - {tag}_s1n_v", f"{tag}_ns_v", f"op_vdd - {tag}_ps_v"]
+        lines += [f"let {tag}_margin_{index} = 1000 * ({margin})" for index, margin in enumerate(margins)]
+        lines.append(f"let {tag}_margin_mv = {tag}_margin_0")
+        for index in range(1, len(margins)):
+            lines += [f"if {tag}_margin_{index} lt {tag}_margin_mv", f"  let {tag}_margin_mv = {tag}_margin_{index}", "end"]
+        lines.append(f'echo "{prefix.rstrip(".")} state: code $&{tag}_code, settle $&{tag}_settle, '
+                     f'gate offset $&{tag}_gate_offset_mv mV, output offset $&{tag}_out_offset_mv mV, '
+                     f'margin $&{tag}_margin_mv mV"')
+        # Every margin is tested on its own, so that one whose nets were not read fails. An
+        # index past the run is clamped to its last point, so it is tested too.
+        tests = ["(op_at lt length(time))", f"({tag}_code eq $expect_code)", f"({tag}_settle eq 0)", f"(abs({tag}_gate_offset_mv) le 50)",
+                 f"(abs({tag}_out_offset_mv) le 50)"]
+        tests += [f"({tag}_margin_{index} ge 100)" for index in range(len(margins))]
+        lines += ["if " + " and ".join(tests), "  let op_good = op_good + 1", "end"]
+    lines += ["", f"if op_good lt {len(copies)}",
+              '  echo "op_state: a copy is not in the state expected after reset with code $expect_code"',
+              "  quit 1", "end", ".endc", ""]
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

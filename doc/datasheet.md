@@ -192,10 +192,11 @@ signoff/pending. The records kept outside CI (crossings, mismatch at slow_cold a
 overload recovery, pseudoresistor harmonic currents and the model's records) are in doc/, each with
 the command that made it.
 
-Three items stand open in signoff/pending. The overload recovery record with mismatch is incomplete
-(two of three samples at 18 dB stop before their transient); without mismatch, releasing the LNA
-200 us before the PGA changes the recovery by 0.5 ms out of 44 ms, so the LNA and the PGA are
-released together (design note 42). The start-up run continued until the gate loop has settled is
-written but has not finished at any corner. The stack start-up hunts during slow supply ramps; it
+The overload recovery record with mismatch runs every copy through in all three samples at 0 dB
+and 18 dB (design note 43). Without mismatch, releasing the LNA 200 us before the PGA changes the
+recovery by 0.5 ms out of 44 ms, so the LNA and the PGA are released together (design note 42).
+
+Two items stand open in signoff/pending. The start-up run continued until the gate loop has settled
+is written but has not finished at any corner. The stack start-up hunts during slow supply ramps; it
 lets go before the power-on hold ends at every corner, and ending it would take switching it off
 while settle is asserted, a change to lna_ota and its layout.

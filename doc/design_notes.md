@@ -501,4 +501,40 @@ bench's 0.1 fA current tolerance) passed that point in all three samples in a 30
 starts the power-on reset's timer from zero, though, so the hold runs on past the load edge that
 sets the 18 dB code (edges are ignored during the hold), and the run without mismatch stopped at
 1.49 ms on 'timestep too small' at copy c's electrode node, near the end of the hold (1.54 ms at
-tt in the startup bench). It was not kept. The 0 dB bench has not been run again since the change.
+tt in the startup bench). It was not kept. Note 43 gives the cause of the failure and its fix.
+
+## 43 Operating points of the recovery benches
+
+The recovery benches solve one operating point for three copies of the chain at time zero, with
+rst_n low, and had no starting values. In samples 1 and 3 at 18 dB (tt, LNA core extracted) direct
+Newton, gmin stepping, source stepping and the transient operating point all failed, and every node
+of the three copies was left at NaN. The same sample 1 converged by gmin stepping in 6 s with copy a
+alone and in 16 and 17 s with two copies, so the copies fail together where none fails alone.
+Starting values of the released state (those of the single-copy benches) did not help: sample 1
+failed again after 13 minutes. From the operating point with rst_n low, direct Newton still
+diverged to NaN in sample 1 at 0 dB, in copies a and c, and every fallback then failed too, while
+the same start without the direct Newton (option noopiter) converged by gmin stepping in 29 s. At
+18 dB sample 1 also failed with noopiter, because its gain pins were high at time zero and the
+start had them low, which puts the node between the D and reset devices of each flop's input gate
+1 V from its level. With the flop levels of high pins in the start it converged, in 39 s, and in
+27 s without the direct Newton.
+
+scripts/op_guess.py now also writes the starting values of the recovery benches: the operating point
+with rst_n low at each corner, the first point of its sweep, as nodesets for each copy, with the
+second register of the split copy started as its first. The 18 dB bench sets up its code 50 us
+before the load edge, so both benches start with the gain pins low, and both skip the direct Newton.
+Every copy's state from reset is checked 0.1 ms before the step, with the limits of the
+operating-point benches, and the run stops without a figure if any copy is wrong. All six runs of
+`make recovery` (tt, three samples at each setting, LNA core extracted) then ran through and printed
+every figure, in 2.8 to 3.0 minutes each with two runs at a time. Every copy held its code with at
+least 164 mV of drain margin and its LNA gates and outputs within 7 mV of VG_REF. Sample 2 at 18 dB,
+which had run before without starting values, repeats its PGA-output figures within 0.8 ms and its
+LNA-output figures within 2 ms, the spread that a different start makes on the slow tail. The run
+without mismatch, made again from the same start, repeats the chain-output figures of note 42
+within 0.05 ms and the LNA-output figures within 1.3 ms.
+
+In the overload recovery record, the pseudoresistors bring the chain output back within 1 % of
+its final level in 39 to 51 ms at 0 dB and 55 to 87 ms at 18 dB, a settle pulse in 5.7 to 6.1 ms and
+30 to 56 ms, and the LNA released first in 2.9 to 8.6 ms and 25 to 72 ms. Across samples the copies
+differ in their own mismatch, so the release order is still judged from the record without
+mismatch (note 42).

@@ -6,7 +6,7 @@ Each copy of the front end in the recovery benches draws its own mismatch, so in
 copies b and c differ in more than their release order. This record runs benches/recovery_18db.sp
 once without mismatch, where the three copies are alike, and the difference between copy b (LNA
 and PGA released together) and copy c (PGA released 200 us after the LNA) is the effect of the
-release order alone. The figures are those of the overload recovery record.
+release order alone. The figures are those of the overload recovery record. The run is made at tt only.
 
 Made by `make recovery`, which runs `signoff sim` on each bench at every corner of
 its configuration. The LNA core is extracted and the other blocks are schematic.
@@ -17,18 +17,18 @@ The figures at each corner are:
 
 | Figure | tt |
 |---|---|
-| recovery_pr_ms | 66.82 |
-| recovery_settle_ms | 44.57 |
-| recovery_lna_first_ms | 44.08 |
-| lna_recovery_pr_ms | 149.9 |
-| lna_recovery_settle_ms | 143.8 |
-| lna_recovery_lna_first_ms | 143.9 |
-| offset_shift_pr_mv | -0.03041 |
-| offset_shift_settle_mv | -0.006318 |
-| offset_shift_lna_first_mv | 0.0489 |
-| end_drift_pr_mv | 0.002213 |
-| end_drift_settle_mv | 0.04499 |
-| end_drift_lna_first_mv | 0.08408 |
+| recovery_pr_ms | 66.86 |
+| recovery_settle_ms | 44.62 |
+| recovery_lna_first_ms | 44.06 |
+| lna_recovery_pr_ms | 151.2 |
+| lna_recovery_settle_ms | 144.6 |
+| lna_recovery_lna_first_ms | 143.8 |
+| offset_shift_pr_mv | 0.02343 |
+| offset_shift_settle_mv | 0.05702 |
+| offset_shift_lna_first_mv | 0.02466 |
+| end_drift_pr_mv | 0.07081 |
+| end_drift_settle_mv | 0.03987 |
+| end_drift_lna_first_mv | 0.03837 |
 
 No row of the configuration judges these figures.
 

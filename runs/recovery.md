@@ -10,6 +10,13 @@ own mismatch sample. The copies are listed below.
 | b | settle | a 100 us settle pulse after the step, which releases the LNA and the PGA together |
 | c | lna_first | the same pulse at the LNA, with the PGA released 200 us later (bench wiring frontend_split, a second gain_ctrl for the PGA's settle lines) |
 
+Every copy starts from the operating point with rst_n and the gain pins low, is released from
+reset at 0.1 ms and loads its code at 0.2 ms. At 1.9 ms, 0.1 ms before the step, each copy must
+hold that code with settle released, its LNA gates and outputs within 50 mV of VG_REF, and at least
+100 mV of drain-source voltage on the LNA input devices and tails. Otherwise the run stops without
+a figure. The levels of each copy are printed on a line of text (xfe_a state, xfe_b state and
+xfe_c state in the run log), not as figures.
+
 ## 2 Figures
 
 Settle re-establishes the output offset rather than restoring the one before the step, so
