@@ -11,7 +11,7 @@
 .param op_0006={vdd < 1.14 ? 0.3956 : vdd < 1.26 ? 0.4457 : 0.4994}
 .param op_0007={vdd < 1.14 ? 0.3956 : vdd < 1.26 ? 0.4457 : 0.4994}
 .param op_0008={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0009={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
+.param op_0009={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3199}
 .param op_0010={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0011={vdd < 1.14 ? 0.3023 : vdd < 1.26 ? 0.1946 : 0.0604}
 .param op_0012={vdd < 1.14 ? 0.2898 : vdd < 1.26 ? 0.1788 : 0.0447}
@@ -145,7 +145,7 @@
 .param op_0140={vdd < 1.14 ? 0.8056 : vdd < 1.26 ? 0.8050 : 0.7975}
 .param op_0141={vdd < 1.14 ? 0.1594 : vdd < 1.26 ? 0.2524 : 0.3553}
 .param op_0142={vdd < 1.14 ? 0.8063 : vdd < 1.26 ? 0.8061 : 0.7990}
-.param op_0143={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
+.param op_0143={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
 .param op_0144={vdd < 1.14 ? 0.7731 : vdd < 1.26 ? 0.7865 : 0.7850}
 .param op_0145={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4602 : 0.5271}
 .param op_0146={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4602 : 0.5271}
