@@ -14,10 +14,10 @@
 * the pins fall back through the electrode's 100 MOhm with a time constant of
 * about 35 ms. After the hold the gates follow them down until the gate loop,
 * with its unity gain at 0.20 Hz (slow_cold), 0.97 Hz (tt) and 3.9 Hz
-* (fast_hot), takes them back. The run lasts 6, 2 and 0.5 s, picked by the
+* (fast_hot), takes them back. The run lasts 15, 5 and 1.5 s, picked by the
 * supply as the operating-point guesses are.
 .include build/probes/startup_save.inc
-.csparam settle_stop = {vdd < 1.14 ? 6 : vdd < 1.26 ? 2 : 0.5}
+.csparam settle_stop = {vdd < 1.14 ? 15 : vdd < 1.26 ? 5 : 1.5}
 .control
 
 * ramps and power-on hold

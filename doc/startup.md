@@ -13,8 +13,8 @@ run, and the settling goes on with steps set by the truncation error alone.
 
 When the power-on hold charges the gates to VG_REF, each electrode pin is lifted by about 50 mV
 through C1. The pins fall back through the electrode's 100 MOhm with a time constant of about
-35 ms, faster than the gate loop can follow (unity gain at 0.31 Hz at slow_cold, 1.3 Hz at tt and
-5.5 Hz at fast_hot). After the hold the gates therefore go down with the pins before the loop takes
+35 ms, faster than the gate loop can follow (unity gain at 0.20 Hz at slow_cold, 0.97 Hz at tt and
+3.9 Hz at fast_hot). After the hold the gates therefore go down with the pins before the loop takes
 them back, and the run lasts 6 s at slow_cold, 2 s at tt and 0.5 s at fast_hot.
 
 The first version of the bench finished no corner (design note 44). Against it, the bench now
@@ -67,39 +67,39 @@ The figures at each corner are:
 | hunt_count_fast | 0 | 0 | 0 |
 | hunt_on_fast_us | 0.03133 | 0.04206 | 0.0264 |
 | hunt_end_fast_us | 0.03893 | 0.05049 | 0.03342 |
-| offset_fast_mv | -1.74 | -2.168 | -7.475 |
-| drift_fast_mv | -1.665 | -1.979 | -3.123 |
-| tail_fast_ua | 7.796 | 5.843 | 10.87 |
-| settled_fast_mv | -0.7458 | 0.5771 | -11.54 |
-| settled_drift_fast_mv_s | -0.005679 | 0.07705 | -0.111 |
-| settled_tail_fast_ua | 7.802 | 5.857 | 10.85 |
-| settled_margin_fast_mv | 209.5 | 157.4 | 185.2 |
-| excursion_fast_mv | -32.69 | -56.23 | -38.36 |
-| least_margin_fast_mv | 202.2 | 110.2 | 180.9 |
+| offset_fast_mv | -2.061 | -2.307 | -9.483 |
+| drift_fast_mv | -1.773 | -2.035 | -3.649 |
+| tail_fast_ua | 7.794 | 5.843 | 10.86 |
+| settled_fast_mv | -0.9241 | -6.388 | -11.5 |
+| settled_drift_fast_mv_s | 0.4739 | 2.793 | -2.161 |
+| settled_tail_fast_ua | 7.801 | 5.822 | 10.85 |
+| settled_margin_fast_mv | 209.7 | 151 | 185.2 |
+| excursion_fast_mv | -36.72 | -61.18 | -49.68 |
+| least_margin_fast_mv | 209.7 | 106 | 183.2 |
 | hunt_count_slow | 0 | 0 | 0 |
-| hunt_on_slow_us | 1.992 | 5.121 | 0.2828 |
-| hunt_end_slow_us | 2.078 | 5.145 | 0.3229 |
-| offset_slow_mv | -1.068 | -1.205 | -6.405 |
-| drift_slow_mv | -1.704 | -2.022 | -3.22 |
-| tail_slow_ua | 7.8 | 5.848 | 10.88 |
-| settled_slow_mv | -0.7508 | 0.5926 | -11.54 |
-| settled_drift_slow_mv_s | 0.01534 | 0.08756 | -0.1692 |
-| settled_tail_slow_ua | 7.802 | 5.857 | 10.85 |
-| settled_margin_slow_mv | 209.5 | 157.5 | 185.2 |
-| excursion_slow_mv | -32.87 | -56.33 | -38.54 |
-| least_margin_slow_mv | 202.1 | 110.1 | 179.7 |
+| hunt_on_slow_us | 1.992 | 5.102 | 0.2828 |
+| hunt_end_slow_us | 2.078 | 5.13 | 0.3229 |
+| offset_slow_mv | -1.344 | -1.316 | -8.228 |
+| drift_slow_mv | -1.814 | -2.08 | -3.764 |
+| tail_slow_ua | 7.798 | 5.847 | 10.87 |
+| settled_slow_mv | -0.923 | -6.388 | -11.5 |
+| settled_drift_slow_mv_s | 0.4279 | 2.786 | -2.175 |
+| settled_tail_slow_ua | 7.801 | 5.822 | 10.85 |
+| settled_margin_slow_mv | 209.7 | 151 | 185.2 |
+| excursion_slow_mv | -36.9 | -61.25 | -49.85 |
+| least_margin_slow_mv | 209.7 | 106 | 181.8 |
 | hunt_count_noreset | 0 | 0 | 0 |
 | hunt_on_noreset_us | 0.03133 | 0.04206 | 0.0264 |
 | hunt_end_noreset_us | 0.03893 | 0.05049 | 0.03342 |
-| offset_noreset_mv | -1.74 | -2.168 | -7.475 |
-| drift_noreset_mv | -1.665 | -1.979 | -3.123 |
-| tail_noreset_ua | 7.796 | 5.843 | 10.87 |
-| settled_noreset_mv | -0.7404 | 0.5832 | -11.54 |
-| settled_drift_noreset_mv_s | 0.03667 | 0.08017 | -0.0948 |
-| settled_tail_noreset_ua | 7.802 | 5.857 | 10.85 |
-| settled_margin_noreset_mv | 209.5 | 157.4 | 185.2 |
-| excursion_noreset_mv | -32.69 | -56.23 | -38.36 |
-| least_margin_noreset_mv | 202.2 | 110.2 | 180.9 |
+| offset_noreset_mv | -2.061 | -2.307 | -9.483 |
+| drift_noreset_mv | -1.773 | -2.035 | -3.649 |
+| tail_noreset_ua | 7.794 | 5.843 | 10.86 |
+| settled_noreset_mv | -0.9242 | -6.387 | -11.5 |
+| settled_drift_noreset_mv_s | 0.4446 | 2.793 | -2.163 |
+| settled_tail_noreset_ua | 7.801 | 5.822 | 10.85 |
+| settled_margin_noreset_mv | 209.7 | 151 | 185.2 |
+| excursion_noreset_mv | -36.72 | -61.18 | -49.68 |
+| least_margin_noreset_mv | 209.7 | 106 | 183.2 |
 | settle_s | 2 | 6 | 0.5 |
 
 No row of the configuration judges these figures.
