@@ -72,7 +72,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - Overload recovery record (`make recovery`, 0 dB and 18 dB settings, three mismatch samples
        at tt, LNA core extracted), in which every copy's state from reset is checked before the
        step. After a 50 mV electrode step the chain output is back within 1 % of its final level
-       in 39 to 87 ms on the pseudoresistors alone and in 5.7 to 56 ms with a 100 us settle pulse,
+       in 41 to 80 ms on the pseudoresistors alone and in 4.5 to 54 ms with a 100 us settle pulse,
        in every sample. Design note 42 traces these times to the rest of the step, which arrives
        through the electrode's double layer, rather than to the amplifiers. Note 45 describes how
        these runs start.
@@ -124,7 +124,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - function and supply benches run through a reset at tt with matched devices only. The
        overload recovery record judges each copy against its final level and runs a copy with
        the LNA released 200 us before the PGA. Without mismatch at 18 dB the chain output is back
-       within 1 % in 44.6 ms released together and 44.1 ms LNA first, so the release order is not
+       within 1 % in 44.6 ms released together and 43.9 ms LNA first, so the release order is not
        what limits it (the electrode's 35 ms double-layer tail is, design note 42); the LNA and PGA
        stay released together.
    * - R15

@@ -596,8 +596,10 @@ LNA-output figures within 2 ms, the spread that a different start makes on the s
 without mismatch, made again from the same start, repeats the chain-output figures of note 42
 within 0.05 ms and the LNA-output figures within 1.3 ms.
 
-In the overload recovery record, the pseudoresistors bring the chain output back within 1 % of
-its final level in 39 to 51 ms at 0 dB and 55 to 87 ms at 18 dB, a settle pulse in 5.7 to 6.1 ms and
-30 to 56 ms, and the LNA released first in 2.9 to 8.6 ms and 25 to 72 ms. Across samples the copies
-differ in their own mismatch, so the release order is still judged from the record without
-mismatch (note 42).
+The record was made again once lna_ota had its settle port (note 41) and the servo its 30 pF
+hold (note 43). The new devices change the order of the mismatch draws, so the samples are new
+ones. The pseudoresistors bring the chain output back within 1 % of its final level in 41 to 45 ms
+at 0 dB and 64 to 80 ms at 18 dB, a settle pulse in 4.5 to 7.4 ms and 44 to 54 ms, and the LNA
+released first in 0.3 to 8.3 ms and 35 to 67 ms. Across samples the copies differ in their own
+mismatch, so the release order is still judged from the record without mismatch, which now gives
+66.6, 44.6 and 43.9 ms (note 42).

@@ -40,26 +40,26 @@ Made by `make recovery`. The LNA core is extracted and the other blocks are sche
 
 | Figure | Samples with a value | Least | Greatest |
 |---|---|---|---|
-| recovery_pr_ms | 3 | 39.36 | 51.15 |
-| recovery_settle_ms | 3 | 5.678 | 6.061 |
-| recovery_lna_first_ms | 3 | 2.926 | 8.622 |
-| lna_recovery_pr_ms | 3 | 80.98 | 96.8 |
-| lna_recovery_settle_ms | 3 | 57.51 | 86.53 |
-| lna_recovery_lna_first_ms | 3 | 58.3 | 93.71 |
-| offset_shift_pr_mv | 3 | -20.1 | -3.141 |
-| offset_shift_settle_mv | 3 | -4.897 | 4.117 |
-| offset_shift_lna_first_mv | 3 | -6.707 | 0.2022 |
-| end_drift_pr_mv | 3 | -0.005004 | 0.01188 |
-| end_drift_settle_mv | 3 | -0.04132 | 0.01503 |
-| end_drift_lna_first_mv | 3 | -0.0206 | 0.008078 |
+| recovery_pr_ms | 3 | 41.45 | 44.79 |
+| recovery_settle_ms | 3 | 4.533 | 7.351 |
+| recovery_lna_first_ms | 3 | 0.3146 | 8.284 |
+| lna_recovery_pr_ms | 3 | 71.03 | 83.14 |
+| lna_recovery_settle_ms | 3 | 72.23 | 83.44 |
+| lna_recovery_lna_first_ms | 3 | 71.9 | 88.9 |
+| offset_shift_pr_mv | 3 | -10.05 | -1.812 |
+| offset_shift_settle_mv | 3 | -6.225 | 3.339 |
+| offset_shift_lna_first_mv | 3 | -17.68 | 6.992 |
+| end_drift_pr_mv | 3 | -0.03236 | 0.003218 |
+| end_drift_settle_mv | 3 | -0.01042 | -0.002462 |
+| end_drift_lna_first_mv | 3 | -0.006117 | 0.01092 |
 
 Each sample's figures are:
 
 | Sample | recovery_pr_ms | recovery_settle_ms | recovery_lna_first_ms | lna_recovery_pr_ms | lna_recovery_settle_ms | lna_recovery_lna_first_ms | offset_shift_pr_mv | offset_shift_settle_mv | offset_shift_lna_first_mv | end_drift_pr_mv | end_drift_settle_mv | end_drift_lna_first_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 46.12 | 6.061 | 8.622 | 85.75 | 86.53 | 93.71 | -10.29 | 4.117 | -6.707 | 0.004122 | 0.003445 | 0.0018 |
-| 2 | 51.15 | 5.786 | 6.609 | 96.8 | 57.51 | 70.28 | -20.1 | 1.704 | -3.191 | 0.01188 | -0.04132 | -0.0206 |
-| 3 | 39.36 | 5.678 | 2.926 | 80.98 | 84.58 | 58.3 | -3.141 | -4.897 | 0.2022 | -0.005004 | 0.01503 | 0.008078 |
+| 1 | 44.79 | 4.533 | 8.284 | 83.14 | 76.05 | 78.28 | -1.812 | -6.225 | 6.992 | -0.03236 | -0.002462 | -0.006117 |
+| 2 | 41.45 | 7.351 | 0.3146 | 72.8 | 83.44 | 71.9 | -7.003 | 3.339 | -7.055 | -0.003537 | -0.01042 | 0.01092 |
+| 3 | 42.77 | 6.833 | 5.21 | 71.03 | 72.23 | 88.9 | -10.05 | -5.243 | -17.68 | 0.003218 | -0.002932 | -0.00545 |
 
 ## tt, 18 dB
 
@@ -67,24 +67,24 @@ Each sample's figures are:
 
 | Figure | Samples with a value | Least | Greatest |
 |---|---|---|---|
-| recovery_pr_ms | 3 | 55.29 | 86.55 |
-| recovery_settle_ms | 3 | 30.4 | 55.99 |
-| recovery_lna_first_ms | 3 | 24.99 | 71.89 |
-| lna_recovery_pr_ms | 3 | 152.2 | 208.2 |
-| lna_recovery_settle_ms | 3 | 122.8 | 170.6 |
-| lna_recovery_lna_first_ms | 3 | 123.2 | 171.2 |
-| offset_shift_pr_mv | 3 | -158.9 | -51.55 |
-| offset_shift_settle_mv | 3 | -48.73 | 48.58 |
-| offset_shift_lna_first_mv | 3 | -64.38 | 8.413 |
-| end_drift_pr_mv | 3 | -0.1456 | -0.01656 |
-| end_drift_settle_mv | 3 | -0.07371 | 0.09374 |
-| end_drift_lna_first_mv | 3 | -0.2476 | 0.006751 |
+| recovery_pr_ms | 3 | 63.58 | 79.63 |
+| recovery_settle_ms | 3 | 44 | 53.83 |
+| recovery_lna_first_ms | 3 | 35.17 | 67.35 |
+| lna_recovery_pr_ms | 3 | 127.6 | 161.9 |
+| lna_recovery_settle_ms | 3 | 147.5 | 164 |
+| lna_recovery_lna_first_ms | 3 | 150.3 | 164.2 |
+| offset_shift_pr_mv | 3 | -120.4 | -21.5 |
+| offset_shift_settle_mv | 3 | -63.15 | 72.22 |
+| offset_shift_lna_first_mv | 3 | -207.3 | 38.44 |
+| end_drift_pr_mv | 3 | -0.1663 | -0.003725 |
+| end_drift_settle_mv | 3 | -0.1369 | 0.1713 |
+| end_drift_lna_first_mv | 3 | -0.1026 | 0.2555 |
 
 Each sample's figures are:
 
 | Sample | recovery_pr_ms | recovery_settle_ms | recovery_lna_first_ms | lna_recovery_pr_ms | lna_recovery_settle_ms | lna_recovery_lna_first_ms | offset_shift_pr_mv | offset_shift_settle_mv | offset_shift_lna_first_mv | end_drift_pr_mv | end_drift_settle_mv | end_drift_lna_first_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 62.93 | 43.92 | 71.89 | 174.2 | 170.6 | 171.2 | -151.8 | 39.01 | -64.38 | -0.01656 | -0.07371 | -0.2476 |
-| 2 | 86.55 | 30.4 | 51.98 | 208.2 | 122.8 | 136.3 | -158.9 | 48.58 | -0.5483 | -0.07076 | -0.04506 | 0.006751 |
-| 3 | 55.29 | 55.99 | 24.99 | 152.2 | 164.9 | 123.2 | -51.55 | -48.73 | 8.413 | -0.1456 | 0.09374 | -0.05163 |
+| 1 | 63.58 | 44 | 62.41 | 161.9 | 148.5 | 151.1 | -21.5 | -63.15 | 38.44 | -0.03094 | -0.1369 | 0.2555 |
+| 2 | 79.63 | 45.36 | 35.17 | 149.8 | 164 | 150.3 | -120.4 | 72.22 | -53.1 | -0.1663 | -0.01382 | -0.1026 |
+| 3 | 65.32 | 53.83 | 67.35 | 127.6 | 147.5 | 164.2 | -85.55 | -44.64 | -207.3 | -0.003725 | 0.1713 | 0.1275 |
 

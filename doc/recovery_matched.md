@@ -17,18 +17,18 @@ The figures at each corner are:
 
 | Figure | tt |
 |---|---|
-| recovery_pr_ms | 66.86 |
+| recovery_pr_ms | 66.61 |
 | recovery_settle_ms | 44.62 |
-| recovery_lna_first_ms | 44.06 |
-| lna_recovery_pr_ms | 151.2 |
-| lna_recovery_settle_ms | 144.6 |
-| lna_recovery_lna_first_ms | 143.8 |
-| offset_shift_pr_mv | 0.02343 |
-| offset_shift_settle_mv | 0.05702 |
-| offset_shift_lna_first_mv | 0.02466 |
-| end_drift_pr_mv | 0.07081 |
-| end_drift_settle_mv | 0.03987 |
-| end_drift_lna_first_mv | 0.03837 |
+| recovery_lna_first_ms | 43.86 |
+| lna_recovery_pr_ms | 151.6 |
+| lna_recovery_settle_ms | 144.9 |
+| lna_recovery_lna_first_ms | 145.2 |
+| offset_shift_pr_mv | 0.05767 |
+| offset_shift_settle_mv | 0.1157 |
+| offset_shift_lna_first_mv | -0.1446 |
+| end_drift_pr_mv | 0.02252 |
+| end_drift_settle_mv | 0.09177 |
+| end_drift_lna_first_mv | -0.1265 |
 
 No row of the configuration judges these figures.
 
