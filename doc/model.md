@@ -28,8 +28,8 @@ The table gives the pseudoresistor corners (4 UT / I_F with C2 or Cf) and the cl
 | corner | LNA PR | PGA PR | LNA upper | PGA upper, 0 dB | PGA upper, 18 dB |
 |---|---|---|---|---|---|
 | tt | 36.4 | 88.6 | 21225 | 60806 | 60806 |
-| slow_cold | 32.5 | 79.1 | 16477 | 42946 | 42946 |
-| fast_hot | 41.7 | 102.1 | 27511 | 88698 | 88698 |
+| slow_cold | 32.5 | 79.1 | 16477 | 42945 | 42945 |
+| fast_hot | 41.7 | 102.1 | 27511 | 88697 | 88697 |
 
 ## 3 Noise density
 
