@@ -508,7 +508,7 @@ bench's 0.1 fA current tolerance) passed that point in all three samples in a 30
 starts the power-on reset's timer from zero, though, so the hold runs on past the load edge that
 sets the 18 dB code (edges are ignored during the hold), and the run without mismatch stopped at
 1.49 ms on 'timestep too small' at copy c's electrode node, near the end of the hold (1.54 ms at
-tt in the startup bench). It was not kept. The 0 dB bench has not been run again since the change.
+tt in the startup bench). It was not kept. Note 45 gives the cause of the failure and its fix.
 
 ## 43 Input-gate loop margin at the sf crossing
 
@@ -563,8 +563,6 @@ input quad and tails keep at least 110 mV (slow_cold) throughout. The record fir
 for most figures, because signoff lists only the first thirty figures of a run on its line and
 counts the rest ('and 98 more'). scripts/runs_report.py now reads the figures left out from each
 corner's run.log, in the folder that signoff names.
-
-tt in the startup bench). It was not kept. Note 45 gives the cause of the failure and its fix.
 
 ## 45 Operating points of the recovery benches
 
