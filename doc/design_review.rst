@@ -245,5 +245,5 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor
      - `make mismatch` runs the cmrr bench with 30 samples at slow_cold and fast_hot.
-     - Mismatch record: every sample reaches its state at both corners, with gate offsets of -20.5
-       to +21.8 mV and CMRR of 70.8 to 90.8 dB.
+     - Mismatch record: every sample reaches its state at both corners, with gate offsets of -25.1
+       to +21.4 mV and CMRR of 68.5 to 94.1 dB.
