@@ -183,7 +183,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - VG_REF drives about 64 pF during reset from a 0.2 uA tail and arrived late, so a 200 us hold
        released the gates high.
      - major
-     - Twenty more tail units (2 uA) while settle is asserted: VG_REF within 5 mV 15 to 29 us
+     - Twenty more tail units (2 uA) while settle is asserted: VG_REF within 5 mV 15 to 30 us
        after a 10 us ramp. The hold is now the power-on reset (R24), which ends 0.33 to 1.5 ms after a
        1 ms ramp.
      - startup prints vg_ref_settle_us and the hold end of each copy at every corner.
@@ -216,7 +216,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        bench (R19), and keeps the sample's mismatch across the re-read. A sample whose state fails
        the check gives no figure and fails the row; none is dropped.
      - cmrr, 30 samples at tt (`signoff sim`, core extracted): every sample reaches its state and
-       gives 75.5 to 89.3 dB. On the way there the first-stage tail range and the bias lines'
+       gives 77.4 to 92.1 dB (last whole run). On the way there the first-stage tail range and the bias lines'
        matching were widened, and a failed operating point now stops the run (design notes 31
        and 32).
    * - R18

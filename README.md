@@ -55,14 +55,14 @@ it reaches from reset (section 7), and every one reached it at every corner and 
 | low corner, 18 dB setting | at most 300 Hz | 101 | 83 | 157 | met |
 | high corner, 18 dB setting | at least 7.5 kHz | 14.3 k | 11.2 k | 18.3 k | met |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.25 | 0.28 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 75.5 (30 of 30 samples, 75.5 to 89.3) | | | met |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 77.4 (30 of 30 samples, 77.4 to 92.1) | | | met |
 | supply current (tt) | at most 22 uA | 13.8 | | | met |
 | phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
 | phase margin, LNA output and local loops | at least 55 deg | 92.5 | 100.8 | 79.4 | met |
-| phase margin, LNA input-gate loop | at least 55 deg | 76.2 | 98.2 | 78.5 | met |
+| phase margin, LNA input-gate loop | at least 55 deg | 98.6 | 125.1 | 91.6 | met |
 | phase margin, PGA differential loop | at least 55 deg | 74.8 | 76.2 | 73.1 | met |
 | phase margin, PGA common-mode loop | at least 55 deg | 97.7 | 98.1 | 97.1 | met |
-| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.80 | 5.84 | 10.87 | met |
+| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.79 | 5.84 | 10.86 | met |
 | gain error of the whole chain, all codes (tt) | at most 1 dB | 0.21 | | | met |
 | gain error of the whole chain, all codes | at most 1 dB | 0.21 | 0.24 | 0.13 | met |
 | phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
@@ -105,7 +105,7 @@ In normal operation rst_n is high and settle is low, and a rising edge of load c
 Asserting settle, or taking rst_n low, ties the LNA gates to VG_REF, the PGA summing nodes to VCM
 and each output pair together, which clears an overload. While either is asserted the VG_REF
 follower runs at 2.2 uA instead of 0.2 uA. Loaded by both LNA gates, it then brings VG_REF from
-ground to within 5 mV of its level in 24 us or less at every corner (startup bench in the last
+ground to within 5 mV of its level in 30 us or less at every corner (startup bench in the last
 whole run, core extracted), so
 a settle or reset pulse during operation should last at least 50 us.
 

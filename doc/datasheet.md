@@ -69,11 +69,11 @@ series with 300 pF, shunted by 100 MOhm, 50 mV of DC offset between the electrod
 | low corner | 18 dB setting, 2 pF load | at most 300 Hz | 157 Hz | fast_hot | AC, LNA extracted |
 | high corner | 18 dB setting, 2 pF load | at least 7.5 kHz | 11.2 kHz | slow_cold | AC, LNA extracted |
 | THD | 5 mVpp at 1 kHz, 0 dB setting | at most 1 % | 0.28 % | fast_hot | transient, LNA extracted |
-| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples (transistors, PR and capacitors) | at least 60 dB | 75.5 dB | tt, sample 6 | AC from the reset state, LNA extracted |
+| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples (transistors, PR and capacitors) | at least 60 dB | 77.4 dB | tt, sample 20 | AC from the reset state, LNA extracted |
 | supply current | 1.2 V, 27 C | at most 22 uA | 13.8 uA | tt | transient, LNA extracted |
 | phase margin, LNA differential loop | | at least 55 deg | 92.4 deg | fast_hot | AC, LNA extracted |
 | phase margin, LNA output and first-stage loops | worse of the two | at least 55 deg | 79.4 deg | fast_hot | AC, LNA extracted |
-| phase margin, LNA input-gate loop | | at least 55 deg | 76.2 deg | tt | AC, LNA extracted |
+| phase margin, LNA input-gate loop | | at least 55 deg | 91.6 deg | fast_hot | AC, LNA extracted |
 | phase margin, PGA differential loop | 0 dB setting | at least 55 deg | 73.1 deg | fast_hot | AC, LNA extracted |
 | phase margin, PGA common-mode loop | 0 dB setting | at least 55 deg | 97.1 deg | fast_hot | AC, LNA extracted |
 | start-up | LNA tail current after 10 us and 1 ms ramps and a ramp without reset, counted only in the right state | at least 3.5 uA | 5.84 uA | slow_cold | transient, LNA extracted |
@@ -98,7 +98,7 @@ The curves below come from the same run: the input-referred noise density from t
 of C1, C2 and the pseudoresistors from the model with the parameters that the run's model bench
 took at tt. The model's gain is referred to the electrode source, so it lies 1.2 dB below the gain
 at the pins. Its CMRR counts the network alone; the transistors' mismatch run, which includes the
-amplifier, gives 75.5 dB at 1 kHz in its worst sample.
+amplifier, gives 77.4 dB at 1 kHz in its worst sample.
 
 ![input-referred noise](plot_noise.png)
 
@@ -130,7 +130,7 @@ Taking rst_n low clears the register to the 0 dB code and asserts settle inside 
 settle, from the pin or from reset, ties the LNA gates to VG_REF, the PGA summing nodes to VCM and
 each output pair together, which clears an electrode overload. While settle is asserted the VG_REF
 follower runs at 2.2 uA instead of 0.2 uA and brings VG_REF from ground to within 5 mV of its level
-in 24 us or less at every corner, so a settle or reset pulse during operation should last at least
+in 30 us or less at every corner, so a settle or reset pulse during operation should last at least
 50 us. The LNA and the PGA are released together.
 
 ### 5.3 Gain change

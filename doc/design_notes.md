@@ -387,6 +387,10 @@ falls back to an operating point with settle asserted; the check stops lna_loops
 signoff counts a run without a figure as not caught. With the check bypassed in a scratch copy at tt,
 the margin script finds no loop gain left at the latched state (|L| of 0.0014 at 1 Hz for the
 differential loop), so no margin can be read from it either. The fault stays a listed miss.
+In the last whole run, with the start-up held off during settle and the 30 pF servo hold, the
+fault again gave no figure at any corner: the outputs latched 686 mV above VG_REF at slow_cold and
+443 mV below it at fast_hot, where the check stopped the bench, and at tt the reset transient
+stopped on 'timestep too small' at the electrode's internal node, so no operating point was reached.
 
 ## 35 Start-up at the crossings
 
