@@ -195,10 +195,10 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
        the input quad and NMOS tail saturated at the end of the run. The run ends 2 to 3.5 ms after
        the hold, not after the 80 ms gate loop has settled.
      - startup at every corner; with the power-on reset bypassed it reports zero at tt. The settled
-       start-up record (`make startup-settled`, core extracted) runs the same copies on for 6, 2
-       and 0.5 s: every copy settles with its gates -0.75, +0.58 and -11.5 mV from VG_REF (tt,
-       slow_cold, fast_hot). After the hold the electrode pins take the gates down by up to 56 mV
-       (slow_cold) before the loop brings them back, with at least 110 mV left across the input
+       start-up record (`make startup-settled`, core extracted) runs the same copies on for 5, 15
+       and 1.5 s: every copy settles with its gates -0.75, +0.22 and -11.5 mV from VG_REF (tt,
+       slow_cold, fast_hot). After the hold the electrode pins take the gates down by up to 61 mV
+       (slow_cold) before the loop brings them back, with at least 106 mV left across the input
        quad and tails (design note 44).
    * - R24
      - With rst_n rising with the supply, nothing precharged the gates: with the hold bypassed the

@@ -121,6 +121,13 @@ whole run.
 | 10 us | 1.54 ms | 2.00 ms | 1.01 ms |
 | 1 ms | 1.96 ms | 2.50 ms | 1.37 ms |
 
+Precharging the gates during the hold lifts each electrode pin by about 50 mV through C1. After
+the hold the pins fall back through the electrode's 100 MOhm, and the LNA gate common mode follows
+them down by up to 37 mV (tt), 61 mV (slow_cold) and 50 mV (fast_hot) before the input-gate loop
+brings it back. The stack keeps at least 106 mV of drain-source voltage throughout, and at the end
+of runs of 5 s (tt), 15 s (slow_cold) and 1.5 s (fast_hot) the gates are within 0.5 mV of their
+operating point (settled start-up record, `make startup-settled`, LNA extracted).
+
 The hold is timed, not tied to the supply level. After a ramp slower than 1 ms it can end while the
 supply still rises, which was not simulated, so rst_n should then be held low until the supply is up.
 
@@ -197,5 +204,5 @@ and 18 dB (design note 45). Without mismatch, releasing the LNA 200 us before th
 recovery by 0.8 ms out of 45 ms, so the LNA and the PGA are released together (design note 42).
 Settle holds the stack start-up off, so it no longer hunts during slow supply ramps (design note
 41). Run on until the gate loop settles, the start-up ramps leave the gates within 12 mV of VG_REF
-at every corner, after the electrode pins have taken them down by up to 56 mV at slow_cold (design
+at every corner, after the electrode pins have taken them down by up to 61 mV at slow_cold (design
 note 44). Besides the listed miss, signoff/pending holds nothing.

@@ -568,6 +568,12 @@ for most figures, because signoff lists only the first thirty figures of a run o
 counts the rest ('and 98 more'). scripts/runs_report.py now reads the figures left out from each
 corner's run.log, in the folder that signoff names.
 
+With the 30 pF servo hold (note 43) the integrator's zero is three times lower, and at 6 s the
+slow_cold run still stood 6.4 mV from VG_REF, rising by 2.8 mV/s. The runs now last 15, 5 and 1.5 s
+(slow_cold, tt, fast_hot), and slow_cold takes about 35 minutes. The gates then settle at -0.75,
++0.22 and -11.5 mV with at most 0.18 mV/s of drift left, after excursions to -37, -61 and -50 mV,
+and the input quad and tails keep at least 106 mV (slow_cold) throughout.
+
 ## 45 Operating points of the recovery benches
 
 The recovery benches solve one operating point for three copies of the chain at time zero, with

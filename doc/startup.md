@@ -47,13 +47,14 @@ from 4.5 ms to the end of the run.
 
 ## 3 Runs
 
-`make startup-settled` ran the bench at tt, slow_cold and fast_hot, two corners at a time and each
-on one core, in 7.9, 18.4 and 6.9 minutes. Every copy printed every figure at every corner. The
-gates settle 0.75 mV below VG_REF at tt, 0.58 mV above it at slow_cold and 11.5 mV below it at
-fast_hot, with less than 0.2 mV/s of drift left. On the way they go 33, 56 and 38 mV below VG_REF,
-so at slow_cold the gate common mode leaves the 50 mV window of the startup bench for a while after
-the hold. The input quad and tails keep at least 202, 110 and 180 mV of drain-source voltage
-throughout.
+The bench ran at tt, slow_cold and fast_hot, three corners at a time and each on one core
+(`signoff sim runs/startup.toml startup_settled -j 3` and the report command of `make
+startup-settled`), in about 7, 35 and 6 minutes. Every copy printed every figure at every corner.
+The gates settle 0.75 mV below VG_REF at tt, 0.22 mV above it at slow_cold and 11.5 mV below it at
+fast_hot, with at most 0.18 mV/s of drift left (slow_cold, where the operating point is 0.65 mV
+above). On the way they go 37, 61 and 50 mV below VG_REF, so at slow_cold the gate common mode
+leaves the 50 mV window of the startup bench for a while after the hold. The input quad and tails
+keep at least 209, 106 and 182 mV of drain-source voltage throughout.
 
 Made by `make startup-settled`, which runs `signoff sim` on each bench at every corner of
 its configuration. The LNA core is extracted and the other blocks are schematic.
@@ -70,37 +71,37 @@ The figures at each corner are:
 | offset_fast_mv | -2.061 | -2.307 | -9.483 |
 | drift_fast_mv | -1.773 | -2.035 | -3.649 |
 | tail_fast_ua | 7.794 | 5.843 | 10.86 |
-| settled_fast_mv | -0.9241 | -6.388 | -11.5 |
-| settled_drift_fast_mv_s | 0.4739 | 2.793 | -2.161 |
-| settled_tail_fast_ua | 7.801 | 5.822 | 10.85 |
-| settled_margin_fast_mv | 209.7 | 151 | 185.2 |
+| settled_fast_mv | -0.7474 | 0.2199 | -11.53 |
+| settled_drift_fast_mv_s | 0.004974 | 0.1782 | 0.0372 |
+| settled_tail_fast_ua | 7.802 | 5.855 | 10.85 |
+| settled_margin_fast_mv | 209.5 | 157.1 | 185.2 |
 | excursion_fast_mv | -36.72 | -61.18 | -49.68 |
-| least_margin_fast_mv | 209.7 | 106 | 183.2 |
+| least_margin_fast_mv | 209.5 | 106 | 183.2 |
 | hunt_count_slow | 0 | 0 | 0 |
 | hunt_on_slow_us | 1.992 | 5.102 | 0.2828 |
 | hunt_end_slow_us | 2.078 | 5.13 | 0.3229 |
 | offset_slow_mv | -1.344 | -1.316 | -8.228 |
 | drift_slow_mv | -1.814 | -2.08 | -3.764 |
 | tail_slow_ua | 7.798 | 5.847 | 10.87 |
-| settled_slow_mv | -0.923 | -6.388 | -11.5 |
-| settled_drift_slow_mv_s | 0.4279 | 2.786 | -2.175 |
-| settled_tail_slow_ua | 7.801 | 5.822 | 10.85 |
-| settled_margin_slow_mv | 209.7 | 151 | 185.2 |
+| settled_slow_mv | -0.7502 | 0.2261 | -11.54 |
+| settled_drift_slow_mv_s | 0.004764 | 0.1685 | -0.0296 |
+| settled_tail_slow_ua | 7.802 | 5.855 | 10.85 |
+| settled_margin_slow_mv | 209.5 | 157.1 | 185.2 |
 | excursion_slow_mv | -36.9 | -61.25 | -49.85 |
-| least_margin_slow_mv | 209.7 | 106 | 181.8 |
+| least_margin_slow_mv | 209.5 | 106 | 181.8 |
 | hunt_count_noreset | 0 | 0 | 0 |
 | hunt_on_noreset_us | 0.03133 | 0.04206 | 0.0264 |
 | hunt_end_noreset_us | 0.03893 | 0.05049 | 0.03342 |
 | offset_noreset_mv | -2.061 | -2.307 | -9.483 |
 | drift_noreset_mv | -1.773 | -2.035 | -3.649 |
 | tail_noreset_ua | 7.794 | 5.843 | 10.86 |
-| settled_noreset_mv | -0.9242 | -6.387 | -11.5 |
-| settled_drift_noreset_mv_s | 0.4446 | 2.793 | -2.163 |
-| settled_tail_noreset_ua | 7.801 | 5.822 | 10.85 |
-| settled_margin_noreset_mv | 209.7 | 151 | 185.2 |
+| settled_noreset_mv | -0.7466 | 0.2252 | -11.54 |
+| settled_drift_noreset_mv_s | 0.01952 | 0.1718 | 0.01387 |
+| settled_tail_noreset_ua | 7.802 | 5.855 | 10.85 |
+| settled_margin_noreset_mv | 209.5 | 157.1 | 185.2 |
 | excursion_noreset_mv | -36.72 | -61.18 | -49.68 |
-| least_margin_noreset_mv | 209.7 | 106 | 183.2 |
-| settle_s | 2 | 6 | 0.5 |
+| least_margin_noreset_mv | 209.5 | 106 | 183.2 |
+| settle_s | 5 | 15 | 1.5 |
 
 No row of the configuration judges these figures.
 

@@ -45,10 +45,11 @@ from 4.5 ms to the end of the run.
 
 ## 3 Runs
 
-`make startup-settled` ran the bench at tt, slow_cold and fast_hot, two corners at a time and each
-on one core, in 7.9, 18.4 and 6.9 minutes. Every copy printed every figure at every corner. The
-gates settle 0.75 mV below VG_REF at tt, 0.58 mV above it at slow_cold and 11.5 mV below it at
-fast_hot, with less than 0.2 mV/s of drift left. On the way they go 33, 56 and 38 mV below VG_REF,
-so at slow_cold the gate common mode leaves the 50 mV window of the startup bench for a while after
-the hold. The input quad and tails keep at least 202, 110 and 180 mV of drain-source voltage
-throughout.
+The bench ran at tt, slow_cold and fast_hot, three corners at a time and each on one core
+(`signoff sim runs/startup.toml startup_settled -j 3` and the report command of `make
+startup-settled`), in about 7, 35 and 6 minutes. Every copy printed every figure at every corner.
+The gates settle 0.75 mV below VG_REF at tt, 0.22 mV above it at slow_cold and 11.5 mV below it at
+fast_hot, with at most 0.18 mV/s of drift left (slow_cold, where the operating point is 0.65 mV
+above). On the way they go 37, 61 and 50 mV below VG_REF, so at slow_cold the gate common mode
+leaves the 50 mV window of the startup bench for a while after the hold. The input quad and tails
+keep at least 209, 106 and 182 mV of drain-source voltage throughout.
