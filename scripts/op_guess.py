@@ -88,6 +88,12 @@ SPLIT_SETTLE = {"xfe_c.": "settle_p"}
 
 CORNER_TEST = "{vdd < 1.14 ? %s : vdd < 1.26 ? %s : %s}"
 
+# state check: LNA gates and outputs within WINDOW_MV of VG_REF, MARGIN_MV across each input
+# device and tail (pairs of STATE_NETS keys, None for ground)
+WINDOW_MV = 50
+MARGIN_MV = 100
+MARGINS = [("s1p", "ns"), ("s1n", "ns"), ("ps", "s1p"), ("ps", "s1n"), ("ns", None), ("vdd", "ps")]
+
 
 def corners():
     with open(os.path.join(ROOT, "signoff", "frontend.limits.toml"), "rb") as handle:
@@ -328,6 +334,16 @@ def main(argv):
     return 0
 
 
+def state_terms(level):
+    """Expressions of the register code, the gate and output offsets and each margin, from a
+    function that gives the expression of one state net's level (key "vdd" for the supply)."""
+    code = " + ".join(f"({level(key)} gt op_half)" for key in ("en1", "en2", "en3"))
+    offsets = {name: f"1000 * (({level(plus)} + {level(minus)}) / 2 - {level('vg_ref')})"
+               for name, plus, minus in (("gate", "gate_p", "gate_n"), ("out", "out_p", "out_n"))}
+    margins = [f"{level(high)} - {level(low)}" if low else level(high) for high, low in MARGINS]
+    return code, offsets, margins
+
+
 def reach(nodes, naming, bench):
     """Control block: last transient point to nodesets, operating point, state check."""
     lines = [".control", "* last point of the reset transient"]
@@ -335,17 +351,16 @@ def reach(nodes, naming, bench):
         lines.append(f"let op_value = v({target})[length(v({target})) - 1]")
         lines.append(f"alterparam op_{index:04d} = $&op_value")
     net = {key: rename(node, naming, bench) for key, node in STATE_NETS.items()}
+    net["vdd"] = "vdd"
+    code, offsets, margins = state_terms(lambda key: f"v({net[key]})")
     lines += ["reset", "set op_ok = 0", "op", "", "* state that the figures rely on",
               "* A failed operating point leaves these vectors undefined, every test below then fails,",
               "* and op_ok stays 0.",
               "let op_half = v(vdd) / 2",
-              f"let op_code = (v({net['en1']}) gt op_half) + (v({net['en2']}) gt op_half) + (v({net['en3']}) gt op_half)",
+              f"let op_code = {code}",
               f"let op_settle = v({net['settle']}) gt op_half",
-              f"let op_gate_offset_mv = 1000 * ((v({net['gate_p']}) + v({net['gate_n']})) / 2 - v({net['vg_ref']}))",
-              f"let op_out_offset_mv = 1000 * ((v({net['out_p']}) + v({net['out_n']})) / 2 - v({net['vg_ref']}))"]
-    margins = [f"v({net['s1p']}) - v({net['ns']})", f"v({net['s1n']}) - v({net['ns']})",
-               f"v({net['ps']}) - v({net['s1p']})", f"v({net['ps']}) - v({net['s1n']})",
-               f"v({net['ns']})", f"v(vdd) - v({net['ps']})"]
+              f"let op_gate_offset_mv = {offsets['gate']}",
+              f"let op_out_offset_mv = {offsets['out']}"]
     lines.append(f"let op_margin_mv = 1000 * ({margins[0]})")
     for margin in margins[1:]:
         lines += [f"let op_value = 1000 * ({margin})", "if op_value lt op_margin_mv", "  let op_margin_mv = op_value", "end"]
@@ -354,7 +369,8 @@ def reach(nodes, naming, bench):
               'echo "op_margin_mv = $&op_margin_mv"',
               "let op_points = length(v(vdd))",
               "if (op_points eq 1) and (op_code eq $expect_code) and (op_settle eq 0) and "
-              "(abs(op_gate_offset_mv) le 50) and (abs(op_out_offset_mv) le 50) and (op_margin_mv ge 100)",
+              f"(abs(op_gate_offset_mv) le {WINDOW_MV}) and (abs(op_out_offset_mv) le {WINDOW_MV}) and "
+              f"(op_margin_mv ge {MARGIN_MV})",
               "  set op_ok = 1", "end",
               "if $op_ok eq 0",
               '  echo "op_state: not the operating point expected after reset with code $expect_code"',
@@ -388,15 +404,14 @@ def reach_copies(copies):
     for prefix in copies:
         tag = "op_" + prefix.rstrip(".").split("_")[-1]
         nets = copy_nets(prefix)
+        code, offsets, margins = state_terms(lambda key: "op_vdd" if key == "vdd" else f"{tag}_{key}_v")
         lines += ["", f"* {prefix.rstrip('.')}"]
         lines += [f"let {tag}_{key}_v = v({net})[op_at]" for key, net in nets.items()]
         settles = " + ".join(f"({tag}_{key}_v gt op_half)" for key in ("settle", "settle_pga") if key in nets)
-        lines += [f"let {tag}_code = ({tag}_en1_v gt op_half) + ({tag}_en2_v gt op_half) + ({tag}_en3_v gt op_half)",
+        lines += [f"let {tag}_code = {code}",
                   f"let {tag}_settle = {settles}",
-                  f"let {tag}_gate_offset_mv = 1000 * (({tag}_gate_p_v + {tag}_gate_n_v) / 2 - {tag}_vg_ref_v)",
-                  f"let {tag}_out_offset_mv = 1000 * (({tag}_out_p_v + {tag}_out_n_v) / 2 - {tag}_vg_ref_v)"]
-        margins = [f"{tag}_s1p_v - {tag}_ns_v", f"{tag}_s1n_v - {tag}_ns_v", f"{tag}_ps_v - {tag}_s1p_v",
-                   f"{tag}_ps_v - {tag}_s1n_v", f"{tag}_ns_v", f"op_vdd - {tag}_ps_v"]
+                  f"let {tag}_gate_offset_mv = {offsets['gate']}",
+                  f"let {tag}_out_offset_mv = {offsets['out']}"]
         lines += [f"let {tag}_margin_{index} = 1000 * ({margin})" for index, margin in enumerate(margins)]
         lines.append(f"let {tag}_margin_mv = {tag}_margin_0")
         for index in range(1, len(margins)):
@@ -406,9 +421,9 @@ def reach_copies(copies):
                      f'margin $&{tag}_margin_mv mV"')
         # Every margin is tested on its own, so that one whose nets were not read fails. An
         # index past the run is clamped to its last point, so it is tested too.
-        tests = ["(op_at lt length(time))", f"({tag}_code eq $expect_code)", f"({tag}_settle eq 0)", f"(abs({tag}_gate_offset_mv) le 50)",
-                 f"(abs({tag}_out_offset_mv) le 50)"]
-        tests += [f"({tag}_margin_{index} ge 100)" for index in range(len(margins))]
+        tests = ["(op_at lt length(time))", f"({tag}_code eq $expect_code)", f"({tag}_settle eq 0)",
+                 f"(abs({tag}_gate_offset_mv) le {WINDOW_MV})", f"(abs({tag}_out_offset_mv) le {WINDOW_MV})"]
+        tests += [f"({tag}_margin_{index} ge {MARGIN_MV})" for index in range(len(margins))]
         lines += ["if " + " and ".join(tests), "  let op_good = op_good + 1", "end"]
     lines += ["", f"if op_good lt {len(copies)}",
               '  echo "op_state: a copy is not in the state expected after reset with code $expect_code"',
