@@ -201,8 +201,9 @@ settles, and the model's records) are in doc/, each with the command that made i
 
 The overload recovery record with mismatch runs every copy through in all three samples at 0 dB
 and 18 dB (design note 45). Without mismatch, releasing the LNA 200 us before the PGA changes the
-recovery by 0.8 ms out of 45 ms, so the LNA and the PGA are released together (design note 42).
+recovery by 0.8 ms out of 45 ms (`make recovery`, LNA extracted), so the LNA and the PGA are
+released together (design note 42).
 Settle holds the stack start-up off, so it no longer hunts during slow supply ramps (design note
-41). Run on until the gate loop settles, the start-up ramps leave the gates within 12 mV of VG_REF
-at every corner, after the electrode pins have taken them down by up to 61 mV at slow_cold (design
-note 44). Besides the listed miss, signoff/pending holds nothing.
+41). Run on until the gate loop settles (`make startup-settled`, LNA extracted), the start-up ramps
+leave the gates within 12 mV of VG_REF at every corner, after the electrode pins have taken them down
+by up to 61 mV at slow_cold (design note 44). Besides the listed miss, signoff/pending holds nothing.
