@@ -6,7 +6,9 @@ BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function
 CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS     := build/gds/lna_ota.gds
+LAYOUTS := lna_ota
+RHIGH   := lna_ota
+GDS     := $(LAYOUTS:%=build/gds/%.gds)
 PROBES  := build/probes/startup_save.inc
 
 .PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots harmonics startup-settled
@@ -40,15 +42,18 @@ $(PROBES): $(GDS) scripts/core_probes.py signoff/lna_ota.toml cells/lna_ota.spic
 	  xfe_f.xlna.xota xfe_s.xlna.xota xfe_n.xlna.xota
 
 # The old GDS is removed first, so that a script error leaves no stale layout.
-$(GDS): layout/lna_ota.tcl layout/rhigh_implants.py
+# Magic writes rhigh without two of its layers, which the cells in RHIGH get back.
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_implants.py
 	@mkdir -p $(dir $@)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_ota.tcl < /dev/null > build/gds/magic.log 2>&1
-	@test -s $@ || { tail -n 20 build/gds/magic.log; exit 1; }
-	klayout -b -r layout/rhigh_implants.py -rd gds=$@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/$*.log; exit 1; }
+	$(if $(filter $*,$(RHIGH)),klayout -b -r layout/rhigh_implants.py -rd gds=$@)
 
-png: $(GDS)
-	klayout -b -r layout/render_png.py -rd gds=$(GDS) -rd png=doc/lna_ota_layout.png
+png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/render_png.py
+	klayout -b -r layout/render_png.py -rd gds=$< -rd png=$@
 
 # ------------------------------------------------------------------------------
 # Gain register logic
