@@ -7,7 +7,7 @@ CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := lna_ota
-RHIGH   := lna_ota
+RHIGH   := lna_ota lna_cmfb_stage1 lna_gate_servo
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 PROBES  := build/probes/startup_save.inc
 
