@@ -11,12 +11,18 @@ RHIGH   := lna_ota lna_cmfb_stage1 lna_gate_servo
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 PROBES  := build/probes/startup_save.inc
 
-.PHONY: all results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots harmonics startup-settled
+# Python packages live in a virtual environment of the project's own, first on
+# PATH for the benches' scripts, because a system python3 may refuse pip (PEP 668).
+VENV    := build/venv
+PYTHON_PACKAGES := numpy scipy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots harmonics startup-settled
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
 # ------------------------------------------------------------------------------
-all: gds results
+all: venv gds results
 
 results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@cat $^
@@ -24,13 +30,24 @@ results: $(BENCHES:%=$(RESULTS)/%.txt)
 	@head -n 2 build/signoff/frontend.sim.ac/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/frontend.sim.$$bench/spec/table.md; done
 
-$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG) $(GDS) $(PROBES)
+$(RESULTS)/%.txt: benches/%.sp cells/*.spice benches/fixture.spice benches/*.inc $(CONFIG) $(GDS) $(PROBES) | $(VENV)/ready
 	@mkdir -p $(RESULTS)
 	signoff sim $(CONFIG) $* --corner $(CORNER) > $@.part 2>&1 || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 # ------------------------------------------------------------------------------
-# Layout of the LNA core
+# Python environment
+# ------------------------------------------------------------------------------
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	@rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Layouts of the drawn leaves
 # ------------------------------------------------------------------------------
 gds: $(GDS)
 
@@ -69,10 +86,10 @@ flow:
 # ------------------------------------------------------------------------------
 test: unit signoff
 
-unit:
+unit: venv
 	python3 -m pytest -q tests
 
-signoff: $(GDS) $(PROBES)
+signoff: venv $(GDS) $(PROBES)
 	@mkdir -p build; status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
