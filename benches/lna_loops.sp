@@ -5,10 +5,11 @@
 
 vdd  vdd 0 {vdd}
 
-* reset, then a load edge at the code; the operating point is taken from there
-vrst   rst_n  0 dc {vdd} pwl(0 0 100u 0 100.002u {vdd})
+* reset, then a load edge at the code: the transient sets the register, and the
+* operating point is solved from the guessed levels with the register's state
+vrst   rst_n  0 dc {vdd} pwl(0 0 2u 0 2.002u {vdd})
 vsettle settle 0 0
-vload  load   0 dc 0 pwl(0 0 200u 0 200.002u {vdd} 300u {vdd} 300.002u 0)
+vload  load   0 dc 0 pwl(0 0 4u 0 4.002u {vdd} 5u {vdd} 5.002u 0)
 vgain0 gain0  0 {vdd}
 vgain1 gain1  0 {vdd}
 .include benches/guess_lna_loops.inc
@@ -61,7 +62,7 @@ cload_n out_n 0 2p
 
 .control
 set expect_code = 3
-tran 2u 0.6m 0 5u
+tran 0.1u 6u
 .endc
 .include benches/reach_lna_loops.inc
 .control

@@ -3,7 +3,7 @@
 * ==============================================================================
 * Written by scripts/op_guess.py; edit that script, not this file.
 .control
-* last point of the reset transient
+* register state from the last point of the reset transient, the rest as guessed
 let op_value = v(en1)[length(v(en1)) - 1]
 alterparam op_0000 = $&op_value
 let op_value = v(en1_b)[length(v(en1_b)) - 1]
@@ -16,126 +16,10 @@ let op_value = v(en3)[length(v(en3)) - 1]
 alterparam op_0004 = $&op_value
 let op_value = v(en3_b)[length(v(en3_b)) - 1]
 alterparam op_0005 = $&op_value
-let op_value = v(lna_n)[length(v(lna_n)) - 1]
-alterparam op_0006 = $&op_value
-let op_value = v(lna_p)[length(v(lna_p)) - 1]
-alterparam op_0007 = $&op_value
 let op_value = v(settle_i)[length(v(settle_i)) - 1]
 alterparam op_0008 = $&op_value
 let op_value = v(settle_i_b)[length(v(settle_i_b)) - 1]
 alterparam op_0009 = $&op_value
-let op_value = v(vb_prg)[length(v(vb_prg)) - 1]
-alterparam op_0010 = $&op_value
-let op_value = v(vb_prl)[length(v(vb_prl)) - 1]
-alterparam op_0011 = $&op_value
-let op_value = v(vbn)[length(v(vbn)) - 1]
-alterparam op_0012 = $&op_value
-let op_value = v(vbp)[length(v(vbp)) - 1]
-alterparam op_0013 = $&op_value
-let op_value = v(vcm)[length(v(vcm)) - 1]
-alterparam op_0014 = $&op_value
-let op_value = v(vg_ref)[length(v(vg_ref)) - 1]
-alterparam op_0015 = $&op_value
-let op_value = v(xbias.agd)[length(v(xbias.agd)) - 1]
-alterparam op_0016 = $&op_value
-let op_value = v(xbias.agt)[length(v(xbias.agt)) - 1]
-alterparam op_0017 = $&op_value
-let op_value = v(xbias.ald)[length(v(xbias.ald)) - 1]
-alterparam op_0018 = $&op_value
-let op_value = v(xbias.alt)[length(v(xbias.alt)) - 1]
-alterparam op_0019 = $&op_value
-let op_value = v(xbias.avg)[length(v(xbias.avg)) - 1]
-alterparam op_0020 = $&op_value
-let op_value = v(xbias.avgc)[length(v(xbias.avgc)) - 1]
-alterparam op_0021 = $&op_value
-let op_value = v(xbias.cdiode)[length(v(xbias.cdiode)) - 1]
-alterparam op_0022 = $&op_value
-let op_value = v(xbias.ctail)[length(v(xbias.ctail)) - 1]
-alterparam op_0023 = $&op_value
-let op_value = v(xbias.dega1)[length(v(xbias.dega1)) - 1]
-alterparam op_0024 = $&op_value
-let op_value = v(xbias.dega2)[length(v(xbias.dega2)) - 1]
-alterparam op_0025 = $&op_value
-let op_value = v(xbias.degb1)[length(v(xbias.degb1)) - 1]
-alterparam op_0026 = $&op_value
-let op_value = v(xbias.degb2)[length(v(xbias.degb2)) - 1]
-alterparam op_0027 = $&op_value
-let op_value = v(xbias.fboost)[length(v(xbias.fboost)) - 1]
-alterparam op_0028 = $&op_value
-let op_value = v(xbias.fdiode)[length(v(xbias.fdiode)) - 1]
-alterparam op_0029 = $&op_value
-let op_value = v(xbias.fgs)[length(v(xbias.fgs)) - 1]
-alterparam op_0030 = $&op_value
-let op_value = v(xbias.fls)[length(v(xbias.fls)) - 1]
-alterparam op_0031 = $&op_value
-let op_value = v(xbias.ftail)[length(v(xbias.ftail)) - 1]
-alterparam op_0032 = $&op_value
-let op_value = v(xbias.gdiode)[length(v(xbias.gdiode)) - 1]
-alterparam op_0033 = $&op_value
-let op_value = v(xbias.gsrc)[length(v(xbias.gsrc)) - 1]
-alterparam op_0034 = $&op_value
-let op_value = v(xbias.gtail)[length(v(xbias.gtail)) - 1]
-alterparam op_0035 = $&op_value
-let op_value = v(xbias.ldiode)[length(v(xbias.ldiode)) - 1]
-alterparam op_0036 = $&op_value
-let op_value = v(xbias.lsrc)[length(v(xbias.lsrc)) - 1]
-alterparam op_0037 = $&op_value
-let op_value = v(xbias.ltail)[length(v(xbias.ltail)) - 1]
-alterparam op_0038 = $&op_value
-let op_value = v(xbias.midb)[length(v(xbias.midb)) - 1]
-alterparam op_0039 = $&op_value
-let op_value = v(xbias.ncore)[length(v(xbias.ncore)) - 1]
-alterparam op_0040 = $&op_value
-let op_value = v(xbias.pcore)[length(v(xbias.pcore)) - 1]
-alterparam op_0041 = $&op_value
-let op_value = v(xbias.prg)[length(v(xbias.prg)) - 1]
-alterparam op_0042 = $&op_value
-let op_value = v(xbias.prl)[length(v(xbias.prl)) - 1]
-alterparam op_0043 = $&op_value
-let op_value = v(xbias.r1)[length(v(xbias.r1)) - 1]
-alterparam op_0044 = $&op_value
-let op_value = v(xbias.r2)[length(v(xbias.r2)) - 1]
-alterparam op_0045 = $&op_value
-let op_value = v(xbias.r3)[length(v(xbias.r3)) - 1]
-alterparam op_0046 = $&op_value
-let op_value = v(xbias.r4)[length(v(xbias.r4)) - 1]
-alterparam op_0047 = $&op_value
-let op_value = v(xbias.r5)[length(v(xbias.r5)) - 1]
-alterparam op_0048 = $&op_value
-let op_value = v(xbias.r6)[length(v(xbias.r6)) - 1]
-alterparam op_0049 = $&op_value
-let op_value = v(xbias.r7)[length(v(xbias.r7)) - 1]
-alterparam op_0050 = $&op_value
-let op_value = v(xbias.rtop)[length(v(xbias.rtop)) - 1]
-alterparam op_0051 = $&op_value
-let op_value = v(xbias.srcaa)[length(v(xbias.srcaa)) - 1]
-alterparam op_0052 = $&op_value
-let op_value = v(xbias.srcax)[length(v(xbias.srcax)) - 1]
-alterparam op_0053 = $&op_value
-let op_value = v(xbias.srcbb)[length(v(xbias.srcbb)) - 1]
-alterparam op_0054 = $&op_value
-let op_value = v(xbias.srcbx)[length(v(xbias.srcbx)) - 1]
-alterparam op_0055 = $&op_value
-let op_value = v(xbias.stacka)[length(v(xbias.stacka)) - 1]
-alterparam op_0056 = $&op_value
-let op_value = v(xbias.stackb)[length(v(xbias.stackb)) - 1]
-alterparam op_0057 = $&op_value
-let op_value = v(xbias.stackbc)[length(v(xbias.stackbc)) - 1]
-alterparam op_0058 = $&op_value
-let op_value = v(xbias.start)[length(v(xbias.start)) - 1]
-alterparam op_0059 = $&op_value
-let op_value = v(xbias.sumin)[length(v(xbias.sumin)) - 1]
-alterparam op_0060 = $&op_value
-let op_value = v(xbias.trickle)[length(v(xbias.trickle)) - 1]
-alterparam op_0061 = $&op_value
-let op_value = v(xbias.up1)[length(v(xbias.up1)) - 1]
-alterparam op_0062 = $&op_value
-let op_value = v(xbias.up2)[length(v(xbias.up2)) - 1]
-alterparam op_0063 = $&op_value
-let op_value = v(xbias.vbpc)[length(v(xbias.vbpc)) - 1]
-alterparam op_0064 = $&op_value
-let op_value = v(xbias.vgcopy)[length(v(xbias.vgcopy)) - 1]
-alterparam op_0065 = $&op_value
 let op_value = v(xctrl.q0)[length(v(xctrl.q0)) - 1]
 alterparam op_0066 = $&op_value
 let op_value = v(xctrl.q1)[length(v(xctrl.q1)) - 1]
@@ -222,176 +106,6 @@ let op_value = v(xctrl.xsettle_b.b)[length(v(xctrl.xsettle_b.b)) - 1]
 alterparam op_0107 = $&op_value
 let op_value = v(xctrl.xsettle_b.net1)[length(v(xctrl.xsettle_b.net1)) - 1]
 alterparam op_0108 = $&op_value
-let op_value = v(cmo)[length(v(cmo)) - 1]
-alterparam op_0109 = $&op_value
-let op_value = v(gate_n)[length(v(gate_n)) - 1]
-alterparam op_0110 = $&op_value
-let op_value = v(gate_p)[length(v(gate_p)) - 1]
-alterparam op_0111 = $&op_value
-let op_value = v(s1n)[length(v(s1n)) - 1]
-alterparam op_0112 = $&op_value
-let op_value = v(s1p)[length(v(s1p)) - 1]
-alterparam op_0113 = $&op_value
-let op_value = v(tail_ctl)[length(v(tail_ctl)) - 1]
-alterparam op_0114 = $&op_value
-let op_value = v(xcm1.dsen)[length(v(xcm1.dsen)) - 1]
-alterparam op_0115 = $&op_value
-let op_value = v(xcm1.sa1)[length(v(xcm1.sa1)) - 1]
-alterparam op_0116 = $&op_value
-let op_value = v(xcm1.sa2)[length(v(xcm1.sa2)) - 1]
-alterparam op_0117 = $&op_value
-let op_value = v(xcm1.sb1)[length(v(xcm1.sb1)) - 1]
-alterparam op_0118 = $&op_value
-let op_value = v(xcm1.sb2)[length(v(xcm1.sb2)) - 1]
-alterparam op_0119 = $&op_value
-let op_value = v(xcm1.ta1)[length(v(xcm1.ta1)) - 1]
-alterparam op_0120 = $&op_value
-let op_value = v(xcm1.ta2)[length(v(xcm1.ta2)) - 1]
-alterparam op_0121 = $&op_value
-let op_value = v(xcm1.tb1)[length(v(xcm1.tb1)) - 1]
-alterparam op_0122 = $&op_value
-let op_value = v(xcm1.tb2)[length(v(xcm1.tb2)) - 1]
-alterparam op_0123 = $&op_value
-let op_value = v(xcmfb.sense)[length(v(xcmfb.sense)) - 1]
-alterparam op_0124 = $&op_value
-let op_value = v(xcmfb.ta)[length(v(xcmfb.ta)) - 1]
-alterparam op_0125 = $&op_value
-let op_value = v(xcmfb.tb)[length(v(xcmfb.tb)) - 1]
-alterparam op_0126 = $&op_value
-let op_value = v(xnet.xrn.gate_a)[length(v(xnet.xrn.gate_a)) - 1]
-alterparam op_0127 = $&op_value
-let op_value = v(xnet.xrn.gate_b)[length(v(xnet.xrn.gate_b)) - 1]
-alterparam op_0128 = $&op_value
-let op_value = v(xnet.xrn.gate_mid)[length(v(xnet.xrn.gate_mid)) - 1]
-alterparam op_0129 = $&op_value
-let op_value = v(xnet.xrn.inner_a)[length(v(xnet.xrn.inner_a)) - 1]
-alterparam op_0130 = $&op_value
-let op_value = v(xnet.xrn.inner_b)[length(v(xnet.xrn.inner_b)) - 1]
-alterparam op_0131 = $&op_value
-let op_value = v(xnet.xrn.mid)[length(v(xnet.xrn.mid)) - 1]
-alterparam op_0132 = $&op_value
-let op_value = v(xnet.xrp.gate_a)[length(v(xnet.xrp.gate_a)) - 1]
-alterparam op_0133 = $&op_value
-let op_value = v(xnet.xrp.gate_b)[length(v(xnet.xrp.gate_b)) - 1]
-alterparam op_0134 = $&op_value
-let op_value = v(xnet.xrp.gate_mid)[length(v(xnet.xrp.gate_mid)) - 1]
-alterparam op_0135 = $&op_value
-let op_value = v(xnet.xrp.inner_a)[length(v(xnet.xrp.inner_a)) - 1]
-alterparam op_0136 = $&op_value
-let op_value = v(xnet.xrp.inner_b)[length(v(xnet.xrp.inner_b)) - 1]
-alterparam op_0137 = $&op_value
-let op_value = v(xnet.xrp.mid)[length(v(xnet.xrp.mid)) - 1]
-alterparam op_0138 = $&op_value
-let op_value = v(xota.alarm)[length(v(xota.alarm)) - 1]
-alterparam op_0139 = $&op_value
-let op_value = v(xota.ns)[length(v(xota.ns)) - 1]
-alterparam op_0140 = $&op_value
-let op_value = v(xota.ps)[length(v(xota.ps)) - 1]
-alterparam op_0141 = $&op_value
-let op_value = v(xota.rescue)[length(v(xota.rescue)) - 1]
-alterparam op_0142 = $&op_value
-let op_value = v(xota.t2)[length(v(xota.t2)) - 1]
-alterparam op_0143 = $&op_value
-let op_value = v(xota.zn)[length(v(xota.zn)) - 1]
-alterparam op_0144 = $&op_value
-let op_value = v(xota.zp)[length(v(xota.zp)) - 1]
-alterparam op_0145 = $&op_value
-let op_value = v(xservo.follow)[length(v(xservo.follow)) - 1]
-alterparam op_0146 = $&op_value
-let op_value = v(xservo.hold)[length(v(xservo.hold)) - 1]
-alterparam op_0147 = $&op_value
-let op_value = v(xservo.lift)[length(v(xservo.lift)) - 1]
-alterparam op_0148 = $&op_value
-let op_value = v(xservo.rest)[length(v(xservo.rest)) - 1]
-alterparam op_0149 = $&op_value
-let op_value = v(xservo.sense_load)[length(v(xservo.sense_load)) - 1]
-alterparam op_0150 = $&op_value
-let op_value = v(xservo.shift)[length(v(xservo.shift)) - 1]
-alterparam op_0151 = $&op_value
-let op_value = v(xservo.sink_gate)[length(v(xservo.sink_gate)) - 1]
-alterparam op_0152 = $&op_value
-let op_value = v(xservo.source_gate)[length(v(xservo.source_gate)) - 1]
-alterparam op_0153 = $&op_value
-let op_value = v(xservo.tail)[length(v(xservo.tail)) - 1]
-alterparam op_0154 = $&op_value
-let op_value = v(xservo.tail_r)[length(v(xservo.tail_r)) - 1]
-alterparam op_0155 = $&op_value
-let op_value = v(xservo.tail_s)[length(v(xservo.tail_s)) - 1]
-alterparam op_0156 = $&op_value
-let op_value = v(xpga.cmc)[length(v(xpga.cmc)) - 1]
-alterparam op_0157 = $&op_value
-let op_value = v(xpga.sum_n)[length(v(xpga.sum_n)) - 1]
-alterparam op_0158 = $&op_value
-let op_value = v(xpga.sum_p)[length(v(xpga.sum_p)) - 1]
-alterparam op_0159 = $&op_value
-let op_value = v(xpga.xcmfb.ref)[length(v(xpga.xcmfb.ref)) - 1]
-alterparam op_0160 = $&op_value
-let op_value = v(xpga.xcmfb.sense)[length(v(xpga.xcmfb.sense)) - 1]
-alterparam op_0161 = $&op_value
-let op_value = v(xpga.xcmfb.tail1)[length(v(xpga.xcmfb.tail1)) - 1]
-alterparam op_0162 = $&op_value
-let op_value = v(xpga.xcmfb.tail2)[length(v(xpga.xcmfb.tail2)) - 1]
-alterparam op_0163 = $&op_value
-let op_value = v(xpga.xnet.p1n)[length(v(xpga.xnet.p1n)) - 1]
-alterparam op_0164 = $&op_value
-let op_value = v(xpga.xnet.p1p)[length(v(xpga.xnet.p1p)) - 1]
-alterparam op_0165 = $&op_value
-let op_value = v(xpga.xnet.p2an)[length(v(xpga.xnet.p2an)) - 1]
-alterparam op_0166 = $&op_value
-let op_value = v(xpga.xnet.p2ap)[length(v(xpga.xnet.p2ap)) - 1]
-alterparam op_0167 = $&op_value
-let op_value = v(xpga.xnet.p2bn)[length(v(xpga.xnet.p2bn)) - 1]
-alterparam op_0168 = $&op_value
-let op_value = v(xpga.xnet.p2bp)[length(v(xpga.xnet.p2bp)) - 1]
-alterparam op_0169 = $&op_value
-let op_value = v(xpga.xnet.p3an)[length(v(xpga.xnet.p3an)) - 1]
-alterparam op_0170 = $&op_value
-let op_value = v(xpga.xnet.p3ap)[length(v(xpga.xnet.p3ap)) - 1]
-alterparam op_0171 = $&op_value
-let op_value = v(xpga.xnet.p3bn)[length(v(xpga.xnet.p3bn)) - 1]
-alterparam op_0172 = $&op_value
-let op_value = v(xpga.xnet.p3bp)[length(v(xpga.xnet.p3bp)) - 1]
-alterparam op_0173 = $&op_value
-let op_value = v(xpga.xnet.p3cn)[length(v(xpga.xnet.p3cn)) - 1]
-alterparam op_0174 = $&op_value
-let op_value = v(xpga.xnet.p3cp)[length(v(xpga.xnet.p3cp)) - 1]
-alterparam op_0175 = $&op_value
-let op_value = v(xpga.xnet.p3dn)[length(v(xpga.xnet.p3dn)) - 1]
-alterparam op_0176 = $&op_value
-let op_value = v(xpga.xnet.p3dp)[length(v(xpga.xnet.p3dp)) - 1]
-alterparam op_0177 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_a)[length(v(xpga.xnet.xrfn.gate_a)) - 1]
-alterparam op_0178 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_b)[length(v(xpga.xnet.xrfn.gate_b)) - 1]
-alterparam op_0179 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_mid)[length(v(xpga.xnet.xrfn.gate_mid)) - 1]
-alterparam op_0180 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_a)[length(v(xpga.xnet.xrfn.inner_a)) - 1]
-alterparam op_0181 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_b)[length(v(xpga.xnet.xrfn.inner_b)) - 1]
-alterparam op_0182 = $&op_value
-let op_value = v(xpga.xnet.xrfn.mid)[length(v(xpga.xnet.xrfn.mid)) - 1]
-alterparam op_0183 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_a)[length(v(xpga.xnet.xrfp.gate_a)) - 1]
-alterparam op_0184 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_b)[length(v(xpga.xnet.xrfp.gate_b)) - 1]
-alterparam op_0185 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_mid)[length(v(xpga.xnet.xrfp.gate_mid)) - 1]
-alterparam op_0186 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_a)[length(v(xpga.xnet.xrfp.inner_a)) - 1]
-alterparam op_0187 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_b)[length(v(xpga.xnet.xrfp.inner_b)) - 1]
-alterparam op_0188 = $&op_value
-let op_value = v(xpga.xnet.xrfp.mid)[length(v(xpga.xnet.xrfp.mid)) - 1]
-alterparam op_0189 = $&op_value
-let op_value = v(xpga.xota.d1n)[length(v(xpga.xota.d1n)) - 1]
-alterparam op_0190 = $&op_value
-let op_value = v(xpga.xota.d1p)[length(v(xpga.xota.d1p)) - 1]
-alterparam op_0191 = $&op_value
-let op_value = v(xpga.xota.tail)[length(v(xpga.xota.tail)) - 1]
-alterparam op_0192 = $&op_value
-let op_value = v(xpga.xota.tailc)[length(v(xpga.xota.tailc)) - 1]
-alterparam op_0193 = $&op_value
 reset
 set op_ok = 0
 op

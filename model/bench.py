@@ -26,6 +26,7 @@ from model.parameters import ParameterError, load_parameters, save_parameters
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from netlist import flatten  # noqa: E402
 from noise_report import group_shares, input_noise, read_assignments, read_pair  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
@@ -34,10 +35,10 @@ SUFFIX = {"k": 1e3, "meg": 1e6, "g": 1e9, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 
 
 # transistor groups, as the noise bench draws them
 TRANSISTOR_GROUPS = [
-    ("lna_gate", r"xlna\.xota\..*@gate"), ("lna_input", r"xlna\.xota\..*@channel"),
-    ("lna_servo", r"xlna\.xservo\.x[sk][pn]\."), ("lna_pr", r"xlna\.xnet\.xr[pn]\."),
-    ("pga_gate", r"xpga\.xota\.xmn[12]\.@gate"), ("pga_input", r"xpga\.xota\."),
-    ("pga_pr", r"xpga\.xnet\.xrf[pn]\."), ("lna_other", r"xlna\."), ("pga_other", r"xpga\."),
+    ("lna_gate", "xlna.xota:@gate"), ("lna_input", "xlna.xota:@channel"),
+    ("lna_servo", "xlna.xservo:^drive_[pn]$"), ("lna_pr", "xlna.xnet:^xr[pn]_"),
+    ("pga_gate", "xpga.xota:^in[pn]$@gate"), ("pga_input", "xpga.xota:"),
+    ("pga_pr", "xpga.xnet:^xrf[pn]_"), ("lna_other", "xlna:"), ("pga_other", "xpga:"),
 ]
 
 
@@ -396,7 +397,8 @@ def main():
                                          os.path.join(directory, "chain_gain.txt"))
         transistors = input_noise(freq, spectrum, gain)
         midband = abs(gain[int(np.argmin(np.abs(np.log(np.asarray(freq) / 1e3))))])
-        shares = group_shares(read_assignments(os.path.join(directory, "chain_terms.txt")), TRANSISTOR_GROUPS)
+        shares = group_shares(read_assignments(os.path.join(directory, "chain_terms.txt")), TRANSISTOR_GROUPS,
+                              flatten(os.path.join(directory, "chain.sp")))
     except (OSError, BenchError, DataError, ParameterError, ValueError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

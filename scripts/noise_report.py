@@ -4,7 +4,8 @@
 # ==============================================================================
 """Refer the chain's output noise to its input and split it by device group.
 
-    noise_report.py --spectrum S --gain G --terms T --op O [--temp C] [--group NAME=REGEX ...]
+    noise_report.py --spectrum S --gain G --terms T --op O [--temp C]
+                    [--netlist N --group NAME=LEVEL:REGEX[@gate|@channel] ...]
                     [--pins-spectrum S2 --pins-gain G2]
 
 S: wrdata of onoise_spectrum (frequency, V/sqrt(Hz)), with the electrodes in place.
@@ -12,8 +13,10 @@ G: wrdata of the complex gain from the electrode source to the output on the sam
 S2, G2: the same with the input pins driven from a low impedance, printed as vn_pins_uvrms.
 T: 'print all' of the noise2 plot (onoise_total_<device>[_<source>] = V rms).
 O: 'print' of idd_lna (A), the current that the NEF is taken on.
+N: the deck that ran, whose devices the groups are drawn from (scripts/netlist.py).
 Group shares are each group's integrated output noise over the gain at the point nearest 1 kHz.
-A REGEX ending in '@gate' keeps only a device's gate-current sources, '@channel' only the others.
+A group is a rule LEVEL:REGEX on the devices' nets (netlist.select); '@gate' after it keeps only a
+device's gate-current sources, '@channel' only the others. A group that takes nothing fails.
 """
 
 import argparse
@@ -24,6 +27,7 @@ import sys
 
 import numpy as np
 
+from netlist import flatten, owner, select
 from wrdata import DataError, read_columns, resolve
 
 BOLTZMANN = 1.380649e-23
@@ -92,22 +96,37 @@ def device_terms(terms):
     return devices
 
 
-def group_shares(terms, groups):
-    """Each device's gate-current and channel parts go to the first group that claims them."""
+def group_shares(terms, groups, devices):
+    """Each device's gate-current and channel parts go to the first group that takes them.
+
+    A group is LEVEL:REGEX of netlist.select, optionally followed by @gate or @channel. Every
+    group must take some part of some device, or the split is refused."""
+    index = {device.path: device for device in devices}
+    rules = []
+    for name, pattern in groups:
+        rule, part = pattern, ""
+        if pattern.endswith(("@gate", "@channel")):
+            rule, _, part = pattern.rpartition("@")
+        rules.append((name, part, {id(device) for device in select(devices, rule)}))
     shares = {name: 0.0 for name, _ in groups}
     shares["other"] = 0.0
-    for device, sources in device_terms(terms).items():
+    taken = {name: 0 for name, _ in groups}
+    for device_name, sources in device_terms(terms).items():
+        device = owner(index, device_name)
         whole = sources.get("", 0.0) ** 2
         gate = sum(value**2 for source, value in sources.items() if source.split("_")[0] in GATE_SOURCES)
         parts = {"gate": min(gate, whole), "channel": max(whole - gate, 0.0)}
         for part, value in parts.items():
-            owner = "other"
-            for name, pattern in groups:
-                regex, _, wanted = pattern.partition("@")
-                if wanted in ("", part) and re.search(regex, device):
-                    owner = name
+            claim = "other"
+            for name, wanted, members in rules:
+                if device is not None and wanted in ("", part) and id(device) in members:
+                    claim = name
+                    taken[name] += 1
                     break
-            shares[owner] += value
+            shares[claim] += value
+    empty = [name for name, count in taken.items() if count == 0]
+    if empty:
+        raise DataError(f"no device in group {', '.join(empty)}")
     return {name: math.sqrt(value) for name, value in shares.items()}
 
 
@@ -129,6 +148,7 @@ def main(argv):
     parser.add_argument("--terms", required=True)
     parser.add_argument("--op", required=True)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--netlist")
     parser.add_argument("--group", action="append", default=[])
     parser.add_argument("--pins-spectrum")
     parser.add_argument("--pins-gain")
@@ -156,9 +176,12 @@ def main(argv):
             if not equals or not name or not pattern:
                 raise DataError(f"bad group {group!r}")
             groups.append((name, pattern))
+        if groups and not arguments.netlist:
+            raise DataError("--group needs --netlist")
+        devices = flatten(arguments.netlist) if groups else []
         terms = read_assignments(arguments.terms)
         midband = abs(gain[int(np.argmin(np.abs(np.log(np.asarray(freq) / 1e3))))])
-        shares = group_shares(terms, groups)
+        shares = group_shares(terms, groups, devices)
     except DataError as error:
         print(f"noise_report.py: {error}", file=sys.stderr)
         return 1

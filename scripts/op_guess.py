@@ -11,7 +11,9 @@ node into a parameter, re-reads the circuit with those parameters as nodesets, s
 operating point from there, and checks its state: the register code that the bench sets in the
 variable expect_code, settle released, the LNA gates and outputs within 50 mV of VG_REF, and at
 least 100 mV of drain-source voltage on the LNA input devices and both tails. A wrong state stops
-the run with a non-zero exit, so no figure is printed from it.
+the run with a non-zero exit, so no figure is printed from it. The loop benches (EQUILIBRIUM) copy
+only the register's nodes and solve the rest from the guessed levels, so that a loop is measured
+at its equilibrium even where a wrong sense would latch it in the transient.
 
 guess_<name>.inc holds the nodeset parameters with their starting values, which only serve the
 operating point with rst_n low at time zero. They are made at each corner of the locked limits
@@ -57,6 +59,11 @@ NAMING = {
                   ("xfe.xpga.xcmfb.", "xcmfb."), ("xfe.xpga.xnet.", "xnet."), ("xfe.xpga.", ""),
                   ("xfe.", "")],
 }
+# Benches that measure loops at their equilibrium: the operating point starts from the guessed
+# levels and takes only the register's state from the reset transient, because a loop of the wrong
+# sense latches in that transient, while its equilibrium still lies at the guessed levels.
+EQUILIBRIUM = {"lna_loops", "pga_loops"}
+REGISTER = re.compile(r"^(en[0-9]|settle_i|xctrl\.)")
 # top-level nets of a level that a bench splits and renames
 RENAMED = {"lna_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"},
            "pga_loops": {"xfe.lna_p": "lna_p", "xfe.lna_n": "lna_n"}}
@@ -346,8 +353,14 @@ def state_terms(level):
 
 def reach(nodes, naming, bench):
     """Control block: last transient point to nodesets, operating point, state check."""
-    lines = [".control", "* last point of the reset transient"]
+    lines = [".control"]
+    if bench in EQUILIBRIUM:
+        lines.append("* register state from the last point of the reset transient, the rest as guessed")
+    else:
+        lines.append("* last point of the reset transient")
     for index, ([target], _) in enumerate(nodes):
+        if bench in EQUILIBRIUM and not REGISTER.search(target):
+            continue
         lines.append(f"let op_value = v({target})[length(v({target})) - 1]")
         lines.append(f"alterparam op_{index:04d} = $&op_value")
     net = {key: rename(node, naming, bench) for key, node in STATE_NETS.items()}

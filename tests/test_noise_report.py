@@ -12,7 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+from netlist import flatten  # noqa: E402
 from noise_report import group_shares, input_noise, noise_efficiency  # noqa: E402
+from wrdata import DataError  # noqa: E402
 
 
 def test_flat_spectrum_through_known_gain():
@@ -33,7 +35,30 @@ def test_nef_of_the_plan_budget():
     assert noise_efficiency(3.3e-6, 8.1e-6, 27.0, 7200.0) == pytest.approx(4.27, abs=0.02)
 
 
-def test_groups_split_gate_and_channel_and_keep_order():
+DECK = """* deck
+xa in out a_cell
+xb out 0 b_cell
+.subckt a_cell i o
+xin o i 0 0 sg13_lv_nmos w=1u l=1u
+.ends
+.subckt b_cell p q
+r1 p q 1k
+.ends
+.control
+op
+.endc
+.end
+"""
+
+
+def devices_of(tmp_path, text=DECK):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return flatten(str(path))
+
+
+def test_groups_split_gate_and_channel_and_keep_order(tmp_path):
+    devices = devices_of(tmp_path)
     terms = {
         "onoise_total": 5.0,
         "onoise_total_n.xa.xin.nsg13_lv_nmos": 5.0,
@@ -42,14 +67,26 @@ def test_groups_split_gate_and_channel_and_keep_order():
         "onoise_total_r.xb.r1": 2.0,
         "onoise_total_r.xb.r1_thermal": 2.0,
     }
-    for groups in ([("gate", r"\.xin\.@gate"), ("channel", r"\.xin\.@channel")],
-                   [("channel", r"\.xin\.@channel"), ("gate", r"\.xin\.@gate")]):
-        shares = group_shares(terms, groups)
+    for groups in ([("gate", "xa:^i$@gate"), ("channel", "xa:^i$@channel")],
+                   [("channel", "xa:^i$@channel"), ("gate", "xa:^i$@gate")]):
+        shares = group_shares(terms, groups, devices)
         assert shares["gate"] == pytest.approx(3.0)
         assert shares["channel"] == pytest.approx(4.0)
         assert shares["other"] == pytest.approx(2.0)
-    first_claims = group_shares(terms, [("a", r"xin"), ("b", r"xin")])
-    assert first_claims["a"] == pytest.approx(5.0) and first_claims["b"] == 0.0
+    whole = group_shares(terms, [("a", "xa:"), ("b", "xb:")], devices)
+    assert whole["a"] == pytest.approx(5.0) and whole["b"] == pytest.approx(2.0)
+    # the first group takes the device, so a later one with the same rule is left empty
+    with pytest.raises(DataError, match="no device in group c"):
+        group_shares(terms, [("a", "xa:"), ("b", "xb:"), ("c", "xa:")], devices)
+
+
+def test_group_that_takes_nothing_fails(tmp_path):
+    devices = devices_of(tmp_path)
+    terms = {"onoise_total_r.xb.r1": 2.0}
+    with pytest.raises(DataError, match="no device in group sources"):
+        group_shares(terms, [("sources", "xa:^drive$")], devices)
+    with pytest.raises(DataError, match="no device in group gone"):
+        group_shares(terms, [("gone", "xgone:")], devices)
 
 
 def write_case(folder, spectrum_rows=None, op_text="idd_lna = 8.1e-06\n"):
