@@ -611,3 +611,17 @@ at 0 dB and 64 to 80 ms at 18 dB, a settle pulse in 4.5 to 7.4 ms and 44 to 54 m
 released first in 0.3 to 8.3 ms and 35 to 67 ms. Across samples the copies differ in their own
 mismatch, so the release order is still judged from the record without mismatch, which now gives
 66.6, 44.6 and 43.9 ms (note 42).
+
+## 46 Loops measured at their equilibrium
+
+The loop benches took their AC operating point from the last point of a 0.6 ms reset transient.
+A loop of the wrong sense latches in that transient, so the swapped-sense fault (note 34) left
+nothing to measure. Its equilibrium with the outputs at VG_REF still exists, because the
+difference-difference pairs balance there whatever their sense, and Newton finds it from nodesets
+at those levels. The loop benches now take only the register's nodes from a 6 us reset transient
+(rst_n released at 2 us, a load edge at 4 us) and solve the rest from the guessed levels of
+benches/guess_*.inc, then check the state as before. Without the fault the figures of lna_loops are
+those of the last whole run to the second decimal (tt, slow_cold and fast_hot, schematic leaves).
+With it the state check passes and the output loop's margin reads -107, -101 and -107 degrees, so
+the fault is caught by pm_lna_cm_out. The shorter transient also cut a loop bench from about
+100 s to 10 s.
