@@ -623,5 +623,4 @@ at those levels. The loop benches now take only the register's nodes from a 6 us
 benches/guess_*.inc, then check the state as before. Without the fault the figures of lna_loops are
 those of the last whole run to the second decimal (tt, slow_cold and fast_hot, schematic leaves).
 With it the state check passes and the output loop's margin reads -107, -101 and -107 degrees, so
-the fault is caught by pm_lna_cm_out. The shorter transient also cut a loop bench from about
-100 s to 10 s.
+the fault is caught by pm_lna_cm_out.
