@@ -22,15 +22,17 @@ biases both amplifiers, and a two-flop register applies the gain and settle pins
 On a machine with ngspice 45, the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command:
 
 ```
-make          # the LNA core's GDS, every bench once at tt, then the table of results
+make          # the drawn leaves' GDS, every bench once at tt, then the table of results
 make test     # unit tests of the measurement scripts, then signoff run on each configuration
 ```
 
-The layout also needs Magic and KLayout (section 6), and the gain register needs Icarus Verilog,
-Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (section 8).
+The layouts also need Magic and KLayout (section 6), and the gain register needs Icarus Verilog,
+Yosys and OpenROAD-flow-scripts under `FLOW_HOME` (section 8). Both commands first set up a Python
+virtual environment in build/venv with numpy, scipy, pytest and matplotlib from PyPI, because a
+system python3 may refuse `pip install` (PEP 668); they need python3 with its venv module.
 
 The datasheet is doc/datasheet.md. After `make test`, `make plots` redraws its curves from that
-run with matplotlib (`python3 -m pip install matplotlib`), which nothing else needs.
+run.
 
 `signoff` is the project's sign-off tool and is needed to run either command. It judges every
 row of signoff/frontend.toml at every corner; its last line is the verdict, and only
