@@ -6,7 +6,7 @@ BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function
 CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := lna_ota
+LAYOUTS := lna_ota lna_network lna_gate_servo lna_cmfb_out lna_cmfb_stage1
 RHIGH   := lna_ota lna_cmfb_stage1 lna_gate_servo
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
 PROBES  := build/probes/startup_save.inc
@@ -17,7 +17,7 @@ VENV    := build/venv
 PYTHON_PACKAGES := numpy scipy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots harmonics startup-settled
+.PHONY: all venv guesses results gds png test unit signoff pending clean crossings mismatch recovery runs logic flow model-records plots harmonics startup-settled
 
 # ------------------------------------------------------------------------------
 # Main job: every bench once at one corner, then the results table
@@ -196,6 +196,10 @@ startup-settled: $(GDS) $(PROBES)
 	signoff sim runs/startup.toml startup_settled -j 2 > build/runs/startup_settled.log 2>&1; true
 	python3 scripts/runs_report.py values --title "Start-up until the gate loop settles" --command "make startup-settled" \
 	  --intro runs/startup.md startup_settled=build/runs/startup_settled.log:$(SETTLED_FIGURES) > doc/startup.md
+
+# Nodesets of the benches (benches/guess_*.inc, reach_*.inc), generated and committed
+guesses:
+	python3 scripts/op_guess.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 * lna_loops.sp  -  LNA loop gains, gate loop at 1 kHz and source bias
+.include benches/leaf_cells.inc
 .include cells/lna.spice
 .include cells/pga.spice
 .include benches/fixture.spice

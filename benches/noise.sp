@@ -1,4 +1,5 @@
 * noise.sp  -  input-referred noise and NEF, 0 dB setting
+.include benches/leaf_cells.inc
 .include cells/lna.spice
 .include cells/pga.spice
 .include benches/fixture.spice

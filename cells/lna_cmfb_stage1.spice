@@ -19,8 +19,30 @@ xptb1 tb1 vbp    sb1 vdd sg13_lv_pmos w=1u l=2u ng=1
 xpsb1 sb1 vbp    vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 xptb2 tb2 vbp    sb2 vdd sg13_lv_pmos w=1u l=2u ng=1
 xpsb2 sb2 vbp    vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-xrda  ta1 ta2    vss rhigh w=0.5u l=540u                  ; 1.5 MOhm, twice 1/gm of a sense device
-xrdb  tb1 tb2    vss rhigh w=0.5u l=540u
+xrda1  ta1   rda1  vss rhigh w=0.5u l=45u                  ; 1.5 MOhm, twice 1/gm of a sense device
+xrda2  rda1  rda2  vss rhigh w=0.5u l=45u                  ; twelve 45 um straight units in series, interleaved with xrdb's in the drawn array
+xrda3  rda2  rda3  vss rhigh w=0.5u l=45u
+xrda4  rda3  rda4  vss rhigh w=0.5u l=45u
+xrda5  rda4  rda5  vss rhigh w=0.5u l=45u
+xrda6  rda5  rda6  vss rhigh w=0.5u l=45u
+xrda7  rda6  rda7  vss rhigh w=0.5u l=45u
+xrda8  rda7  rda8  vss rhigh w=0.5u l=45u
+xrda9  rda8  rda9  vss rhigh w=0.5u l=45u
+xrda10 rda9  rda10 vss rhigh w=0.5u l=45u
+xrda11 rda10 rda11 vss rhigh w=0.5u l=45u
+xrda12 rda11 ta2   vss rhigh w=0.5u l=45u
+xrdb1  tb1   rdb1  vss rhigh w=0.5u l=45u
+xrdb2  rdb1  rdb2  vss rhigh w=0.5u l=45u
+xrdb3  rdb2  rdb3  vss rhigh w=0.5u l=45u
+xrdb4  rdb3  rdb4  vss rhigh w=0.5u l=45u
+xrdb5  rdb4  rdb5  vss rhigh w=0.5u l=45u
+xrdb6  rdb5  rdb6  vss rhigh w=0.5u l=45u
+xrdb7  rdb6  rdb7  vss rhigh w=0.5u l=45u
+xrdb8  rdb7  rdb8  vss rhigh w=0.5u l=45u
+xrdb9  rdb8  rdb9  vss rhigh w=0.5u l=45u
+xrdb10 rdb9  rdb10 vss rhigh w=0.5u l=45u
+xrdb11 rdb10 rdb11 vss rhigh w=0.5u l=45u
+xrdb12 rdb11 tb2   vss rhigh w=0.5u l=45u
 xpa1 dsen s1p    ta1 ta1 sg13_lv_pmos w=4u l=1u ng=1      ; W/L 4 lowers Vsg, so the tails keep their Vsd at 1.08 V
 xpa2 vss  vg_ref ta2 ta2 sg13_lv_pmos w=4u l=1u ng=1      ; own wells, no body effect
 xpb1 dsen s1n    tb1 tb1 sg13_lv_pmos w=4u l=1u ng=1

@@ -7,8 +7,18 @@
 
 * common-mode sense against VG_REF
 xpt  tail       vbp     vdd        vdd sg13_lv_pmos w=2u l=4u ng=1       ; a unit's 100 nA at four times its area, since the balance rests on these currents
-xrs  tail       tail_s  vss        rhigh w=0.5u l=270u                   ; 0.73 MOhm, about 1/gm, halves the loop gain
-xrr  tail       tail_r  vss        rhigh w=0.5u l=270u
+xrs1 tail       rs1     vss        rhigh w=0.5u l=45u                    ; 0.73 MOhm, about 1/gm, halves the loop gain
+xrs2 rs1        rs2     vss        rhigh w=0.5u l=45u                    ; six 45 um straight units in series, interleaved with xrr's in the drawn array
+xrs3 rs2        rs3     vss        rhigh w=0.5u l=45u
+xrs4 rs3        rs4     vss        rhigh w=0.5u l=45u
+xrs5 rs4        rs5     vss        rhigh w=0.5u l=45u
+xrs6 rs5        tail_s  vss        rhigh w=0.5u l=45u
+xrr1 tail       rr1     vss        rhigh w=0.5u l=45u
+xrr2 rr1        rr2     vss        rhigh w=0.5u l=45u
+xrr3 rr2        rr3     vss        rhigh w=0.5u l=45u
+xrr4 rr3        rr4     vss        rhigh w=0.5u l=45u
+xrr5 rr4        rr5     vss        rhigh w=0.5u l=45u
+xrr6 rr5        tail_r  vss        rhigh w=0.5u l=45u
 xps1 sense_load sense_p tail_s     vdd sg13_lv_pmos w=2u l=2u ng=1
 xps2 sense_load sense_n tail_s     vdd sg13_lv_pmos w=2u l=2u ng=1
 xpr1 sink_gate  vg_ref  tail_r     vdd sg13_lv_pmos w=2u l=2u ng=1
@@ -34,13 +44,14 @@ xnl  lift       lift      vss      vss sg13_lv_nmos w=2u l=8u ng=1       ; 0.18 
 * xrh runs in weak inversion with the diode voltage of xdk as its Vsg, so its
 * resistance falls steeply with slow NMOS and fast PMOS, where the integrator
 * zero rises toward the loop's unity gain. 30 pF keeps 63 degrees of margin
-* at sf, 1.2 V, 27 C (10 pF gave 48). The bottom plates of xcha to xchc are
+* at sf, 1.2 V, 27 C (10 pF gave 48). The bottom plates of xcha to xchd are
 * on hold and the kit model's series resistor on vss: with the 55 mOhm on
 * hold, Newton took thousands of iterations at slow_cold.
 xrh  hold       shift     sink_gate sink_gate sg13_lv_pmos w=0.15u l=20u ng=1 ; n-well on sink_gate, so hold's junction has no bias at DC
-xcha vss        hold      cap_cmim w=81u l=81u                           ; three 10 pF plates, margin at the sf crossing
-xchb vss        hold      cap_cmim w=81u l=81u
-xchc vss        hold      cap_cmim w=81u l=81u
+xcha vss        hold      cap_cmim w=70.14u l=70.14u                     ; four 7.4 pF plates, margin at the sf crossing
+xchb vss        hold      cap_cmim w=70.14u l=70.14u                     ; the kit's MIM.g rule allows 5625 um2 a plate, hence four for the 30 pF
+xchc vss        hold      cap_cmim w=70.14u l=70.14u
+xchd vss        hold      cap_cmim w=70.14u l=70.14u
 xsw  hold       settle    rest     vss sg13_lv_nmos w=0.3u l=60u ng=1    ; settle loads hold with the rest level; long, so it leaks little when off
 
 * gate current sinks

@@ -182,6 +182,14 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
+# TopVia2 with TopMetal1 and TopMetal2 pads of minimum width; Magic cuts one
+# 0.9 um via from the 1.9 um contact area
+proc topvia2 {x y} {
+    rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
 # ------------------------------------------------------------------------------
 # Rings and wells
 # ------------------------------------------------------------------------------
@@ -207,3 +215,19 @@ proc well {x y width height} {
     rect nwell [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
+# ------------------------------------------------------------------------------
+# Resistor arrays
+# ------------------------------------------------------------------------------
+
+# Metal3 link between the same ends of two resistor units at height y; with a
+# nonzero drop each end first runs that far on Metal2, so that a second chain
+# interleaved with the first links clear of it
+proc res_link {first second y {drop 0}} {
+    set y_link [expr {$y + $drop}]
+    foreach name [list $first $second] {
+        if {$drop != 0} { vwire m2 [devx $name] $y $y_link 0.3 }
+        via 2 [devx $name] $y_link
+    }
+    hwire m3 $y_link [devx $first] [devx $second] 0.3
+    return $y_link
+}

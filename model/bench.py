@@ -147,7 +147,7 @@ def pick(devices, what, count=None, **nodes):
 # Device groups of the chain
 # ------------------------------------------------------------------------------
 
-def chain_groups(netlist, lna_level, pga_level):
+def chain_groups(netlist, pga_level):
     """Device groups by their connections, each a list of (instance path, device)."""
     core = subcircuit(netlist, "lna_ota")
     core_mos = mos_list(core)
@@ -182,7 +182,7 @@ def chain_groups(netlist, lna_level, pga_level):
     add("replica_lna", "xbias", pick(bias, "LNA PR replica", 1, g="prl", d="vss"))
     add("replica_pga", "xbias", pick(bias, "PGA PR replica", 1, g="prg", d="vss"))
 
-    lna_net = subcircuit(lna_level, "lna_network")
+    lna_net = subcircuit(netlist, "lna_network")
     pga_net = subcircuit(pga_level, "pga_network")
     caps = {
         "lna_c1": capacitors(lna_net, "gate_p", "in_p"),
@@ -197,8 +197,10 @@ def chain_groups(netlist, lna_level, pga_level):
         "lna_pin": wire_capacitance(lna_net, "in_p", "in_n"),
         "pga_sum": wire_capacitance(pga_net, "sum_p", "sum_n"),
     }
-    if wires["lna_pin"] <= 0 or wires["pga_sum"] <= 0:
-        raise BenchError("no wire load on the LNA input pin or the PGA summing node")
+    # The drawn LNA network brings its plate loads with its extraction, and its
+    # schematic has none, so only the PGA summing node must carry a load here.
+    if wires["pga_sum"] <= 0:
+        raise BenchError("no wire load on the PGA summing node")
     return groups, caps, wires
 
 
@@ -365,11 +367,9 @@ def main():
     try:
         with open(environment["SIGNOFF_NETLIST"]) as handle:
             netlist = handle.read()
-        with open(os.path.join(ROOT, "cells", "lna.spice")) as handle:
-            lna_level = handle.read()
         with open(os.path.join(ROOT, "cells", "pga.spice")) as handle:
             pga_level = handle.read()
-        groups, caps, wires = chain_groups(netlist, lna_level, pga_level)
+        groups, caps, wires = chain_groups(netlist, pga_level)
 
         # capacitors at the corner
         sizes = sorted({size for key in caps for size in caps[key]})

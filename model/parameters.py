@@ -12,7 +12,7 @@ class ParameterError(Exception):
 # values that must be present and positive
 POSITIVE = {
     "electrode": ("rs", "cdl", "rct"),
-    "lna": ("c1", "c2", "cc", "c_pin", "c_gate", "gm1", "dc_gain", "i_forward", "r_pr"),
+    "lna": ("c1", "c2", "cc", "c_gate", "gm1", "dc_gain", "i_forward", "r_pr"),
     "pga": ("cu", "cf", "cc", "c_sum", "gm1", "dc_gain", "i_forward", "r_pr"),
 }
 GROUP_KEYS = ("ids", "gm", "gds", "sfl", "area", "kind")
@@ -96,6 +96,8 @@ def load_parameters(path):
             if key not in parameters[block]:
                 raise ParameterError(f"{block}.{key} missing")
             number(parameters[block][key], f"{block}.{key}", positive=True)
+    if number(parameters["lna"].get("c_pin"), "lna.c_pin") < 0:
+        raise ParameterError("lna.c_pin: must not be negative")
     check_amplifier(parameters["lna"].get("amplifier"), "lna.amplifier")
     check_amplifier(parameters["pga"].get("amplifier"), "pga.amplifier")
     check_node(parameters["lna"].get("gate_node"), "lna.gate_node")

@@ -46,7 +46,7 @@ import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 LEAF = ["bias", "pseudores", "settle_switch", "lna_ota", "lna_cmfb_stage1", "lna_cmfb_out", "lna_gate_servo",
-        "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl", "por"]
+        "lna_network", "pga_ota", "pga_cmfb", "pga_switch", "gain_ctrl", "por"]
 
 # node prefix of each bench's netlist, longest first
 NAMING = {
@@ -123,6 +123,38 @@ def header(corner):
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ])
+
+
+def drawn():
+    """Leaves that frontend.toml simulates from their layouts."""
+    with open(os.path.join(ROOT, "signoff", "frontend.toml"), "rb") as handle:
+        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+
+
+def instances(cell, level="frontend", path="xfe"):
+    """Paths of a cell's instances below the frontend level of the deck (xfe)."""
+    if level == cell:
+        return [path]
+    found = []
+    with open(os.path.join(ROOT, "cells", f"{level}.spice")) as handle:
+        text = handle.read()
+    body = re.search(rf"(?ims)^\.subckt {level}\b.*?$(.*?)^\.ends", text)
+    for line in (body.group(1) if body else "").replace("\n+", " ").splitlines():
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if words and words[0].lower().startswith("x"):
+            child = words[-1]
+            if child == cell or os.path.isfile(os.path.join(ROOT, "cells", f"{child}.spice")) and child not in LEAF:
+                found += instances(cell, child, f"{path}.{words[0].lower()}")
+    return found
+
+
+def inside_drawn():
+    """Pattern of the nets inside sub-instances of drawn leaves. An extraction names them
+    INSTANCE_NET, so a nodeset on them would name a node that one view lacks."""
+    paths = [path for cell in sorted(drawn()) for path in instances(cell)]
+    if not paths:
+        return None
+    return re.compile("^(" + "|".join(re.escape(path) for path in paths) + r")\.x[^.]*\.")
 
 
 def deck(corner):
@@ -317,6 +349,11 @@ def main(argv):
     released = {name: points[0] for name, points in pick.items()}
     reset = {name: points[1] for name, points in pick.items()}
     title = "operating-point start, slow_cold : tt : fast_hot by vdd"
+    hidden = inside_drawn()
+    if hidden:
+        for points in (released, reset):
+            for name in points:
+                points[name] = {node: value for node, value in points[name].items() if not hidden.search(node)}
 
     # single front end, started released
     for bench, naming in NAMING.items():
