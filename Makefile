@@ -197,6 +197,25 @@ startup-settled: $(GDS) $(PROBES)
 	python3 scripts/runs_report.py values --title "Start-up until the gate loop settles" --command "make startup-settled" \
 	  --intro runs/startup.md startup_settled=build/runs/startup_settled.log:$(SETTLED_FIGURES) > doc/startup.md
 
+# Plain decks: power-up at every corner, the reset deck in 30 mismatch samples at every corner
+PLAIN_POWERUP_FIGURES := hold_end_us,release_delay_us,release_ramp_us,lna_cm_mv,gate_cm_mv,out_cm_mv,$\
+                         stack_margin_mv,chain_gain_db,chain_runs
+PLAIN_RESET_FIGURES   := reset_vg_ref_v,reset_gate_mv,vg_ref_v,gate_cm_mv,lna_cm_mv,lna_offset_mv,out_cm_mv,code,settle_released
+
+.PHONY: plain
+plain: $(GDS) $(PROBES)
+	@mkdir -p build/runs
+	signoff sim runs/plain.toml plain_powerup -j 3 --corner tt,slow_cold,fast_hot > build/runs/plain_powerup.log 2>&1; true
+	signoff sim runs/plain.toml plain_reset -j 6 --corner tt,slow_cold,fast_hot --samples $(SAMPLES) --out build/runs/plain_reset \
+	  > build/runs/plain_reset.log 2>&1; true
+	{ python3 scripts/runs_report.py values --title "Plain decks" --command "make plain" --intro runs/plain.md \
+	    plain_powerup=build/runs/plain_powerup.log:$(PLAIN_POWERUP_FIGURES); \
+	  python3 scripts/runs_report.py samples --title "Plain reset deck with mismatch" --command "make plain" \
+	    $(foreach figure,$(subst $(COMMA),$(SPACE),$(PLAIN_RESET_FIGURES)),--figure $(figure)) \
+	    "tt=build/runs/plain_reset/spec/plain_reset:tt, $(SAMPLES) samples" \
+	    "slow_cold=build/runs/plain_reset/spec/plain_reset:slow_cold, $(SAMPLES) samples" \
+	    "fast_hot=build/runs/plain_reset/spec/plain_reset:fast_hot, $(SAMPLES) samples" | tail -n +3; } > doc/plain.md
+
 # Nodesets of the benches (benches/guess_*.inc, reach_*.inc), generated and committed
 guesses:
 	python3 scripts/op_guess.py

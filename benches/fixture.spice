@@ -28,6 +28,7 @@ xlate vdd vss gain0 gain1 load rst_i settle_pga spare1 spare1_b spare2 spare2_b 
 +     settle_p settle_p_b gain_ctrl
 xlna vdd vss in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
 xpga vdd vss lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_p settle_p_b vbn vbp vg_ref vcm vb_prg pga
+* wires between blocks, as in frontend; the PGA's own settle lines as the LNA's
 cw_lna_p lna_p vss 20f
 cw_lna_n lna_n vss 20f
 cw_vg_ref vg_ref vss 10f

@@ -26,6 +26,7 @@ xbias vdd 0 vbn vbp vg_ref vcm vb_prl vb_prg settle_i_b bias
 xctrl vdd 0 gain0 gain1 load rst_n settle en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b gain_ctrl
 xlna  vdd_lna 0 in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
 xpga  vdd 0 lna_p lna_n out_p out_n en1 en1_b en2 en2_b en3 en3_b settle_i settle_i_b vbn vbp vg_ref vcm vb_prg pga
+* LNA-to-PGA wires between blocks, the estimate that frontend carries
 cw_lna_p lna_p 0 20f
 cw_lna_n lna_n 0 20f
 cload_p out_p 0 2p

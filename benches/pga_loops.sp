@@ -27,6 +27,7 @@ xel_p src_p in_p electrode
 xel_n src_n in_n electrode
 
 xlna vdd 0 in_p in_n lna_p lna_n settle_i settle_i_b vbn vbp vg_ref vb_prl lna
+* LNA-to-PGA wires between blocks, the estimate that frontend carries
 cw_lna_p lna_p 0 20f
 cw_lna_n lna_n 0 20f
 

@@ -43,10 +43,11 @@ xnl  lift       lift      vss      vss sg13_lv_nmos w=2u l=8u ng=1       ; 0.18 
 * integrator
 * xrh runs in weak inversion with the diode voltage of xdk as its Vsg, so its
 * resistance falls steeply with slow NMOS and fast PMOS, where the integrator
-* zero rises toward the loop's unity gain. 30 pF keeps 63 degrees of margin
-* at sf, 1.2 V, 27 C (10 pF gave 48). The bottom plates of xcha to xchd are
-* on hold and the kit model's series resistor on vss: with the 55 mOhm on
-* hold, Newton took thousands of iterations at slow_cold.
+* zero rises toward the loop's unity gain. 30 pF kept 63 degrees of margin
+* at sf, 1.2 V, 27 C (10 pF gave 48); the drawing holds 29.5 pF as four
+* plates (design note 47). The bottom plates of xcha to xchd are on hold
+* and the kit model's series resistor on vss: with the 55 mOhm on hold,
+* Newton took thousands of iterations at slow_cold.
 xrh  hold       shift     sink_gate sink_gate sg13_lv_pmos w=0.15u l=20u ng=1 ; n-well on sink_gate, so hold's junction has no bias at DC
 xcha vss        hold      cap_cmim w=70.14u l=70.14u                     ; four 7.4 pF plates, margin at the sf crossing
 xchb vss        hold      cap_cmim w=70.14u l=70.14u                     ; the kit's MIM.g rule allows 5625 um2 a plate, hence four for the 30 pF

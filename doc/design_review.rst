@@ -247,3 +247,99 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - `make mismatch` runs the cmrr bench with 30 samples at slow_cold and fast_hot.
      - Mismatch record: every sample reaches its state at both corners, with gate offsets of -25.1
        to +21.4 mV and CMRR of 68.5 to 94.1 dB.
+
+2 Review of the complete specification
+======================================
+
+The complete specification, met on the schematic with the LNA core drawn, was reviewed again
+against the circuits, the benches and a user's plain decks, and section 8 of the plan (the second
+phase) was reviewed against the as-built cells. The table below keeps each finding as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - With the LNA output loop's sense swapped (the planted fault), the outputs latched 443 to
+       686 mV from VG_REF in the loop bench's reset transient, the operating-point check stopped
+       lna_loops at every corner, and a run without a figure did not count as caught.
+     - major
+     - The loop benches take only the register's state from a short reset transient and solve the
+       operating point at the loop's equilibrium from the guessed levels, then check the state as
+       before. A wrong-sense loop has its equilibrium at the same levels, so its loop gain prints a
+       negative margin (design note 46). The fault is planted in the drawn amplifier and its
+       schematic alike.
+     - The fault lna_cmfb_sense_swap against pm_lna_cm_out: R26_FAULT.
+   * - R27
+     - A plain power-up deck (10 us ramp, rst_n tied to vdd, default trapezoidal integration)
+       stopped with 'timestep too small' at the electrode's internal node at the end of the
+       power-on hold at every corner.
+     - major
+     - R27_FIX
+     - R27_COVER
+   * - R28
+     - A plain transient-from-reset deck without nodesets failed its first operating point in one
+       of eight mismatch samples at tt.
+     - major
+     - R28_FIX
+     - R28_COVER
+   * - R29
+     - .ci/run with a PATH of system directories only stopped at `pip install` with
+       'externally-managed-environment' (PEP 668).
+     - minor
+     - make sets up a virtual environment in build/venv with numpy, scipy, pytest and matplotlib
+       before anything that runs Python, and puts it first on PATH for the benches' scripts.
+       .ci/run installs python3-venv where the venv module is missing.
+     - R29_COVER
+   * - R30
+     - Power-down as planned would discharge the power-on timer, whose output clears the gain
+       register, so a pd cycle would wake the chain at 0 dB.
+     - critical
+     - The register is reset only by rst_n and the power-on reset, and a wake-up hold of its own
+       drives only the settle gate.
+     - Waits for the power-down mode, which is not built yet: a pd cycle at code 3 in the wake-up
+       bench.
+   * - R31
+     - The power-down budget of 50 nA was mostly spent by paths the plan did not count: the VCM
+       divider (about 30 nA), the constant-gm branch at Vgs = 0 (about 10 nA), the register and
+       the start-up pull-up.
+     - major
+     - Series pd switches in the divider and the core branches; the pd bench lists each leakage
+       path.
+     - Waits for the power-down mode, which is not built yet: the pd current row at every corner.
+   * - R32
+     - A drawn parent (lna or pga as one flat cell) listed beside its children would take the loop
+       benches, which wire the amplifiers and networks themselves, back to schematics.
+     - major
+     - The blocks are drawn as leaves, each with its own configuration and row. lna.spice,
+       pga.spice and frontend.spice stay levels that the benches include, and the top is to be
+       drawn as an assembly that only channel.toml lists.
+     - signoff/lna_network.toml, lna_gate_servo.toml, lna_cmfb_out.toml and lna_cmfb_stage1.toml
+       (R32_COVER); every frontend bench simulates the LNA's five leaves extracted, as the run
+       states for each row.
+   * - R33
+     - An extracted leaf numbers its devices afresh, so a probe by instance path reads a missing
+       device as zero and a noise group by path matches nothing and falls into the remainder.
+     - major
+     - The startup bench's tail fingers are found by their nets in the extracted core
+       (scripts/core_probes.py), and every noise group, of the noise bench and of the model bench,
+       is a rule on the devices' nets in the deck that ran (scripts/netlist.py), which names a
+       sub-instance's net INSTANCE_NET as the extraction does. A probe or group that finds
+       nothing fails the bench.
+     - tests/test_core_probes.py, tests/test_netlist.py and tests/test_noise_report.py (a group
+       that takes nothing fails; the same rule takes the same devices in a schematic and in an
+       extraction); noise bench at every corner with the LNA's leaves extracted, R33_COVER.
+   * - R34
+     - At fast_hot, with both PGA terms at zero, the noise would still be 4.47 uVrms against a
+       margin goal of 4.45, and the servo term is the shot noise of the gate current, which the
+       servo's area and hold do not change.
+     - major
+     - The lever is C1 (60 pF with C2 of 571 fF gives about 4.41 uVrms by hand), weighed against
+       area and input capacitance, and never LNA current.
+     - Waits for the noise-margin step of the channel assembly; the noise row itself is met at
+       every corner (R34_COVER).

@@ -143,50 +143,49 @@ pseudoresistors, the settle switches and the estimated wire loads.
 | gain_ctrl | two sg13g2_dfrbpq_1 flops, the settle gate and the thermometer decoder, from the kit's standard cells |
 | por | power-on reset: a 1 nA timer on 2.6 pF from the vbp line, a latched trip inverter, and the gate that combines it with rst_n |
 
-## 6 Layout of the LNA core
+## 6 Layouts of the LNA leaves
 
-lna_ota is drawn by layout/lna_ota.tcl, a Magic script that places the kit's device generators
-(sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim) and routes them with explicit straps, tracks and
-risers. `make gds` runs it through the kit's magicrc and then layout/rhigh_implants.py, which adds
-the nSD and EXTBlock layers that Magic leaves out of an rhigh. The GDS goes to build/gds/lna_ota.gds
-and is never committed; `make` builds it before the benches, and `make png` redraws the figure with
-layout/render_png.py (KLayout in batch mode).
+The LNA is drawn as five leaves, each by its own Magic script in layout/ that places the kit's
+device generators (sg13_lv_nmos, sg13_lv_pmos, rhigh, cap_cmim) and wires them with explicit
+straps, tracks and risers. The scripts share one file of drawing primitives, layout/draw.tcl.
+`make gds` runs each through the kit's magicrc, and layout/rhigh_implants.py adds the nSD and
+EXTBlock layers that Magic leaves out of an rhigh. The GDS files go to build/gds and are never
+committed. `make png` redraws the figures with layout/render_png.py (KLayout in batch mode).
 
-![lna_ota layout](doc/lna_ota_layout.png)
+Each leaf has a configuration of kind analog in signoff/ with its locked row, and every bench of
+signoff/frontend.toml simulates all five extracted (capacitance only). The levels lna.spice,
+pga.spice and frontend.spice stay schematic levels that the benches include, so the loop benches,
+which wire lna_ota, the loop amplifiers and the network themselves, also get every leaf extracted.
+The figures of the leaves' own runs are listed below (LEAF_TABLE_RUN).
 
-The cell is laid out about one vertical axis, with the outp half on the left. From the top down:
+LEAF_TABLE
 
-- the PMOS tails (xptf, one row of 50 fingers, with the 20 fingers of xptc, xpt3 and xsip below it) in an n-well tied to vdd;
-- the PMOS input quad in its own n-well tied to ps, with xsda and xsdb, and the two second-stage
-  drivers in their own wells on t2 on either side;
-- the NMOS input quad, with the five-finger loads xnl1 and xnl2 and the nulling resistors xrz1 and
-  xrz2 on either side;
-- the NMOS tail xnt with the start-up devices (xsup and xsoff on the left, xsun, xsdl and xsin on
-  the right), and below them the four Miller capacitors, xcc1 and
-  xcc3 on the left and xcc2 and xcc4 on the right.
+| leaf | layout | contents |
+|---|---|---|
+| lna_ota | ![lna_ota](doc/lna_ota_layout.png) | TCR input quads common-centroid with dummies, tails, second stage, Miller capacitors |
+| lna_network | ![lna_network](doc/lna_network_layout.png) | C1 as one array p n n p / n p p n / p n n p ringed by dummy plates, C2 as two units a side in p n / n p with dummies, both pseudoresistors, the three settle ties |
+| lna_gate_servo | ![lna_gate_servo](doc/lna_gate_servo_layout.png) | sense pairs common-centroid, degeneration resistors interleaved, sinks between dummy strips, the 30 pF hold as four plates |
+| lna_cmfb_out | ![lna_cmfb_out](doc/lna_cmfb_out_layout.png) | difference-difference pairs in one row (dummy, pa1, pa2, pb2, pb1, dummy), tails and loads with dummies |
+| lna_cmfb_stage1 | ![lna_cmfb_stage1](doc/lna_cmfb_stage1_layout.png) | sense devices in their own wells, series tail units, degeneration resistors interleaved, mirror |
 
-Each input quad holds xn1 and xn2 (or xp1 and xp2) as two halves of four fingers each in a
-common-centroid arrangement, xn1 on the upper left and lower right and xn2 on the other two places,
-with a dummy finger at each row end.
-The NMOS dummies are tied to vss and the PMOS dummies to ps. Each NMOS group has its own p-tap ring,
-and the rings are joined on Metal1 to vss. Devices use Metal1 and Metal2 inside the generator cells,
-straps and tracks run on Metal3, risers on Metal4, and the capacitors use Metal5 and TopMetal1.
+In the network the C1 bottom plates are on the inputs and the gate nets run on the top metal to
+trunks at either side, mirrored about the array's axis. The settle ties sit below the arrays, with
+a vss track between them and the settle lines, and no gate net crosses a settle line. The drawing
+replaces the estimated plate loads of the schematic: each input carries about 0.30 pF to vss
+instead of 2.25 pF, each output about 20 fF, and each gate 0.03 fF to settle. The gates see 111 fF
+to each other where each row's gate line crosses the other side's plates, about 0.25 % of C1.
 
-The figures of the drawn core from `signoff run signoff/lna_ota.toml` (SIGNOFF PASS) are listed below.
+In lna_ota the cell is laid out about one vertical axis, with the outp half on the left: the PMOS
+tails at the top, the PMOS input quad in its own n-well tied to ps with the two second-stage
+drivers beside it, the NMOS input quad with the loads and nulling resistors, the NMOS tail with the
+start-up devices, and the four Miller capacitors at the bottom. Each input quad holds its two
+devices as two halves of four fingers in a common-centroid arrangement with a dummy finger at each
+row end.
 
-| figure | value |
-|---|---|
-| area (lvs check) | 32,676 um2 |
-| extracted wiring capacitance (pex check) | 716 fF |
-| DRC errors, kit's KLayout deck | 0 |
-| LVS | match |
-| phase margin, LNA differential loop, core_loop (tt / slow_cold / fast_hot, extracted) | 93.1 / 93.6 / 92.4 deg |
-
-Every bench of signoff/frontend.toml simulates lna_ota extracted (capacitance only). The drawn
-core replaces the estimated loads on the LNA gates and the Miller bottom plates, and lna_network
-keeps 21 fF for the C2 bottom plate on each output. The extracted netlist numbers its devices
-afresh, so the startup bench sums the tail's fingers that scripts/core_probes.py finds in it, and
-the noise bench groups the core's devices by their gate-current and channel sources.
+The extracted netlists number their devices afresh but keep the schematic's net names, a net
+inside a sub-instance becoming INSTANCE_NET. Every probe and noise group therefore finds its
+devices by their nets (scripts/core_probes.py for the startup bench's tail fingers,
+scripts/netlist.py for the noise groups), and a probe or group that finds nothing stops the bench.
 
 ## 7 Verification
 

@@ -624,3 +624,64 @@ benches/guess_*.inc, then check the state as before. Without the fault the figur
 those of the last whole run to the second decimal (tt, slow_cold and fast_hot, schematic leaves).
 With it the state check passes and the output loop's margin reads -107, -101 and -107 degrees, so
 the fault is caught by pm_lna_cm_out.
+
+## 47 Drawing the LNA's network and loop amplifiers
+
+- The kit's guard-ring routine repaints the substrate type inside the box it is given. In
+  lna_network the n-well ring of each settle tie was drawn before the substrate ring around it, so
+  the second ring turned the well's n tap into a p tap. The substrate ring is now drawn first and
+  the well ring inside it after.
+- The pseudoresistor devices (0.15 um wide) placed their gate contacts so close to the source and
+  drain metal that the kit deck reported M1.b. The generator is called with the poly contact
+  moved 0.36 um out from the gate, in lna_network and lna_gate_servo alike.
+- The hold capacitor of note 43 (three 10 pF plates) cannot be drawn: the kit deck limits one MIM
+  device to 5625 um2 (MIM.g), about 8.4 pF. The hold is four plates of 70.14 um a side, 7.4 pF
+  each and 29.5 pF in all, and the schematic follows the drawing. The servo's row held at every
+  corner with them (cm_in 99.69, 123.9 and 93.94 deg at tt, slow_cold and fast_hot, from
+  `signoff run signoff/lna_gate_servo.toml`, leaf extracted); the sf crossing of note 43 was not
+  run again.
+- lna_cmfb_stage1 has two substrate rings, one about the resistor array and one about the mirror.
+  Joined only through the substrate, they did not make one vss net for LVS; a Metal1 strip on each
+  side now joins them.
+- Nodesets by name named nets that an extracted leaf does not have: a net inside a sub-instance,
+  such as a resistor unit's middle node, becomes INSTANCE_NET in the extraction, so a nodeset named
+  a node that one of the two views lacks. scripts/op_guess.py now leaves out every net inside a sub-instance of a
+  drawn leaf, and those nets are solved from the rest.
+
+## 48 Plain decks that stop in the transient
+
+benches/plain_powerup.sp and benches/plain_reset.sp run the front end as a user's deck would, with
+the kit's models, the configuration's options and no nodesets, step limit or integration options
+(`signoff sim runs/plain.toml BENCH`, the LNA's five leaves extracted). The power-up deck ran to
+the end at tt and fast_hot (gain 40.24 and 40.25 dB, LNA and gate common mode within 12 mV of
+VG_REF) and stopped with 'timestep too small' at slow_cold at 2.0003 ms, as the power-on reset
+tripped. The reset deck found its first operating point in all 90 runs (30 samples at each of tt,
+slow_cold and fast_hot), every one of them only after gmin stepping. In slow_cold sample 20 gmin
+and source stepping failed too, and ngspice's last resort, a pseudo-transient operating point,
+left VG_REF at 0.22 V and VCM at 0.28 V where they settle at 0.40 and 0.54 V; that run then
+stopped at 2.18 ms. Two more runs stopped in the transient at a pin edge: tt sample 3 at the gain1
+edge (0.9 ms) and slow_cold sample 12 at the load edge (1 ms). Each stop names the electrode's
+internal node, the first unknown in the matrix, and with the deck's lines reordered the first
+unknown of the bias took its place: Newton failed on every node at every step size down to
+2.5e-18 s, not on one.
+
+Three attempts, each on the stopping slow_cold power-up deck:
+
+1. The settle lines through 5 MOhm, so their released edges take about a microsecond (the
+   review's likely cause): the stop moved from 2.0003 to 2.0015 ms and came before the settle
+   lines moved, at the trip of the power-on reset.
+2. Six variants of the power-on reset (no latch, a latch of 0.15/200 um, no hold capacitor on
+   det, 200 fF more on det, a starved NOR with 600 fF on its output so rst_i ramps over tens of
+   microseconds, and the last two together): three ran to 2.2 ms, three stopped 20 to 60 us
+   later as the settle lines were released.
+3. A settle driver, a weak inverter (0.15/20 um PMOS, 0.15/80 um NMOS) into 150 fF on each line,
+   ramping in 0.7 to 0.9 us at every corner, with each of the six resets: all six stopped, two
+   of them at 17 us while the bias started, far from any edge.
+
+A stop that moves with every change anywhere in the circuit is not the settle edge. Two
+diagnostics, not adopted: with abstol at 10 pA instead of 1 pA the deck ran through the trip and
+the release, which points at a current tolerance at the level of the gates' picoampere currents;
+with the kit's rppd and rhigh models replaced by linear resistors three of four stopping decks
+ran and the fourth stopped later, at 2.02 ms. A looser abstol would leave the picoampere currents
+that set the LNA gates unconverged, so it is no fix. None of the three changes went into the
+circuit, and both decks stand in the pending list with these runs as their reason.
