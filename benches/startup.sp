@@ -14,6 +14,8 @@
 * truncation-error factor at 1 instead of 7 the step passes the end of the
 * hold at every corner and crossing; a 0.1 fA current tolerance also passed
 * slow_cold but stopped at the register or ran past 30 minutes at four crossings.
+* Without these options the plain power-up deck (benches/plain_powerup.sp)
+* still stops at slow_cold as the power-on reset trips (design note 48).
 .option method=gear rshunt=1e15 trtol=1
 
 .include build/probes/startup_save.inc
