@@ -400,32 +400,32 @@
 .nodeset v(xcmfb.sense)={op_0181}
 .nodeset v(xcmfb.tail1)={op_0182}
 .nodeset v(xcmfb.tail2)={op_0183}
-.nodeset v(xnet.p1n)={op_0184}
-.nodeset v(xnet.p1p)={op_0185}
-.nodeset v(xnet.p2an)={op_0186}
-.nodeset v(xnet.p2ap)={op_0187}
-.nodeset v(xnet.p2bn)={op_0188}
-.nodeset v(xnet.p2bp)={op_0189}
-.nodeset v(xnet.p3an)={op_0190}
-.nodeset v(xnet.p3ap)={op_0191}
-.nodeset v(xnet.p3bn)={op_0192}
-.nodeset v(xnet.p3bp)={op_0193}
-.nodeset v(xnet.p3cn)={op_0194}
-.nodeset v(xnet.p3cp)={op_0195}
-.nodeset v(xnet.p3dn)={op_0196}
-.nodeset v(xnet.p3dp)={op_0197}
-.nodeset v(xnet.xrfn.gate_a)={op_0198}
-.nodeset v(xnet.xrfn.gate_b)={op_0199}
-.nodeset v(xnet.xrfn.gate_mid)={op_0200}
-.nodeset v(xnet.xrfn.inner_a)={op_0201}
-.nodeset v(xnet.xrfn.inner_b)={op_0202}
-.nodeset v(xnet.xrfn.mid)={op_0203}
-.nodeset v(xnet.xrfp.gate_a)={op_0204}
-.nodeset v(xnet.xrfp.gate_b)={op_0205}
-.nodeset v(xnet.xrfp.gate_mid)={op_0206}
-.nodeset v(xnet.xrfp.inner_a)={op_0207}
-.nodeset v(xnet.xrfp.inner_b)={op_0208}
-.nodeset v(xnet.xrfp.mid)={op_0209}
+.nodeset v(xpnet.p1n)={op_0184}
+.nodeset v(xpnet.p1p)={op_0185}
+.nodeset v(xpnet.p2an)={op_0186}
+.nodeset v(xpnet.p2ap)={op_0187}
+.nodeset v(xpnet.p2bn)={op_0188}
+.nodeset v(xpnet.p2bp)={op_0189}
+.nodeset v(xpnet.p3an)={op_0190}
+.nodeset v(xpnet.p3ap)={op_0191}
+.nodeset v(xpnet.p3bn)={op_0192}
+.nodeset v(xpnet.p3bp)={op_0193}
+.nodeset v(xpnet.p3cn)={op_0194}
+.nodeset v(xpnet.p3cp)={op_0195}
+.nodeset v(xpnet.p3dn)={op_0196}
+.nodeset v(xpnet.p3dp)={op_0197}
+.nodeset v(xpnet.xrfn.gate_a)={op_0198}
+.nodeset v(xpnet.xrfn.gate_b)={op_0199}
+.nodeset v(xpnet.xrfn.gate_mid)={op_0200}
+.nodeset v(xpnet.xrfn.inner_a)={op_0201}
+.nodeset v(xpnet.xrfn.inner_b)={op_0202}
+.nodeset v(xpnet.xrfn.mid)={op_0203}
+.nodeset v(xpnet.xrfp.gate_a)={op_0204}
+.nodeset v(xpnet.xrfp.gate_b)={op_0205}
+.nodeset v(xpnet.xrfp.gate_mid)={op_0206}
+.nodeset v(xpnet.xrfp.inner_a)={op_0207}
+.nodeset v(xpnet.xrfp.inner_b)={op_0208}
+.nodeset v(xpnet.xrfp.mid)={op_0209}
 .nodeset v(xota.d1n)={op_0210}
 .nodeset v(xota.d1p)={op_0211}
 .nodeset v(xota.tail)={op_0212}

@@ -36,7 +36,9 @@ cw_lna_n lna_n 0 20f
 * ------------------------------------------------------------------------------
 xota  vdd 0 ota_p ota_n out_p out_n cmc vbn pga_ota
 xcmfb vdd 0 sense_p sense_n vcm cmc vbn pga_cmfb
-xnet  vdd 0 lna_p lna_n sum_p sum_n out_p out_n en1 en1_b en2 en2_b en3 en3_b
+* named apart from the LNA's network instance (xnet in lna.spice), whose nets
+* inside sub-instances the extraction renames
+xpnet vdd 0 lna_p lna_n sum_p sum_n out_p out_n en1 en1_b en2 en2_b en3 en3_b
 +     settle_i settle_i_b vg_ref vcm vb_prg pga_network
 
 * Each loop has a series voltage source (return side to forward side) and a

@@ -280,14 +280,28 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        stopped with 'timestep too small' at the electrode's internal node at the end of the
        power-on hold at every corner.
      - major
-     - R27_FIX
-     - R27_COVER
+     - Not fixed. Slowing the settle lines to microsecond edges moved the stop to the trip of the
+       power-on reset; six variants of that reset either stopped later at the settle release or ran;
+       a settle driver with 0.7 to 0.9 us ramps, with each variant, stopped every time, twice during
+       the bias start-up. Newton fails on every node at every step size, at a point that moves with
+       any change in the circuit, so no edge was found to be the cause (design note 48). None of the
+       three attempts went into the circuit. The startup bench keeps its options, with their reasons
+       in the deck.
+     - benches/plain_powerup.sp at every corner (`make plain`): it runs to the end at tt and
+       fast_hot (gain 40.24 and 40.25 dB) and stops at slow_cold at 2.0 ms; listed in
+       signoff/pending as plain_powerup.
    * - R28
      - A plain transient-from-reset deck without nodesets failed its first operating point in one
        of eight mismatch samples at tt.
      - major
-     - R28_FIX
-     - R28_COVER
+     - Not fixed. With the LNA's leaves drawn, the reset deck found its first operating point in
+       89 of 90 runs, every one after gmin stepping; in slow_cold sample 20 gmin and source
+       stepping failed and ngspice's pseudo-transient fallback left VG_REF at 0.22 V and VCM at
+       0.28 V. Two other runs stopped in the transient at a pin edge, as the power-up deck does
+       (design note 48). The guess files stay, since every operating-point bench still solves its
+       state from them.
+     - benches/plain_reset.sp in 30 mismatch samples at tt, slow_cold and fast_hot (`make plain`):
+       30, 28 and 30 runs reached the end; listed in signoff/pending as plain_reset.
    * - R29
      - .ci/run with a PATH of system directories only stopped at `pip install` with
        'externally-managed-environment' (PEP 668).

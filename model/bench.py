@@ -169,8 +169,9 @@ def chain_groups(netlist, pga_level):
 
     # servo at the LNA gates, and the PGA input side
     for side in ("p", "n"):
-        add(f"servo_sink_{side}", "xlna.xservo", pick(servo, "servo sink", 1, d=f"drive_{side}", kind="nmos"))
-        add(f"servo_source_{side}", "xlna.xservo", pick(servo, "servo source", 1, d=f"drive_{side}", kind="pmos"))
+        # a drawn servo may have the sink's and source's drain on either terminal
+        add(f"servo_sink_{side}", "xlna.xservo", pick(servo, "servo sink", 1, either=f"drive_{side}", kind="nmos"))
+        add(f"servo_source_{side}", "xlna.xservo", pick(servo, "servo source", 1, either=f"drive_{side}", kind="pmos"))
         add(f"servo_sense_{side}", "xlna.xservo", pick(servo, "servo sense", 1, g=f"sense_{side}"))
     for side, gate, first, out in (("p", "inp", "d1p", "outp"), ("n", "inn", "d1n", "outn")):
         add(f"pga_in_{side}", "xpga.xota", pick(pga_mos, "PGA input", 1, g=gate, kind="nmos"))

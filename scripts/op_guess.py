@@ -56,7 +56,7 @@ NAMING = {
                   ("xfe.xlna.xservo.", "xservo."), ("xfe.xlna.xnet.", "xnet."), ("xfe.xlna.", ""),
                   ("xfe.xpga.", "xpga."), ("xfe.", "")],
     "pga_loops": [("xfe.xbias.", "xbias."), ("xfe.xlna.", "xlna."), ("xfe.xpga.xota.", "xota."),
-                  ("xfe.xpga.xcmfb.", "xcmfb."), ("xfe.xpga.xnet.", "xnet."), ("xfe.xpga.", ""),
+                  ("xfe.xpga.xcmfb.", "xcmfb."), ("xfe.xpga.xnet.", "xpnet."), ("xfe.xpga.", ""),
                   ("xfe.", "")],
 }
 # Benches that measure loops at their equilibrium: the operating point starts from the guessed

@@ -685,3 +685,16 @@ with the kit's rppd and rhigh models replaced by linear resistors three of four 
 ran and the fourth stopped later, at 2.02 ms. A looser abstol would leave the picoampere currents
 that set the LNA gates unconverged, so it is no fix. None of the three changes went into the
 circuit, and both decks stand in the pending list with these runs as their reason.
+
+## 49 Two benches that lost their leaves' names
+
+With the LNA's leaves extracted, two benches of signoff/frontend.toml gave no figure. pga_loops
+named its PGA network instance xnet, as lna.spice names the LNA's network, and the extracted
+netlist's renaming of nets inside a drawn leaf's sub-instances (xnet.xrp.mid to xnet.xrp_mid)
+also took the PGA network's pseudoresistor nets, so ngspice stopped on a nodeset. The instance is
+now xpnet, and its nodesets were written again by `make guesses`. The model bench found the
+servo's sinks and sources by their drain on drive_p and drive_n; the drawn servo has the sinks'
+drain and source the other way round, so it found none. It now takes the device with drive_p or
+drive_n on either terminal. Both benches ran again at tt with the leaves extracted
+(`signoff sim signoff/frontend.toml pga_loops model --corner tt`): 74.78 and 97.65 deg, and a
+model noise error of 0.47 dB.
