@@ -87,12 +87,15 @@ proc top_taps {x y offsets} {
 }
 
 # ------------------------------------------------------------------------------
-# C1: p n n p / n p p n / p n n p, six plates a side
+# C1: n p n p / p p n n / n p n p, six plates a side
 # ------------------------------------------------------------------------------
+# Each row is its own mirror image with the sides swapped, so that both sides
+# have the same neighbours and the same edges on the dummy ring, and the rows
+# share one centroid (design note 50).
 
 set c1_pitch_x [expr {2 * $c1_half + $col_gap}]
 set c1_pitch_y [expr {2 * $c1_half + $row_gap}]
-set c1_pattern {{p n n p} {n p p n} {p n n p}}
+set c1_pattern {{n p n p} {p p n n} {n p n p}}
 set c1_cols    [list [expr {-1.5 * $c1_pitch_x}] [expr {-0.5 * $c1_pitch_x}] [expr {0.5 * $c1_pitch_x}] [expr {1.5 * $c1_pitch_x}]]
 set c1_rows    [list $c1_pitch_y 0.0 -$c1_pitch_y]
 set c1_ex      [expr {1.5 * $c1_pitch_x + $c1_half}]

@@ -167,7 +167,7 @@ LEAF_TABLE
 | leaf | layout | contents |
 |---|---|---|
 | lna_ota | ![lna_ota](doc/lna_ota_layout.png) | TCR input quads common-centroid with dummies, tails, second stage, Miller capacitors |
-| lna_network | ![lna_network](doc/lna_network_layout.png) | C1 as one array p n n p / n p p n / p n n p ringed by dummy plates, C2 as two units a side in p n / n p with dummies, both pseudoresistors, the three settle ties |
+| lna_network | ![lna_network](doc/lna_network_layout.png) | C1 as one array n p n p / p p n n / n p n p ringed by dummy plates, each row its own mirror image with the sides swapped, C2 as two units a side in p n / n p with dummies, both pseudoresistors, the three settle ties |
 | lna_gate_servo | ![lna_gate_servo](doc/lna_gate_servo_layout.png) | sense pairs common-centroid, degeneration resistors interleaved, sinks between dummy strips, the 30 pF hold as four plates |
 | lna_cmfb_out | ![lna_cmfb_out](doc/lna_cmfb_out_layout.png) | difference-difference pairs in one row (dummy, pa1, pa2, pb2, pb1, dummy), tails and loads with dummies |
 | lna_cmfb_stage1 | ![lna_cmfb_stage1](doc/lna_cmfb_stage1_layout.png) | sense devices in their own wells, series tail units, degeneration resistors interleaved, mirror |
@@ -176,8 +176,8 @@ In the network the C1 bottom plates are on the inputs and the gate nets run on t
 trunks at either side, mirrored about the array's axis. The settle ties sit below the arrays, with
 a vss track between them and the settle lines, and no gate net crosses a settle line. The drawing
 replaces the estimated plate loads of the schematic: each input carries about 0.30 pF to vss
-instead of 2.25 pF, each output about 20 fF, and each gate 0.03 fF to settle. The gates see 111 fF
-to each other where each row's gate line crosses the other side's plates, about 0.25 % of C1.
+instead of 2.25 pF, each output about 20 fF, and each gate 0.03 fF to settle. The gates see 108 fF to each other where each row's gate line crosses the other side's plates,
+about 0.24 % of C1, and 113 fF each to vss, within 0.3 fF of each other (design note 50).
 
 In lna_ota the cell is laid out about one vertical axis, with the outp half on the left: the PMOS
 tails at the top, the PMOS input quad in its own n-well tied to ps with the two second-stage

@@ -698,3 +698,25 @@ drain and source the other way round, so it found none. It now takes the device 
 drive_n on either terminal. Both benches ran again at tt with the leaves extracted
 (`signoff sim signoff/frontend.toml pga_loops model --corner tt`): 74.78 and 97.65 deg, and a
 model noise error of 0.47 dB.
+
+## 50 The C1 array that gave one side more vss
+
+In the whole run with the LNA's five leaves extracted, the CMRR row fell from 77.4 to 92.1 dB
+(30 samples at tt, leaves as schematics) to 71.2 to 75.3 dB, a narrow spread that pointed at a
+systematic term. `signoff sim signoff/frontend.toml cmrr --corner tt --samples 8`, on copies with
+one leaf at a time taken back to its schematic, gave 81.5 to 89.0 dB with the network as a
+schematic, 75.6 to 78.2 dB with lna_ota, 72.5 to 75.1 dB with the servo, and 73.0 to 74.8 dB with
+all five extracted. In the extracted network gate_p had 116.0 fF to vss and gate_n 110.2 fF,
+though the two gate nets had the same area and perimeter on every layer. The cause was the C1
+pattern p n n p / n p p n / p n n p: no row of it is its own mirror image with the sides swapped,
+so side p took the four corners of the array, with eight plate edges on the vss dummy ring against
+six of side n, and the middle column gaps were n n, p p, n n. The 5.9 fF difference at the gates,
+about 1.3e-4 of C1, turns a common-mode input into a differential one at about -78 dB.
+
+The rows are now n p n p / p p n n / n p n p: each row mirrors onto itself with the sides
+swapped, so both sides have the same neighbours and the same edges on the ring, and the six
+plates of each side still share the array's centre. The gates now differ by 0.28 fF to vss, and
+the same eight-sample run gave 81.3 to 90.3 dB with all five leaves extracted. The inputs still
+differ by 4.4 fF to vss (in_n's line runs nearer the bottom dummy strip), against the electrode's
+300 pF, which leaves it near -96 dB. The planted fault still moves one plate of side p (second
+column of the middle row) to the gate_n line.
