@@ -152,75 +152,87 @@
 .param op_0147={vdd < 1.14 ? 0.3074 : vdd < 1.26 ? 0.2775 : 0.2480}
 .param op_0148={vdd < 1.14 ? 0.8058 : vdd < 1.26 ? 0.8156 : 0.8167}
 .param op_0149={vdd < 1.14 ? 0.8058 : vdd < 1.26 ? 0.8156 : 0.8167}
-.param op_0150={vdd < 1.14 ? 0.8056 : vdd < 1.26 ? 0.8050 : 0.7975}
-.param op_0151={vdd < 1.14 ? 0.1594 : vdd < 1.26 ? 0.2524 : 0.3553}
-.param op_0152={vdd < 1.14 ? 0.8063 : vdd < 1.26 ? 0.8061 : 0.7990}
-.param op_0153={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0154={vdd < 1.14 ? 0.7731 : vdd < 1.26 ? 0.7865 : 0.7850}
-.param op_0155={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4603 : 0.5271}
-.param op_0156={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4603 : 0.5271}
-.param op_0157={vdd < 1.14 ? 0.2644 : vdd < 1.26 ? 0.2165 : 0.1396}
-.param op_0158={vdd < 1.14 ? 0.3834 : vdd < 1.26 ? 0.2744 : 0.2018}
-.param op_0159={vdd < 1.14 ? 0.2543 : vdd < 1.26 ? 0.2125 : 0.1747}
-.param op_0160={vdd < 1.14 ? 0.3833 : vdd < 1.26 ? 0.2734 : 0.1886}
-.param op_0161={vdd < 1.14 ? 0.8395 : vdd < 1.26 ? 0.8477 : 0.8444}
-.param op_0162={vdd < 1.14 ? 0.8319 : vdd < 1.26 ? 0.8404 : 0.8378}
-.param op_0163={vdd < 1.14 ? 0.8244 : vdd < 1.26 ? 0.8331 : 0.8312}
-.param op_0164={vdd < 1.14 ? 0.8169 : vdd < 1.26 ? 0.8258 : 0.8246}
-.param op_0165={vdd < 1.14 ? 0.8094 : vdd < 1.26 ? 0.8186 : 0.8180}
-.param op_0166={vdd < 1.14 ? 0.8394 : vdd < 1.26 ? 0.8477 : 0.8444}
-.param op_0167={vdd < 1.14 ? 0.8319 : vdd < 1.26 ? 0.8404 : 0.8378}
-.param op_0168={vdd < 1.14 ? 0.8244 : vdd < 1.26 ? 0.8331 : 0.8312}
-.param op_0169={vdd < 1.14 ? 0.8169 : vdd < 1.26 ? 0.8258 : 0.8246}
-.param op_0170={vdd < 1.14 ? 0.8093 : vdd < 1.26 ? 0.8185 : 0.8180}
-.param op_0171={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.1644 : 0.0957}
-.param op_0172={vdd < 1.14 ? 0.1672 : vdd < 1.26 ? 0.1229 : 0.1001}
-.param op_0173={vdd < 1.14 ? 0.3810 : vdd < 1.26 ? 0.2727 : 0.1787}
-.param op_0174={vdd < 1.14 ? 0.8981 : vdd < 1.26 ? 1.0779 : 1.2768}
-.param op_0175={vdd < 1.14 ? 0.8470 : vdd < 1.26 ? 0.8549 : 0.8510}
-.param op_0176={vdd < 1.14 ? 0.8019 : vdd < 1.26 ? 0.8113 : 0.8114}
-.param op_0177={vdd < 1.14 ? 0.8018 : vdd < 1.26 ? 0.8112 : 0.8113}
-.param op_0178={vdd < 1.14 ? 0.2708 : vdd < 1.26 ? 0.2147 : 0.1523}
-.param op_0179={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6601}
-.param op_0180={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6601}
-.param op_0181={vdd < 1.14 ? 0.6543 : vdd < 1.26 ? 0.8159 : 0.9879}
-.param op_0182={vdd < 1.14 ? 0.6551 : vdd < 1.26 ? 0.8265 : 1.0074}
-.param op_0183={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
-.param op_0184={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
-.param op_0185={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0186={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0187={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0188={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0189={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0190={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0191={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0192={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0193={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0194={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0195={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0196={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0150={vdd < 1.14 ? 0.1045 : vdd < 1.26 ? 0.2457 : 0.4099}
+.param op_0151={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2432 : 0.4063}
+.param op_0152={vdd < 1.14 ? 0.1034 : vdd < 1.26 ? 0.2440 : 0.4084}
+.param op_0153={vdd < 1.14 ? 0.3964 : vdd < 1.26 ? 0.4476 : 0.5026}
+.param op_0154={vdd < 1.14 ? 0.3956 : vdd < 1.26 ? 0.4462 : 0.5005}
+.param op_0155={vdd < 1.14 ? 0.3957 : vdd < 1.26 ? 0.4467 : 0.5018}
+.param op_0156={vdd < 1.14 ? 0.1045 : vdd < 1.26 ? 0.2457 : 0.4099}
+.param op_0157={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2432 : 0.4063}
+.param op_0158={vdd < 1.14 ? 0.1034 : vdd < 1.26 ? 0.2440 : 0.4084}
+.param op_0159={vdd < 1.14 ? 0.3964 : vdd < 1.26 ? 0.4476 : 0.5026}
+.param op_0160={vdd < 1.14 ? 0.3956 : vdd < 1.26 ? 0.4462 : 0.5005}
+.param op_0161={vdd < 1.14 ? 0.3957 : vdd < 1.26 ? 0.4467 : 0.5018}
+.param op_0162={vdd < 1.14 ? 0.8056 : vdd < 1.26 ? 0.8050 : 0.7975}
+.param op_0163={vdd < 1.14 ? 0.1594 : vdd < 1.26 ? 0.2524 : 0.3553}
+.param op_0164={vdd < 1.14 ? 0.8063 : vdd < 1.26 ? 0.8061 : 0.7990}
+.param op_0165={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0166={vdd < 1.14 ? 0.7731 : vdd < 1.26 ? 0.7865 : 0.7850}
+.param op_0167={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4603 : 0.5271}
+.param op_0168={vdd < 1.14 ? 0.3911 : vdd < 1.26 ? 0.4603 : 0.5271}
+.param op_0169={vdd < 1.14 ? 0.2644 : vdd < 1.26 ? 0.2165 : 0.1396}
+.param op_0170={vdd < 1.14 ? 0.3834 : vdd < 1.26 ? 0.2744 : 0.2018}
+.param op_0171={vdd < 1.14 ? 0.2543 : vdd < 1.26 ? 0.2125 : 0.1747}
+.param op_0172={vdd < 1.14 ? 0.3833 : vdd < 1.26 ? 0.2734 : 0.1886}
+.param op_0173={vdd < 1.14 ? 0.8395 : vdd < 1.26 ? 0.8477 : 0.8444}
+.param op_0174={vdd < 1.14 ? 0.8319 : vdd < 1.26 ? 0.8404 : 0.8378}
+.param op_0175={vdd < 1.14 ? 0.8244 : vdd < 1.26 ? 0.8331 : 0.8312}
+.param op_0176={vdd < 1.14 ? 0.8169 : vdd < 1.26 ? 0.8258 : 0.8246}
+.param op_0177={vdd < 1.14 ? 0.8094 : vdd < 1.26 ? 0.8186 : 0.8180}
+.param op_0178={vdd < 1.14 ? 0.8394 : vdd < 1.26 ? 0.8477 : 0.8444}
+.param op_0179={vdd < 1.14 ? 0.8319 : vdd < 1.26 ? 0.8404 : 0.8378}
+.param op_0180={vdd < 1.14 ? 0.8244 : vdd < 1.26 ? 0.8331 : 0.8312}
+.param op_0181={vdd < 1.14 ? 0.8169 : vdd < 1.26 ? 0.8258 : 0.8246}
+.param op_0182={vdd < 1.14 ? 0.8093 : vdd < 1.26 ? 0.8185 : 0.8180}
+.param op_0183={vdd < 1.14 ? 0.2234 : vdd < 1.26 ? 0.1644 : 0.0957}
+.param op_0184={vdd < 1.14 ? 0.1672 : vdd < 1.26 ? 0.1229 : 0.1001}
+.param op_0185={vdd < 1.14 ? 0.3810 : vdd < 1.26 ? 0.2727 : 0.1787}
+.param op_0186={vdd < 1.14 ? 0.8981 : vdd < 1.26 ? 1.0779 : 1.2768}
+.param op_0187={vdd < 1.14 ? 0.8470 : vdd < 1.26 ? 0.8549 : 0.8510}
+.param op_0188={vdd < 1.14 ? 0.8019 : vdd < 1.26 ? 0.8113 : 0.8114}
+.param op_0189={vdd < 1.14 ? 0.8018 : vdd < 1.26 ? 0.8112 : 0.8113}
+.param op_0190={vdd < 1.14 ? 0.2708 : vdd < 1.26 ? 0.2147 : 0.1523}
+.param op_0191={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6601}
+.param op_0192={vdd < 1.14 ? 0.5400 : vdd < 1.26 ? 0.6000 : 0.6601}
+.param op_0193={vdd < 1.14 ? 0.6543 : vdd < 1.26 ? 0.8159 : 0.9879}
+.param op_0194={vdd < 1.14 ? 0.6551 : vdd < 1.26 ? 0.8265 : 1.0074}
+.param op_0195={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
+.param op_0196={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
 .param op_0197={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
 .param op_0198={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
-.param op_0199={vdd < 1.14 ? 0.2179 : vdd < 1.26 ? 0.3648 : 0.5345}
-.param op_0200={vdd < 1.14 ? 0.2172 : vdd < 1.26 ? 0.3549 : 0.5156}
-.param op_0201={vdd < 1.14 ? 0.2173 : vdd < 1.26 ? 0.3596 : 0.5251}
-.param op_0202={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5969 : 0.6544}
-.param op_0203={vdd < 1.14 ? 0.5392 : vdd < 1.26 ? 0.5913 : 0.6437}
-.param op_0204={vdd < 1.14 ? 0.5393 : vdd < 1.26 ? 0.5941 : 0.6495}
-.param op_0205={vdd < 1.14 ? 0.2179 : vdd < 1.26 ? 0.3648 : 0.5345}
-.param op_0206={vdd < 1.14 ? 0.2172 : vdd < 1.26 ? 0.3549 : 0.5156}
-.param op_0207={vdd < 1.14 ? 0.2173 : vdd < 1.26 ? 0.3596 : 0.5251}
-.param op_0208={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5969 : 0.6544}
-.param op_0209={vdd < 1.14 ? 0.5392 : vdd < 1.26 ? 0.5913 : 0.6437}
-.param op_0210={vdd < 1.14 ? 0.5393 : vdd < 1.26 ? 0.5941 : 0.6495}
-.param op_0211={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0782}
-.param op_0212={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0782}
-.param op_0213={vdd < 1.14 ? 0.3756 : vdd < 1.26 ? 0.4934 : 0.6240}
-.param op_0214={vdd < 1.14 ? 0.0452 : vdd < 1.26 ? 0.0521 : 0.0621}
-.param op_0215={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0216={vdd < 1.14 ? 0.1756 : vdd < 1.26 ? 0.1892 : 0.2080}
-.param op_0217={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0218={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
+.param op_0199={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0200={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0201={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0202={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0203={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0204={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0205={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0206={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0207={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0208={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0209={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0210={vdd < 1.14 ? 0.3970 : vdd < 1.26 ? 0.4486 : 0.5036}
+.param op_0211={vdd < 1.14 ? 0.2179 : vdd < 1.26 ? 0.3648 : 0.5345}
+.param op_0212={vdd < 1.14 ? 0.2172 : vdd < 1.26 ? 0.3549 : 0.5156}
+.param op_0213={vdd < 1.14 ? 0.2173 : vdd < 1.26 ? 0.3596 : 0.5251}
+.param op_0214={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5969 : 0.6544}
+.param op_0215={vdd < 1.14 ? 0.5392 : vdd < 1.26 ? 0.5913 : 0.6437}
+.param op_0216={vdd < 1.14 ? 0.5393 : vdd < 1.26 ? 0.5941 : 0.6495}
+.param op_0217={vdd < 1.14 ? 0.2179 : vdd < 1.26 ? 0.3648 : 0.5345}
+.param op_0218={vdd < 1.14 ? 0.2172 : vdd < 1.26 ? 0.3549 : 0.5156}
+.param op_0219={vdd < 1.14 ? 0.2173 : vdd < 1.26 ? 0.3596 : 0.5251}
+.param op_0220={vdd < 1.14 ? 0.5396 : vdd < 1.26 ? 0.5969 : 0.6544}
+.param op_0221={vdd < 1.14 ? 0.5392 : vdd < 1.26 ? 0.5913 : 0.6437}
+.param op_0222={vdd < 1.14 ? 0.5393 : vdd < 1.26 ? 0.5941 : 0.6495}
+.param op_0223={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0782}
+.param op_0224={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0782}
+.param op_0225={vdd < 1.14 ? 0.3756 : vdd < 1.26 ? 0.4934 : 0.6240}
+.param op_0226={vdd < 1.14 ? 0.0452 : vdd < 1.26 ? 0.0521 : 0.0621}
+.param op_0227={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0228={vdd < 1.14 ? 0.1756 : vdd < 1.26 ? 0.1892 : 0.2080}
+.param op_0229={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
+.param op_0230={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .nodeset v(xfe_a.en1)={op_0000}
 .nodeset v(xfe_b.en1)={op_0000}
 .nodeset v(xfe_c.en1)={op_0000}
@@ -722,210 +734,246 @@
 .nodeset v(xfe_a.xlna.xcmfb.tb)={op_0149}
 .nodeset v(xfe_b.xlna.xcmfb.tb)={op_0149}
 .nodeset v(xfe_c.xlna.xcmfb.tb)={op_0149}
-.nodeset v(xfe_a.xlna.xota.alarm)={op_0150}
-.nodeset v(xfe_b.xlna.xota.alarm)={op_0150}
-.nodeset v(xfe_c.xlna.xota.alarm)={op_0150}
-.nodeset v(xfe_a.xlna.xota.ns)={op_0151}
-.nodeset v(xfe_b.xlna.xota.ns)={op_0151}
-.nodeset v(xfe_c.xlna.xota.ns)={op_0151}
-.nodeset v(xfe_a.xlna.xota.ps)={op_0152}
-.nodeset v(xfe_b.xlna.xota.ps)={op_0152}
-.nodeset v(xfe_c.xlna.xota.ps)={op_0152}
-.nodeset v(xfe_a.xlna.xota.rescue)={op_0153}
-.nodeset v(xfe_b.xlna.xota.rescue)={op_0153}
-.nodeset v(xfe_c.xlna.xota.rescue)={op_0153}
-.nodeset v(xfe_a.xlna.xota.t2)={op_0154}
-.nodeset v(xfe_b.xlna.xota.t2)={op_0154}
-.nodeset v(xfe_c.xlna.xota.t2)={op_0154}
-.nodeset v(xfe_a.xlna.xota.zn)={op_0155}
-.nodeset v(xfe_b.xlna.xota.zn)={op_0155}
-.nodeset v(xfe_c.xlna.xota.zn)={op_0155}
-.nodeset v(xfe_a.xlna.xota.zp)={op_0156}
-.nodeset v(xfe_b.xlna.xota.zp)={op_0156}
-.nodeset v(xfe_c.xlna.xota.zp)={op_0156}
-.nodeset v(xfe_a.xlna.xservo.follow)={op_0157}
-.nodeset v(xfe_b.xlna.xservo.follow)={op_0157}
-.nodeset v(xfe_c.xlna.xservo.follow)={op_0157}
-.nodeset v(xfe_a.xlna.xservo.hold)={op_0158}
-.nodeset v(xfe_b.xlna.xservo.hold)={op_0158}
-.nodeset v(xfe_c.xlna.xservo.hold)={op_0158}
-.nodeset v(xfe_a.xlna.xservo.lift)={op_0159}
-.nodeset v(xfe_b.xlna.xservo.lift)={op_0159}
-.nodeset v(xfe_c.xlna.xservo.lift)={op_0159}
-.nodeset v(xfe_a.xlna.xservo.rest)={op_0160}
-.nodeset v(xfe_b.xlna.xservo.rest)={op_0160}
-.nodeset v(xfe_c.xlna.xservo.rest)={op_0160}
-.nodeset v(xfe_a.xlna.xservo.rr1)={op_0161}
-.nodeset v(xfe_b.xlna.xservo.rr1)={op_0161}
-.nodeset v(xfe_c.xlna.xservo.rr1)={op_0161}
-.nodeset v(xfe_a.xlna.xservo.rr2)={op_0162}
-.nodeset v(xfe_b.xlna.xservo.rr2)={op_0162}
-.nodeset v(xfe_c.xlna.xservo.rr2)={op_0162}
-.nodeset v(xfe_a.xlna.xservo.rr3)={op_0163}
-.nodeset v(xfe_b.xlna.xservo.rr3)={op_0163}
-.nodeset v(xfe_c.xlna.xservo.rr3)={op_0163}
-.nodeset v(xfe_a.xlna.xservo.rr4)={op_0164}
-.nodeset v(xfe_b.xlna.xservo.rr4)={op_0164}
-.nodeset v(xfe_c.xlna.xservo.rr4)={op_0164}
-.nodeset v(xfe_a.xlna.xservo.rr5)={op_0165}
-.nodeset v(xfe_b.xlna.xservo.rr5)={op_0165}
-.nodeset v(xfe_c.xlna.xservo.rr5)={op_0165}
-.nodeset v(xfe_a.xlna.xservo.rs1)={op_0166}
-.nodeset v(xfe_b.xlna.xservo.rs1)={op_0166}
-.nodeset v(xfe_c.xlna.xservo.rs1)={op_0166}
-.nodeset v(xfe_a.xlna.xservo.rs2)={op_0167}
-.nodeset v(xfe_b.xlna.xservo.rs2)={op_0167}
-.nodeset v(xfe_c.xlna.xservo.rs2)={op_0167}
-.nodeset v(xfe_a.xlna.xservo.rs3)={op_0168}
-.nodeset v(xfe_b.xlna.xservo.rs3)={op_0168}
-.nodeset v(xfe_c.xlna.xservo.rs3)={op_0168}
-.nodeset v(xfe_a.xlna.xservo.rs4)={op_0169}
-.nodeset v(xfe_b.xlna.xservo.rs4)={op_0169}
-.nodeset v(xfe_c.xlna.xservo.rs4)={op_0169}
-.nodeset v(xfe_a.xlna.xservo.rs5)={op_0170}
-.nodeset v(xfe_b.xlna.xservo.rs5)={op_0170}
-.nodeset v(xfe_c.xlna.xservo.rs5)={op_0170}
-.nodeset v(xfe_a.xlna.xservo.sense_load)={op_0171}
-.nodeset v(xfe_b.xlna.xservo.sense_load)={op_0171}
-.nodeset v(xfe_c.xlna.xservo.sense_load)={op_0171}
-.nodeset v(xfe_a.xlna.xservo.shift)={op_0172}
-.nodeset v(xfe_b.xlna.xservo.shift)={op_0172}
-.nodeset v(xfe_c.xlna.xservo.shift)={op_0172}
-.nodeset v(xfe_a.xlna.xservo.sink_gate)={op_0173}
-.nodeset v(xfe_b.xlna.xservo.sink_gate)={op_0173}
-.nodeset v(xfe_c.xlna.xservo.sink_gate)={op_0173}
-.nodeset v(xfe_a.xlna.xservo.source_gate)={op_0174}
-.nodeset v(xfe_b.xlna.xservo.source_gate)={op_0174}
-.nodeset v(xfe_c.xlna.xservo.source_gate)={op_0174}
-.nodeset v(xfe_a.xlna.xservo.tail)={op_0175}
-.nodeset v(xfe_b.xlna.xservo.tail)={op_0175}
-.nodeset v(xfe_c.xlna.xservo.tail)={op_0175}
-.nodeset v(xfe_a.xlna.xservo.tail_r)={op_0176}
-.nodeset v(xfe_b.xlna.xservo.tail_r)={op_0176}
-.nodeset v(xfe_c.xlna.xservo.tail_r)={op_0176}
-.nodeset v(xfe_a.xlna.xservo.tail_s)={op_0177}
-.nodeset v(xfe_b.xlna.xservo.tail_s)={op_0177}
-.nodeset v(xfe_c.xlna.xservo.tail_s)={op_0177}
-.nodeset v(xfe_a.xpga.cmc)={op_0178}
-.nodeset v(xfe_b.xpga.cmc)={op_0178}
-.nodeset v(xfe_c.xpga.cmc)={op_0178}
-.nodeset v(xfe_a.xpga.sum_n)={op_0179}
-.nodeset v(xfe_b.xpga.sum_n)={op_0179}
-.nodeset v(xfe_c.xpga.sum_n)={op_0179}
-.nodeset v(xfe_a.xpga.sum_p)={op_0180}
-.nodeset v(xfe_b.xpga.sum_p)={op_0180}
-.nodeset v(xfe_c.xpga.sum_p)={op_0180}
-.nodeset v(xfe_a.xpga.xcmfb.ref)={op_0181}
-.nodeset v(xfe_b.xpga.xcmfb.ref)={op_0181}
-.nodeset v(xfe_c.xpga.xcmfb.ref)={op_0181}
-.nodeset v(xfe_a.xpga.xcmfb.sense)={op_0182}
-.nodeset v(xfe_b.xpga.xcmfb.sense)={op_0182}
-.nodeset v(xfe_c.xpga.xcmfb.sense)={op_0182}
-.nodeset v(xfe_a.xpga.xcmfb.tail1)={op_0183}
-.nodeset v(xfe_b.xpga.xcmfb.tail1)={op_0183}
-.nodeset v(xfe_c.xpga.xcmfb.tail1)={op_0183}
-.nodeset v(xfe_a.xpga.xcmfb.tail2)={op_0184}
-.nodeset v(xfe_b.xpga.xcmfb.tail2)={op_0184}
-.nodeset v(xfe_c.xpga.xcmfb.tail2)={op_0184}
-.nodeset v(xfe_a.xpga.xnet.p1n)={op_0185}
-.nodeset v(xfe_b.xpga.xnet.p1n)={op_0185}
-.nodeset v(xfe_c.xpga.xnet.p1n)={op_0185}
-.nodeset v(xfe_a.xpga.xnet.p1p)={op_0186}
-.nodeset v(xfe_b.xpga.xnet.p1p)={op_0186}
-.nodeset v(xfe_c.xpga.xnet.p1p)={op_0186}
-.nodeset v(xfe_a.xpga.xnet.p2an)={op_0187}
-.nodeset v(xfe_b.xpga.xnet.p2an)={op_0187}
-.nodeset v(xfe_c.xpga.xnet.p2an)={op_0187}
-.nodeset v(xfe_a.xpga.xnet.p2ap)={op_0188}
-.nodeset v(xfe_b.xpga.xnet.p2ap)={op_0188}
-.nodeset v(xfe_c.xpga.xnet.p2ap)={op_0188}
-.nodeset v(xfe_a.xpga.xnet.p2bn)={op_0189}
-.nodeset v(xfe_b.xpga.xnet.p2bn)={op_0189}
-.nodeset v(xfe_c.xpga.xnet.p2bn)={op_0189}
-.nodeset v(xfe_a.xpga.xnet.p2bp)={op_0190}
-.nodeset v(xfe_b.xpga.xnet.p2bp)={op_0190}
-.nodeset v(xfe_c.xpga.xnet.p2bp)={op_0190}
-.nodeset v(xfe_a.xpga.xnet.p3an)={op_0191}
-.nodeset v(xfe_b.xpga.xnet.p3an)={op_0191}
-.nodeset v(xfe_c.xpga.xnet.p3an)={op_0191}
-.nodeset v(xfe_a.xpga.xnet.p3ap)={op_0192}
-.nodeset v(xfe_b.xpga.xnet.p3ap)={op_0192}
-.nodeset v(xfe_c.xpga.xnet.p3ap)={op_0192}
-.nodeset v(xfe_a.xpga.xnet.p3bn)={op_0193}
-.nodeset v(xfe_b.xpga.xnet.p3bn)={op_0193}
-.nodeset v(xfe_c.xpga.xnet.p3bn)={op_0193}
-.nodeset v(xfe_a.xpga.xnet.p3bp)={op_0194}
-.nodeset v(xfe_b.xpga.xnet.p3bp)={op_0194}
-.nodeset v(xfe_c.xpga.xnet.p3bp)={op_0194}
-.nodeset v(xfe_a.xpga.xnet.p3cn)={op_0195}
-.nodeset v(xfe_b.xpga.xnet.p3cn)={op_0195}
-.nodeset v(xfe_c.xpga.xnet.p3cn)={op_0195}
-.nodeset v(xfe_a.xpga.xnet.p3cp)={op_0196}
-.nodeset v(xfe_b.xpga.xnet.p3cp)={op_0196}
-.nodeset v(xfe_c.xpga.xnet.p3cp)={op_0196}
-.nodeset v(xfe_a.xpga.xnet.p3dn)={op_0197}
-.nodeset v(xfe_b.xpga.xnet.p3dn)={op_0197}
-.nodeset v(xfe_c.xpga.xnet.p3dn)={op_0197}
-.nodeset v(xfe_a.xpga.xnet.p3dp)={op_0198}
-.nodeset v(xfe_b.xpga.xnet.p3dp)={op_0198}
-.nodeset v(xfe_c.xpga.xnet.p3dp)={op_0198}
-.nodeset v(xfe_a.xpga.xnet.xrfn.gate_a)={op_0199}
-.nodeset v(xfe_b.xpga.xnet.xrfn.gate_a)={op_0199}
-.nodeset v(xfe_c.xpga.xnet.xrfn.gate_a)={op_0199}
-.nodeset v(xfe_a.xpga.xnet.xrfn.gate_b)={op_0200}
-.nodeset v(xfe_b.xpga.xnet.xrfn.gate_b)={op_0200}
-.nodeset v(xfe_c.xpga.xnet.xrfn.gate_b)={op_0200}
-.nodeset v(xfe_a.xpga.xnet.xrfn.gate_mid)={op_0201}
-.nodeset v(xfe_b.xpga.xnet.xrfn.gate_mid)={op_0201}
-.nodeset v(xfe_c.xpga.xnet.xrfn.gate_mid)={op_0201}
-.nodeset v(xfe_a.xpga.xnet.xrfn.inner_a)={op_0202}
-.nodeset v(xfe_b.xpga.xnet.xrfn.inner_a)={op_0202}
-.nodeset v(xfe_c.xpga.xnet.xrfn.inner_a)={op_0202}
-.nodeset v(xfe_a.xpga.xnet.xrfn.inner_b)={op_0203}
-.nodeset v(xfe_b.xpga.xnet.xrfn.inner_b)={op_0203}
-.nodeset v(xfe_c.xpga.xnet.xrfn.inner_b)={op_0203}
-.nodeset v(xfe_a.xpga.xnet.xrfn.mid)={op_0204}
-.nodeset v(xfe_b.xpga.xnet.xrfn.mid)={op_0204}
-.nodeset v(xfe_c.xpga.xnet.xrfn.mid)={op_0204}
-.nodeset v(xfe_a.xpga.xnet.xrfp.gate_a)={op_0205}
-.nodeset v(xfe_b.xpga.xnet.xrfp.gate_a)={op_0205}
-.nodeset v(xfe_c.xpga.xnet.xrfp.gate_a)={op_0205}
-.nodeset v(xfe_a.xpga.xnet.xrfp.gate_b)={op_0206}
-.nodeset v(xfe_b.xpga.xnet.xrfp.gate_b)={op_0206}
-.nodeset v(xfe_c.xpga.xnet.xrfp.gate_b)={op_0206}
-.nodeset v(xfe_a.xpga.xnet.xrfp.gate_mid)={op_0207}
-.nodeset v(xfe_b.xpga.xnet.xrfp.gate_mid)={op_0207}
-.nodeset v(xfe_c.xpga.xnet.xrfp.gate_mid)={op_0207}
-.nodeset v(xfe_a.xpga.xnet.xrfp.inner_a)={op_0208}
-.nodeset v(xfe_b.xpga.xnet.xrfp.inner_a)={op_0208}
-.nodeset v(xfe_c.xpga.xnet.xrfp.inner_a)={op_0208}
-.nodeset v(xfe_a.xpga.xnet.xrfp.inner_b)={op_0209}
-.nodeset v(xfe_b.xpga.xnet.xrfp.inner_b)={op_0209}
-.nodeset v(xfe_c.xpga.xnet.xrfp.inner_b)={op_0209}
-.nodeset v(xfe_a.xpga.xnet.xrfp.mid)={op_0210}
-.nodeset v(xfe_b.xpga.xnet.xrfp.mid)={op_0210}
-.nodeset v(xfe_c.xpga.xnet.xrfp.mid)={op_0210}
-.nodeset v(xfe_a.xpga.xota.d1n)={op_0211}
-.nodeset v(xfe_b.xpga.xota.d1n)={op_0211}
-.nodeset v(xfe_c.xpga.xota.d1n)={op_0211}
-.nodeset v(xfe_a.xpga.xota.d1p)={op_0212}
-.nodeset v(xfe_b.xpga.xota.d1p)={op_0212}
-.nodeset v(xfe_c.xpga.xota.d1p)={op_0212}
-.nodeset v(xfe_a.xpga.xota.tail)={op_0213}
-.nodeset v(xfe_b.xpga.xota.tail)={op_0213}
-.nodeset v(xfe_c.xpga.xota.tail)={op_0213}
-.nodeset v(xfe_a.xpga.xota.tailc)={op_0214}
-.nodeset v(xfe_b.xpga.xota.tailc)={op_0214}
-.nodeset v(xfe_c.xpga.xota.tailc)={op_0214}
-.nodeset v(xfe_a.xpor.det)={op_0215}
-.nodeset v(xfe_b.xpor.det)={op_0215}
-.nodeset v(xfe_c.xpor.det)={op_0215}
-.nodeset v(xfe_a.xpor.mid)={op_0216}
-.nodeset v(xfe_b.xpor.mid)={op_0216}
-.nodeset v(xfe_c.xpor.mid)={op_0216}
-.nodeset v(xfe_a.xpor.rst_b)={op_0217}
-.nodeset v(xfe_b.xpor.rst_b)={op_0217}
-.nodeset v(xfe_c.xpor.rst_b)={op_0217}
-.nodeset v(xfe_a.xpor.timer)={op_0218}
-.nodeset v(xfe_b.xpor.timer)={op_0218}
-.nodeset v(xfe_c.xpor.timer)={op_0218}
+.nodeset v(xfe_a.xlna.xnet.xrn_gate_a)={op_0150}
+.nodeset v(xfe_b.xlna.xnet.xrn_gate_a)={op_0150}
+.nodeset v(xfe_c.xlna.xnet.xrn_gate_a)={op_0150}
+.nodeset v(xfe_a.xlna.xnet.xrn_gate_b)={op_0151}
+.nodeset v(xfe_b.xlna.xnet.xrn_gate_b)={op_0151}
+.nodeset v(xfe_c.xlna.xnet.xrn_gate_b)={op_0151}
+.nodeset v(xfe_a.xlna.xnet.xrn_gate_mid)={op_0152}
+.nodeset v(xfe_b.xlna.xnet.xrn_gate_mid)={op_0152}
+.nodeset v(xfe_c.xlna.xnet.xrn_gate_mid)={op_0152}
+.nodeset v(xfe_a.xlna.xnet.xrn_inner_a)={op_0153}
+.nodeset v(xfe_b.xlna.xnet.xrn_inner_a)={op_0153}
+.nodeset v(xfe_c.xlna.xnet.xrn_inner_a)={op_0153}
+.nodeset v(xfe_a.xlna.xnet.xrn_inner_b)={op_0154}
+.nodeset v(xfe_b.xlna.xnet.xrn_inner_b)={op_0154}
+.nodeset v(xfe_c.xlna.xnet.xrn_inner_b)={op_0154}
+.nodeset v(xfe_a.xlna.xnet.xrn_mid)={op_0155}
+.nodeset v(xfe_b.xlna.xnet.xrn_mid)={op_0155}
+.nodeset v(xfe_c.xlna.xnet.xrn_mid)={op_0155}
+.nodeset v(xfe_a.xlna.xnet.xrp_gate_a)={op_0156}
+.nodeset v(xfe_b.xlna.xnet.xrp_gate_a)={op_0156}
+.nodeset v(xfe_c.xlna.xnet.xrp_gate_a)={op_0156}
+.nodeset v(xfe_a.xlna.xnet.xrp_gate_b)={op_0157}
+.nodeset v(xfe_b.xlna.xnet.xrp_gate_b)={op_0157}
+.nodeset v(xfe_c.xlna.xnet.xrp_gate_b)={op_0157}
+.nodeset v(xfe_a.xlna.xnet.xrp_gate_mid)={op_0158}
+.nodeset v(xfe_b.xlna.xnet.xrp_gate_mid)={op_0158}
+.nodeset v(xfe_c.xlna.xnet.xrp_gate_mid)={op_0158}
+.nodeset v(xfe_a.xlna.xnet.xrp_inner_a)={op_0159}
+.nodeset v(xfe_b.xlna.xnet.xrp_inner_a)={op_0159}
+.nodeset v(xfe_c.xlna.xnet.xrp_inner_a)={op_0159}
+.nodeset v(xfe_a.xlna.xnet.xrp_inner_b)={op_0160}
+.nodeset v(xfe_b.xlna.xnet.xrp_inner_b)={op_0160}
+.nodeset v(xfe_c.xlna.xnet.xrp_inner_b)={op_0160}
+.nodeset v(xfe_a.xlna.xnet.xrp_mid)={op_0161}
+.nodeset v(xfe_b.xlna.xnet.xrp_mid)={op_0161}
+.nodeset v(xfe_c.xlna.xnet.xrp_mid)={op_0161}
+.nodeset v(xfe_a.xlna.xota.alarm)={op_0162}
+.nodeset v(xfe_b.xlna.xota.alarm)={op_0162}
+.nodeset v(xfe_c.xlna.xota.alarm)={op_0162}
+.nodeset v(xfe_a.xlna.xota.ns)={op_0163}
+.nodeset v(xfe_b.xlna.xota.ns)={op_0163}
+.nodeset v(xfe_c.xlna.xota.ns)={op_0163}
+.nodeset v(xfe_a.xlna.xota.ps)={op_0164}
+.nodeset v(xfe_b.xlna.xota.ps)={op_0164}
+.nodeset v(xfe_c.xlna.xota.ps)={op_0164}
+.nodeset v(xfe_a.xlna.xota.rescue)={op_0165}
+.nodeset v(xfe_b.xlna.xota.rescue)={op_0165}
+.nodeset v(xfe_c.xlna.xota.rescue)={op_0165}
+.nodeset v(xfe_a.xlna.xota.t2)={op_0166}
+.nodeset v(xfe_b.xlna.xota.t2)={op_0166}
+.nodeset v(xfe_c.xlna.xota.t2)={op_0166}
+.nodeset v(xfe_a.xlna.xota.zn)={op_0167}
+.nodeset v(xfe_b.xlna.xota.zn)={op_0167}
+.nodeset v(xfe_c.xlna.xota.zn)={op_0167}
+.nodeset v(xfe_a.xlna.xota.zp)={op_0168}
+.nodeset v(xfe_b.xlna.xota.zp)={op_0168}
+.nodeset v(xfe_c.xlna.xota.zp)={op_0168}
+.nodeset v(xfe_a.xlna.xservo.follow)={op_0169}
+.nodeset v(xfe_b.xlna.xservo.follow)={op_0169}
+.nodeset v(xfe_c.xlna.xservo.follow)={op_0169}
+.nodeset v(xfe_a.xlna.xservo.hold)={op_0170}
+.nodeset v(xfe_b.xlna.xservo.hold)={op_0170}
+.nodeset v(xfe_c.xlna.xservo.hold)={op_0170}
+.nodeset v(xfe_a.xlna.xservo.lift)={op_0171}
+.nodeset v(xfe_b.xlna.xservo.lift)={op_0171}
+.nodeset v(xfe_c.xlna.xservo.lift)={op_0171}
+.nodeset v(xfe_a.xlna.xservo.rest)={op_0172}
+.nodeset v(xfe_b.xlna.xservo.rest)={op_0172}
+.nodeset v(xfe_c.xlna.xservo.rest)={op_0172}
+.nodeset v(xfe_a.xlna.xservo.rr1)={op_0173}
+.nodeset v(xfe_b.xlna.xservo.rr1)={op_0173}
+.nodeset v(xfe_c.xlna.xservo.rr1)={op_0173}
+.nodeset v(xfe_a.xlna.xservo.rr2)={op_0174}
+.nodeset v(xfe_b.xlna.xservo.rr2)={op_0174}
+.nodeset v(xfe_c.xlna.xservo.rr2)={op_0174}
+.nodeset v(xfe_a.xlna.xservo.rr3)={op_0175}
+.nodeset v(xfe_b.xlna.xservo.rr3)={op_0175}
+.nodeset v(xfe_c.xlna.xservo.rr3)={op_0175}
+.nodeset v(xfe_a.xlna.xservo.rr4)={op_0176}
+.nodeset v(xfe_b.xlna.xservo.rr4)={op_0176}
+.nodeset v(xfe_c.xlna.xservo.rr4)={op_0176}
+.nodeset v(xfe_a.xlna.xservo.rr5)={op_0177}
+.nodeset v(xfe_b.xlna.xservo.rr5)={op_0177}
+.nodeset v(xfe_c.xlna.xservo.rr5)={op_0177}
+.nodeset v(xfe_a.xlna.xservo.rs1)={op_0178}
+.nodeset v(xfe_b.xlna.xservo.rs1)={op_0178}
+.nodeset v(xfe_c.xlna.xservo.rs1)={op_0178}
+.nodeset v(xfe_a.xlna.xservo.rs2)={op_0179}
+.nodeset v(xfe_b.xlna.xservo.rs2)={op_0179}
+.nodeset v(xfe_c.xlna.xservo.rs2)={op_0179}
+.nodeset v(xfe_a.xlna.xservo.rs3)={op_0180}
+.nodeset v(xfe_b.xlna.xservo.rs3)={op_0180}
+.nodeset v(xfe_c.xlna.xservo.rs3)={op_0180}
+.nodeset v(xfe_a.xlna.xservo.rs4)={op_0181}
+.nodeset v(xfe_b.xlna.xservo.rs4)={op_0181}
+.nodeset v(xfe_c.xlna.xservo.rs4)={op_0181}
+.nodeset v(xfe_a.xlna.xservo.rs5)={op_0182}
+.nodeset v(xfe_b.xlna.xservo.rs5)={op_0182}
+.nodeset v(xfe_c.xlna.xservo.rs5)={op_0182}
+.nodeset v(xfe_a.xlna.xservo.sense_load)={op_0183}
+.nodeset v(xfe_b.xlna.xservo.sense_load)={op_0183}
+.nodeset v(xfe_c.xlna.xservo.sense_load)={op_0183}
+.nodeset v(xfe_a.xlna.xservo.shift)={op_0184}
+.nodeset v(xfe_b.xlna.xservo.shift)={op_0184}
+.nodeset v(xfe_c.xlna.xservo.shift)={op_0184}
+.nodeset v(xfe_a.xlna.xservo.sink_gate)={op_0185}
+.nodeset v(xfe_b.xlna.xservo.sink_gate)={op_0185}
+.nodeset v(xfe_c.xlna.xservo.sink_gate)={op_0185}
+.nodeset v(xfe_a.xlna.xservo.source_gate)={op_0186}
+.nodeset v(xfe_b.xlna.xservo.source_gate)={op_0186}
+.nodeset v(xfe_c.xlna.xservo.source_gate)={op_0186}
+.nodeset v(xfe_a.xlna.xservo.tail)={op_0187}
+.nodeset v(xfe_b.xlna.xservo.tail)={op_0187}
+.nodeset v(xfe_c.xlna.xservo.tail)={op_0187}
+.nodeset v(xfe_a.xlna.xservo.tail_r)={op_0188}
+.nodeset v(xfe_b.xlna.xservo.tail_r)={op_0188}
+.nodeset v(xfe_c.xlna.xservo.tail_r)={op_0188}
+.nodeset v(xfe_a.xlna.xservo.tail_s)={op_0189}
+.nodeset v(xfe_b.xlna.xservo.tail_s)={op_0189}
+.nodeset v(xfe_c.xlna.xservo.tail_s)={op_0189}
+.nodeset v(xfe_a.xpga.cmc)={op_0190}
+.nodeset v(xfe_b.xpga.cmc)={op_0190}
+.nodeset v(xfe_c.xpga.cmc)={op_0190}
+.nodeset v(xfe_a.xpga.sum_n)={op_0191}
+.nodeset v(xfe_b.xpga.sum_n)={op_0191}
+.nodeset v(xfe_c.xpga.sum_n)={op_0191}
+.nodeset v(xfe_a.xpga.sum_p)={op_0192}
+.nodeset v(xfe_b.xpga.sum_p)={op_0192}
+.nodeset v(xfe_c.xpga.sum_p)={op_0192}
+.nodeset v(xfe_a.xpga.xcmfb.ref)={op_0193}
+.nodeset v(xfe_b.xpga.xcmfb.ref)={op_0193}
+.nodeset v(xfe_c.xpga.xcmfb.ref)={op_0193}
+.nodeset v(xfe_a.xpga.xcmfb.sense)={op_0194}
+.nodeset v(xfe_b.xpga.xcmfb.sense)={op_0194}
+.nodeset v(xfe_c.xpga.xcmfb.sense)={op_0194}
+.nodeset v(xfe_a.xpga.xcmfb.tail1)={op_0195}
+.nodeset v(xfe_b.xpga.xcmfb.tail1)={op_0195}
+.nodeset v(xfe_c.xpga.xcmfb.tail1)={op_0195}
+.nodeset v(xfe_a.xpga.xcmfb.tail2)={op_0196}
+.nodeset v(xfe_b.xpga.xcmfb.tail2)={op_0196}
+.nodeset v(xfe_c.xpga.xcmfb.tail2)={op_0196}
+.nodeset v(xfe_a.xpga.xnet.p1n)={op_0197}
+.nodeset v(xfe_b.xpga.xnet.p1n)={op_0197}
+.nodeset v(xfe_c.xpga.xnet.p1n)={op_0197}
+.nodeset v(xfe_a.xpga.xnet.p1p)={op_0198}
+.nodeset v(xfe_b.xpga.xnet.p1p)={op_0198}
+.nodeset v(xfe_c.xpga.xnet.p1p)={op_0198}
+.nodeset v(xfe_a.xpga.xnet.p2an)={op_0199}
+.nodeset v(xfe_b.xpga.xnet.p2an)={op_0199}
+.nodeset v(xfe_c.xpga.xnet.p2an)={op_0199}
+.nodeset v(xfe_a.xpga.xnet.p2ap)={op_0200}
+.nodeset v(xfe_b.xpga.xnet.p2ap)={op_0200}
+.nodeset v(xfe_c.xpga.xnet.p2ap)={op_0200}
+.nodeset v(xfe_a.xpga.xnet.p2bn)={op_0201}
+.nodeset v(xfe_b.xpga.xnet.p2bn)={op_0201}
+.nodeset v(xfe_c.xpga.xnet.p2bn)={op_0201}
+.nodeset v(xfe_a.xpga.xnet.p2bp)={op_0202}
+.nodeset v(xfe_b.xpga.xnet.p2bp)={op_0202}
+.nodeset v(xfe_c.xpga.xnet.p2bp)={op_0202}
+.nodeset v(xfe_a.xpga.xnet.p3an)={op_0203}
+.nodeset v(xfe_b.xpga.xnet.p3an)={op_0203}
+.nodeset v(xfe_c.xpga.xnet.p3an)={op_0203}
+.nodeset v(xfe_a.xpga.xnet.p3ap)={op_0204}
+.nodeset v(xfe_b.xpga.xnet.p3ap)={op_0204}
+.nodeset v(xfe_c.xpga.xnet.p3ap)={op_0204}
+.nodeset v(xfe_a.xpga.xnet.p3bn)={op_0205}
+.nodeset v(xfe_b.xpga.xnet.p3bn)={op_0205}
+.nodeset v(xfe_c.xpga.xnet.p3bn)={op_0205}
+.nodeset v(xfe_a.xpga.xnet.p3bp)={op_0206}
+.nodeset v(xfe_b.xpga.xnet.p3bp)={op_0206}
+.nodeset v(xfe_c.xpga.xnet.p3bp)={op_0206}
+.nodeset v(xfe_a.xpga.xnet.p3cn)={op_0207}
+.nodeset v(xfe_b.xpga.xnet.p3cn)={op_0207}
+.nodeset v(xfe_c.xpga.xnet.p3cn)={op_0207}
+.nodeset v(xfe_a.xpga.xnet.p3cp)={op_0208}
+.nodeset v(xfe_b.xpga.xnet.p3cp)={op_0208}
+.nodeset v(xfe_c.xpga.xnet.p3cp)={op_0208}
+.nodeset v(xfe_a.xpga.xnet.p3dn)={op_0209}
+.nodeset v(xfe_b.xpga.xnet.p3dn)={op_0209}
+.nodeset v(xfe_c.xpga.xnet.p3dn)={op_0209}
+.nodeset v(xfe_a.xpga.xnet.p3dp)={op_0210}
+.nodeset v(xfe_b.xpga.xnet.p3dp)={op_0210}
+.nodeset v(xfe_c.xpga.xnet.p3dp)={op_0210}
+.nodeset v(xfe_a.xpga.xnet.xrfn.gate_a)={op_0211}
+.nodeset v(xfe_b.xpga.xnet.xrfn.gate_a)={op_0211}
+.nodeset v(xfe_c.xpga.xnet.xrfn.gate_a)={op_0211}
+.nodeset v(xfe_a.xpga.xnet.xrfn.gate_b)={op_0212}
+.nodeset v(xfe_b.xpga.xnet.xrfn.gate_b)={op_0212}
+.nodeset v(xfe_c.xpga.xnet.xrfn.gate_b)={op_0212}
+.nodeset v(xfe_a.xpga.xnet.xrfn.gate_mid)={op_0213}
+.nodeset v(xfe_b.xpga.xnet.xrfn.gate_mid)={op_0213}
+.nodeset v(xfe_c.xpga.xnet.xrfn.gate_mid)={op_0213}
+.nodeset v(xfe_a.xpga.xnet.xrfn.inner_a)={op_0214}
+.nodeset v(xfe_b.xpga.xnet.xrfn.inner_a)={op_0214}
+.nodeset v(xfe_c.xpga.xnet.xrfn.inner_a)={op_0214}
+.nodeset v(xfe_a.xpga.xnet.xrfn.inner_b)={op_0215}
+.nodeset v(xfe_b.xpga.xnet.xrfn.inner_b)={op_0215}
+.nodeset v(xfe_c.xpga.xnet.xrfn.inner_b)={op_0215}
+.nodeset v(xfe_a.xpga.xnet.xrfn.mid)={op_0216}
+.nodeset v(xfe_b.xpga.xnet.xrfn.mid)={op_0216}
+.nodeset v(xfe_c.xpga.xnet.xrfn.mid)={op_0216}
+.nodeset v(xfe_a.xpga.xnet.xrfp.gate_a)={op_0217}
+.nodeset v(xfe_b.xpga.xnet.xrfp.gate_a)={op_0217}
+.nodeset v(xfe_c.xpga.xnet.xrfp.gate_a)={op_0217}
+.nodeset v(xfe_a.xpga.xnet.xrfp.gate_b)={op_0218}
+.nodeset v(xfe_b.xpga.xnet.xrfp.gate_b)={op_0218}
+.nodeset v(xfe_c.xpga.xnet.xrfp.gate_b)={op_0218}
+.nodeset v(xfe_a.xpga.xnet.xrfp.gate_mid)={op_0219}
+.nodeset v(xfe_b.xpga.xnet.xrfp.gate_mid)={op_0219}
+.nodeset v(xfe_c.xpga.xnet.xrfp.gate_mid)={op_0219}
+.nodeset v(xfe_a.xpga.xnet.xrfp.inner_a)={op_0220}
+.nodeset v(xfe_b.xpga.xnet.xrfp.inner_a)={op_0220}
+.nodeset v(xfe_c.xpga.xnet.xrfp.inner_a)={op_0220}
+.nodeset v(xfe_a.xpga.xnet.xrfp.inner_b)={op_0221}
+.nodeset v(xfe_b.xpga.xnet.xrfp.inner_b)={op_0221}
+.nodeset v(xfe_c.xpga.xnet.xrfp.inner_b)={op_0221}
+.nodeset v(xfe_a.xpga.xnet.xrfp.mid)={op_0222}
+.nodeset v(xfe_b.xpga.xnet.xrfp.mid)={op_0222}
+.nodeset v(xfe_c.xpga.xnet.xrfp.mid)={op_0222}
+.nodeset v(xfe_a.xpga.xota.d1n)={op_0223}
+.nodeset v(xfe_b.xpga.xota.d1n)={op_0223}
+.nodeset v(xfe_c.xpga.xota.d1n)={op_0223}
+.nodeset v(xfe_a.xpga.xota.d1p)={op_0224}
+.nodeset v(xfe_b.xpga.xota.d1p)={op_0224}
+.nodeset v(xfe_c.xpga.xota.d1p)={op_0224}
+.nodeset v(xfe_a.xpga.xota.tail)={op_0225}
+.nodeset v(xfe_b.xpga.xota.tail)={op_0225}
+.nodeset v(xfe_c.xpga.xota.tail)={op_0225}
+.nodeset v(xfe_a.xpga.xota.tailc)={op_0226}
+.nodeset v(xfe_b.xpga.xota.tailc)={op_0226}
+.nodeset v(xfe_c.xpga.xota.tailc)={op_0226}
+.nodeset v(xfe_a.xpor.det)={op_0227}
+.nodeset v(xfe_b.xpor.det)={op_0227}
+.nodeset v(xfe_c.xpor.det)={op_0227}
+.nodeset v(xfe_a.xpor.mid)={op_0228}
+.nodeset v(xfe_b.xpor.mid)={op_0228}
+.nodeset v(xfe_c.xpor.mid)={op_0228}
+.nodeset v(xfe_a.xpor.rst_b)={op_0229}
+.nodeset v(xfe_b.xpor.rst_b)={op_0229}
+.nodeset v(xfe_c.xpor.rst_b)={op_0229}
+.nodeset v(xfe_a.xpor.timer)={op_0230}
+.nodeset v(xfe_b.xpor.timer)={op_0230}
+.nodeset v(xfe_c.xpor.timer)={op_0230}

@@ -152,75 +152,87 @@
 .param op_0147={vdd < 1.14 ? 0.3074 : vdd < 1.26 ? 0.2774 : 0.2480}
 .param op_0148={vdd < 1.14 ? 0.8034 : vdd < 1.26 ? 0.8128 : 0.8130}
 .param op_0149={vdd < 1.14 ? 0.8034 : vdd < 1.26 ? 0.8128 : 0.8130}
-.param op_0150={vdd < 1.14 ? 0.8041 : vdd < 1.26 ? 0.8022 : 0.7867}
-.param op_0151={vdd < 1.14 ? 0.1580 : vdd < 1.26 ? 0.2500 : 0.3466}
-.param op_0152={vdd < 1.14 ? 0.8048 : vdd < 1.26 ? 0.8033 : 0.7885}
-.param op_0153={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
-.param op_0154={vdd < 1.14 ? 0.7711 : vdd < 1.26 ? 0.7842 : 0.7835}
-.param op_0155={vdd < 1.14 ? 0.3890 : vdd < 1.26 ? 0.4580 : 0.5257}
-.param op_0156={vdd < 1.14 ? 0.3890 : vdd < 1.26 ? 0.4579 : 0.5257}
-.param op_0157={vdd < 1.14 ? 0.2662 : vdd < 1.26 ? 0.2189 : 0.1666}
-.param op_0158={vdd < 1.14 ? 0.3437 : vdd < 1.26 ? 0.2662 : 0.1718}
-.param op_0159={vdd < 1.14 ? 0.2542 : vdd < 1.26 ? 0.2114 : 0.1620}
-.param op_0160={vdd < 1.14 ? 0.3832 : vdd < 1.26 ? 0.2715 : 0.1729}
-.param op_0161={vdd < 1.14 ? 0.8376 : vdd < 1.26 ? 0.8451 : 0.8383}
-.param op_0162={vdd < 1.14 ? 0.8300 : vdd < 1.26 ? 0.8377 : 0.8319}
-.param op_0163={vdd < 1.14 ? 0.8224 : vdd < 1.26 ? 0.8304 : 0.8256}
-.param op_0164={vdd < 1.14 ? 0.8148 : vdd < 1.26 ? 0.8231 : 0.8192}
-.param op_0165={vdd < 1.14 ? 0.8073 : vdd < 1.26 ? 0.8158 : 0.8128}
-.param op_0166={vdd < 1.14 ? 0.8377 : vdd < 1.26 ? 0.8451 : 0.8379}
-.param op_0167={vdd < 1.14 ? 0.8302 : vdd < 1.26 ? 0.8378 : 0.8310}
-.param op_0168={vdd < 1.14 ? 0.8227 : vdd < 1.26 ? 0.8306 : 0.8242}
-.param op_0169={vdd < 1.14 ? 0.8153 : vdd < 1.26 ? 0.8233 : 0.8173}
-.param op_0170={vdd < 1.14 ? 0.8078 : vdd < 1.26 ? 0.8161 : 0.8105}
-.param op_0171={vdd < 1.14 ? 0.2232 : vdd < 1.26 ? 0.1643 : 0.0970}
-.param op_0172={vdd < 1.14 ? 0.1346 : vdd < 1.26 ? 0.1179 : 0.0961}
-.param op_0173={vdd < 1.14 ? 0.3447 : vdd < 1.26 ? 0.2671 : 0.1731}
-.param op_0174={vdd < 1.14 ? 0.8983 : vdd < 1.26 ? 1.0780 : 1.2762}
-.param op_0175={vdd < 1.14 ? 0.8451 : vdd < 1.26 ? 0.8524 : 0.8447}
-.param op_0176={vdd < 1.14 ? 0.7997 : vdd < 1.26 ? 0.8085 : 0.8064}
-.param op_0177={vdd < 1.14 ? 0.8003 : vdd < 1.26 ? 0.8088 : 0.8036}
-.param op_0178={vdd < 1.14 ? 0.2708 : vdd < 1.26 ? 0.2146 : 0.1524}
-.param op_0179={vdd < 1.14 ? 0.5375 : vdd < 1.26 ? 0.5915 : 0.6828}
-.param op_0180={vdd < 1.14 ? 0.5375 : vdd < 1.26 ? 0.5915 : 0.6828}
-.param op_0181={vdd < 1.14 ? 0.6542 : vdd < 1.26 ? 0.8159 : 0.9880}
-.param op_0182={vdd < 1.14 ? 0.6551 : vdd < 1.26 ? 0.8266 : 1.0073}
-.param op_0183={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
-.param op_0184={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
-.param op_0185={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0186={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0187={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0188={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0189={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0190={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0191={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0192={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0193={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0194={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0195={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0196={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0150={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2433 : 0.4009}
+.param op_0151={vdd < 1.14 ? 0.1010 : vdd < 1.26 ? 0.2404 : 0.4026}
+.param op_0152={vdd < 1.14 ? 0.1017 : vdd < 1.26 ? 0.2415 : 0.4020}
+.param op_0153={vdd < 1.14 ? 0.3946 : vdd < 1.26 ? 0.4448 : 0.4939}
+.param op_0154={vdd < 1.14 ? 0.3932 : vdd < 1.26 ? 0.4431 : 0.4948}
+.param op_0155={vdd < 1.14 ? 0.3936 : vdd < 1.26 ? 0.4438 : 0.4945}
+.param op_0156={vdd < 1.14 ? 0.1033 : vdd < 1.26 ? 0.2433 : 0.4009}
+.param op_0157={vdd < 1.14 ? 0.1010 : vdd < 1.26 ? 0.2402 : 0.4025}
+.param op_0158={vdd < 1.14 ? 0.1017 : vdd < 1.26 ? 0.2414 : 0.4020}
+.param op_0159={vdd < 1.14 ? 0.3946 : vdd < 1.26 ? 0.4447 : 0.4938}
+.param op_0160={vdd < 1.14 ? 0.3932 : vdd < 1.26 ? 0.4430 : 0.4948}
+.param op_0161={vdd < 1.14 ? 0.3936 : vdd < 1.26 ? 0.4437 : 0.4945}
+.param op_0162={vdd < 1.14 ? 0.8041 : vdd < 1.26 ? 0.8022 : 0.7867}
+.param op_0163={vdd < 1.14 ? 0.1580 : vdd < 1.26 ? 0.2500 : 0.3466}
+.param op_0164={vdd < 1.14 ? 0.8048 : vdd < 1.26 ? 0.8033 : 0.7885}
+.param op_0165={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0001}
+.param op_0166={vdd < 1.14 ? 0.7711 : vdd < 1.26 ? 0.7842 : 0.7835}
+.param op_0167={vdd < 1.14 ? 0.3890 : vdd < 1.26 ? 0.4580 : 0.5257}
+.param op_0168={vdd < 1.14 ? 0.3890 : vdd < 1.26 ? 0.4579 : 0.5257}
+.param op_0169={vdd < 1.14 ? 0.2662 : vdd < 1.26 ? 0.2189 : 0.1666}
+.param op_0170={vdd < 1.14 ? 0.3437 : vdd < 1.26 ? 0.2662 : 0.1718}
+.param op_0171={vdd < 1.14 ? 0.2542 : vdd < 1.26 ? 0.2114 : 0.1620}
+.param op_0172={vdd < 1.14 ? 0.3832 : vdd < 1.26 ? 0.2715 : 0.1729}
+.param op_0173={vdd < 1.14 ? 0.8376 : vdd < 1.26 ? 0.8451 : 0.8383}
+.param op_0174={vdd < 1.14 ? 0.8300 : vdd < 1.26 ? 0.8377 : 0.8319}
+.param op_0175={vdd < 1.14 ? 0.8224 : vdd < 1.26 ? 0.8304 : 0.8256}
+.param op_0176={vdd < 1.14 ? 0.8148 : vdd < 1.26 ? 0.8231 : 0.8192}
+.param op_0177={vdd < 1.14 ? 0.8073 : vdd < 1.26 ? 0.8158 : 0.8128}
+.param op_0178={vdd < 1.14 ? 0.8377 : vdd < 1.26 ? 0.8451 : 0.8379}
+.param op_0179={vdd < 1.14 ? 0.8302 : vdd < 1.26 ? 0.8378 : 0.8310}
+.param op_0180={vdd < 1.14 ? 0.8227 : vdd < 1.26 ? 0.8306 : 0.8242}
+.param op_0181={vdd < 1.14 ? 0.8153 : vdd < 1.26 ? 0.8233 : 0.8173}
+.param op_0182={vdd < 1.14 ? 0.8078 : vdd < 1.26 ? 0.8161 : 0.8105}
+.param op_0183={vdd < 1.14 ? 0.2232 : vdd < 1.26 ? 0.1643 : 0.0970}
+.param op_0184={vdd < 1.14 ? 0.1346 : vdd < 1.26 ? 0.1179 : 0.0961}
+.param op_0185={vdd < 1.14 ? 0.3447 : vdd < 1.26 ? 0.2671 : 0.1731}
+.param op_0186={vdd < 1.14 ? 0.8983 : vdd < 1.26 ? 1.0780 : 1.2762}
+.param op_0187={vdd < 1.14 ? 0.8451 : vdd < 1.26 ? 0.8524 : 0.8447}
+.param op_0188={vdd < 1.14 ? 0.7997 : vdd < 1.26 ? 0.8085 : 0.8064}
+.param op_0189={vdd < 1.14 ? 0.8003 : vdd < 1.26 ? 0.8088 : 0.8036}
+.param op_0190={vdd < 1.14 ? 0.2708 : vdd < 1.26 ? 0.2146 : 0.1524}
+.param op_0191={vdd < 1.14 ? 0.5375 : vdd < 1.26 ? 0.5915 : 0.6828}
+.param op_0192={vdd < 1.14 ? 0.5375 : vdd < 1.26 ? 0.5915 : 0.6828}
+.param op_0193={vdd < 1.14 ? 0.6542 : vdd < 1.26 ? 0.8159 : 0.9880}
+.param op_0194={vdd < 1.14 ? 0.6551 : vdd < 1.26 ? 0.8266 : 1.0073}
+.param op_0195={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
+.param op_0196={vdd < 1.14 ? 0.2235 : vdd < 1.26 ? 0.3125 : 0.4041}
 .param op_0197={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
 .param op_0198={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
-.param op_0199={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
-.param op_0200={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
-.param op_0201={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
-.param op_0202={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
-.param op_0203={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6486}
-.param op_0204={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
-.param op_0205={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
-.param op_0206={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
-.param op_0207={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
-.param op_0208={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
-.param op_0209={vdd < 1.14 ? 0.5385 : vdd < 1.26 ? 0.5892 : 0.6486}
-.param op_0210={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
-.param op_0211={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
-.param op_0212={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
-.param op_0213={vdd < 1.14 ? 0.3734 : vdd < 1.26 ? 0.4860 : 0.6439}
-.param op_0214={vdd < 1.14 ? 0.0451 : vdd < 1.26 ? 0.0520 : 0.0624}
-.param op_0215={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0216={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
-.param op_0217={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
-.param op_0218={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
+.param op_0199={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0200={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0201={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0202={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0203={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0204={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0205={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0206={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0207={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0208={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0209={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0210={vdd < 1.14 ? 0.3943 : vdd < 1.26 ? 0.4453 : 0.4992}
+.param op_0211={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
+.param op_0212={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
+.param op_0213={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
+.param op_0214={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
+.param op_0215={vdd < 1.14 ? 0.5386 : vdd < 1.26 ? 0.5892 : 0.6486}
+.param op_0216={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
+.param op_0217={vdd < 1.14 ? 0.2157 : vdd < 1.26 ? 0.3573 : 0.5546}
+.param op_0218={vdd < 1.14 ? 0.2171 : vdd < 1.26 ? 0.3548 : 0.5158}
+.param op_0219={vdd < 1.14 ? 0.2162 : vdd < 1.26 ? 0.3558 : 0.5357}
+.param op_0220={vdd < 1.14 ? 0.5378 : vdd < 1.26 ? 0.5906 : 0.6707}
+.param op_0221={vdd < 1.14 ? 0.5385 : vdd < 1.26 ? 0.5892 : 0.6486}
+.param op_0222={vdd < 1.14 ? 0.5380 : vdd < 1.26 ? 0.5898 : 0.6615}
+.param op_0223={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
+.param op_0224={vdd < 1.14 ? 0.7147 : vdd < 1.26 ? 0.8900 : 1.0781}
+.param op_0225={vdd < 1.14 ? 0.3734 : vdd < 1.26 ? 0.4860 : 0.6439}
+.param op_0226={vdd < 1.14 ? 0.0451 : vdd < 1.26 ? 0.0520 : 0.0624}
+.param op_0227={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0228={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
+.param op_0229={vdd < 1.14 ? 0.0000 : vdd < 1.26 ? 0.0000 : 0.0000}
+.param op_0230={vdd < 1.14 ? 1.0800 : vdd < 1.26 ? 1.2000 : 1.3200}
 .nodeset v(xfe.en1)={op_0000}
 .nodeset v(xfe.en1_b)={op_0001}
 .nodeset v(xfe.en2)={op_0002}
@@ -371,72 +383,84 @@
 .nodeset v(xfe.xlna.xcmfb.sense)={op_0147}
 .nodeset v(xfe.xlna.xcmfb.ta)={op_0148}
 .nodeset v(xfe.xlna.xcmfb.tb)={op_0149}
-.nodeset v(xfe.xlna.xota.alarm)={op_0150}
-.nodeset v(xfe.xlna.xota.ns)={op_0151}
-.nodeset v(xfe.xlna.xota.ps)={op_0152}
-.nodeset v(xfe.xlna.xota.rescue)={op_0153}
-.nodeset v(xfe.xlna.xota.t2)={op_0154}
-.nodeset v(xfe.xlna.xota.zn)={op_0155}
-.nodeset v(xfe.xlna.xota.zp)={op_0156}
-.nodeset v(xfe.xlna.xservo.follow)={op_0157}
-.nodeset v(xfe.xlna.xservo.hold)={op_0158}
-.nodeset v(xfe.xlna.xservo.lift)={op_0159}
-.nodeset v(xfe.xlna.xservo.rest)={op_0160}
-.nodeset v(xfe.xlna.xservo.rr1)={op_0161}
-.nodeset v(xfe.xlna.xservo.rr2)={op_0162}
-.nodeset v(xfe.xlna.xservo.rr3)={op_0163}
-.nodeset v(xfe.xlna.xservo.rr4)={op_0164}
-.nodeset v(xfe.xlna.xservo.rr5)={op_0165}
-.nodeset v(xfe.xlna.xservo.rs1)={op_0166}
-.nodeset v(xfe.xlna.xservo.rs2)={op_0167}
-.nodeset v(xfe.xlna.xservo.rs3)={op_0168}
-.nodeset v(xfe.xlna.xservo.rs4)={op_0169}
-.nodeset v(xfe.xlna.xservo.rs5)={op_0170}
-.nodeset v(xfe.xlna.xservo.sense_load)={op_0171}
-.nodeset v(xfe.xlna.xservo.shift)={op_0172}
-.nodeset v(xfe.xlna.xservo.sink_gate)={op_0173}
-.nodeset v(xfe.xlna.xservo.source_gate)={op_0174}
-.nodeset v(xfe.xlna.xservo.tail)={op_0175}
-.nodeset v(xfe.xlna.xservo.tail_r)={op_0176}
-.nodeset v(xfe.xlna.xservo.tail_s)={op_0177}
-.nodeset v(xfe.xpga.cmc)={op_0178}
-.nodeset v(xfe.xpga.sum_n)={op_0179}
-.nodeset v(xfe.xpga.sum_p)={op_0180}
-.nodeset v(xfe.xpga.xcmfb.ref)={op_0181}
-.nodeset v(xfe.xpga.xcmfb.sense)={op_0182}
-.nodeset v(xfe.xpga.xcmfb.tail1)={op_0183}
-.nodeset v(xfe.xpga.xcmfb.tail2)={op_0184}
-.nodeset v(xfe.xpga.xnet.p1n)={op_0185}
-.nodeset v(xfe.xpga.xnet.p1p)={op_0186}
-.nodeset v(xfe.xpga.xnet.p2an)={op_0187}
-.nodeset v(xfe.xpga.xnet.p2ap)={op_0188}
-.nodeset v(xfe.xpga.xnet.p2bn)={op_0189}
-.nodeset v(xfe.xpga.xnet.p2bp)={op_0190}
-.nodeset v(xfe.xpga.xnet.p3an)={op_0191}
-.nodeset v(xfe.xpga.xnet.p3ap)={op_0192}
-.nodeset v(xfe.xpga.xnet.p3bn)={op_0193}
-.nodeset v(xfe.xpga.xnet.p3bp)={op_0194}
-.nodeset v(xfe.xpga.xnet.p3cn)={op_0195}
-.nodeset v(xfe.xpga.xnet.p3cp)={op_0196}
-.nodeset v(xfe.xpga.xnet.p3dn)={op_0197}
-.nodeset v(xfe.xpga.xnet.p3dp)={op_0198}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={op_0199}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_b)={op_0200}
-.nodeset v(xfe.xpga.xnet.xrfn.gate_mid)={op_0201}
-.nodeset v(xfe.xpga.xnet.xrfn.inner_a)={op_0202}
-.nodeset v(xfe.xpga.xnet.xrfn.inner_b)={op_0203}
-.nodeset v(xfe.xpga.xnet.xrfn.mid)={op_0204}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={op_0205}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_b)={op_0206}
-.nodeset v(xfe.xpga.xnet.xrfp.gate_mid)={op_0207}
-.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={op_0208}
-.nodeset v(xfe.xpga.xnet.xrfp.inner_b)={op_0209}
-.nodeset v(xfe.xpga.xnet.xrfp.mid)={op_0210}
-.nodeset v(xfe.xpga.xota.d1n)={op_0211}
-.nodeset v(xfe.xpga.xota.d1p)={op_0212}
-.nodeset v(xfe.xpga.xota.tail)={op_0213}
-.nodeset v(xfe.xpga.xota.tailc)={op_0214}
-.nodeset v(xfe.xpor.det)={op_0215}
-.nodeset v(xfe.xpor.mid)={op_0216}
-.nodeset v(xfe.xpor.rst_b)={op_0217}
-.nodeset v(xfe.xpor.timer)={op_0218}
+.nodeset v(xfe.xlna.xnet.xrn_gate_a)={op_0150}
+.nodeset v(xfe.xlna.xnet.xrn_gate_b)={op_0151}
+.nodeset v(xfe.xlna.xnet.xrn_gate_mid)={op_0152}
+.nodeset v(xfe.xlna.xnet.xrn_inner_a)={op_0153}
+.nodeset v(xfe.xlna.xnet.xrn_inner_b)={op_0154}
+.nodeset v(xfe.xlna.xnet.xrn_mid)={op_0155}
+.nodeset v(xfe.xlna.xnet.xrp_gate_a)={op_0156}
+.nodeset v(xfe.xlna.xnet.xrp_gate_b)={op_0157}
+.nodeset v(xfe.xlna.xnet.xrp_gate_mid)={op_0158}
+.nodeset v(xfe.xlna.xnet.xrp_inner_a)={op_0159}
+.nodeset v(xfe.xlna.xnet.xrp_inner_b)={op_0160}
+.nodeset v(xfe.xlna.xnet.xrp_mid)={op_0161}
+.nodeset v(xfe.xlna.xota.alarm)={op_0162}
+.nodeset v(xfe.xlna.xota.ns)={op_0163}
+.nodeset v(xfe.xlna.xota.ps)={op_0164}
+.nodeset v(xfe.xlna.xota.rescue)={op_0165}
+.nodeset v(xfe.xlna.xota.t2)={op_0166}
+.nodeset v(xfe.xlna.xota.zn)={op_0167}
+.nodeset v(xfe.xlna.xota.zp)={op_0168}
+.nodeset v(xfe.xlna.xservo.follow)={op_0169}
+.nodeset v(xfe.xlna.xservo.hold)={op_0170}
+.nodeset v(xfe.xlna.xservo.lift)={op_0171}
+.nodeset v(xfe.xlna.xservo.rest)={op_0172}
+.nodeset v(xfe.xlna.xservo.rr1)={op_0173}
+.nodeset v(xfe.xlna.xservo.rr2)={op_0174}
+.nodeset v(xfe.xlna.xservo.rr3)={op_0175}
+.nodeset v(xfe.xlna.xservo.rr4)={op_0176}
+.nodeset v(xfe.xlna.xservo.rr5)={op_0177}
+.nodeset v(xfe.xlna.xservo.rs1)={op_0178}
+.nodeset v(xfe.xlna.xservo.rs2)={op_0179}
+.nodeset v(xfe.xlna.xservo.rs3)={op_0180}
+.nodeset v(xfe.xlna.xservo.rs4)={op_0181}
+.nodeset v(xfe.xlna.xservo.rs5)={op_0182}
+.nodeset v(xfe.xlna.xservo.sense_load)={op_0183}
+.nodeset v(xfe.xlna.xservo.shift)={op_0184}
+.nodeset v(xfe.xlna.xservo.sink_gate)={op_0185}
+.nodeset v(xfe.xlna.xservo.source_gate)={op_0186}
+.nodeset v(xfe.xlna.xservo.tail)={op_0187}
+.nodeset v(xfe.xlna.xservo.tail_r)={op_0188}
+.nodeset v(xfe.xlna.xservo.tail_s)={op_0189}
+.nodeset v(xfe.xpga.cmc)={op_0190}
+.nodeset v(xfe.xpga.sum_n)={op_0191}
+.nodeset v(xfe.xpga.sum_p)={op_0192}
+.nodeset v(xfe.xpga.xcmfb.ref)={op_0193}
+.nodeset v(xfe.xpga.xcmfb.sense)={op_0194}
+.nodeset v(xfe.xpga.xcmfb.tail1)={op_0195}
+.nodeset v(xfe.xpga.xcmfb.tail2)={op_0196}
+.nodeset v(xfe.xpga.xnet.p1n)={op_0197}
+.nodeset v(xfe.xpga.xnet.p1p)={op_0198}
+.nodeset v(xfe.xpga.xnet.p2an)={op_0199}
+.nodeset v(xfe.xpga.xnet.p2ap)={op_0200}
+.nodeset v(xfe.xpga.xnet.p2bn)={op_0201}
+.nodeset v(xfe.xpga.xnet.p2bp)={op_0202}
+.nodeset v(xfe.xpga.xnet.p3an)={op_0203}
+.nodeset v(xfe.xpga.xnet.p3ap)={op_0204}
+.nodeset v(xfe.xpga.xnet.p3bn)={op_0205}
+.nodeset v(xfe.xpga.xnet.p3bp)={op_0206}
+.nodeset v(xfe.xpga.xnet.p3cn)={op_0207}
+.nodeset v(xfe.xpga.xnet.p3cp)={op_0208}
+.nodeset v(xfe.xpga.xnet.p3dn)={op_0209}
+.nodeset v(xfe.xpga.xnet.p3dp)={op_0210}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_a)={op_0211}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_b)={op_0212}
+.nodeset v(xfe.xpga.xnet.xrfn.gate_mid)={op_0213}
+.nodeset v(xfe.xpga.xnet.xrfn.inner_a)={op_0214}
+.nodeset v(xfe.xpga.xnet.xrfn.inner_b)={op_0215}
+.nodeset v(xfe.xpga.xnet.xrfn.mid)={op_0216}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_a)={op_0217}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_b)={op_0218}
+.nodeset v(xfe.xpga.xnet.xrfp.gate_mid)={op_0219}
+.nodeset v(xfe.xpga.xnet.xrfp.inner_a)={op_0220}
+.nodeset v(xfe.xpga.xnet.xrfp.inner_b)={op_0221}
+.nodeset v(xfe.xpga.xnet.xrfp.mid)={op_0222}
+.nodeset v(xfe.xpga.xota.d1n)={op_0223}
+.nodeset v(xfe.xpga.xota.d1p)={op_0224}
+.nodeset v(xfe.xpga.xota.tail)={op_0225}
+.nodeset v(xfe.xpga.xota.tailc)={op_0226}
+.nodeset v(xfe.xpor.det)={op_0227}
+.nodeset v(xfe.xpor.mid)={op_0228}
+.nodeset v(xfe.xpor.rst_b)={op_0229}
+.nodeset v(xfe.xpor.timer)={op_0230}

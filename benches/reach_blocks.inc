@@ -302,136 +302,160 @@ let op_value = v(xlna.xcmfb.ta)[length(v(xlna.xcmfb.ta)) - 1]
 alterparam op_0147 = $&op_value
 let op_value = v(xlna.xcmfb.tb)[length(v(xlna.xcmfb.tb)) - 1]
 alterparam op_0148 = $&op_value
-let op_value = v(xlna.xota.alarm)[length(v(xlna.xota.alarm)) - 1]
+let op_value = v(xlna.xnet.xrn_gate_a)[length(v(xlna.xnet.xrn_gate_a)) - 1]
 alterparam op_0149 = $&op_value
-let op_value = v(xlna.xota.ns)[length(v(xlna.xota.ns)) - 1]
+let op_value = v(xlna.xnet.xrn_gate_b)[length(v(xlna.xnet.xrn_gate_b)) - 1]
 alterparam op_0150 = $&op_value
-let op_value = v(xlna.xota.ps)[length(v(xlna.xota.ps)) - 1]
+let op_value = v(xlna.xnet.xrn_gate_mid)[length(v(xlna.xnet.xrn_gate_mid)) - 1]
 alterparam op_0151 = $&op_value
-let op_value = v(xlna.xota.rescue)[length(v(xlna.xota.rescue)) - 1]
+let op_value = v(xlna.xnet.xrn_inner_a)[length(v(xlna.xnet.xrn_inner_a)) - 1]
 alterparam op_0152 = $&op_value
-let op_value = v(xlna.xota.t2)[length(v(xlna.xota.t2)) - 1]
+let op_value = v(xlna.xnet.xrn_inner_b)[length(v(xlna.xnet.xrn_inner_b)) - 1]
 alterparam op_0153 = $&op_value
-let op_value = v(xlna.xota.zn)[length(v(xlna.xota.zn)) - 1]
+let op_value = v(xlna.xnet.xrn_mid)[length(v(xlna.xnet.xrn_mid)) - 1]
 alterparam op_0154 = $&op_value
-let op_value = v(xlna.xota.zp)[length(v(xlna.xota.zp)) - 1]
+let op_value = v(xlna.xnet.xrp_gate_a)[length(v(xlna.xnet.xrp_gate_a)) - 1]
 alterparam op_0155 = $&op_value
-let op_value = v(xlna.xservo.follow)[length(v(xlna.xservo.follow)) - 1]
+let op_value = v(xlna.xnet.xrp_gate_b)[length(v(xlna.xnet.xrp_gate_b)) - 1]
 alterparam op_0156 = $&op_value
-let op_value = v(xlna.xservo.hold)[length(v(xlna.xservo.hold)) - 1]
+let op_value = v(xlna.xnet.xrp_gate_mid)[length(v(xlna.xnet.xrp_gate_mid)) - 1]
 alterparam op_0157 = $&op_value
-let op_value = v(xlna.xservo.lift)[length(v(xlna.xservo.lift)) - 1]
+let op_value = v(xlna.xnet.xrp_inner_a)[length(v(xlna.xnet.xrp_inner_a)) - 1]
 alterparam op_0158 = $&op_value
-let op_value = v(xlna.xservo.rest)[length(v(xlna.xservo.rest)) - 1]
+let op_value = v(xlna.xnet.xrp_inner_b)[length(v(xlna.xnet.xrp_inner_b)) - 1]
 alterparam op_0159 = $&op_value
-let op_value = v(xlna.xservo.rr1)[length(v(xlna.xservo.rr1)) - 1]
+let op_value = v(xlna.xnet.xrp_mid)[length(v(xlna.xnet.xrp_mid)) - 1]
 alterparam op_0160 = $&op_value
-let op_value = v(xlna.xservo.rr2)[length(v(xlna.xservo.rr2)) - 1]
+let op_value = v(xlna.xota.alarm)[length(v(xlna.xota.alarm)) - 1]
 alterparam op_0161 = $&op_value
-let op_value = v(xlna.xservo.rr3)[length(v(xlna.xservo.rr3)) - 1]
+let op_value = v(xlna.xota.ns)[length(v(xlna.xota.ns)) - 1]
 alterparam op_0162 = $&op_value
-let op_value = v(xlna.xservo.rr4)[length(v(xlna.xservo.rr4)) - 1]
+let op_value = v(xlna.xota.ps)[length(v(xlna.xota.ps)) - 1]
 alterparam op_0163 = $&op_value
-let op_value = v(xlna.xservo.rr5)[length(v(xlna.xservo.rr5)) - 1]
+let op_value = v(xlna.xota.rescue)[length(v(xlna.xota.rescue)) - 1]
 alterparam op_0164 = $&op_value
-let op_value = v(xlna.xservo.rs1)[length(v(xlna.xservo.rs1)) - 1]
+let op_value = v(xlna.xota.t2)[length(v(xlna.xota.t2)) - 1]
 alterparam op_0165 = $&op_value
-let op_value = v(xlna.xservo.rs2)[length(v(xlna.xservo.rs2)) - 1]
+let op_value = v(xlna.xota.zn)[length(v(xlna.xota.zn)) - 1]
 alterparam op_0166 = $&op_value
-let op_value = v(xlna.xservo.rs3)[length(v(xlna.xservo.rs3)) - 1]
+let op_value = v(xlna.xota.zp)[length(v(xlna.xota.zp)) - 1]
 alterparam op_0167 = $&op_value
-let op_value = v(xlna.xservo.rs4)[length(v(xlna.xservo.rs4)) - 1]
+let op_value = v(xlna.xservo.follow)[length(v(xlna.xservo.follow)) - 1]
 alterparam op_0168 = $&op_value
-let op_value = v(xlna.xservo.rs5)[length(v(xlna.xservo.rs5)) - 1]
+let op_value = v(xlna.xservo.hold)[length(v(xlna.xservo.hold)) - 1]
 alterparam op_0169 = $&op_value
-let op_value = v(xlna.xservo.sense_load)[length(v(xlna.xservo.sense_load)) - 1]
+let op_value = v(xlna.xservo.lift)[length(v(xlna.xservo.lift)) - 1]
 alterparam op_0170 = $&op_value
-let op_value = v(xlna.xservo.shift)[length(v(xlna.xservo.shift)) - 1]
+let op_value = v(xlna.xservo.rest)[length(v(xlna.xservo.rest)) - 1]
 alterparam op_0171 = $&op_value
-let op_value = v(xlna.xservo.sink_gate)[length(v(xlna.xservo.sink_gate)) - 1]
+let op_value = v(xlna.xservo.rr1)[length(v(xlna.xservo.rr1)) - 1]
 alterparam op_0172 = $&op_value
-let op_value = v(xlna.xservo.source_gate)[length(v(xlna.xservo.source_gate)) - 1]
+let op_value = v(xlna.xservo.rr2)[length(v(xlna.xservo.rr2)) - 1]
 alterparam op_0173 = $&op_value
-let op_value = v(xlna.xservo.tail)[length(v(xlna.xservo.tail)) - 1]
+let op_value = v(xlna.xservo.rr3)[length(v(xlna.xservo.rr3)) - 1]
 alterparam op_0174 = $&op_value
-let op_value = v(xlna.xservo.tail_r)[length(v(xlna.xservo.tail_r)) - 1]
+let op_value = v(xlna.xservo.rr4)[length(v(xlna.xservo.rr4)) - 1]
 alterparam op_0175 = $&op_value
-let op_value = v(xlna.xservo.tail_s)[length(v(xlna.xservo.tail_s)) - 1]
+let op_value = v(xlna.xservo.rr5)[length(v(xlna.xservo.rr5)) - 1]
 alterparam op_0176 = $&op_value
-let op_value = v(xpga.cmc)[length(v(xpga.cmc)) - 1]
+let op_value = v(xlna.xservo.rs1)[length(v(xlna.xservo.rs1)) - 1]
 alterparam op_0177 = $&op_value
-let op_value = v(xpga.sum_n)[length(v(xpga.sum_n)) - 1]
+let op_value = v(xlna.xservo.rs2)[length(v(xlna.xservo.rs2)) - 1]
 alterparam op_0178 = $&op_value
-let op_value = v(xpga.sum_p)[length(v(xpga.sum_p)) - 1]
+let op_value = v(xlna.xservo.rs3)[length(v(xlna.xservo.rs3)) - 1]
 alterparam op_0179 = $&op_value
-let op_value = v(xpga.xcmfb.ref)[length(v(xpga.xcmfb.ref)) - 1]
+let op_value = v(xlna.xservo.rs4)[length(v(xlna.xservo.rs4)) - 1]
 alterparam op_0180 = $&op_value
-let op_value = v(xpga.xcmfb.sense)[length(v(xpga.xcmfb.sense)) - 1]
+let op_value = v(xlna.xservo.rs5)[length(v(xlna.xservo.rs5)) - 1]
 alterparam op_0181 = $&op_value
-let op_value = v(xpga.xcmfb.tail1)[length(v(xpga.xcmfb.tail1)) - 1]
+let op_value = v(xlna.xservo.sense_load)[length(v(xlna.xservo.sense_load)) - 1]
 alterparam op_0182 = $&op_value
-let op_value = v(xpga.xcmfb.tail2)[length(v(xpga.xcmfb.tail2)) - 1]
+let op_value = v(xlna.xservo.shift)[length(v(xlna.xservo.shift)) - 1]
 alterparam op_0183 = $&op_value
-let op_value = v(xpga.xnet.p1n)[length(v(xpga.xnet.p1n)) - 1]
+let op_value = v(xlna.xservo.sink_gate)[length(v(xlna.xservo.sink_gate)) - 1]
 alterparam op_0184 = $&op_value
-let op_value = v(xpga.xnet.p1p)[length(v(xpga.xnet.p1p)) - 1]
+let op_value = v(xlna.xservo.source_gate)[length(v(xlna.xservo.source_gate)) - 1]
 alterparam op_0185 = $&op_value
-let op_value = v(xpga.xnet.p2an)[length(v(xpga.xnet.p2an)) - 1]
+let op_value = v(xlna.xservo.tail)[length(v(xlna.xservo.tail)) - 1]
 alterparam op_0186 = $&op_value
-let op_value = v(xpga.xnet.p2ap)[length(v(xpga.xnet.p2ap)) - 1]
+let op_value = v(xlna.xservo.tail_r)[length(v(xlna.xservo.tail_r)) - 1]
 alterparam op_0187 = $&op_value
-let op_value = v(xpga.xnet.p2bn)[length(v(xpga.xnet.p2bn)) - 1]
+let op_value = v(xlna.xservo.tail_s)[length(v(xlna.xservo.tail_s)) - 1]
 alterparam op_0188 = $&op_value
-let op_value = v(xpga.xnet.p2bp)[length(v(xpga.xnet.p2bp)) - 1]
+let op_value = v(xpga.cmc)[length(v(xpga.cmc)) - 1]
 alterparam op_0189 = $&op_value
-let op_value = v(xpga.xnet.p3an)[length(v(xpga.xnet.p3an)) - 1]
+let op_value = v(xpga.sum_n)[length(v(xpga.sum_n)) - 1]
 alterparam op_0190 = $&op_value
-let op_value = v(xpga.xnet.p3ap)[length(v(xpga.xnet.p3ap)) - 1]
+let op_value = v(xpga.sum_p)[length(v(xpga.sum_p)) - 1]
 alterparam op_0191 = $&op_value
-let op_value = v(xpga.xnet.p3bn)[length(v(xpga.xnet.p3bn)) - 1]
+let op_value = v(xpga.xcmfb.ref)[length(v(xpga.xcmfb.ref)) - 1]
 alterparam op_0192 = $&op_value
-let op_value = v(xpga.xnet.p3bp)[length(v(xpga.xnet.p3bp)) - 1]
+let op_value = v(xpga.xcmfb.sense)[length(v(xpga.xcmfb.sense)) - 1]
 alterparam op_0193 = $&op_value
-let op_value = v(xpga.xnet.p3cn)[length(v(xpga.xnet.p3cn)) - 1]
+let op_value = v(xpga.xcmfb.tail1)[length(v(xpga.xcmfb.tail1)) - 1]
 alterparam op_0194 = $&op_value
-let op_value = v(xpga.xnet.p3cp)[length(v(xpga.xnet.p3cp)) - 1]
+let op_value = v(xpga.xcmfb.tail2)[length(v(xpga.xcmfb.tail2)) - 1]
 alterparam op_0195 = $&op_value
-let op_value = v(xpga.xnet.p3dn)[length(v(xpga.xnet.p3dn)) - 1]
+let op_value = v(xpga.xnet.p1n)[length(v(xpga.xnet.p1n)) - 1]
 alterparam op_0196 = $&op_value
-let op_value = v(xpga.xnet.p3dp)[length(v(xpga.xnet.p3dp)) - 1]
+let op_value = v(xpga.xnet.p1p)[length(v(xpga.xnet.p1p)) - 1]
 alterparam op_0197 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_a)[length(v(xpga.xnet.xrfn.gate_a)) - 1]
+let op_value = v(xpga.xnet.p2an)[length(v(xpga.xnet.p2an)) - 1]
 alterparam op_0198 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_b)[length(v(xpga.xnet.xrfn.gate_b)) - 1]
+let op_value = v(xpga.xnet.p2ap)[length(v(xpga.xnet.p2ap)) - 1]
 alterparam op_0199 = $&op_value
-let op_value = v(xpga.xnet.xrfn.gate_mid)[length(v(xpga.xnet.xrfn.gate_mid)) - 1]
+let op_value = v(xpga.xnet.p2bn)[length(v(xpga.xnet.p2bn)) - 1]
 alterparam op_0200 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_a)[length(v(xpga.xnet.xrfn.inner_a)) - 1]
+let op_value = v(xpga.xnet.p2bp)[length(v(xpga.xnet.p2bp)) - 1]
 alterparam op_0201 = $&op_value
-let op_value = v(xpga.xnet.xrfn.inner_b)[length(v(xpga.xnet.xrfn.inner_b)) - 1]
+let op_value = v(xpga.xnet.p3an)[length(v(xpga.xnet.p3an)) - 1]
 alterparam op_0202 = $&op_value
-let op_value = v(xpga.xnet.xrfn.mid)[length(v(xpga.xnet.xrfn.mid)) - 1]
+let op_value = v(xpga.xnet.p3ap)[length(v(xpga.xnet.p3ap)) - 1]
 alterparam op_0203 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_a)[length(v(xpga.xnet.xrfp.gate_a)) - 1]
+let op_value = v(xpga.xnet.p3bn)[length(v(xpga.xnet.p3bn)) - 1]
 alterparam op_0204 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_b)[length(v(xpga.xnet.xrfp.gate_b)) - 1]
+let op_value = v(xpga.xnet.p3bp)[length(v(xpga.xnet.p3bp)) - 1]
 alterparam op_0205 = $&op_value
-let op_value = v(xpga.xnet.xrfp.gate_mid)[length(v(xpga.xnet.xrfp.gate_mid)) - 1]
+let op_value = v(xpga.xnet.p3cn)[length(v(xpga.xnet.p3cn)) - 1]
 alterparam op_0206 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_a)[length(v(xpga.xnet.xrfp.inner_a)) - 1]
+let op_value = v(xpga.xnet.p3cp)[length(v(xpga.xnet.p3cp)) - 1]
 alterparam op_0207 = $&op_value
-let op_value = v(xpga.xnet.xrfp.inner_b)[length(v(xpga.xnet.xrfp.inner_b)) - 1]
+let op_value = v(xpga.xnet.p3dn)[length(v(xpga.xnet.p3dn)) - 1]
 alterparam op_0208 = $&op_value
-let op_value = v(xpga.xnet.xrfp.mid)[length(v(xpga.xnet.xrfp.mid)) - 1]
+let op_value = v(xpga.xnet.p3dp)[length(v(xpga.xnet.p3dp)) - 1]
 alterparam op_0209 = $&op_value
-let op_value = v(xpga.xota.d1n)[length(v(xpga.xota.d1n)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_a)[length(v(xpga.xnet.xrfn.gate_a)) - 1]
 alterparam op_0210 = $&op_value
-let op_value = v(xpga.xota.d1p)[length(v(xpga.xota.d1p)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_b)[length(v(xpga.xnet.xrfn.gate_b)) - 1]
 alterparam op_0211 = $&op_value
-let op_value = v(xpga.xota.tail)[length(v(xpga.xota.tail)) - 1]
+let op_value = v(xpga.xnet.xrfn.gate_mid)[length(v(xpga.xnet.xrfn.gate_mid)) - 1]
 alterparam op_0212 = $&op_value
-let op_value = v(xpga.xota.tailc)[length(v(xpga.xota.tailc)) - 1]
+let op_value = v(xpga.xnet.xrfn.inner_a)[length(v(xpga.xnet.xrfn.inner_a)) - 1]
 alterparam op_0213 = $&op_value
+let op_value = v(xpga.xnet.xrfn.inner_b)[length(v(xpga.xnet.xrfn.inner_b)) - 1]
+alterparam op_0214 = $&op_value
+let op_value = v(xpga.xnet.xrfn.mid)[length(v(xpga.xnet.xrfn.mid)) - 1]
+alterparam op_0215 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_a)[length(v(xpga.xnet.xrfp.gate_a)) - 1]
+alterparam op_0216 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_b)[length(v(xpga.xnet.xrfp.gate_b)) - 1]
+alterparam op_0217 = $&op_value
+let op_value = v(xpga.xnet.xrfp.gate_mid)[length(v(xpga.xnet.xrfp.gate_mid)) - 1]
+alterparam op_0218 = $&op_value
+let op_value = v(xpga.xnet.xrfp.inner_a)[length(v(xpga.xnet.xrfp.inner_a)) - 1]
+alterparam op_0219 = $&op_value
+let op_value = v(xpga.xnet.xrfp.inner_b)[length(v(xpga.xnet.xrfp.inner_b)) - 1]
+alterparam op_0220 = $&op_value
+let op_value = v(xpga.xnet.xrfp.mid)[length(v(xpga.xnet.xrfp.mid)) - 1]
+alterparam op_0221 = $&op_value
+let op_value = v(xpga.xota.d1n)[length(v(xpga.xota.d1n)) - 1]
+alterparam op_0222 = $&op_value
+let op_value = v(xpga.xota.d1p)[length(v(xpga.xota.d1p)) - 1]
+alterparam op_0223 = $&op_value
+let op_value = v(xpga.xota.tail)[length(v(xpga.xota.tail)) - 1]
+alterparam op_0224 = $&op_value
+let op_value = v(xpga.xota.tailc)[length(v(xpga.xota.tailc)) - 1]
+alterparam op_0225 = $&op_value
 reset
 set op_ok = 0
 op

@@ -304,144 +304,168 @@ let op_value = v(xfe.xlna.xcmfb.ta)[length(v(xfe.xlna.xcmfb.ta)) - 1]
 alterparam op_0148 = $&op_value
 let op_value = v(xfe.xlna.xcmfb.tb)[length(v(xfe.xlna.xcmfb.tb)) - 1]
 alterparam op_0149 = $&op_value
-let op_value = v(xfe.xlna.xota.alarm)[length(v(xfe.xlna.xota.alarm)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_gate_a)[length(v(xfe.xlna.xnet.xrn_gate_a)) - 1]
 alterparam op_0150 = $&op_value
-let op_value = v(xfe.xlna.xota.ns)[length(v(xfe.xlna.xota.ns)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_gate_b)[length(v(xfe.xlna.xnet.xrn_gate_b)) - 1]
 alterparam op_0151 = $&op_value
-let op_value = v(xfe.xlna.xota.ps)[length(v(xfe.xlna.xota.ps)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_gate_mid)[length(v(xfe.xlna.xnet.xrn_gate_mid)) - 1]
 alterparam op_0152 = $&op_value
-let op_value = v(xfe.xlna.xota.rescue)[length(v(xfe.xlna.xota.rescue)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_inner_a)[length(v(xfe.xlna.xnet.xrn_inner_a)) - 1]
 alterparam op_0153 = $&op_value
-let op_value = v(xfe.xlna.xota.t2)[length(v(xfe.xlna.xota.t2)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_inner_b)[length(v(xfe.xlna.xnet.xrn_inner_b)) - 1]
 alterparam op_0154 = $&op_value
-let op_value = v(xfe.xlna.xota.zn)[length(v(xfe.xlna.xota.zn)) - 1]
+let op_value = v(xfe.xlna.xnet.xrn_mid)[length(v(xfe.xlna.xnet.xrn_mid)) - 1]
 alterparam op_0155 = $&op_value
-let op_value = v(xfe.xlna.xota.zp)[length(v(xfe.xlna.xota.zp)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_gate_a)[length(v(xfe.xlna.xnet.xrp_gate_a)) - 1]
 alterparam op_0156 = $&op_value
-let op_value = v(xfe.xlna.xservo.follow)[length(v(xfe.xlna.xservo.follow)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_gate_b)[length(v(xfe.xlna.xnet.xrp_gate_b)) - 1]
 alterparam op_0157 = $&op_value
-let op_value = v(xfe.xlna.xservo.hold)[length(v(xfe.xlna.xservo.hold)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_gate_mid)[length(v(xfe.xlna.xnet.xrp_gate_mid)) - 1]
 alterparam op_0158 = $&op_value
-let op_value = v(xfe.xlna.xservo.lift)[length(v(xfe.xlna.xservo.lift)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_inner_a)[length(v(xfe.xlna.xnet.xrp_inner_a)) - 1]
 alterparam op_0159 = $&op_value
-let op_value = v(xfe.xlna.xservo.rest)[length(v(xfe.xlna.xservo.rest)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_inner_b)[length(v(xfe.xlna.xnet.xrp_inner_b)) - 1]
 alterparam op_0160 = $&op_value
-let op_value = v(xfe.xlna.xservo.rr1)[length(v(xfe.xlna.xservo.rr1)) - 1]
+let op_value = v(xfe.xlna.xnet.xrp_mid)[length(v(xfe.xlna.xnet.xrp_mid)) - 1]
 alterparam op_0161 = $&op_value
-let op_value = v(xfe.xlna.xservo.rr2)[length(v(xfe.xlna.xservo.rr2)) - 1]
+let op_value = v(xfe.xlna.xota.alarm)[length(v(xfe.xlna.xota.alarm)) - 1]
 alterparam op_0162 = $&op_value
-let op_value = v(xfe.xlna.xservo.rr3)[length(v(xfe.xlna.xservo.rr3)) - 1]
+let op_value = v(xfe.xlna.xota.ns)[length(v(xfe.xlna.xota.ns)) - 1]
 alterparam op_0163 = $&op_value
-let op_value = v(xfe.xlna.xservo.rr4)[length(v(xfe.xlna.xservo.rr4)) - 1]
+let op_value = v(xfe.xlna.xota.ps)[length(v(xfe.xlna.xota.ps)) - 1]
 alterparam op_0164 = $&op_value
-let op_value = v(xfe.xlna.xservo.rr5)[length(v(xfe.xlna.xservo.rr5)) - 1]
+let op_value = v(xfe.xlna.xota.rescue)[length(v(xfe.xlna.xota.rescue)) - 1]
 alterparam op_0165 = $&op_value
-let op_value = v(xfe.xlna.xservo.rs1)[length(v(xfe.xlna.xservo.rs1)) - 1]
+let op_value = v(xfe.xlna.xota.t2)[length(v(xfe.xlna.xota.t2)) - 1]
 alterparam op_0166 = $&op_value
-let op_value = v(xfe.xlna.xservo.rs2)[length(v(xfe.xlna.xservo.rs2)) - 1]
+let op_value = v(xfe.xlna.xota.zn)[length(v(xfe.xlna.xota.zn)) - 1]
 alterparam op_0167 = $&op_value
-let op_value = v(xfe.xlna.xservo.rs3)[length(v(xfe.xlna.xservo.rs3)) - 1]
+let op_value = v(xfe.xlna.xota.zp)[length(v(xfe.xlna.xota.zp)) - 1]
 alterparam op_0168 = $&op_value
-let op_value = v(xfe.xlna.xservo.rs4)[length(v(xfe.xlna.xservo.rs4)) - 1]
+let op_value = v(xfe.xlna.xservo.follow)[length(v(xfe.xlna.xservo.follow)) - 1]
 alterparam op_0169 = $&op_value
-let op_value = v(xfe.xlna.xservo.rs5)[length(v(xfe.xlna.xservo.rs5)) - 1]
+let op_value = v(xfe.xlna.xservo.hold)[length(v(xfe.xlna.xservo.hold)) - 1]
 alterparam op_0170 = $&op_value
-let op_value = v(xfe.xlna.xservo.sense_load)[length(v(xfe.xlna.xservo.sense_load)) - 1]
+let op_value = v(xfe.xlna.xservo.lift)[length(v(xfe.xlna.xservo.lift)) - 1]
 alterparam op_0171 = $&op_value
-let op_value = v(xfe.xlna.xservo.shift)[length(v(xfe.xlna.xservo.shift)) - 1]
+let op_value = v(xfe.xlna.xservo.rest)[length(v(xfe.xlna.xservo.rest)) - 1]
 alterparam op_0172 = $&op_value
-let op_value = v(xfe.xlna.xservo.sink_gate)[length(v(xfe.xlna.xservo.sink_gate)) - 1]
+let op_value = v(xfe.xlna.xservo.rr1)[length(v(xfe.xlna.xservo.rr1)) - 1]
 alterparam op_0173 = $&op_value
-let op_value = v(xfe.xlna.xservo.source_gate)[length(v(xfe.xlna.xservo.source_gate)) - 1]
+let op_value = v(xfe.xlna.xservo.rr2)[length(v(xfe.xlna.xservo.rr2)) - 1]
 alterparam op_0174 = $&op_value
-let op_value = v(xfe.xlna.xservo.tail)[length(v(xfe.xlna.xservo.tail)) - 1]
+let op_value = v(xfe.xlna.xservo.rr3)[length(v(xfe.xlna.xservo.rr3)) - 1]
 alterparam op_0175 = $&op_value
-let op_value = v(xfe.xlna.xservo.tail_r)[length(v(xfe.xlna.xservo.tail_r)) - 1]
+let op_value = v(xfe.xlna.xservo.rr4)[length(v(xfe.xlna.xservo.rr4)) - 1]
 alterparam op_0176 = $&op_value
-let op_value = v(xfe.xlna.xservo.tail_s)[length(v(xfe.xlna.xservo.tail_s)) - 1]
+let op_value = v(xfe.xlna.xservo.rr5)[length(v(xfe.xlna.xservo.rr5)) - 1]
 alterparam op_0177 = $&op_value
-let op_value = v(xfe.xpga.cmc)[length(v(xfe.xpga.cmc)) - 1]
+let op_value = v(xfe.xlna.xservo.rs1)[length(v(xfe.xlna.xservo.rs1)) - 1]
 alterparam op_0178 = $&op_value
-let op_value = v(xfe.xpga.sum_n)[length(v(xfe.xpga.sum_n)) - 1]
+let op_value = v(xfe.xlna.xservo.rs2)[length(v(xfe.xlna.xservo.rs2)) - 1]
 alterparam op_0179 = $&op_value
-let op_value = v(xfe.xpga.sum_p)[length(v(xfe.xpga.sum_p)) - 1]
+let op_value = v(xfe.xlna.xservo.rs3)[length(v(xfe.xlna.xservo.rs3)) - 1]
 alterparam op_0180 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.ref)[length(v(xfe.xpga.xcmfb.ref)) - 1]
+let op_value = v(xfe.xlna.xservo.rs4)[length(v(xfe.xlna.xservo.rs4)) - 1]
 alterparam op_0181 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.sense)[length(v(xfe.xpga.xcmfb.sense)) - 1]
+let op_value = v(xfe.xlna.xservo.rs5)[length(v(xfe.xlna.xservo.rs5)) - 1]
 alterparam op_0182 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.tail1)[length(v(xfe.xpga.xcmfb.tail1)) - 1]
+let op_value = v(xfe.xlna.xservo.sense_load)[length(v(xfe.xlna.xservo.sense_load)) - 1]
 alterparam op_0183 = $&op_value
-let op_value = v(xfe.xpga.xcmfb.tail2)[length(v(xfe.xpga.xcmfb.tail2)) - 1]
+let op_value = v(xfe.xlna.xservo.shift)[length(v(xfe.xlna.xservo.shift)) - 1]
 alterparam op_0184 = $&op_value
-let op_value = v(xfe.xpga.xnet.p1n)[length(v(xfe.xpga.xnet.p1n)) - 1]
+let op_value = v(xfe.xlna.xservo.sink_gate)[length(v(xfe.xlna.xservo.sink_gate)) - 1]
 alterparam op_0185 = $&op_value
-let op_value = v(xfe.xpga.xnet.p1p)[length(v(xfe.xpga.xnet.p1p)) - 1]
+let op_value = v(xfe.xlna.xservo.source_gate)[length(v(xfe.xlna.xservo.source_gate)) - 1]
 alterparam op_0186 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2an)[length(v(xfe.xpga.xnet.p2an)) - 1]
+let op_value = v(xfe.xlna.xservo.tail)[length(v(xfe.xlna.xservo.tail)) - 1]
 alterparam op_0187 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2ap)[length(v(xfe.xpga.xnet.p2ap)) - 1]
+let op_value = v(xfe.xlna.xservo.tail_r)[length(v(xfe.xlna.xservo.tail_r)) - 1]
 alterparam op_0188 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2bn)[length(v(xfe.xpga.xnet.p2bn)) - 1]
+let op_value = v(xfe.xlna.xservo.tail_s)[length(v(xfe.xlna.xservo.tail_s)) - 1]
 alterparam op_0189 = $&op_value
-let op_value = v(xfe.xpga.xnet.p2bp)[length(v(xfe.xpga.xnet.p2bp)) - 1]
+let op_value = v(xfe.xpga.cmc)[length(v(xfe.xpga.cmc)) - 1]
 alterparam op_0190 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3an)[length(v(xfe.xpga.xnet.p3an)) - 1]
+let op_value = v(xfe.xpga.sum_n)[length(v(xfe.xpga.sum_n)) - 1]
 alterparam op_0191 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3ap)[length(v(xfe.xpga.xnet.p3ap)) - 1]
+let op_value = v(xfe.xpga.sum_p)[length(v(xfe.xpga.sum_p)) - 1]
 alterparam op_0192 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3bn)[length(v(xfe.xpga.xnet.p3bn)) - 1]
+let op_value = v(xfe.xpga.xcmfb.ref)[length(v(xfe.xpga.xcmfb.ref)) - 1]
 alterparam op_0193 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3bp)[length(v(xfe.xpga.xnet.p3bp)) - 1]
+let op_value = v(xfe.xpga.xcmfb.sense)[length(v(xfe.xpga.xcmfb.sense)) - 1]
 alterparam op_0194 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3cn)[length(v(xfe.xpga.xnet.p3cn)) - 1]
+let op_value = v(xfe.xpga.xcmfb.tail1)[length(v(xfe.xpga.xcmfb.tail1)) - 1]
 alterparam op_0195 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3cp)[length(v(xfe.xpga.xnet.p3cp)) - 1]
+let op_value = v(xfe.xpga.xcmfb.tail2)[length(v(xfe.xpga.xcmfb.tail2)) - 1]
 alterparam op_0196 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3dn)[length(v(xfe.xpga.xnet.p3dn)) - 1]
+let op_value = v(xfe.xpga.xnet.p1n)[length(v(xfe.xpga.xnet.p1n)) - 1]
 alterparam op_0197 = $&op_value
-let op_value = v(xfe.xpga.xnet.p3dp)[length(v(xfe.xpga.xnet.p3dp)) - 1]
+let op_value = v(xfe.xpga.xnet.p1p)[length(v(xfe.xpga.xnet.p1p)) - 1]
 alterparam op_0198 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_a)[length(v(xfe.xpga.xnet.xrfn.gate_a)) - 1]
+let op_value = v(xfe.xpga.xnet.p2an)[length(v(xfe.xpga.xnet.p2an)) - 1]
 alterparam op_0199 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_b)[length(v(xfe.xpga.xnet.xrfn.gate_b)) - 1]
+let op_value = v(xfe.xpga.xnet.p2ap)[length(v(xfe.xpga.xnet.p2ap)) - 1]
 alterparam op_0200 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.gate_mid)[length(v(xfe.xpga.xnet.xrfn.gate_mid)) - 1]
+let op_value = v(xfe.xpga.xnet.p2bn)[length(v(xfe.xpga.xnet.p2bn)) - 1]
 alterparam op_0201 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.inner_a)[length(v(xfe.xpga.xnet.xrfn.inner_a)) - 1]
+let op_value = v(xfe.xpga.xnet.p2bp)[length(v(xfe.xpga.xnet.p2bp)) - 1]
 alterparam op_0202 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.inner_b)[length(v(xfe.xpga.xnet.xrfn.inner_b)) - 1]
+let op_value = v(xfe.xpga.xnet.p3an)[length(v(xfe.xpga.xnet.p3an)) - 1]
 alterparam op_0203 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfn.mid)[length(v(xfe.xpga.xnet.xrfn.mid)) - 1]
+let op_value = v(xfe.xpga.xnet.p3ap)[length(v(xfe.xpga.xnet.p3ap)) - 1]
 alterparam op_0204 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_a)[length(v(xfe.xpga.xnet.xrfp.gate_a)) - 1]
+let op_value = v(xfe.xpga.xnet.p3bn)[length(v(xfe.xpga.xnet.p3bn)) - 1]
 alterparam op_0205 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_b)[length(v(xfe.xpga.xnet.xrfp.gate_b)) - 1]
+let op_value = v(xfe.xpga.xnet.p3bp)[length(v(xfe.xpga.xnet.p3bp)) - 1]
 alterparam op_0206 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.gate_mid)[length(v(xfe.xpga.xnet.xrfp.gate_mid)) - 1]
+let op_value = v(xfe.xpga.xnet.p3cn)[length(v(xfe.xpga.xnet.p3cn)) - 1]
 alterparam op_0207 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.inner_a)[length(v(xfe.xpga.xnet.xrfp.inner_a)) - 1]
+let op_value = v(xfe.xpga.xnet.p3cp)[length(v(xfe.xpga.xnet.p3cp)) - 1]
 alterparam op_0208 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.inner_b)[length(v(xfe.xpga.xnet.xrfp.inner_b)) - 1]
+let op_value = v(xfe.xpga.xnet.p3dn)[length(v(xfe.xpga.xnet.p3dn)) - 1]
 alterparam op_0209 = $&op_value
-let op_value = v(xfe.xpga.xnet.xrfp.mid)[length(v(xfe.xpga.xnet.xrfp.mid)) - 1]
+let op_value = v(xfe.xpga.xnet.p3dp)[length(v(xfe.xpga.xnet.p3dp)) - 1]
 alterparam op_0210 = $&op_value
-let op_value = v(xfe.xpga.xota.d1n)[length(v(xfe.xpga.xota.d1n)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_a)[length(v(xfe.xpga.xnet.xrfn.gate_a)) - 1]
 alterparam op_0211 = $&op_value
-let op_value = v(xfe.xpga.xota.d1p)[length(v(xfe.xpga.xota.d1p)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_b)[length(v(xfe.xpga.xnet.xrfn.gate_b)) - 1]
 alterparam op_0212 = $&op_value
-let op_value = v(xfe.xpga.xota.tail)[length(v(xfe.xpga.xota.tail)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.gate_mid)[length(v(xfe.xpga.xnet.xrfn.gate_mid)) - 1]
 alterparam op_0213 = $&op_value
-let op_value = v(xfe.xpga.xota.tailc)[length(v(xfe.xpga.xota.tailc)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.inner_a)[length(v(xfe.xpga.xnet.xrfn.inner_a)) - 1]
 alterparam op_0214 = $&op_value
-let op_value = v(xfe.xpor.det)[length(v(xfe.xpor.det)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.inner_b)[length(v(xfe.xpga.xnet.xrfn.inner_b)) - 1]
 alterparam op_0215 = $&op_value
-let op_value = v(xfe.xpor.mid)[length(v(xfe.xpor.mid)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfn.mid)[length(v(xfe.xpga.xnet.xrfn.mid)) - 1]
 alterparam op_0216 = $&op_value
-let op_value = v(xfe.xpor.rst_b)[length(v(xfe.xpor.rst_b)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.gate_a)[length(v(xfe.xpga.xnet.xrfp.gate_a)) - 1]
 alterparam op_0217 = $&op_value
-let op_value = v(xfe.xpor.timer)[length(v(xfe.xpor.timer)) - 1]
+let op_value = v(xfe.xpga.xnet.xrfp.gate_b)[length(v(xfe.xpga.xnet.xrfp.gate_b)) - 1]
 alterparam op_0218 = $&op_value
+let op_value = v(xfe.xpga.xnet.xrfp.gate_mid)[length(v(xfe.xpga.xnet.xrfp.gate_mid)) - 1]
+alterparam op_0219 = $&op_value
+let op_value = v(xfe.xpga.xnet.xrfp.inner_a)[length(v(xfe.xpga.xnet.xrfp.inner_a)) - 1]
+alterparam op_0220 = $&op_value
+let op_value = v(xfe.xpga.xnet.xrfp.inner_b)[length(v(xfe.xpga.xnet.xrfp.inner_b)) - 1]
+alterparam op_0221 = $&op_value
+let op_value = v(xfe.xpga.xnet.xrfp.mid)[length(v(xfe.xpga.xnet.xrfp.mid)) - 1]
+alterparam op_0222 = $&op_value
+let op_value = v(xfe.xpga.xota.d1n)[length(v(xfe.xpga.xota.d1n)) - 1]
+alterparam op_0223 = $&op_value
+let op_value = v(xfe.xpga.xota.d1p)[length(v(xfe.xpga.xota.d1p)) - 1]
+alterparam op_0224 = $&op_value
+let op_value = v(xfe.xpga.xota.tail)[length(v(xfe.xpga.xota.tail)) - 1]
+alterparam op_0225 = $&op_value
+let op_value = v(xfe.xpga.xota.tailc)[length(v(xfe.xpga.xota.tailc)) - 1]
+alterparam op_0226 = $&op_value
+let op_value = v(xfe.xpor.det)[length(v(xfe.xpor.det)) - 1]
+alterparam op_0227 = $&op_value
+let op_value = v(xfe.xpor.mid)[length(v(xfe.xpor.mid)) - 1]
+alterparam op_0228 = $&op_value
+let op_value = v(xfe.xpor.rst_b)[length(v(xfe.xpor.rst_b)) - 1]
+alterparam op_0229 = $&op_value
+let op_value = v(xfe.xpor.timer)[length(v(xfe.xpor.timer)) - 1]
+alterparam op_0230 = $&op_value
 reset
 set op_ok = 0
 op

@@ -15,6 +15,12 @@ the run with a non-zero exit, so no figure is printed from it. The loop benches 
 only the register's nodes and solve the rest from the guessed levels, so that a loop is measured
 at its equilibrium even where a wrong sense would latch it in the transient.
 
+A net inside a sub-instance of a leaf (a pseudoresistor's middle node in lna_network) is named
+PATH.XINST.NET in the schematic and PATH.XINST_NET in the extraction. Each include takes the name
+of the view that every configuration running its bench simulates; where the configurations differ
+(lna_loops, which the loop amplifiers' configurations run with the network as a schematic), those
+nets are left out.
+
 guess_<name>.inc holds the nodeset parameters with their starting values, which only serve the
 operating point with rst_n low at time zero. They are made at each corner of the locked limits
 from the operating point with rst_n low, followed by a DC sweep of rst_n up to vdd, and the deck
@@ -125,10 +131,41 @@ def header(corner):
     ])
 
 
-def drawn():
-    """Leaves that frontend.toml simulates from their layouts."""
-    with open(os.path.join(ROOT, "signoff", "frontend.toml"), "rb") as handle:
-        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+def config_views():
+    """Each configuration in signoff/ and runs/ as (decks of its benches, leaves it draws). A
+    configuration that includes another takes the other's benches and drawn leaves too."""
+    def read(path):
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        decks = {bench["deck"] for bench in data.get("bench", []) if "deck" in bench}
+        leaves = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+        library = data.get("library", {})
+        if library.get("layout"):
+            leaves |= set(library.get("cells", []))
+        include = data.get("include", "")
+        if include and not include.endswith(".limits.toml"):
+            more_decks, more_leaves = read(os.path.join(ROOT, include))
+            decks |= more_decks
+            leaves |= more_leaves
+        return decks, leaves
+    views = []
+    for folder in ("signoff", "runs"):
+        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
+            if name.endswith(".toml") and not name.endswith(".limits.toml"):
+                views.append(read(os.path.join(ROOT, folder, name)))
+    return views
+
+
+def bench_views(bench, views):
+    """Drawn leaves of every configuration that runs a deck including guess_<bench>.inc."""
+    decks = set()
+    folder = os.path.join(ROOT, "benches")
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".sp"):
+            with open(os.path.join(folder, name)) as handle:
+                if f"benches/guess_{bench}.inc" in handle.read():
+                    decks.add(f"benches/{name}")
+    return [leaves for bench_decks, leaves in views if bench_decks & decks]
 
 
 def instances(cell, level="frontend", path="xfe"):
@@ -148,13 +185,33 @@ def instances(cell, level="frontend", path="xfe"):
     return found
 
 
-def inside_drawn():
-    """Pattern of the nets inside sub-instances of drawn leaves. An extraction names them
-    INSTANCE_NET, so a nodeset on them would name a node that one view lacks."""
-    paths = [path for cell in sorted(drawn()) for path in instances(cell)]
-    if not paths:
-        return None
-    return re.compile("^(" + "|".join(re.escape(path) for path in paths) + r")\.x[^.]*\.")
+def inside_leaves(views):
+    """Instance path of every leaf that some configuration draws, by leaf."""
+    leaves = set().union(*(drawn for _, drawn in views)) if views else set()
+    return {cell: instances(cell) for cell in sorted(leaves) if cell in LEAF}
+
+
+def extracted_names(points, paths, leaves):
+    """Node values under the names of one view. A net inside a sub-instance of a leaf is
+    PATH.XINST.NET in its schematic and PATH.XINST_NET in its extraction. Every configuration
+    that runs the bench draws the leaves in the first set of leaves (those nets take the
+    extraction's name) and draws none of those outside the second (they keep the schematic's);
+    a leaf drawn in some of them only has its inner nets left out, since no one name serves."""
+    all_drawn, any_drawn = leaves
+    out = {}
+    for node, value in points.items():
+        for cell, cell_paths in paths.items():
+            path = next((path for path in cell_paths if node.startswith(path + ".x")), None)
+            rest = node[len(path) + 1:] if path else ""
+            if path and "." in rest:
+                if cell in all_drawn:
+                    node = path + "." + rest.replace(".", "_")
+                elif cell in any_drawn:
+                    node = None
+                break
+        if node is not None:
+            out[node] = value
+    return out
 
 
 def deck(corner):
@@ -349,29 +406,33 @@ def main(argv):
     released = {name: points[0] for name, points in pick.items()}
     reset = {name: points[1] for name, points in pick.items()}
     title = "operating-point start, slow_cold : tt : fast_hot by vdd"
-    hidden = inside_drawn()
-    if hidden:
-        for points in (released, reset):
-            for name in points:
-                points[name] = {node: value for node, value in points[name].items() if not hidden.search(node)}
+    views = config_views()
+    paths = inside_leaves(views)
+
+    def named(points, bench):
+        drawn = bench_views(bench, views)
+        leaves = (set.intersection(*drawn) if drawn else set(), set().union(*drawn) if drawn else set())
+        return {name: extracted_names(values, paths, leaves) for name, values in points.items()}
 
     # single front end, started released
     for bench, naming in NAMING.items():
         nodes = []
-        for node in sorted(released["tt"]):
+        view = named(released, bench)
+        for node in sorted(view["tt"]):
             if bench != "top" and TOP_ONLY.search(node):
                 continue
             target = rename(node, naming, bench)
             if target is not None:
-                nodes.append(([target], corner_values(released, node)))
+                nodes.append(([target], corner_values(view, node)))
         write(arguments.out, f"guess_{bench}.inc", title, guess(nodes))
         write(arguments.out, f"reach_{bench}.inc", "operating point reached from reset, and its state",
               reach(nodes, naming, bench))
 
     # copies of the front end, started in reset
     for bench, copies in COPIES.items():
-        nodes = [(copy_targets(node, copies), corner_values(reset, node))
-                 for node in sorted(reset["tt"]) if copy_targets(node, copies)]
+        view = named(reset, bench)
+        nodes = [(copy_targets(node, copies), corner_values(view, node))
+                 for node in sorted(view["tt"]) if copy_targets(node, copies)]
         write(arguments.out, f"guess_{bench}.inc", title, guess(nodes))
         write(arguments.out, f"reach_{bench}.inc", "state of each copy after reset, before the figures",
               reach_copies(copies))

@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from op_guess import COPIES, RawError, copy_targets, guess, point_values, reach_copies  # noqa: E402
+from op_guess import (COPIES, RawError, bench_views, config_views, copy_targets, extracted_names, guess,  # noqa: E402
+                      point_values, reach_copies)
 
 RAW = """Title: * operating point with rst_n low at tt
 Plotname: DC transfer characteristic
@@ -66,6 +67,36 @@ def test_every_copy_gets_each_node():
     assert copy_targets("xfe.en1", copies)[-1] == "xfe_c.spare1"
     assert copy_targets("xfe.en1_b", copies)[-1] == "xfe_c.spare1_b"
     assert copy_targets("xel_p.mid", copies) == []
+
+
+POINTS = {"xfe.xlna.xnet.xrp.mid": 0.44, "xfe.xlna.xnet.xrn.gate_a": 0.21, "xfe.xlna.gate_p": 0.45,
+          "xfe.xpga.xnet.xrfp.mid": 0.60, "xfe.xlna.xota.ns": 0.20}
+PATHS = {"lna_network": ["xfe.xlna.xnet"], "lna_ota": ["xfe.xlna.xota"]}
+
+
+def test_inner_nets_take_the_extraction_name_where_every_view_draws_the_leaf():
+    named = extracted_names(POINTS, PATHS, ({"lna_network", "lna_ota"}, {"lna_network", "lna_ota"}))
+    assert named == {"xfe.xlna.xnet.xrp_mid": 0.44, "xfe.xlna.xnet.xrn_gate_a": 0.21, "xfe.xlna.gate_p": 0.45,
+                     "xfe.xpga.xnet.xrfp.mid": 0.60, "xfe.xlna.xota.ns": 0.20}
+
+
+def test_inner_nets_keep_the_schematic_name_where_no_view_draws_the_leaf():
+    assert extracted_names(POINTS, PATHS, (set(), {"lna_ota"})) == POINTS
+
+
+def test_inner_nets_are_left_out_where_the_views_differ():
+    named = extracted_names(POINTS, PATHS, ({"lna_ota"}, {"lna_network", "lna_ota"}))
+    assert named == {"xfe.xlna.gate_p": 0.45, "xfe.xpga.xnet.xrfp.mid": 0.60, "xfe.xlna.xota.ns": 0.20}
+
+
+def test_views_of_the_project_benches():
+    views = config_views()
+    top = bench_views("top", views)
+    loops = bench_views("lna_loops", views)
+    assert top and all("lna_network" in drawn for drawn in top)
+    # the loop amplifiers' configurations run the loop bench with the network as a schematic
+    assert any("lna_network" in drawn for drawn in loops) and any("lna_network" not in drawn for drawn in loops)
+    assert bench_views("no_such_bench", views) == []
 
 
 def test_copies_share_one_parameter():

@@ -645,8 +645,9 @@ the fault is caught by pm_lna_cm_out.
   side now joins them.
 - Nodesets by name named nets that an extracted leaf does not have: a net inside a sub-instance,
   such as a resistor unit's middle node, becomes INSTANCE_NET in the extraction, so a nodeset named
-  a node that one of the two views lacks. scripts/op_guess.py now leaves out every net inside a sub-instance of a
-  drawn leaf, and those nets are solved from the rest.
+  a node that one of the two views lacks. scripts/op_guess.py left out every net inside a sub-instance of a
+  drawn leaf, and those nets were solved from the rest; note 51 gives them the extraction's name
+  where every view draws the leaf.
 
 ## 48 Plain decks that stop in the transient
 
@@ -720,3 +721,23 @@ the same eight-sample run gave 81.3 to 90.3 dB with all five leaves extracted. T
 differ by 4.4 fF to vss (in_n's line runs nearer the bottom dummy strip), against the electrode's
 300 pF, which leaves it near -96 dB. The planted fault still moves one plate of side p (second
 column of the middle row) to the gate_n line.
+
+## 51 A mismatch sample whose operating point lost its pseudoresistor nodes
+
+After the C1 rows of note 50 were drawn, the whole run's CMRR bench gave no value in tt sample 29
+of 30: the reset transient ran, but the operating point from its last point failed Newton, gmin
+stepping, source stepping and the pseudo-transient fallback ('timestep too small', the electrode's
+internal node reported). The change in the extracted netlist had changed the sample's draw, not
+the circuit's state. The operating point started from the transient's last point at every node
+but the twelve inside the LNA network's two pseudoresistors, which note 47 had left out because
+the schematic names them xrp.mid and the extraction xrp_mid. Those are the highest-impedance
+nodes of the chain, and Newton started them at zero. With nodesets on the twelve, taken from the
+same transient point, the same deck converged at once and gave 83.6 dB.
+
+scripts/op_guess.py now names those nets as the view of every configuration that runs the bench
+names them: the extraction's name for the benches that only frontend.toml, the run
+configurations that include it and lna_network.toml run, all with the network drawn. lna_loops,
+which the loop amplifiers' configurations also run with the network as a schematic, still leaves
+them out and solves them from the guessed levels, as before. `signoff sim signoff/frontend.toml
+cmrr --corner tt --samples 30` then ran every sample without a gmin or source-stepping failure
+in either operating point, 76.6 to 93.0 dB, with the LNA's five leaves extracted.
