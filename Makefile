@@ -203,14 +203,17 @@ PLAIN_POWERUP_FIGURES := hold_end_us,release_delay_us,release_ramp_us,lna_cm_mv,
 PLAIN_RESET_FIGURES   := reset_vg_ref_v,reset_gate_mv,vg_ref_v,gate_cm_mv,lna_cm_mv,lna_offset_mv,out_cm_mv,code,settle_released
 
 .PHONY: plain
+PLAIN_VIEWS := The LNA's five leaves are extracted and the other blocks are schematic.
 plain: $(GDS) $(PROBES)
 	@mkdir -p build/runs
 	signoff sim runs/plain.toml plain_powerup -j 3 --corner tt,slow_cold,fast_hot > build/runs/plain_powerup.log 2>&1; true
 	signoff sim runs/plain.toml plain_reset -j 6 --corner tt,slow_cold,fast_hot --samples $(SAMPLES) --out build/runs/plain_reset \
 	  > build/runs/plain_reset.log 2>&1; true
 	{ python3 scripts/runs_report.py values --title "Plain decks" --command "make plain" --intro runs/plain.md \
+	    --views "$(PLAIN_VIEWS)" \
 	    plain_powerup=build/runs/plain_powerup.log:$(PLAIN_POWERUP_FIGURES); \
 	  python3 scripts/runs_report.py samples --title "Plain reset deck with mismatch" --command "make plain" \
+	    --views "$(PLAIN_VIEWS)" \
 	    $(foreach figure,$(subst $(COMMA),$(SPACE),$(PLAIN_RESET_FIGURES)),--figure $(figure)) \
 	    "tt=build/runs/plain_reset/spec/plain_reset:tt, $(SAMPLES) samples" \
 	    "slow_cold=build/runs/plain_reset/spec/plain_reset:slow_cold, $(SAMPLES) samples" \

@@ -28,6 +28,13 @@ save vdd in_p in_n out_p out_n xfe.rst_i xfe.settle_i xfe.vg_ref xfe.vcm xfe.lna
 save xfe.xlna.gate_p xfe.xlna.gate_n xfe.xlna.s1p xfe.xlna.s1n xfe.xlna.xota.ns xfe.xlna.xota.ps
 tran 2u 4m
 
+* a run that stopped before its end leaves the later figures unmeasured; none is printed
+let t_last = time[length(time) - 1]
+if t_last lt 3.999e-3
+  echo "stopped at $&t_last s, before the end of the run at 4 ms"
+  quit 1
+end
+
 * end of the power-on hold
 meas tran hold_end when v(xfe.rst_i)=0.5 rise=1 from=20u
 let hold_end_us = 1e6 * hold_end

@@ -35,6 +35,13 @@ let reset_vg_ref_v = v(xfe.vg_ref)[0]
 echo "reset_vg_ref_v = $&reset_vg_ref_v"
 echo "reset_gate_mv = $&reset_gate_mv"
 
+* a run that stopped before its end leaves the later figures unmeasured; none is printed
+let t_last = time[length(time) - 1]
+if t_last lt 3.999e-3
+  echo "stopped at $&t_last s, before the end of the run at 4 ms"
+  quit 1
+end
+
 * levels over the last 0.2 ms
 let gate_cm = (v(xfe.xlna.gate_p) + v(xfe.xlna.gate_n)) / 2 - v(xfe.vg_ref)
 let lna_cm = (v(xfe.lna_p) + v(xfe.lna_n)) / 2 - v(xfe.vg_ref)

@@ -274,7 +274,9 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        before. A wrong-sense loop has its equilibrium at the same levels, so its loop gain prints a
        negative margin (design note 46). The fault is planted in the drawn amplifier and its
        schematic alike.
-     - The fault lna_cmfb_sense_swap against pm_lna_cm_out: R26_FAULT.
+     - The fault lna_cmfb_sense_swap against pm_lna_cm_out, caught in the last whole run (.ci/run on a
+       clean clone, LNA's five leaves extracted): -106.8, -100.5 and -106.9 deg at tt, slow_cold
+       and fast_hot; frontend ends SIGNOFF PASS.
    * - R27
      - A plain power-up deck (10 us ramp, rst_n tied to vdd, default trapezoidal integration)
        stopped with 'timestep too small' at the electrode's internal node at the end of the
@@ -287,21 +289,25 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        any change in the circuit, so no edge was found to be the cause (design note 48). None of the
        three attempts went into the circuit. The startup bench keeps its options, with their reasons
        in the deck.
-     - benches/plain_powerup.sp at every corner (`make plain`): it runs to the end at tt and
-       fast_hot (gain 40.24 and 40.25 dB) and stops at slow_cold at 2.0 ms; listed in
-       signoff/pending as plain_powerup.
+     - benches/plain_powerup.sp at every corner (`make plain`, doc/plain.md, the LNA's five leaves
+       extracted): it runs to the end at tt (gain 40.24 dB) and stops at the trip of the power-on
+       reset at slow_cold (2.0 ms) and fast_hot (1.0 ms); listed in signoff/pending as
+       plain_powerup.
    * - R28
      - A plain transient-from-reset deck without nodesets failed its first operating point in one
        of eight mismatch samples at tt.
      - major
-     - Not fixed. With the LNA's leaves drawn, the reset deck found its first operating point in
-       89 of 90 runs, every one after gmin stepping; in slow_cold sample 20 gmin and source
-       stepping failed and ngspice's pseudo-transient fallback left VG_REF at 0.22 V and VCM at
-       0.28 V. Two other runs stopped in the transient at a pin edge, as the power-up deck does
-       (design note 48). The guess files stay, since every operating-point bench still solves its
-       state from them.
-     - benches/plain_reset.sp in 30 mismatch samples at tt, slow_cold and fast_hot (`make plain`):
-       30, 28 and 30 runs reached the end; listed in signoff/pending as plain_reset.
+     - Not fixed in the circuit. With the LNA's leaves drawn, the reset deck found its first
+       operating point in 89 of 90 runs, every one after gmin stepping; in slow_cold sample 20 gmin
+       and source stepping failed and ngspice's pseudo-transient fallback left VG_REF at 0.22 V.
+       Three other runs stopped in the transient at a pin edge, as the power-up deck does (design
+       note 48). The guess files stay, since every operating-point bench still solves its state
+       from them; they now also set the LNA network's pseudoresistor nodes under the extraction's
+       names, without which one CMRR sample's operating point failed (design note 51).
+     - benches/plain_reset.sp in 30 mismatch samples at tt, slow_cold and fast_hot (`make plain`,
+       doc/plain.md): 29, 26 and 30 runs reached the end; listed in signoff/pending as
+       plain_reset. The CMRR row's 30 samples all reached their operating point in the last whole
+       run.
    * - R29
      - .ci/run with a PATH of system directories only stopped at `pip install` with
        'externally-managed-environment' (PEP 668).
@@ -309,7 +315,8 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
      - make sets up a virtual environment in build/venv with numpy, scipy, pytest and matplotlib
        before anything that runs Python, and puts it first on PATH for the benches' scripts.
        .ci/run installs python3-venv where the venv module is missing.
-     - R29_COVER
+     - The last whole run: .ci/run on a clean clone with an empty HOME and a PATH of the system
+       directories only, 14.2 minutes on 8 cores, every configuration SIGNOFF PASS.
    * - R30
      - Power-down as planned would discharge the power-on timer, whose output clears the gain
        register, so a pd cycle would wake the chain at 0 dB.
@@ -334,7 +341,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        pga.spice and frontend.spice stay levels that the benches include, and the top is to be
        drawn as an assembly that only channel.toml lists.
      - signoff/lna_network.toml, lna_gate_servo.toml, lna_cmfb_out.toml and lna_cmfb_stage1.toml
-       (R32_COVER); every frontend bench simulates the LNA's five leaves extracted, as the run
+       (each SIGNOFF PASS in the last whole run, with DRC, LVS, extraction and its row at every corner); every frontend bench simulates the LNA's five leaves extracted, as the run
        states for each row.
    * - R33
      - An extracted leaf numbers its devices afresh, so a probe by instance path reads a missing
@@ -347,7 +354,8 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        nothing fails the bench.
      - tests/test_core_probes.py, tests/test_netlist.py and tests/test_noise_report.py (a group
        that takes nothing fails; the same rule takes the same devices in a schematic and in an
-       extraction); noise bench at every corner with the LNA's leaves extracted, R33_COVER.
+       extraction); noise bench at every corner with the LNA's leaves extracted, 3.70, 3.44 and 4.72 uVrms at tt, slow_cold and fast_hot in the
+       last whole run, every group taking devices.
    * - R34
      - At fast_hot, with both PGA terms at zero, the noise would still be 4.47 uVrms against a
        margin goal of 4.45, and the servo term is the shot noise of the gate current, which the
@@ -356,4 +364,4 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
      - The lever is C1 (60 pF with C2 of 571 fF gives about 4.41 uVrms by hand), weighed against
        area and input capacitance, and never LNA current.
      - Waits for the noise-margin step of the channel assembly; the noise row itself is met at
-       every corner (R34_COVER).
+       every corner (4.72 uVrms at fast_hot in the last whole run, the LNA's five leaves extracted).

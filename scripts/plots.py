@@ -53,7 +53,7 @@ def plain_log_axes(axes, xticks, yticks):
 
 
 def noise(run_dir, png):
-    fig, axes = figure("Input-referred noise, 0 dB setting, LNA extracted (whole run)",
+    fig, axes = figure("Input-referred noise, 0 dB setting, LNA leaves extracted (whole run)",
                        "frequency (Hz)", "noise density (nV/sqrt(Hz))")
     for corner in CORNERS:
         folder = os.path.join(run_dir, corner)

@@ -42,50 +42,67 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 
 ## 2 Results
 
-The table below gives the rows of the specification from the last whole run, `signoff run
-signoff/frontend.toml` and `signoff run signoff/lna_ota.toml` as `.ci/run` makes them from a clean
-clone, with the LNA core (lna_ota) drawn and extracted and every other block as schematic. Each
-figure is the worst over the corners unless a corner is named. A row marked pending is listed in
-signoff/pending with its reason. Every bench that takes an operating point checks the state that
-it reaches from reset (section 7), and every one reached it at every corner and in every sample.
+The table below gives the rows of the specification from the last whole run, `.ci/run` on a clean
+clone at the commit that added design note 51: `signoff run` on signoff/frontend.toml and on the
+five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
+LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out, lna_cmfb_stage1)
+extracted from their layouts, capacitance only; the PGA, the bias, the power-on reset and the
+register are schematics, and the wires between blocks are estimated loads. Each figure is the
+worst over the corners unless a corner is named. Every bench that takes an operating point checks
+the state that it reaches from reset (section 7), and every one reached it at every corner and in
+every sample.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| noise from the electrode source, 300 Hz to 7.5 kHz | at most 5 uVrms | 3.70 (3.52 pins driven) | 3.43 | 4.73 | met |
-| NEF, on the LNA current (stretch, tt) | at most 3 | 5.24 | | | missed, stretch |
-| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.15 | 40.17 | 40.06 | met |
+| noise from the electrode source, 300 Hz to 7.5 kHz | at most 5 uVrms | 3.70 (3.54 pins driven) | 3.44 | 4.72 | met |
+| NEF, on the LNA current (stretch, tt) | at most 3 | 5.25 | | | missed, stretch |
+| gain at 1 kHz, 0 dB setting | 39 to 41 dB | 40.12 | 40.15 | 40.03 | met |
 | low corner, 18 dB setting | at most 300 Hz | 101 | 83 | 157 | met |
-| high corner, 18 dB setting | at least 7.5 kHz | 14.3 k | 11.2 k | 18.3 k | met |
+| high corner, 18 dB setting | at least 7.5 kHz | 14.2 k | 11.1 k | 18.1 k | met |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.25 | 0.28 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 77.4 (30 of 30 samples, 77.4 to 92.1) | | | met |
+| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 76.6 (30 of 30 samples, 76.6 to 93.0) | | | met |
 | supply current (tt) | at most 22 uA | 13.8 | | | met |
-| phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
-| phase margin, LNA output and local loops | at least 55 deg | 92.5 | 100.8 | 79.4 | met |
-| phase margin, LNA input-gate loop | at least 55 deg | 98.6 | 125.1 | 91.6 | met |
+| phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.5 | met |
+| phase margin, LNA output and local loops | at least 55 deg | 91.8 | 100.6 | 78.5 | met |
+| phase margin, LNA input-gate loop | at least 55 deg | 98.6 | 125.0 | 91.4 | met |
 | phase margin, PGA differential loop | at least 55 deg | 74.8 | 76.2 | 73.1 | met |
 | phase margin, PGA common-mode loop | at least 55 deg | 97.7 | 98.1 | 97.1 | met |
-| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.79 | 5.84 | 10.86 | met |
-| gain error of the whole chain, all codes (tt) | at most 1 dB | 0.21 | | | met |
-| gain error of the whole chain, all codes | at most 1 dB | 0.21 | 0.24 | 0.13 | met |
-| phase margin of the drawn core in the LNA loop (lna_ota.toml) | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
-| planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | | | | listed miss, pending |
+| LNA tail current after 10 us and 1 ms ramps and without reset | at least 3.5 uA | 7.78 | 5.82 | 10.84 | met |
+| gain error of the whole chain, all codes (tt) | at most 1 dB | 0.19 | | | met |
+| gain error of the whole chain, all codes | at most 1 dB | 0.19 | 0.22 | 0.10 | met |
 | register bench failures, RTL and cell netlist (Icarus, no corner) | at most 0 | 0 | | | met |
 | register outputs unknown after reset (Icarus, no corner) | at most 0 | 0 | | | met |
 | register worst setup or hold slack, routed, slow and fast Liberty, 5 % derate | at least 0 ns | 199.89 | | | met |
 | register DRC, antenna and unrouted nets after routing | at most 0 | 0 | | | met |
+| model noise against the transistors' .noise (model bench) | at most 1 dB | 0.46 | 0.46 | 0.69 | met |
+| planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | -106.8 | -100.5 | -106.9 | caught |
+| planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.23 | 34.25 | 34.16 | caught |
+| planted fault: PGA enables 2 and 3 crossed | caught by function | 3.69 dB error | 3.72 | 3.60 | caught |
 | planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
-| model noise against the transistors' .noise (model bench) | at most 1 dB | 0.41 | 0.40 | 0.66 | met |
-| planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.22 | 34.24 | 34.15 | caught |
-| planted fault: PGA enables 2 and 3 crossed | caught by function | 3.71 dB error | | | caught |
+
+The rows of the leaf configurations come from the same run; each simulates its own leaf extracted
+and the other leaves as schematics.
+
+| configuration and row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| lna_ota.toml, differential margin of the drawn core in the LNA loop | at least 55 deg | 93.1 | 93.6 | 92.4 | met |
+| lna_network.toml, chain noise from the electrode source, network drawn | at most 5 uVrms | 3.74 | 3.44 | 4.87 | met |
+| lna_gate_servo.toml, input-gate loop margin, servo drawn | at least 55 deg | 99.7 | 123.9 | 93.9 | met |
+| lna_cmfb_out.toml, output loop margin, amplifier drawn | at least 55 deg | 108.1 | 101.4 | 108.5 | met |
+| lna_cmfb_stage1.toml, first-stage loop margin, amplifier drawn | at least 55 deg | 92.0 | 102.8 | 78.3 | met |
+| planted fault: floating dummy gate in lna_ota (lna_ota.toml) | caught by lvs | | | | caught |
+| planted fault: one C1 plate of side p on gate_n (lna_network.toml) | caught by lvs | | | | caught |
 
 The register rows (section 8) and the model row (section 9) are commands that the same run makes;
 the register's rows have no process corner. Each planted fault is judged by that run on a patched
-copy: the figures given for the caught faults are those of `signoff sim` on a copy, and the run
-itself reports each caught fault as passed. The runs kept outside CI are recorded in doc/crossings.md (`make crossings`), doc/mismatch.md
-(`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
-doc/recovery_matched.md (`make recovery`) and doc/pr_harmonics.md (`make harmonics`).
-`make startup-settled` runs the startup ramps on until the gate loop settles and writes
-doc/startup.md.
+copy, and the figures given for the caught faults are those of the copy's run in that same run
+(build/signoff/frontend/faults). The records kept outside CI, doc/crossings.md (`make crossings`),
+doc/mismatch.md (`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
+doc/recovery_matched.md (`make recovery`), doc/pr_harmonics.md (`make harmonics`) and
+doc/startup.md (`make startup-settled`, the startup ramps run on until the gate loop settles),
+were made with the LNA core extracted and the other blocks as schematics, before the LNA's
+network and loop amplifiers were drawn, and were not run again with them drawn. The plain decks
+(section 7) were run again with the five leaves drawn.
 
 ## 3 Ports
 
@@ -107,14 +124,14 @@ In normal operation rst_n is high and settle is low, and a rising edge of load c
 Asserting settle, or taking rst_n low, ties the LNA gates to VG_REF, the PGA summing nodes to VCM
 and each output pair together, which clears an overload. While either is asserted the VG_REF
 follower runs at 2.2 uA instead of 0.2 uA. Loaded by both LNA gates, it then brings VG_REF from
-ground to within 5 mV of its level in 30 us or less at every corner (startup bench in the last
-whole run, core extracted), so
+ground to within 5 mV of its level in 30 us or less at every corner (23.3, 29.5 and 15.2 us at tt,
+slow_cold and fast_hot, startup bench of the last whole run, the LNA's five leaves extracted), so
 a settle or reset pulse during operation should last at least 50 us.
 
 At power-up the power-on reset holds the gain register at 0 dB and the chain in settle. Its timer
 starts when the bias reference starts, so rst_n may be tied to vdd, and a reset pulse at power-up
 needs no minimum width. Load edges during the hold are ignored. The hold ends at the times below,
-measured by the startup bench of the last whole run (core extracted) from the start of the supply
+measured by the startup bench of the last whole run (the LNA's five leaves extracted) from the start of the supply
 ramp.
 
 | supply ramp | tt | slow_cold | fast_hot |
@@ -160,9 +177,18 @@ Each leaf has a configuration of kind analog in signoff/ with its locked row, an
 signoff/frontend.toml simulates all five extracted (capacitance only). The levels lna.spice,
 pga.spice and frontend.spice stay schematic levels that the benches include, so the loop benches,
 which wire lna_ota, the loop amplifiers and the network themselves, also get every leaf extracted.
-The figures of the leaves' own runs are listed below (LEAF_TABLE_RUN).
+The figures of the leaves' own runs are listed below, from `signoff run` on each leaf's
+configuration in the last whole run (section 2). Area is that of the drawn cell, wiring the sum of
+the extracted wiring capacitance; every leaf has zero errors in the kit's KLayout DRC deck (one
+thread) and matches its schematic in LVS.
 
-LEAF_TABLE
+| leaf | area (um2) | wiring (fF) | devices | row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| lna_ota | 32,676 | 716 | 26 | differential margin (deg) | 93.1 | 93.6 | 92.4 |
+| lna_network | 115,853 | 1,380 | 42 | chain noise (uVrms) | 3.74 | 3.44 | 4.87 |
+| lna_gate_servo | 36,791 | 542 | 38 | input-gate loop margin (deg) | 99.7 | 123.9 | 93.9 |
+| lna_cmfb_out | 474 | 25 | 8 | output loop margin (deg) | 108.1 | 101.4 | 108.5 |
+| lna_cmfb_stage1 | 2,711 | 194 | 39 | first-stage loop margin (deg) | 92.0 | 102.8 | 78.3 |
 
 | leaf | layout | contents |
 |---|---|---|
@@ -239,9 +265,13 @@ enables crossed, and the register's third enable taken as an OR.
 
 The plain decks benches/plain_powerup.sp and benches/plain_reset.sp run the chain as a user's deck
 would, with the kit's models and the configuration's options and without nodesets, step limit or
-integration options (`make plain`, outside CI). Both stand in signoff/pending: the power-up deck
-stops at slow_cold as the power-on reset trips, and the reset deck stops in 3 of its 90 runs, one
-of which finds no reset operating point by gmin or source stepping (design note 48).
+integration options (`make plain`, outside CI, record in doc/plain.md, the LNA's five leaves
+extracted). Both stand in signoff/pending: the power-up deck runs to the end at tt (gain 40.24 dB)
+and stops with 'timestep too small' as the power-on reset trips at slow_cold (2.00 ms) and
+fast_hot (1.01 ms); the reset deck finds its first operating point in 89 of its 90 runs, every one
+only after gmin stepping, and stops in 4 (tt sample 3 and slow_cold samples 12, 20 and 30), one of
+them the run whose first operating point came from ngspice's pseudo-transient fallback (design
+note 48). A run that stops prints no figure from the part of the run that it did not reach.
 
 ## 8 Gain register logic
 
@@ -297,13 +327,14 @@ gain of each setting with the finite loop gain, the pseudoresistor corners from 
 currents, the closed-loop corners, common mode to differential conversion, and the noise of each
 device group referred to the electrode source. The model bench (`python3 -m model.bench`, bench
 model in signoff/frontend.toml) takes its parameters at each corner from the chain's operating
-point reached from reset, with the LNA core extracted, and from the capacitors simulated alone. In
+point reached from reset, with the LNA's five leaves extracted, and from the capacitors simulated alone. In
 the same run it takes the transistors' .noise as the noise bench does, and prints
 noise_error_db, the difference of the two integrated figures. `make model-records` writes
 doc/model.md (noise at every setting, noise density, CMRR against frequency and the spread of the
 LNA's PR corner), all from the model.
 
-The model is 0.4 to 0.7 dB below the transistors (model bench, LNA extracted). By group, its LNA
+The model is 0.46 to 0.69 dB below the transistors (model bench of the last whole run, the LNA's
+five leaves extracted). By group, its LNA
 input, servo and PGA input figures lie within 7 % of the transistors' at every corner, and its
 LNA gate-current figure within 11 % at tt and fast_hot but 30 % low at slow_cold. It gives 24 to
 44 % less for both pseudoresistor groups, because it leaves out the followers and the PR devices'

@@ -11,7 +11,7 @@ capacitor of a later SAR converter. A constant-gm reference with a start-up circ
 reset biases both amplifiers, and a two-flop register applies the gain and settle pins.
 
 The LNA draws 9.7 uA and the whole front end 13.8 uA at 1.2 V, 27 C. The input-referred noise is
-3.70 uVrms over 300 Hz to 7.5 kHz at the typical corner and at most 4.73 uVrms at any corner.
+3.70 uVrms over 300 Hz to 7.5 kHz at the typical corner and at most 4.72 uVrms at any corner.
 
 ## 2 Block diagram
 
@@ -53,32 +53,38 @@ The top cell is `frontend` (cells/frontend.spice). Its ports are listed below.
 
 The table below gives each row of the specification with its limit, the worst figure over the
 corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C) and where it
-occurs, and its source. Every figure comes from the last whole run, `signoff run
-signoff/frontend.toml` and `signoff run signoff/lna_ota.toml` as `.ci/run` makes them from a clean
-clone, with the LNA core (lna_ota) drawn and extracted (capacitance only) and every other block as
-schematic with estimated wire loads. The inputs are driven through the electrode model (10 kOhm in
-series with 300 pF, shunted by 100 MOhm, 50 mV of DC offset between the electrodes).
+occurs, and its source. Every figure comes from the last whole run, `signoff run` on
+signoff/frontend.toml and on the five leaf configurations as `.ci/run` makes them from a clean
+clone, with the LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out,
+lna_cmfb_stage1) drawn and extracted (capacitance only), and the PGA, the bias, the power-on reset
+and the register as schematics with estimated wire loads between the blocks. The inputs are
+driven through the electrode model (10 kOhm in series with 300 pF, shunted by 100 MOhm, 50 mV of
+DC offset between the electrodes).
 
 | parameter | condition | limit | worst | at | source |
 |---|---|---|---|---|---|
-| input-referred noise | 300 Hz to 7.5 kHz, 0 dB setting, from the electrode source | at most 5 uVrms | 4.73 uVrms | fast_hot | .noise, LNA extracted |
-| input-referred noise, pins driven | as above, from a low-impedance source at the pins | | 4.40 uVrms | fast_hot | .noise, LNA extracted |
-| noise efficiency factor | on the LNA's own current, tt (stretch row, not met) | at most 3 | 5.24 | tt | .noise, LNA extracted |
-| midband gain | 1 kHz, 0 dB setting | 40 +/- 1 dB | 40.17 dB | slow_cold | AC, LNA extracted |
-| gain of every setting | 1 kHz, whole chain in transient, error against 40, 46, 52, 58 dB | at most 1 dB | 0.24 dB | slow_cold | transient, LNA extracted |
-| low corner | 18 dB setting, 2 pF load | at most 300 Hz | 157 Hz | fast_hot | AC, LNA extracted |
-| high corner | 18 dB setting, 2 pF load | at least 7.5 kHz | 11.2 kHz | slow_cold | AC, LNA extracted |
-| THD | 5 mVpp at 1 kHz, 0 dB setting | at most 1 % | 0.28 % | fast_hot | transient, LNA extracted |
-| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples (transistors, PR and capacitors) | at least 60 dB | 77.4 dB | tt, sample 20 | AC from the reset state, LNA extracted |
-| supply current | 1.2 V, 27 C | at most 22 uA | 13.8 uA | tt | transient, LNA extracted |
-| phase margin, LNA differential loop | | at least 55 deg | 92.4 deg | fast_hot | AC, LNA extracted |
-| phase margin, LNA output and first-stage loops | worse of the two | at least 55 deg | 79.4 deg | fast_hot | AC, LNA extracted |
-| phase margin, LNA input-gate loop | | at least 55 deg | 91.6 deg | fast_hot | AC, LNA extracted |
-| phase margin, PGA differential loop | 0 dB setting | at least 55 deg | 73.1 deg | fast_hot | AC, LNA extracted |
-| phase margin, PGA common-mode loop | 0 dB setting | at least 55 deg | 97.1 deg | fast_hot | AC, LNA extracted |
-| start-up | LNA tail current after 10 us and 1 ms ramps and a ramp without reset, counted only in the right state | at least 3.5 uA | 5.84 uA | slow_cold | transient, LNA extracted |
-| phase margin of the drawn core | LNA differential loop, lna_ota.toml | at least 55 deg | 92.4 deg | fast_hot | AC, LNA extracted |
-| model noise against the transistors | integrated noise, same corner | at most 1 dB | 0.66 dB | fast_hot | model and .noise, LNA extracted |
+| input-referred noise | 300 Hz to 7.5 kHz, 0 dB setting, from the electrode source | at most 5 uVrms | 4.72 uVrms | fast_hot | .noise, LNA leaves extracted |
+| input-referred noise, pins driven | as above, from a low-impedance source at the pins | | 4.41 uVrms | fast_hot | .noise, LNA leaves extracted |
+| noise efficiency factor | on the LNA's own current, tt (stretch row, not met) | at most 3 | 5.25 | tt | .noise, LNA leaves extracted |
+| midband gain | 1 kHz, 0 dB setting | 40 +/- 1 dB | 40.15 dB | slow_cold | AC, LNA leaves extracted |
+| gain of every setting | 1 kHz, whole chain in transient, error against 40, 46, 52, 58 dB | at most 1 dB | 0.22 dB | slow_cold | transient, LNA leaves extracted |
+| low corner | 18 dB setting, 2 pF load | at most 300 Hz | 157 Hz | fast_hot | AC, LNA leaves extracted |
+| high corner | 18 dB setting, 2 pF load | at least 7.5 kHz | 11.1 kHz | slow_cold | AC, LNA leaves extracted |
+| THD | 5 mVpp at 1 kHz, 0 dB setting | at most 1 % | 0.28 % | fast_hot | transient, LNA leaves extracted |
+| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples (transistors, PR and capacitors) | at least 60 dB | 76.6 dB | tt, sample 22 | AC from the reset state, LNA leaves extracted |
+| supply current | 1.2 V, 27 C | at most 22 uA | 13.8 uA | tt | transient, LNA leaves extracted |
+| phase margin, LNA differential loop | | at least 55 deg | 92.5 deg | fast_hot | AC, LNA leaves extracted |
+| phase margin, LNA output and first-stage loops | worse of the two | at least 55 deg | 78.5 deg | fast_hot | AC, LNA leaves extracted |
+| phase margin, LNA input-gate loop | | at least 55 deg | 91.4 deg | fast_hot | AC, LNA leaves extracted |
+| phase margin, PGA differential loop | 0 dB setting | at least 55 deg | 73.1 deg | fast_hot | AC, LNA leaves extracted |
+| phase margin, PGA common-mode loop | 0 dB setting | at least 55 deg | 97.1 deg | fast_hot | AC, LNA leaves extracted |
+| start-up | LNA tail current after 10 us and 1 ms ramps and a ramp without reset, counted only in the right state | at least 3.5 uA | 5.82 uA | slow_cold | transient, LNA leaves extracted |
+| phase margin of the drawn core | LNA differential loop, lna_ota.toml, core extracted | at least 55 deg | 92.4 deg | fast_hot | AC |
+| chain noise with the network drawn | as the noise row, lna_network.toml, network extracted | at most 5 uVrms | 4.87 uVrms | fast_hot | .noise |
+| input-gate loop margin | lna_gate_servo.toml, servo extracted | at least 55 deg | 93.9 deg | fast_hot | AC |
+| output loop margin | lna_cmfb_out.toml, amplifier extracted | at least 55 deg | 101.4 deg | slow_cold | AC |
+| first-stage loop margin | lna_cmfb_stage1.toml, amplifier extracted | at least 55 deg | 78.3 deg | fast_hot | AC |
+| model noise against the transistors | integrated noise, same corner | at most 1 dB | 0.69 dB | fast_hot | model and .noise, LNA leaves extracted |
 | register bench failures | RTL and cell netlist, Icarus, and the Yosys proof | 0 | 0 | no corner | RTL and kit cell models |
 | register outputs unknown after reset | Icarus | 0 | 0 | no corner | RTL |
 | register slack | routed, slow and fast Liberty, 5 % derate, load at 1 MHz | at least 0 ns | 199.89 ns | slow, hold | OpenROAD flow |
@@ -88,17 +94,17 @@ The typical figures are listed below for reference, from the same run.
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| input-referred noise, from the source (uVrms) | 3.70 | 3.43 | 4.73 |
-| gain at 1 kHz, 0 dB setting (dB) | 40.15 | 40.17 | 40.06 |
-| low and high corner, 18 dB setting (Hz) | 101, 14.3 k | 83, 11.2 k | 157, 18.3 k |
-| LNA gate common mode from VG_REF (mV) | -0.7 | +0.6 | -11.5 |
+| input-referred noise, from the source (uVrms) | 3.70 | 3.44 | 4.72 |
+| gain at 1 kHz, 0 dB setting (dB) | 40.12 | 40.15 | 40.03 |
+| low and high corner, 18 dB setting (Hz) | 101, 14.2 k | 83, 11.1 k | 157, 18.1 k |
+| LNA gate common mode from VG_REF (mV) | -1.1 | +0.2 | -12.6 |
 
 The curves below come from the same run: the input-referred noise density from the noise bench
-(transistors, LNA extracted), and the gain at the four settings and the CMRR for one-sigma mismatch
+(transistors, LNA leaves extracted), and the gain at the four settings and the CMRR for one-sigma mismatch
 of C1, C2 and the pseudoresistors from the model with the parameters that the run's model bench
 took at tt. The model's gain is referred to the electrode source, so it lies 1.2 dB below the gain
 at the pins. Its CMRR counts the network alone; the transistors' mismatch run, which includes the
-amplifier, gives 77.4 dB at 1 kHz in its worst sample.
+amplifier, gives 76.6 dB at 1 kHz in its worst sample.
 
 ![input-referred noise](plot_noise.png)
 
@@ -114,7 +120,7 @@ At power-up the power-on reset (cells/por.spice) holds the gain register at the 
 chain in settle. Its timer starts when the bias reference starts, so rst_n may be tied to vdd and
 a reset pulse at power-up needs no minimum width. Load edges during the hold are ignored. The hold
 ends at the times below, measured from the start of the supply ramp by the startup bench of the last
-whole run.
+whole run, the LNA's five leaves extracted.
 
 | supply ramp | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -126,7 +132,8 @@ the hold the pins fall back through the electrode's 100 MOhm, and the LNA gate c
 them down by up to 37 mV (tt), 61 mV (slow_cold) and 50 mV (fast_hot) before the input-gate loop
 brings it back. The stack keeps at least 106 mV of drain-source voltage throughout, and at the end
 of runs of 5 s (tt), 15 s (slow_cold) and 1.5 s (fast_hot) the gates are within 0.5 mV of their
-operating point (settled start-up record, `make startup-settled`, LNA extracted).
+operating point (settled start-up record, `make startup-settled`, with the LNA core extracted
+and its network and loop amplifiers as schematics; not run again with them drawn).
 
 The hold is timed, not tied to the supply level. After a ramp slower than 1 ms it can end while the
 supply still rises, which was not simulated, so rst_n should then be held low until the supply is up.
@@ -137,7 +144,7 @@ Taking rst_n low clears the register to the 0 dB code and asserts settle inside 
 settle, from the pin or from reset, ties the LNA gates to VG_REF, the PGA summing nodes to VCM and
 each output pair together, which clears an electrode overload. While settle is asserted the VG_REF
 follower runs at 2.2 uA instead of 0.2 uA and brings VG_REF from ground to within 5 mV of its level
-in 30 us or less at every corner, so a settle or reset pulse during operation should last at least
+in 30 us or less at every corner (29.5 us at slow_cold, startup bench of the last whole run), so a settle or reset pulse during operation should last at least
 50 us. The LNA and the PGA are released together.
 
 ### 5.3 Gain change
@@ -150,20 +157,36 @@ PGA input, so the feedback factor and the margins are the same at every setting.
 
 Each electrode input sees C1, 45 pF (six 7.5 pF cap_cmim plates), in series with the LNA gate. In
 band the gate is held by the LNA's loop, so the input presents about 45 pF to AC ground on each pin
-(22.5 pF between the pins), and the bottom plates add about 2.25 pF from each pin to vss (5 % of C1,
-an estimated wire load in the schematic). These are design values from the netlist, not a
-simulation. With the 300 pF double layer of the electrode model in series, 87 % of the source
-voltage reaches C1.
+(22.5 pF between the pins). The extracted network (lna_network in the last whole run) adds 294 fF
+from in_p and 298 fF from in_n to vss, mostly the bottom plates' own capacitance, 52 fF between the
+two pins, and 36 fF from each pin to its own gate beside C1. These are the extraction's
+capacitances, not a simulation. With the 300 pF double layer of the electrode model in series,
+87 % of the source voltage reaches C1.
 
-## 7 Layout of the LNA core
+## 7 Layouts of the LNA
 
-lna_ota is drawn by layout/lna_ota.tcl (Magic) from the kit's device generators: the NMOS and PMOS
-input pairs as common-centroid quads with dummies, the PMOS inputs in their own n-well on the tail
-node, guard rings and substrate ties, and the Miller capacitors and nulling resistors matched side to
-side. It is 32,676 um2, passes the kit's KLayout DRC deck with zero errors and matches its schematic
-in LVS (`signoff run signoff/lna_ota.toml`, SIGNOFF PASS in the last whole run).
+The LNA is drawn as five leaves, each by its own Magic script in layout/ from the kit's device
+generators, on one shared file of drawing primitives. Each passes the kit's KLayout DRC deck with
+zero errors and matches its schematic in LVS (`signoff run` on its configuration, SIGNOFF PASS in
+the last whole run).
+
+| leaf | area | content |
+|---|---|---|
+| lna_ota | 32,676 um2 | NMOS and PMOS input pairs as common-centroid quads with dummies, the PMOS inputs in their own n-well on the tail node, tails, second stage, Miller capacitors and nulling resistors matched side to side |
+| lna_network | 115,853 um2 | C1 as one 3 by 4 array, n p n p / p p n n / n p n p, each row its own mirror image with the sides swapped, ringed by dummy plates; C2 as p n / n p with dummies; both pseudoresistors and the three settle ties; gate nets on the top metal, mirrored side to side, away from the settle lines |
+| lna_gate_servo | 36,791 um2 | sense pairs common-centroid, degeneration resistors interleaved, sinks between dummy strips, the 30 pF hold as four plates |
+| lna_cmfb_out | 474 um2 | difference-difference pairs in one row with dummies, tails and loads |
+| lna_cmfb_stage1 | 2,711 um2 | sense devices in their own wells, series tail units, degeneration resistors interleaved, mirror |
 
 ![lna_ota layout](lna_ota_layout.png)
+
+![lna_network layout](lna_network_layout.png)
+
+![lna_gate_servo layout](lna_gate_servo_layout.png)
+
+![lna_cmfb_out layout](lna_cmfb_out_layout.png)
+
+![lna_cmfb_stage1 layout](lna_cmfb_stage1_layout.png)
 
 ## 8 Changes from the published design
 
@@ -188,22 +211,32 @@ below.
 
 ## 9 Verification and open items
 
-Every row of the specification above is met in the last whole run. Four faults are planted, each as
-a patch that the run applies to a copy: a floating dummy gate in the layout script (caught by LVS),
-the third decoder enable taken as an OR in the register's RTL (caught by the logic bench), the LNA
-feedback capacitors at twice their area (caught by the gain row, and followed by the model), and the
-PGA's second and third enables crossed at the frontend level (caught by the function bench). A fifth,
-the swapped sense inputs of the LNA output common-mode loop, latches the LNA outputs, so the
-operating-point check stops the loop bench and no margin is printed; it stays a listed miss in
-signoff/pending. The records kept outside CI (crossings, mismatch at slow_cold and fast_hot,
-overload recovery, pseudoresistor harmonic currents, the start-up run on until the gate loop
-settles, and the model's records) are in doc/, each with the command that made it.
+Every row of the specification above is met in the last whole run, and every configuration ends
+SIGNOFF PASS. Six faults are planted, each as a patch that the run applies to a copy: a floating
+dummy gate in the lna_ota layout script and one C1 plate of side p wired to gate_n in the
+lna_network layout script (both caught by LVS), the third decoder enable taken as an OR in the
+register's RTL (caught by the logic bench, 876 failures), the LNA feedback capacitors at twice
+their area (caught by the gain row, 34.16 to 34.25 dB), the PGA's second and third enables
+crossed at the frontend level (caught by the function bench, 3.60 to 3.72 dB), and the swapped
+sense inputs of the LNA output common-mode loop, in the drawn amplifier and its schematic alike
+(caught by the output loop's margin, -100.5 to -106.9 deg, measured at the loop's equilibrium).
 
-The overload recovery record with mismatch runs every copy through in all three samples at 0 dB
-and 18 dB (design note 45). Without mismatch, releasing the LNA 200 us before the PGA changes the
-recovery by 0.8 ms out of 45 ms (`make recovery`, LNA extracted), so the LNA and the PGA are
-released together (design note 42).
-Settle holds the stack start-up off, so it no longer hunts during slow supply ramps (design note
-41). Run on until the gate loop settles (`make startup-settled`, LNA extracted), the start-up ramps
-leave the gates within 12 mV of VG_REF at every corner, after the electrode pins have taken them down
-by up to 61 mV at slow_cold (design note 44). Besides the listed miss, signoff/pending holds nothing.
+signoff/pending lists what is not built or not met yet: the PGA's three leaves, the bias and the
+assembled channel, which are still to be drawn, and the two plain decks. A user's plain deck, with
+the kit's models and the configuration's options but no nodesets and no step limit, runs a power-up
+to the end at tt but stops with 'timestep too small' at the power-on reset's trip at slow_cold and
+fast_hot, and a deck started in reset stops in 4 of 90 mismatch runs (doc/plain.md, design note
+48). The startup bench runs the same power-up at every corner with gear integration, a
+truncation-error factor of 1 and a step limit of 0.25 us, for the reasons given in the deck.
+
+The records kept outside CI (crossings, mismatch at slow_cold and fast_hot, overload recovery,
+pseudoresistor harmonic currents, the start-up run on until the gate loop settles, and the model's
+records) are in doc/, each with the command that made it; they were made with the LNA core
+extracted and its network and loop amplifiers as schematics, before those were drawn. The overload
+recovery record with mismatch runs every copy through in all three samples at 0 dB and 18 dB
+(design note 45). Without mismatch, releasing the LNA 200 us before the PGA changes the recovery by
+0.8 ms out of 45 ms (`make recovery`), so the LNA and the PGA are released together (design note
+42). Settle holds the stack start-up off, so it no longer hunts during slow supply ramps (design
+note 41). Run on until the gate loop settles (`make startup-settled`), the start-up ramps leave the
+gates within 12 mV of VG_REF at every corner, after the electrode pins have taken them down by up
+to 61 mV at slow_cold (design note 44).

@@ -687,6 +687,16 @@ ran and the fourth stopped later, at 2.02 ms. A looser abstol would leave the pi
 that set the LNA gates unconverged, so it is no fix. None of the three changes went into the
 circuit, and both decks stand in the pending list with these runs as their reason.
 
+Run again with the C1 rows of note 50 (`make plain`, doc/plain.md), the power-up deck still ran
+to the end at tt (40.24 dB) and stopped at slow_cold at 2.0003 ms, and now also stopped at
+fast_hot, at 1.0097 ms, the trip of the power-on reset there, where it had run before. The reset
+deck stopped in 4 of 90 runs: tt sample 3 and slow_cold sample 30 at the gain1 edge (0.9 ms),
+slow_cold sample 12 at the load edge (1 ms), and slow_cold sample 20, again after the
+pseudo-transient first operating point, at 2.17 ms. Every first operating point needed gmin
+stepping. That a change of the plate order alone moves a stop from one corner to another is one
+more sign that no single edge is the cause. The decks also printed zeros for the levels that a
+stopped run never reached; they now print no figure after a stop and exit with an error.
+
 ## 49 Two benches that lost their leaves' names
 
 With the LNA's leaves extracted, two benches of signoff/frontend.toml gave no figure. pga_loops
