@@ -201,7 +201,8 @@ thread) and matches its schematic in LVS.
 In the network the C1 bottom plates are on the inputs and the gate nets run on the top metal to
 trunks at either side, mirrored about the array's axis. The settle ties sit below the arrays, with
 a vss track between them and the settle lines, and no gate net crosses a settle line. The drawing
-replaces the estimated plate loads of the schematic: each input carries about 0.30 pF to vss
+replaces the estimated plate loads of the schematic. In the extracted network of the last whole
+run, each input carries about 0.30 pF to vss
 instead of 2.25 pF, each output about 20 fF, and each gate 0.03 fF to settle. The gates see 108 fF to each other where each row's gate line crosses the other side's plates,
 about 0.24 % of C1, and 113 fF each to vss, within 0.3 fF of each other (design note 50).
 

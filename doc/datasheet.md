@@ -11,7 +11,9 @@ capacitor of a later SAR converter. A constant-gm reference with a start-up circ
 reset biases both amplifiers, and a two-flop register applies the gain and settle pins.
 
 The LNA draws 9.7 uA and the whole front end 13.8 uA at 1.2 V, 27 C. The input-referred noise is
-3.70 uVrms over 300 Hz to 7.5 kHz at the typical corner and at most 4.72 uVrms at any corner.
+3.70 uVrms over 300 Hz to 7.5 kHz at the typical corner and at most 4.72 uVrms at any corner. These
+figures come from the noise and supply benches of the last whole run (section 4), with the LNA's
+five leaves extracted and the rest as schematics.
 
 ## 2 Block diagram
 
@@ -222,7 +224,8 @@ sense inputs of the LNA output common-mode loop, in the drawn amplifier and its 
 (caught by the output loop's margin, -100.5 to -106.9 deg, measured at the loop's equilibrium).
 
 signoff/pending lists what is not built or not met yet: the PGA's three leaves, the bias and the
-assembled channel, which are still to be drawn, and the two plain decks. A user's plain deck, with
+assembled channel, which are still to be drawn, the power-down mode and the noise-margin goal,
+which are not built yet, and the two plain decks. A user's plain deck, with
 the kit's models and the configuration's options but no nodesets and no step limit, runs a power-up
 to the end at tt but stops with 'timestep too small' at the power-on reset's trip at slow_cold and
 fast_hot, and a deck started in reset stops in 4 of 90 mismatch runs (doc/plain.md, design note
