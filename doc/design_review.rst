@@ -316,7 +316,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        before anything that runs Python, and puts it first on PATH for the benches' scripts.
        .ci/run installs python3-venv where the venv module is missing.
      - The last whole run: .ci/run on a clean clone with an empty HOME and a PATH of the system
-       directories only, 13.7 minutes on 8 cores, every configuration SIGNOFF PASS.
+       directories only, 15.7 minutes on 8 cores, every configuration SIGNOFF PASS.
    * - R30
      - Power-down as planned would discharge the power-on timer, whose output clears the gain
        register, so a pd cycle would wake the chain at 0 dB.
