@@ -2,14 +2,14 @@
 # Makefile  -  front end benches, tests and sign-off
 # ==============================================================================
 CONFIG  := signoff/frontend.toml
-BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function
+BENCHES := ac band noise thd cmrr supply lna_loops pga_loops startup function tail_balance
 CORNER  ?= tt
 RESULTS := build/results/$(CORNER)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := lna_ota lna_network lna_gate_servo lna_cmfb_out lna_cmfb_stage1
 RHIGH   := lna_ota lna_cmfb_stage1 lna_gate_servo
 GDS     := $(LAYOUTS:%=build/gds/%.gds)
-PROBES  := build/probes/startup_save.inc
+PROBES  := build/probes/startup_save.inc build/probes/balance_save.inc
 
 # Python packages live in a virtual environment of the project's own, first on
 # PATH for the benches' scripts, because a system python3 may refuse pip (PEP 668).
@@ -51,12 +51,19 @@ $(VENV)/ready:
 # ------------------------------------------------------------------------------
 gds: $(GDS)
 
-# The extracted core numbers its devices afresh; the startup bench finds the tail's fingers here.
-$(PROBES): $(GDS) scripts/core_probes.py signoff/lna_ota.toml cells/lna_ota.spice
-	@mkdir -p build/probes
+# The extracted core numbers its devices afresh; the startup bench finds the tail's fingers here,
+# the tail_balance bench its input fingers.
+build/extracted/lna_ota.spice: $(GDS) signoff/lna_ota.toml cells/lna_ota.spice
 	signoff extract signoff/lna_ota.toml lna_ota
+
+build/probes/startup_save.inc: build/extracted/lna_ota.spice scripts/core_probes.py
+	@mkdir -p build/probes
 	python3 scripts/core_probes.py build/extracted/lna_ota.spice $@ build/probes/startup_tail.inc \
 	  xfe_f.xlna.xota xfe_s.xlna.xota xfe_n.xlna.xota
+
+build/probes/balance_save.inc: build/extracted/lna_ota.spice scripts/core_probes.py
+	@mkdir -p build/probes
+	python3 scripts/core_probes.py --vdss build/extracted/lna_ota.spice $@ build/probes/balance_vdss.inc xlna.xota
 
 # The old GDS is removed first, so that a script error leaves no stale layout.
 # Magic writes rhigh without two of its layers, which the cells in RHIGH get back.

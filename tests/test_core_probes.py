@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from core_probes import ProbeError, main, read_subcircuit, tail_fingers  # noqa: E402
+from core_probes import ProbeError, input_fingers, main, read_subcircuit, tail_fingers  # noqa: E402
 
 CORE = """* extracted
 .subckt lna_ota vdd vss inp inn outp outn cmo vbn vbp s1p s1n tail_ctl
@@ -52,3 +52,43 @@ def test_bad_cores_fail(tmp_path, damage):
     if damage != "missing":
         with pytest.raises(ProbeError):
             tail_fingers(read_subcircuit(path))
+
+
+INPUTS = CORE.replace(".ends\n", """X5 s1p inn ns vss sg13_lv_nmos w=8.75u l=2u
+X6 ps inp s1n ps sg13_lv_pmos w=8.75u l=2u
+X7 s1p inn ps ps sg13_lv_pmos w=8.75u l=2u
+X8 s1n inp ns vss sg13_lv_nmos w=8.75u l=2u
+.ends
+""")
+
+
+def test_input_fingers_by_connection(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(INPUTS)
+    fingers = input_fingers(read_subcircuit(path))
+    assert fingers == {"n1": ("x2", "sg13_lv_nmos"), "n2": ("x5", "sg13_lv_nmos"),
+                       "p1": ("x6", "sg13_lv_pmos"), "p2": ("x7", "sg13_lv_pmos")}
+
+
+def test_vdss_lines(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(INPUTS)
+    save, lets = tmp_path / "save.inc", tmp_path / "let.inc"
+    assert main(["--vdss", str(path), str(save), str(lets), "xlna.xota"]) == 0
+    assert "@n.xlna.xota.x6.nsg13_lv_pmos[vdss]" in save.read_text()
+    text = lets.read_text()
+    assert "let vdss_n1 = abs(@n.xlna.xota.x2.nsg13_lv_nmos[vdss])" in text
+    assert "let vdss_p2 = abs(@n.xlna.xota.x7.nsg13_lv_pmos[vdss])" in text
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_pmos_input", "swapped_gate"])
+def test_bad_inputs_fail(tmp_path, damage):
+    path = tmp_path / "core.spice"
+    text = INPUTS
+    if damage == "no_pmos_input":
+        text = text.replace("X7 s1p inn ps ps sg13_lv_pmos", "X7 s1p inn ps ps sg13_lv_nmos")
+    elif damage == "swapped_gate":
+        text = text.replace("X6 ps inp s1n", "X6 ps inn s1n")
+    if damage != "missing":
+        path.write_text(text)
+    assert main(["--vdss", str(path), str(tmp_path / "s.inc"), str(tmp_path / "l.inc"), "xlna.xota"]) == 1
