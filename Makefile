@@ -151,7 +151,7 @@ mismatch: $(GDS) $(PROBES)
 	    > build/runs/mismatch_$$corner.log 2>&1; \
 	done; true
 	python3 scripts/runs_report.py samples --title "Mismatch at slow_cold and fast_hot" \
-	  --command "make mismatch" --figure op_gate_offset_mv --figure op_margin_mv --figure lna_offset_mv --figure cmrr_db \
+	  --command "make mismatch" --views "$(PLAIN_VIEWS)" --figure op_gate_offset_mv --figure op_margin_mv --figure lna_offset_mv --figure cmrr_db \
 	  slow_cold=build/runs/mismatch_slow_cold/spec/cmrr fast_hot=build/runs/mismatch_fast_hot/spec/cmrr \
 	  > doc/mismatch.md
 

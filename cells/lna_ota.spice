@@ -10,8 +10,9 @@
 
 * PMOS tail
 * Five sevenths come from vbp and match the NMOS tail's 70 units to within the
-* mirror errors. The controlled part spans 0 to 4 uA, so it covers a mismatch
-* of 28 % between the PMOS and NMOS tails.
+* mirror errors. The controlled part spans 0 to 4 uA, but the stack's margin
+* runs out first: with the NMOS tail about 20 % above its share the NMOS
+* inputs reach triode at every corner (tail_balance).
 xptf ps   vbp      vdd vdd sg13_lv_pmos w=50u l=2u ng=50   ; 50 units of 100 nA, the fixed 5 uA
 xptc ps   tail_ctl vdd vdd sg13_lv_pmos w=20u l=2u ng=20   ; 20 units of the loop's 100 nA diode, 2 uA at balance, so the loop spans 0 to 4 uA against tail mismatch
 

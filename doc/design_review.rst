@@ -24,7 +24,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - critical
      - Replica-biased pseudoresistors whose resistance follows 4UT/I_F. The LNA PR is 10 GOhm
        (I_F 10 pA), because the input devices' own gate-current mismatch also flows through it.
-     - cmrr bench prints each sample's LNA output offset (30 samples at tt, every sample reaches
+     - cmrr bench prints each sample's LNA output offset (30 samples at tt in the whole run and at slow_cold and fast_hot in `make mismatch`, every sample reaches
        its state); the mismatch record gives the offsets at slow_cold and fast_hot.
    * - R2
      - The PGA gate current had no path, so at slow_cold the PGA pair was cut off.
@@ -276,7 +276,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        schematic alike.
      - The fault lna_cmfb_sense_swap against pm_lna_cm_out, caught in the last whole run (.ci/run on a
        clean clone, LNA's five leaves extracted): -106.8, -100.5 and -106.9 deg at tt, slow_cold
-       and fast_hot; frontend ends SIGNOFF PASS.
+       and fast_hot; its faults check passes, and frontend ends SIGNOFF OPEN only on the pending tail_balance row.
    * - R27
      - A plain power-up deck (10 us ramp, rst_n tied to vdd, default trapezoidal integration)
        stopped with 'timestep too small' at the electrode's internal node at the end of the
@@ -316,7 +316,8 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        before anything that runs Python, and puts it first on PATH for the benches' scripts.
        .ci/run installs python3-venv where the venv module is missing.
      - The last whole run: .ci/run on a clean clone with an empty HOME and a PATH of the system
-       directories only, 15.7 minutes on 8 cores, every configuration SIGNOFF PASS.
+       directories only, 17.5 minutes on 8 cores, the five leaf configurations SIGNOFF PASS and
+       frontend SIGNOFF OPEN with its pending tail_balance row.
    * - R30
      - Power-down as planned would discharge the power-on timer, whose output clears the gain
        register, so a pd cycle would wake the chain at 0 dB.
@@ -365,3 +366,8 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        area and input capacitance, and never LNA current.
      - Waits for the noise-margin step of the channel assembly; the noise row itself is met at
        every corner (4.72 uVrms at fast_hot in the last whole run, the LNA's five leaves extracted).
+   * - R35
+     - The NMOS tail 20 % above its share of the PMOS tail puts the NMOS inputs in triode at every corner.
+     - major
+     - None yet: three second paths to the tail each lost the mismatch run's operating point (design note 52).
+     - tail_balance row, pending.

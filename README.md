@@ -43,14 +43,17 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 ## 2 Results
 
 The table below gives the rows of the specification from the last whole run, `.ci/run` on a clean
-clone with a PATH of system directories only (15.7 minutes on 8 cores): `signoff run` on
-signoff/frontend.toml and on the five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
+clone with a PATH of system directories only (17.5 minutes on 8 cores): `signoff run` on
+signoff/frontend.toml, which ends SIGNOFF OPEN because its tail_balance row is unmet and pending,
+and on the five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
 LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out, lna_cmfb_stage1)
 extracted from their layouts, capacitance only; the PGA, the bias, the power-on reset and the
 register are schematics, and the wires between blocks are estimated loads. Each figure is the
 worst over the corners unless a corner is named. Every bench that takes an operating point checks
 the state that it reaches from reset (section 7), and every one reached it at every corner and in
-every sample.
+every sample. signoff samples the cmrr row at tt alone, because the locked row names no corners,
+so its slow_cold and fast_hot figures come from `make mismatch` (30 samples each, the LNA's five
+leaves extracted, doc/mismatch.md), run on the same tree.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -60,7 +63,7 @@ every sample.
 | low corner, 18 dB setting | at most 300 Hz | 101 | 83 | 157 | met |
 | high corner, 18 dB setting | at least 7.5 kHz | 14.2 k | 11.1 k | 18.1 k | met |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.25 | 0.28 | met |
-| CMRR at 1 kHz, worst of 30 samples (tt) | at least 60 dB | 76.6 (30 of 30 samples, 76.6 to 93.0) | | | met |
+| CMRR at 1 kHz, worst of 30 samples | at least 60 dB | 76.6 (30 of 30 samples, 76.6 to 93.0) | 78.9 (30 of 30, make mismatch) | 70.5 (30 of 30, make mismatch) | met |
 | supply current (tt) | at most 22 uA | 13.8 | | | met |
 | phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.5 | met |
 | phase margin, LNA output and local loops | at least 55 deg | 91.8 | 100.6 | 78.5 | met |
@@ -75,6 +78,7 @@ every sample.
 | register worst setup or hold slack, routed, slow and fast Liberty, 5 % derate | at least 0 ns | 199.89 | | | met |
 | register DRC, antenna and unrouted nets after routing | at most 0 | 0 | | | met |
 | model noise against the transistors' .noise (model bench) | at most 1 dB | 0.46 | 0.46 | 0.69 | met |
+| first-stage inputs past Vdsat, NMOS tail gate 8 mV high and low (tail_balance, own row) | at least 0 mV | -2.4 | -6.4 | -30.6 | missed, pending |
 | planted fault: swapped sense of the LNA output loop | caught by pm_lna_cm_out | -106.8 | -100.5 | -106.9 | caught |
 | planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.23 | 34.25 | 34.16 | caught |
 | planted fault: PGA enables 2 and 3 crossed | caught by function | 3.69 dB error | 3.72 | 3.60 | caught |
@@ -96,12 +100,13 @@ and the other leaves as schematics.
 The register rows (section 8) and the model row (section 9) are commands that the same run makes;
 the register's rows have no process corner. Each planted fault is judged by that run on a patched
 copy, and the figures given for the caught faults are those of the copy's run in that same run
-(build/signoff/frontend/faults). The records kept outside CI, doc/crossings.md (`make crossings`),
-doc/mismatch.md (`make mismatch`, 30 samples at slow_cold and fast_hot), doc/recovery.md and
-doc/recovery_matched.md (`make recovery`), doc/pr_harmonics.md (`make harmonics`) and
-doc/startup.md (`make startup-settled`, the startup ramps run on until the gate loop settles),
-were made with the LNA core extracted and the other blocks as schematics, before the LNA's
-network and loop amplifiers were drawn, and were not run again with them drawn. The plain decks
+(build/signoff/frontend/faults). The mismatch record, doc/mismatch.md (`make mismatch`, 30
+samples at slow_cold and fast_hot), was made on the same tree with the LNA's five leaves
+extracted. The other records kept outside CI, doc/crossings.md (`make crossings`),
+doc/recovery.md and doc/recovery_matched.md (`make recovery`), doc/pr_harmonics.md (`make
+harmonics`) and doc/startup.md (`make startup-settled`, the startup ramps run on until the gate
+loop settles), were made with the LNA core extracted and the other blocks as schematics, before
+the LNA's network and loop amplifiers were drawn, and were not run again with them drawn. The plain decks
 (section 7) were run again with the five leaves drawn.
 
 ## 3 Ports
@@ -250,6 +255,14 @@ of 1, for the reasons given in the deck. Every other bench also has the 1e15 Ohm
 configurations. The tail current is the sum of the drain
 currents of the extracted tail fingers, and saturation is judged as at least 100 mV across each
 input pair and tail.
+
+The tail_balance bench, a row of the project's own, moves the gate of the LNA's NMOS tail 8 mV
+either way (about 20 % of its current) against the PMOS tail and reads the state at the end of
+the reset transient, because the state check would stop the run on the very triode state that it
+reports. It prints the first-stage common mode from VG_REF and the least margin past Vdsat of the
+NMOS and PMOS input devices, taking the saturation voltage of one finger of each input device,
+found by its nets in the extracted core (scripts/core_probes.py --vdss). The row asks for every
+input device to stay saturated. It is not met (section 2), and stands in signoff/pending.
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C).
 The LNA's five leaves are simulated extracted from their layouts (capacitance only) in every bench

@@ -57,7 +57,8 @@ The table below gives each row of the specification with its limit, the worst fi
 corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C) and where it
 occurs, and its source. Every figure comes from the last whole run, `signoff run` on
 signoff/frontend.toml and on the five leaf configurations as `.ci/run` makes them from a clean
-clone, with the LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out,
+clone, except the CMRR at slow_cold and fast_hot, which signoff does not sample because the locked
+row names no corners and which `make mismatch` gives on the same tree, with the LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out,
 lna_cmfb_stage1) drawn and extracted (capacitance only), and the PGA, the bias, the power-on reset
 and the register as schematics with estimated wire loads between the blocks. The inputs are
 driven through the electrode model (10 kOhm in series with 300 pF, shunted by 100 MOhm, 50 mV of
@@ -73,7 +74,7 @@ DC offset between the electrodes).
 | low corner | 18 dB setting, 2 pF load | at most 300 Hz | 157 Hz | fast_hot | AC, LNA leaves extracted |
 | high corner | 18 dB setting, 2 pF load | at least 7.5 kHz | 11.1 kHz | slow_cold | AC, LNA leaves extracted |
 | THD | 5 mVpp at 1 kHz, 0 dB setting | at most 1 % | 0.28 % | fast_hot | transient, LNA leaves extracted |
-| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples (transistors, PR and capacitors) | at least 60 dB | 76.6 dB | tt, sample 22 | AC from the reset state, LNA leaves extracted |
+| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples at each corner (transistors, PR and capacitors) | at least 60 dB | 70.5 dB | fast_hot, sample 21 | AC from the reset state, LNA leaves extracted; tt in the whole run, slow_cold and fast_hot in `make mismatch` |
 | supply current | 1.2 V, 27 C | at most 22 uA | 13.8 uA | tt | transient, LNA leaves extracted |
 | phase margin, LNA differential loop | | at least 55 deg | 92.5 deg | fast_hot | AC, LNA leaves extracted |
 | phase margin, LNA output and first-stage loops | worse of the two | at least 55 deg | 78.5 deg | fast_hot | AC, LNA leaves extracted |
@@ -87,6 +88,7 @@ DC offset between the electrodes).
 | output loop margin | lna_cmfb_out.toml, amplifier extracted | at least 55 deg | 101.4 deg | slow_cold | AC |
 | first-stage loop margin | lna_cmfb_stage1.toml, amplifier extracted | at least 55 deg | 78.3 deg | fast_hot | AC |
 | model noise against the transistors | integrated noise, same corner | at most 1 dB | 0.69 dB | fast_hot | model and .noise, LNA leaves extracted |
+| first-stage input margin under tail imbalance | own row: NMOS tail gate 8 mV high and low, least margin past Vdsat of the input devices | at least 0 mV | -30.6 mV | fast_hot, gate high | DC at the end of the reset transient, LNA leaves extracted (unmet, pending) |
 | register bench failures | RTL and cell netlist, Icarus, and the Yosys proof | 0 | 0 | no corner | RTL and kit cell models |
 | register outputs unknown after reset | Icarus | 0 | 0 | no corner | RTL |
 | register slack | routed, slow and fast Liberty, 5 % derate, load at 1 MHz | at least 0 ns | 199.89 ns | slow, hold | OpenROAD flow |
@@ -106,7 +108,7 @@ The curves below come from the same run: the input-referred noise density from t
 of C1, C2 and the pseudoresistors from the model with the parameters that the run's model bench
 took at tt. The model's gain is referred to the electrode source, so it lies 1.2 dB below the gain
 at the pins. Its CMRR counts the network alone; the transistors' mismatch run, which includes the
-amplifier, gives 76.6 dB at 1 kHz in its worst sample.
+amplifier, gives 76.6 dB at 1 kHz in its worst sample at tt.
 
 ![input-referred noise](plot_noise.png)
 
@@ -199,11 +201,11 @@ below.
 
 | change | reason |
 |---|---|
-| thin-oxide (sg13_lv) input pairs at 1.2 V | the specification asks for sg13_lv devices; four stacked devices keep their saturation at 1.08 V |
+| thin-oxide (sg13_lv) input pairs at 1.2 V | the specification asks for sg13_lv devices; with the tails balanced the four stacked devices keep their saturation at 1.08 V, the NMOS inputs 130, 95 and 43 mV past Vdsat at slow_cold, tt and fast_hot (tail_balance bench, LNA leaves extracted) |
 | an integrating input-gate loop whose current sinks carry the net gate current, on a lifted source node | the thin-oxide gates leak tens of pA by tunnelling, which the feedback pseudoresistors cannot carry with a low corner below 300 Hz; a proportional loop left the gates 53 to 141 mV off at the extreme corners |
 | C1 = 45 pF, C2 = 428 fF (published 15 pF) | the shot noise of the gate current and of the sinks that carry it is referred to the input through C1; at 30 pF the noise missed 5 uVrms at fast_hot |
 | replica-biased pseudoresistors whose gates follow their own outer terminals through NMOS followers, LNA PR 10 GOhm | a leakage-set pseudoresistor spans several hundred times over the corners, and a gate held at a fixed level makes it exponential and fails THD |
-| a first-stage common-mode loop on 20 of the 70 units of the PMOS tail | the first-stage outputs otherwise sit at vdd minus a Vsg and leave the NMOS inputs in triode at 1.08 V; the controlled part covers 28 % of tail mismatch |
+| a first-stage common-mode loop on 20 of the 70 units of the PMOS tail | the first-stage outputs otherwise sit at vdd minus a Vsg and leave the NMOS inputs in triode at 1.08 V; the controlled part spans 0 to 4 uA, but with the NMOS tail about 20 % above its share the NMOS inputs reach triode at every corner (section 9) |
 | VG_REF from two replicas of the TCR stack, boosted during settle | the stack centre moves by about 120 mV over the corners, and the gates must be precharged within the reset hold |
 | a stack start-up in lna_ota, held off while settle is asserted | the stack has a second operating point with the gates near 0.1 V, where the NMOS pair starves and the PMOS inputs leave saturation (design note 6); during settle the ties hold the gates, and a start-up left on hunted against them while the supply ramped (design note 41) |
 | PMOS source-coupled second stage with Miller capacitors and nulling resistors | grounded NMOS drivers ran at 3 uS from the first-stage level and did not split the poles; the source-coupled drivers run at 15 uS (design note 4) |
@@ -213,8 +215,16 @@ below.
 
 ## 9 Verification and open items
 
-Every row of the specification above is met in the last whole run, and every configuration ends
-SIGNOFF PASS. Six faults are planted, each as a patch that the run applies to a copy: a floating
+Every row of the specification above is met in the last whole run. The five leaf configurations
+end SIGNOFF PASS and signoff/frontend.toml ends SIGNOFF OPEN, because its own tail_balance row is
+unmet and stands in signoff/pending. With the gate of the LNA's NMOS tail 8 mV high, about 20 %
+more current than its share of the PMOS tail, the first-stage outputs sit 94 mV (tt), 152 mV
+(slow_cold) and 58 mV (fast_hot) below VG_REF and the NMOS inputs 2.4, 6.4 and 30.6 mV past the
+edge of saturation, where the first-stage loop loses its gain and common mode turns into
+differential signal. The 30-sample runs at each corner give no sample that far out, and the
+CMRR row holds in them, but a larger run can find one. Three changes to the first-stage loop
+removed the imbalance's effect and each cost the mismatch run its operating points in 2 to 13 %
+of the runs, so the circuit is unchanged (design note 52). Six faults are planted, each as a patch that the run applies to a copy: a floating
 dummy gate in the lna_ota layout script and one C1 plate of side p wired to gate_n in the
 lna_network layout script (both caught by LVS), the third decoder enable taken as an OR in the
 register's RTL (caught by the logic bench, 876 failures), the LNA feedback capacitors at twice
@@ -225,14 +235,16 @@ sense inputs of the LNA output common-mode loop, in the drawn amplifier and its 
 
 signoff/pending lists what is not built or not met yet: the PGA's three leaves, the bias and the
 assembled channel, which are still to be drawn, the power-down mode and the noise-margin goal,
-which are not built yet, and the two plain decks. A user's plain deck, with
+which are not built yet, the two plain decks, the tail_balance row, and the CMRR at slow_cold and
+fast_hot, which the locked row leaves to tt. A user's plain deck, with
 the kit's models and the configuration's options but no nodesets and no step limit, runs a power-up
 to the end at tt but stops with 'timestep too small' at the power-on reset's trip at slow_cold and
 fast_hot, and a deck started in reset stops in 4 of 90 mismatch runs (doc/plain.md, design note
 48). The startup bench runs the same power-up at every corner with gear integration, a
 truncation-error factor of 1 and a step limit of 0.25 us, for the reasons given in the deck.
 
-The records kept outside CI (crossings, mismatch at slow_cold and fast_hot, overload recovery,
+The mismatch record (doc/mismatch.md) was made on the same tree with the LNA's five leaves
+extracted. The other records kept outside CI (crossings, overload recovery,
 pseudoresistor harmonic currents, the start-up run on until the gate loop settles, and the model's
 records) are in doc/, each with the command that made it; they were made with the LNA core
 extracted and its network and loop amplifiers as schematics, before those were drawn. The overload

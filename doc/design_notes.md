@@ -751,3 +751,42 @@ which the loop amplifiers' configurations also run with the network as a schemat
 them out and solves them from the guessed levels, as before. `signoff sim signoff/frontend.toml
 cmrr --corner tt --samples 30` then ran every sample without a gmin or source-stepping failure
 in either operating point, 76.6 to 93.0 dB, with the LNA's five leaves extracted.
+
+## 52 First-stage common mode under tail imbalance
+
+The PMOS tail is 50 fixed units from vbp and 20 controlled units, and the NMOS tail 70 units from
+vbn, so the first-stage loop must carry every mismatch between the two bias lines. Its sense
+pairs give about 15 uS from the first-stage common mode to the tail current, which moves the
+TCR stage's outputs about 5 mV for each percent of imbalance. The NMOS inputs sit at their gate
+level, with 130, 95 and 43 mV past Vdsat at slow_cold, tt and fast_hot, so about 20 % of
+imbalance puts them in triode, and in triode the loop gain falls and common mode turns into
+differential signal. The tail_balance bench moves the NMOS tail's gate 8 mV either way (about
+20 %) and prints the input devices' margin past Vdsat from the extracted core's fingers. With
++8 mV the outputs sat 94 mV (tt), 152 mV (slow_cold) and 58 mV (fast_hot) below VG_REF and the
+NMOS inputs sat 2.4, 6.4 and 30.6 mV past the edge of saturation (`signoff sim signoff/frontend.toml
+tail_balance`, LNA leaves extracted). In a 40-sample cmrr run at slow_cold with seed 7, sample
+26 stopped on the state check with 94 mV across an NMOS input pair.
+
+Three changes to lna_cmfb_stage1 were tried, each a second path to the controlled tail that
+raises the loop's gain at DC while its unity gain stays near 1 MHz:
+- a difference-difference pair integrating on an 8 pF node, trimming the tail diode's current
+  through a 100 nA NMOS against a 100 nA PMOS unit, with quarter-width reference devices that
+  set the target about 40 mV above VG_REF;
+- the same with the hold node loaded by a weak diode, so that the DC gain is about 40 (and 10)
+  times that of the fast path, with and without the raised target;
+- a lag in the fast path: the sense diode's voltage through 16 rhigh units and 8 pF to a
+  ten-unit copy, balanced by ten vbp units.
+
+Each met the electrical aim. With the NMOS tail gate 8 mV either way the outputs moved 2 to
+13 mV from their balanced level, against 80 to 147 mV before, the NMOS inputs kept at least 52 mV past Vdsat at fast_hot and
+158 mV at slow_cold, and the first-stage loop kept 72 to 75 degrees at fast_hot (tail_balance
+and lna_loops, the amplifier as a schematic, the other leaves extracted). Each failed in the
+mismatch run. In 40-sample cmrr runs Newton failed from the reset state or from the
+transient's last point in 5 of 40 runs at slow_cold (first change), 5 of 120 at the three
+corners (second change, gain 40 and raised target), 7 of 120 (gain 10, raised target), 2 of 80
+at tt and slow_cold (gain 10, no raised target) and 2 of 80 at tt and slow_cold (third change). ngspice's
+fallback then found the circuit in settle, and the state check stopped those runs, so the cmrr
+row would have no value. The present circuit has no such failure in 160 runs (the same two
+corners, two seeds). Leaving the first-stage outputs and the hold node without nodesets, gear
+integration, and 1 TOhm or 10 TOhm from every node to ground moved the failures to other samples
+but did not remove them. The circuit is unchanged, and the tail_balance row stands pending.
