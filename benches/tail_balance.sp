@@ -33,15 +33,29 @@ cload_n out_n 0 2p
 
 * The state is read at the end of the reset transient, not from an operating
 * point, because the state check of the other benches would stop the run on
-* exactly the triode state that this bench is to report.
+* exactly the triode state that this bench is to report. Only the register
+* code, settle and the gate level are checked here.
 .include build/probes/balance_save.inc
 .control
-save v(vg_ref) v(xlna.s1p) v(xlna.s1n) v(xlna.xota.ns) v(xlna.xota.ps)
+save v(vdd) v(vg_ref) v(xlna.s1p) v(xlna.s1n) v(xlna.xota.ns) v(xlna.xota.ps) v(en1) v(en2) v(en3) v(settle_i) v(xlna.gate_p) v(xlna.gate_n)
 tran 2u 0.6m 0 5u
 .endc
 .include build/probes/balance_vdss.inc
 .control
 let last = length(time) - 1
+
+* state that the figures rely on: code 0, settle released, gates at VG_REF
+let half = v(vdd)[last] / 2
+let code = (v(en1)[last] gt half) + (v(en2)[last] gt half) + (v(en3)[last] gt half)
+let settled = v(settle_i)[last] gt half
+let gate_offset_mv = 1000 * ((v(xlna.gate_p)[last] + v(xlna.gate_n)[last]) / 2 - v(vg_ref)[last])
+echo "code = $&code"
+echo "gate_offset_mv = $&gate_offset_mv"
+if (code ne 0) or (settled ne 0) or (abs(gate_offset_mv) gt 50)
+  echo "state: not the state expected after reset with code 0"
+  quit 1
+end
+
 let stage1_cm_mv = 1000 * ((v(xlna.s1p)[last] + v(xlna.s1n)[last]) / 2 - v(vg_ref)[last])
 
 * margins past the saturation voltage, xn1 and xp1 on s1n, xn2 and xp2 on s1p

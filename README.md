@@ -43,7 +43,7 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 ## 2 Results
 
 The table below gives the rows of the specification from the last whole run, `.ci/run` on a clean
-clone with a PATH of system directories only (17.5 minutes on 8 cores): `signoff run` on
+clone with a PATH of system directories only (15.2 minutes on 8 cores): `signoff run` on
 signoff/frontend.toml, which ends SIGNOFF OPEN because its tail_balance row is unmet and pending,
 and on the five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
 LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out, lna_cmfb_stage1)
@@ -259,7 +259,8 @@ input pair and tail.
 The tail_balance bench, a row of the project's own, moves the gate of the LNA's NMOS tail 8 mV
 either way (about 20 % of its current) against the PMOS tail and reads the state at the end of
 the reset transient, because the state check would stop the run on the very triode state that it
-reports. It prints the first-stage common mode from VG_REF and the least margin past Vdsat of the
+reports; it stops only on a wrong register code, settle still asserted or gates more than 50 mV
+from VG_REF. It prints the first-stage common mode from VG_REF and the least margin past Vdsat of the
 NMOS and PMOS input devices, taking the saturation voltage of one finger of each input device,
 found by its nets in the extracted core (scripts/core_probes.py --vdss). The row asks for every
 input device to stay saturated. It is not met (section 2), and stands in signoff/pending.

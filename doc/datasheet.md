@@ -201,7 +201,7 @@ below.
 
 | change | reason |
 |---|---|
-| thin-oxide (sg13_lv) input pairs at 1.2 V | the specification asks for sg13_lv devices; with the tails balanced the four stacked devices keep their saturation at 1.08 V, the NMOS inputs 130, 95 and 43 mV past Vdsat at slow_cold, tt and fast_hot (tail_balance bench, LNA leaves extracted) |
+| thin-oxide (sg13_lv) input pairs at 1.2 V | the specification asks for sg13_lv devices; with the tails balanced the four stacked devices keep their saturation at 1.08 V, the NMOS inputs 130, 95 and 43 mV past Vdsat at slow_cold, tt and fast_hot (`signoff sim signoff/frontend.toml tail_balance --at offset=0`, LNA leaves extracted) |
 | an integrating input-gate loop whose current sinks carry the net gate current, on a lifted source node | the thin-oxide gates leak tens of pA by tunnelling, which the feedback pseudoresistors cannot carry with a low corner below 300 Hz; a proportional loop left the gates 53 to 141 mV off at the extreme corners |
 | C1 = 45 pF, C2 = 428 fF (published 15 pF) | the shot noise of the gate current and of the sinks that carry it is referred to the input through C1; at 30 pF the noise missed 5 uVrms at fast_hot |
 | replica-biased pseudoresistors whose gates follow their own outer terminals through NMOS followers, LNA PR 10 GOhm | a leakage-set pseudoresistor spans several hundred times over the corners, and a gate held at a fixed level makes it exponential and fails THD |
