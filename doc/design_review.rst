@@ -316,7 +316,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        before anything that runs Python, and puts it first on PATH for the benches' scripts.
        .ci/run installs python3-venv where the venv module is missing.
      - The last whole run: .ci/run on a clean clone with an empty HOME and a PATH of the system
-       directories only, 15.2 minutes on 8 cores, the five leaf configurations SIGNOFF PASS and
+       directories only, 17.5 minutes on 8 cores, the five leaf configurations SIGNOFF PASS and
        frontend SIGNOFF OPEN with its pending tail_balance row.
    * - R30
      - Power-down as planned would discharge the power-on timer, whose output clears the gain

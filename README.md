@@ -43,7 +43,7 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 ## 2 Results
 
 The table below gives the rows of the specification from the last whole run, `.ci/run` on a clean
-clone with a PATH of system directories only (15.2 minutes on 8 cores): `signoff run` on
+clone with a PATH of system directories only (17.5 minutes on 8 cores): `signoff run` on
 signoff/frontend.toml, which ends SIGNOFF OPEN because its tail_balance row is unmet and pending,
 and on the five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
 LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out, lna_cmfb_stage1)
