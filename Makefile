@@ -144,16 +144,13 @@ crossings: $(GDS) $(PROBES)
 	  $(foreach bench,$(CROSSINGS),$(bench)=build/runs/crossings_$(bench).log:op_gate_offset_mv,$(FIGURES_$(bench))) \
 	  > doc/crossings.md
 
-mismatch: $(GDS) $(PROBES)
-	@mkdir -p build/runs
-	for corner in slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) cmrr --corner $$corner --samples $(SAMPLES) --out build/runs/mismatch_$$corner \
-	    > build/runs/mismatch_$$corner.log 2>&1; \
-	done; true
-	python3 scripts/runs_report.py samples --title "Mismatch at slow_cold and fast_hot" \
-	  --command "make mismatch" --views "$(PLAIN_VIEWS)" --figure op_gate_offset_mv --figure op_margin_mv --figure lna_offset_mv --figure cmrr_db \
-	  slow_cold=build/runs/mismatch_slow_cold/spec/cmrr fast_hot=build/runs/mismatch_fast_hot/spec/cmrr \
-	  > doc/mismatch.md
+# The cmrr row's mismatch samples at every corner, read from the folders of the last `make signoff`
+mismatch:
+	python3 scripts/runs_report.py samples --title "Mismatch samples of the cmrr row" \
+	  --command "make mismatch" --views "Read from the cmrr bench's sample folders of the last whole run (make signoff). $(PLAIN_VIEWS)" \
+	  --figure op_gate_offset_mv --figure op_margin_mv --figure lna_offset_mv --figure cmrr_db \
+	  $(foreach corner,tt slow_cold fast_hot,$(corner)=build/signoff/frontend/spec/cmrr) \
+	  > doc/mismatch.md.part && mv doc/mismatch.md.part doc/mismatch.md
 
 recovery: $(GDS) $(PROBES)
 	@mkdir -p build/runs

@@ -24,8 +24,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - critical
      - Replica-biased pseudoresistors whose resistance follows 4UT/I_F. The LNA PR is 10 GOhm
        (I_F 10 pA), because the input devices' own gate-current mismatch also flows through it.
-     - cmrr bench prints each sample's LNA output offset (30 samples at tt in the whole run and at slow_cold and fast_hot in `make mismatch`, every sample reaches
-       its state); the mismatch record gives the offsets at slow_cold and fast_hot.
+     - cmrr bench prints each sample's LNA output offset (30 samples at each corner in the whole
+       run, every sample reaches its state); the mismatch record lists them.
    * - R2
      - The PGA gate current had no path, so at slow_cold the PGA pair was cut off.
      - critical
@@ -108,7 +108,7 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The largest LNA offset is at fast_hot, which had no mismatch run.
      - minor
      - The mismatch run also covers fast_hot.
-     - Mismatch record (`make mismatch`, 30 samples at slow_cold and fast_hot).
+     - cmrr row, 30 samples at each corner in the whole run; mismatch record (`make mismatch`).
    * - R13
      - The electrode model left the inputs without a DC path, so every operating point was singular.
      - major
@@ -367,7 +367,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
      - Waits for the noise-margin step of the channel assembly; the noise row itself is met at
        every corner (4.72 uVrms at fast_hot in the last whole run, the LNA's five leaves extracted).
    * - R35
-     - The NMOS tail 20 % above its share of the PMOS tail puts the NMOS inputs in triode at every corner.
+     - The NMOS tail 20 % above its share of the PMOS tail puts the NMOS inputs in triode at every corner; CMRR fails at slow_cold in such a mismatch sample.
      - major
      - None yet: three second paths to the tail each lost the mismatch run's operating point (design note 52).
-     - tail_balance row, pending.
+     - tail_balance and cmrr rows, pending.

@@ -51,9 +51,7 @@ extracted from their layouts, capacitance only; the PGA, the bias, the power-on 
 register are schematics, and the wires between blocks are estimated loads. Each figure is the
 worst over the corners unless a corner is named. Every bench that takes an operating point checks
 the state that it reaches from reset (section 7), and every one reached it at every corner and in
-every sample. signoff samples the cmrr row at tt alone, because the locked row names no corners,
-so its slow_cold and fast_hot figures come from `make mismatch` (30 samples each, the LNA's five
-leaves extracted, doc/mismatch.md), run on the same tree.
+every sample.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -63,7 +61,7 @@ leaves extracted, doc/mismatch.md), run on the same tree.
 | low corner, 18 dB setting | at most 300 Hz | 101 | 83 | 157 | met |
 | high corner, 18 dB setting | at least 7.5 kHz | 14.2 k | 11.1 k | 18.1 k | met |
 | THD, 5 mVpp at 1 kHz | at most 1 % | 0.27 | 0.25 | 0.28 | met |
-| CMRR at 1 kHz, worst of 30 samples | at least 60 dB | 76.6 (30 of 30 samples, 76.6 to 93.0) | 78.9 (30 of 30, make mismatch) | 70.5 (30 of 30, make mismatch) | met |
+| CMRR at 1 kHz, worst of 30 samples | at least 60 dB | 76.6 (30 of 30 samples) | 78.9 (30 of 30) | 70.5 (30 of 30) | missed at slow_cold, pending |
 | supply current (tt) | at most 22 uA | 13.8 | | | met |
 | phase margin, LNA differential loop | at least 55 deg | 93.1 | 93.6 | 92.5 | met |
 | phase margin, LNA output and local loops | at least 55 deg | 91.8 | 100.6 | 78.5 | met |
@@ -83,6 +81,11 @@ leaves extracted, doc/mismatch.md), run on the same tree.
 | planted fault: LNA feedback capacitors at twice their area | caught by gain | 34.23 | 34.25 | 34.16 | caught |
 | planted fault: PGA enables 2 and 3 crossed | caught by function | 3.69 dB error | 3.72 | 3.60 | caught |
 | planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
+
+The CMRR row fails at slow_cold in a mismatch sample whose NMOS tail runs about 20 % or more above
+its share of the PMOS tail: its NMOS inputs reach triode, and a 40-sample cmrr run at slow_cold drew
+one, which stopped on the bench's state check with 94 mV across an NMOS input pair. The 30-sample
+runs above draw none that far out. The row stands in signoff/pending (design note 52).
 
 The rows of the leaf configurations come from the same run; each simulates its own leaf extracted
 and the other leaves as schematics.

@@ -57,8 +57,7 @@ The table below gives each row of the specification with its limit, the worst fi
 corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C) and where it
 occurs, and its source. Every figure comes from the last whole run, `signoff run` on
 signoff/frontend.toml and on the five leaf configurations as `.ci/run` makes them from a clean
-clone, except the CMRR at slow_cold and fast_hot, which signoff does not sample because the locked
-row names no corners and which `make mismatch` gives on the same tree, with the LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out,
+clone, with the LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out,
 lna_cmfb_stage1) drawn and extracted (capacitance only), and the PGA, the bias, the power-on reset
 and the register as schematics with estimated wire loads between the blocks. The inputs are
 driven through the electrode model (10 kOhm in series with 300 pF, shunted by 100 MOhm, 50 mV of
@@ -74,7 +73,7 @@ DC offset between the electrodes).
 | low corner | 18 dB setting, 2 pF load | at most 300 Hz | 157 Hz | fast_hot | AC, LNA leaves extracted |
 | high corner | 18 dB setting, 2 pF load | at least 7.5 kHz | 11.1 kHz | slow_cold | AC, LNA leaves extracted |
 | THD | 5 mVpp at 1 kHz, 0 dB setting | at most 1 % | 0.28 % | fast_hot | transient, LNA leaves extracted |
-| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples at each corner (transistors, PR and capacitors) | at least 60 dB | 70.5 dB | fast_hot, sample 21 | AC from the reset state, LNA leaves extracted; tt in the whole run, slow_cold and fast_hot in `make mismatch` |
+| CMRR | 1 kHz, 0 dB setting, worst of 30 mismatch samples at each corner (transistors, PR and capacitors) | at least 60 dB | 70.5 dB | fast_hot, sample 21; fails at slow_cold in a mismatch sample with the NMOS tail about 20 % high | AC from the reset state, LNA leaves extracted |
 | supply current | 1.2 V, 27 C | at most 22 uA | 13.8 uA | tt | transient, LNA leaves extracted |
 | phase margin, LNA differential loop | | at least 55 deg | 92.5 deg | fast_hot | AC, LNA leaves extracted |
 | phase margin, LNA output and first-stage loops | worse of the two | at least 55 deg | 78.5 deg | fast_hot | AC, LNA leaves extracted |
@@ -215,14 +214,16 @@ below.
 
 ## 9 Verification and open items
 
-Every row of the specification above is met in the last whole run. The five leaf configurations
+Every row of the specification above is met except CMRR, which fails at slow_cold in a mismatch
+sample whose NMOS tail runs about 20 % or more above its share. The five leaf configurations
 end SIGNOFF PASS and signoff/frontend.toml ends SIGNOFF OPEN, because its own tail_balance row is
 unmet and stands in signoff/pending. With the gate of the LNA's NMOS tail 8 mV high, about 20 %
 more current than its share of the PMOS tail, the first-stage outputs sit 94 mV (tt), 152 mV
 (slow_cold) and 58 mV (fast_hot) below VG_REF and the NMOS inputs 2.4, 6.4 and 30.6 mV past the
 edge of saturation, where the first-stage loop loses its gain and common mode turns into
-differential signal. The 30-sample runs at each corner give no sample that far out, and the
-CMRR row holds in them, but a larger run can find one. Three changes to the first-stage loop
+differential signal. The 30-sample runs at each corner give no sample that far out, but a
+40-sample run at slow_cold draws one, whose NMOS inputs reach triode, and the CMRR row fails
+there: the cmrr bench stops on its state check with 94 mV across an NMOS input pair. Three changes to the first-stage loop
 removed the imbalance's effect and each cost the mismatch run its operating points in 2 to 13 %
 of the runs, so the circuit is unchanged (design note 52). Six faults are planted, each as a patch that the run applies to a copy: a floating
 dummy gate in the lna_ota layout script and one C1 plate of side p wired to gate_n in the
@@ -235,16 +236,15 @@ sense inputs of the LNA output common-mode loop, in the drawn amplifier and its 
 
 signoff/pending lists what is not built or not met yet: the PGA's three leaves, the bias and the
 assembled channel, which are still to be drawn, the power-down mode and the noise-margin goal,
-which are not built yet, the two plain decks, the tail_balance row, and the CMRR at slow_cold and
-fast_hot, which the locked row leaves to tt. A user's plain deck, with
+which are not built yet, the two plain decks, the tail_balance row, and the CMRR row, unmet at slow_cold. A user's plain deck, with
 the kit's models and the configuration's options but no nodesets and no step limit, runs a power-up
 to the end at tt but stops with 'timestep too small' at the power-on reset's trip at slow_cold and
 fast_hot, and a deck started in reset stops in 4 of 90 mismatch runs (doc/plain.md, design note
 48). The startup bench runs the same power-up at every corner with gear integration, a
 truncation-error factor of 1 and a step limit of 0.25 us, for the reasons given in the deck.
 
-The mismatch record (doc/mismatch.md) was made on the same tree with the LNA's five leaves
-extracted. The other records kept outside CI (crossings, overload recovery,
+The mismatch record (doc/mismatch.md, `make mismatch`) lists the cmrr bench's samples of the
+last whole run at every corner. The other records kept outside CI (crossings, overload recovery,
 pseudoresistor harmonic currents, the start-up run on until the gate loop settles, and the model's
 records) are in doc/, each with the command that made it; they were made with the LNA core
 extracted and its network and loop amplifiers as schematics, before those were drawn. The overload
