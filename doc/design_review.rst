@@ -215,8 +215,8 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
      - The cmrr bench reaches each sample's operating point from reset, as every operating-point
        bench (R19), and keeps the sample's mismatch across the re-read. A sample whose state fails
        the check gives no figure and fails the row; none is dropped.
-     - cmrr, 30 samples at tt (`signoff sim`, core extracted): every sample reaches its state and
-       gives 77.4 to 92.1 dB (last whole run). On the way there the first-stage tail range and the bias lines'
+     - cmrr, 30 samples at each corner (last whole run, LNA leaves extracted): every sample reaches
+       its state, 76.6 to 93.0 dB at tt. On the way there the first-stage tail range and the bias lines'
        matching were widened, and a failed operating point now stops the run (design notes 31
        and 32).
    * - R18
@@ -244,9 +244,9 @@ the circuits, and the bench or run that covers it. A finding whose coverage is n
    * - Mismatch at the corners
      - The largest LNA offset and gate common-mode error are expected at the extreme corners.
      - minor
-     - `make mismatch` runs the cmrr bench with 30 samples at slow_cold and fast_hot.
-     - Mismatch record: every sample reaches its state at both corners, with gate offsets of -25.1
-       to +21.4 mV and CMRR of 68.5 to 94.1 dB.
+     - The cmrr row samples 30 at each corner in the whole run; `make mismatch` lists its samples.
+     - Mismatch record: every sample reaches its state at every corner, with gate offsets of -26.3
+       to +20.7 mV and CMRR of 70.5 to 95.2 dB (last whole run).
 
 2 Review of the complete specification
 ======================================
@@ -306,8 +306,8 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        names, without which one CMRR sample's operating point failed (design note 51).
      - benches/plain_reset.sp in 30 mismatch samples at tt, slow_cold and fast_hot (`make plain`,
        doc/plain.md): 29, 26 and 30 runs reached the end; listed in signoff/pending as
-       plain_reset. The CMRR row's 30 samples all reached their operating point in the last whole
-       run.
+       plain_reset. The CMRR row's 30 samples at each corner all reached their operating point in the
+       last whole run.
    * - R29
      - .ci/run with a PATH of system directories only stopped at `pip install` with
        'externally-managed-environment' (PEP 668).
@@ -316,7 +316,7 @@ phase) was reviewed against the as-built cells. The table below keeps each findi
        before anything that runs Python, and puts it first on PATH for the benches' scripts.
        .ci/run installs python3-venv where the venv module is missing.
      - The last whole run: .ci/run on a clean clone with an empty HOME and a PATH of the system
-       directories only, 17.5 minutes on 8 cores, the five leaf configurations SIGNOFF PASS and
+       directories only, 17.8 minutes on 8 cores, the five leaf configurations SIGNOFF PASS and
        frontend SIGNOFF OPEN with its pending tail_balance row.
    * - R30
      - Power-down as planned would discharge the power-on timer, whose output clears the gain

@@ -43,7 +43,7 @@ signoff/pending, which `make test` prints. `.ci/run` installs what the tests use
 ## 2 Results
 
 The table below gives the rows of the specification from the last whole run, `.ci/run` on a clean
-clone with a PATH of system directories only (17.5 minutes on 8 cores): `signoff run` on
+clone with a PATH of system directories only (17.8 minutes on 8 cores): `signoff run` on
 signoff/frontend.toml, which ends SIGNOFF OPEN because its tail_balance row is unmet and pending,
 and on the five leaf configurations, each ending SIGNOFF PASS. Every bench of frontend.toml simulates the
 LNA's five leaves (lna_ota, lna_network, lna_gate_servo, lna_cmfb_out, lna_cmfb_stage1)
@@ -103,9 +103,8 @@ and the other leaves as schematics.
 The register rows (section 8) and the model row (section 9) are commands that the same run makes;
 the register's rows have no process corner. Each planted fault is judged by that run on a patched
 copy, and the figures given for the caught faults are those of the copy's run in that same run
-(build/signoff/frontend/faults). The mismatch record, doc/mismatch.md (`make mismatch`, 30
-samples at slow_cold and fast_hot), was made on the same tree with the LNA's five leaves
-extracted. The other records kept outside CI, doc/crossings.md (`make crossings`),
+(build/signoff/frontend/faults). The mismatch record, doc/mismatch.md (`make mismatch`), lists
+the cmrr bench's 30 samples at each corner from the same run. The other records kept outside CI, doc/crossings.md (`make crossings`),
 doc/recovery.md and doc/recovery_matched.md (`make recovery`), doc/pr_harmonics.md (`make
 harmonics`) and doc/startup.md (`make startup-settled`, the startup ramps run on until the gate
 loop settles), were made with the LNA core extracted and the other blocks as schematics, before
