@@ -83,9 +83,11 @@ every sample.
 | planted fault: third decoder enable as an OR | caught by logic_bench | 876 failures | | | caught |
 
 The CMRR row fails at slow_cold in a mismatch sample whose NMOS tail runs about 20 % or more above
-its share of the PMOS tail: its NMOS inputs reach triode, and a 40-sample cmrr run at slow_cold drew
-one, which stopped on the bench's state check with 94 mV across an NMOS input pair. The 30-sample
-runs above draw none that far out. The row stands in signoff/pending (design note 52).
+its share of the PMOS tail: its NMOS inputs reach triode. A 40-sample cmrr run at slow_cold
+(`signoff sim signoff/frontend.toml cmrr --corner slow_cold --samples 40 --seed 7`, LNA leaves
+extracted) drew one, sample 26: its first-stage outputs sat 138 mV below VG_REF, its NMOS inputs
+5.6 and 6.4 mV past the edge of saturation (94 mV across them), and the bench stopped on its state
+check with no figure. The 30-sample runs above draw none that far out. The row stands in signoff/pending (design note 52).
 
 The rows of the leaf configurations come from the same run; each simulates its own leaf extracted
 and the other leaves as schematics.

@@ -223,9 +223,10 @@ more current than its share of the PMOS tail, the first-stage outputs sit 94 mV 
 edge of saturation, where the first-stage loop loses its gain and common mode turns into
 differential signal. The 30-sample runs at each corner give no sample that far out, but a
 40-sample run at slow_cold draws one, whose NMOS inputs reach triode, and the CMRR row fails
-there: the cmrr bench stops on its state check with 94 mV across an NMOS input pair. Three changes to the first-stage loop
-removed the imbalance's effect and each cost the mismatch run its operating points in 2 to 13 %
-of the runs, so the circuit is unchanged (design note 52). Six faults are planted, each as a patch that the run applies to a copy: a floating
+there: in sample 26 of `signoff sim signoff/frontend.toml cmrr --corner slow_cold --samples 40
+--seed 7` (LNA leaves extracted) the NMOS inputs sit 5.6 and 6.4 mV past the edge of saturation,
+and the cmrr bench stops on its state check with no figure. The circuit is unchanged (design note
+52). Six faults are planted, each as a patch that the run applies to a copy: a floating
 dummy gate in the lna_ota layout script and one C1 plate of side p wired to gate_n in the
 lna_network layout script (both caught by LVS), the third decoder enable taken as an OR in the
 register's RTL (caught by the logic bench, 876 failures), the LNA feedback capacitors at twice

@@ -765,7 +765,9 @@ differential signal. The tail_balance bench moves the NMOS tail's gate 8 mV eith
 +8 mV the outputs sat 94 mV (tt), 152 mV (slow_cold) and 58 mV (fast_hot) below VG_REF and the
 NMOS inputs sat 2.4, 6.4 and 30.6 mV past the edge of saturation (`signoff sim signoff/frontend.toml
 tail_balance`, LNA leaves extracted). In a 40-sample cmrr run at slow_cold with seed 7, sample
-26 stopped on the state check with 94 mV across an NMOS input pair.
+26 stopped on the state check with 94 mV across an NMOS input pair; its deck, run again with the
+input devices' Vdsat printed, put the first-stage outputs 138 mV below VG_REF and the NMOS inputs
+5.6 and 6.4 mV past the edge of saturation, so the CMRR row fails at slow_cold.
 
 Three changes to lna_cmfb_stage1 were tried, each a second path to the controlled tail that
 raises the loop's gain at DC while its unity gain stays near 1 MHz:
@@ -786,7 +788,8 @@ transient's last point in 5 of 40 runs at slow_cold (first change), 5 of 120 at 
 corners (second change, gain 40 and raised target), 7 of 120 (gain 10, raised target), 2 of 80
 at tt and slow_cold (gain 10, no raised target) and 2 of 80 at tt and slow_cold (third change). ngspice's
 fallback then found the circuit in settle, and the state check stopped those runs, so the cmrr
-row would have no value. The present circuit has no such failure in 160 runs (the same two
+row would have no value. The present circuit has no Newton failure in 160 runs (the same two
 corners, two seeds). Leaving the first-stage outputs and the hold node without nodesets, gear
 integration, and 1 TOhm or 10 TOhm from every node to ground moved the failures to other samples
-but did not remove them. The circuit is unchanged, and the tail_balance row stands pending.
+but did not remove them. The circuit is unchanged; the tail_balance row and the CMRR row, unmet
+at slow_cold, stand pending.
